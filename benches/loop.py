@@ -1,0 +1,303 @@
+"""Closed-loop lock bench"""
+
+import argparse
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from pll import measure  # noqa: E402
+
+F_REF = 50e6
+T_REF = 1 / F_REF
+T_START = 40e-9
+T_RUN = 2e-6
+TUNE_CYCLES = 4
+STEP_PS = 80.0
+CORE_PORTS = ("vdd vss ref bias_en ring_en div_en sspd_en fll_en ratio12 band0 band1 band2 "
+              "preset c1_hold pfd_clear clk_cmd clk_dqs div_clk seen vctrl")
+PROBES = ("ref", "x1.ph0", "x1.ph180", "vctrl")
+
+
+class BenchError(Exception):
+    """A simulation of the bench failed or gave no usable waveform."""
+
+
+def log(text):
+    print(f"[loop] {text}", file=sys.stderr, flush=True)
+
+
+def reference_source(first_edge, stop, vdd, edge=100e-12):
+    """PWL points of a 50 MHz square wave whose rising edges start at first_edge."""
+    first_edge = first_edge % T_REF
+    points = [(0.0, 0.0)]
+    start = first_edge - T_REF
+    while start < stop:
+        for at, level in ((start, 0.0), (start + edge, vdd),
+                          (start + T_REF / 2, vdd), (start + T_REF / 2 + edge, 0.0)):
+            if at > points[-1][0]:
+                points.append((at, level))
+        start += T_REF
+    return " ".join(f"{at * 1e9:.6f}n {level:g}" for at, level in points)
+
+
+class Core:
+    """One corner's core, simulated in its own folder."""
+
+    def __init__(self, folder, header, netlist, vdd, ratio):
+        self.folder = Path(folder)
+        self.header = header
+        self.netlist = netlist
+        self.vdd = vdd
+        self.ratio = ratio
+        self.runs = 0
+        self.cpu_s = 0.0
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_text(
+            "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+
+    def deck(self, band, first_edge, stop, force=None, start_v=None, probes=PROBES):
+        """A deck of the core with its ports tied, the reference and the output loads."""
+        vdd = self.vdd
+        step = 1 / (self.ratio * F_REF) / 50
+        bits = [(band >> k) & 1 for k in range(3)]
+        ramp = f"PWL(0 0 {T_START * 1e9:.3f}n 0 {T_START * 1e9 + 0.1:.3f}n {vdd})"
+        lines = [
+            f"* loop bench, ratio {self.ratio}, band {band}",
+            f".include {self.header}",
+            f".include {self.netlist}",
+            f".include {ROOT / 'spice' / 'pll_core.sp'}",
+            f"vdd vdd 0 {vdd}",
+            "vss vss 0 0",
+            "",
+            "* reference through a kit buffer",
+            f"vrefsrc refsrc 0 PWL({reference_source(first_edge, stop, vdd)})",
+            "xrefbuf refsrc vss vss vdd vdd ref sky130_fd_sc_hd__buf_2",
+            "",
+            "* control pins tied at the core",
+            f"vbias_en bias_en 0 {vdd}",
+            f"vring_en ring_en 0 {ramp}",
+            f"vsspd_en sspd_en 0 {ramp}",
+            f"vdiv_en div_en 0 {vdd}",
+            "vfll_en fll_en 0 0",
+            f"vratio12 ratio12 0 {vdd if self.ratio == 12 else 0}",
+        ]
+        lines += [f"vband{k} band{k} 0 {vdd * bit}" for k, bit in enumerate(bits)]
+        lines += [
+            "vpreset preset 0 0",
+            f"vc1_hold c1_hold 0 {vdd if force is not None else 0}",
+            "vpfd_clear pfd_clear 0 0",
+            f"x1 {CORE_PORTS} pll_core",
+            "",
+            "* output loads",
+            "ccmd clk_cmd 0 100f",
+            "xcmdload clk_cmd vss vss vdd vdd cmd_load sky130_fd_sc_hd__clkbuf_4",
+            "cdqs clk_dqs 0 100f",
+            "xdqsload clk_dqs vss vss vdd vdd dqs_load sky130_fd_sc_hd__clkbuf_4",
+            "xdivload div_clk vss vss vdd vdd div_load sky130_fd_sc_hd__buf_1",
+            "xseenload seen vss vss vdd vdd seen_load sky130_fd_sc_hd__buf_1",
+        ]
+        if force is not None:
+            lines += ["", "* vctrl held for tuning, with the filter isolated",
+                      f"vforce vforce 0 {force:.6f}", "rforce vforce vctrl 10"]
+        if start_v is not None:
+            lines += ["", f".ic v(x1.vctrl)={start_v:.6f}"]
+        names = " ".join(f"v({p})" for p in probes)
+        if force is not None:
+            names += " i(vforce)"
+        lines += [
+            "",
+            ".options method=trap",
+            f".tran {step * 1e12:.3f}p {stop * 1e9:.3f}n 0 {step * 1e12:.3f}p",
+            ".control",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "run",
+            f"wrdata wave.txt {names}",
+            ".endc",
+            ".end",
+        ]
+        return "\n".join(lines) + "\n"
+
+    def run(self, name, deck):
+        """Run one deck and return its waveform file."""
+        path = self.folder / f"{name}.sp"
+        path.write_text(deck)
+        wave = self.folder / "wave.txt"
+        if wave.exists():
+            wave.unlink()
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder,
+                                capture_output=True, text=True)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        self.cpu_s += cpu
+        self.runs += 1
+        (self.folder / f"{name}.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0 or not wave.exists():
+            raise BenchError(f"{name}: ngspice failed (exit {result.returncode}), "
+                             f"see {self.folder / (name + '.log')}")
+        for line in (result.stdout + result.stderr).splitlines():
+            if "error" in line.lower() and "warning" not in line.lower():
+                raise BenchError(f"{name}: ngspice reported '{line.strip()}'")
+        target = self.folder / f"{name}.txt"
+        wave.replace(target)
+        log(f"{name}: {cpu:.1f} s CPU")
+        return target
+
+    def tune(self, name, band, vctrl, first_edge=0.0):
+        """Frequency, ring edges and pump charge with vctrl held."""
+        stop = T_START + (2 + TUNE_CYCLES) * T_REF
+        wave = self.run(name, self.deck(band, first_edge, stop, force=vctrl))
+        data = measure.read_wrdata(wave, ("ref", "x1.ph0", "x1.ph180", "i(vforce)"))
+        time = data["time"]
+        ring = measure.crossings(time, data["x1.ph0"] - data["x1.ph180"], 0.0, "falling",
+                                 name="ph0 - ph180")
+        settled = ring[ring >= T_START + 2 * T_REF]
+        if settled.size < 3:
+            raise BenchError(f"{name}: ring did not oscillate at vctrl {vctrl:.3f} V")
+        frequency = (settled.size - 1) / (settled[-1] - settled[0])
+
+        # pump charge per period from the holding source
+        window = time >= T_START + 2 * T_REF
+        charge = np.trapezoid(data["i(vforce)"][window], time[window]) / TUNE_CYCLES
+        return {"frequency": frequency, "ring_edges": settled, "charge_fc": charge * 1e15,
+                "ref": data}
+
+
+def find_lock_point(core, target):
+    """Band and vctrl that put the ring on target, and the static phase offset."""
+    # binary band search at mid-window, higher code lower frequency
+    low, high = 0, 7
+    middle_v = 0.85
+    tried = {}
+    while low < high:
+        band = (low + high) // 2
+        tried[band] = core.tune(f"band{band}", band, middle_v)["frequency"]
+        log(f"band {band} at {middle_v} V: {tried[band] * 1e-6:.2f} MHz")
+        if tried[band] > target:
+            low = band + 1
+        else:
+            high = band
+    band = low
+    if band not in tried:
+        tried[band] = core.tune(f"band{band}", band, middle_v)["frequency"]
+    if band > 0 and band - 1 in tried and abs(tried[band - 1] - target) < abs(tried[band] - target):
+        band -= 1
+    log(f"band {band} chosen")
+
+    # secant search on vctrl
+    points = [(middle_v, tried[band])]
+    vctrl = middle_v + (target - tried[band]) / (0.42 * target)
+    for attempt in range(6):
+        vctrl = float(np.clip(vctrl, 0.3, core.vdd - 0.3))
+        result = core.tune(f"tune{attempt}", band, vctrl)
+        points.append((vctrl, result["frequency"]))
+        error_ppm = (result["frequency"] / target - 1) * 1e6
+        log(f"vctrl {vctrl:.5f} V: {result['frequency'] * 1e-6:.4f} MHz ({error_ppm:+.1f} ppm)")
+        if abs(error_ppm) < 20:
+            break
+        (v0, f0), (v1, f1) = points[-2], points[-1]
+        if f1 == f0:
+            raise BenchError("frequency does not move with vctrl")
+        vctrl = v1 + (target - f1) * (v1 - v0) / (f1 - f0)
+    else:
+        raise BenchError(f"vctrl search did not reach {target * 1e-6:.1f} MHz within 20 ppm")
+
+    # pump charge at two phases around the ring's crossings
+    edges = result["ring_edges"]
+    charges = {}
+    for offset_ps in (-40.0, 40.0):
+        first_edge = edges[0] - offset_ps * 1e-12
+        charges[offset_ps] = core.tune(f"phase{offset_ps:+.0f}", band, vctrl,
+                                       first_edge)["charge_fc"]
+        log(f"ring {offset_ps:+.0f} ps from reference: {charges[offset_ps]:+.3f} fC a period")
+    gain = (charges[40.0] - charges[-40.0]) / 80.0
+    if gain <= 0:
+        raise BenchError(f"charge gain {gain:.4f} fC/ps: the falling crossing is not a lock point")
+    static_ps = -40.0 - charges[-40.0] / gain
+    return {"band": band, "vctrl": vctrl, "ring_edges": edges, "charge_gain": gain,
+            "static_ps": static_ps}
+
+
+def plot(path, edge_times, errors, figures, ratio):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+    axes.plot((edge_times - T_START) * 1e9, errors, ".-", markersize=3)
+    axes.axhline(figures["final_error_ps"], color="grey", linewidth=0.8)
+    axes.set_xlabel("time from enable (ns)")
+    axes.set_ylabel("phase error (ps)")
+    axes.set_title(f"Transistor loop at {ratio * 50} MHz, 80 ps step")
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Transistor loop lock bench")
+    parser.add_argument("--plot", help="write the lock transient plot here")
+    args = parser.parse_args(argv)
+
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        ratio = int(float(os.environ["SIGNOFF_RATIO"]))
+    except KeyError as missing:
+        log(f"missing environment variable {missing}; run it through signoff")
+        return 2
+    if ratio not in (8, 12):
+        log(f"ratio {ratio} is neither 8 nor 12")
+        return 2
+    target = ratio * F_REF
+    core = Core(folder, header, netlist, vdd, ratio)
+
+    try:
+        # lock point at this corner
+        point = find_lock_point(core, target)
+        log(f"static offset estimate {point['static_ps']:+.1f} ps, "
+            f"charge gain {point['charge_gain']:.4f} fC/ps")
+
+        # loop run with the reference advanced by the step
+        first_edge = point["ring_edges"][0] - (point["static_ps"] + STEP_PS) * 1e-12
+        stop = T_START + T_RUN
+        wave = core.run("loop", core.deck(point["band"], first_edge, stop,
+                                          start_v=point["vctrl"]))
+        data = measure.read_wrdata(wave, ("ref", "x1.ph0", "x1.ph180"))
+        figures = measure.measure_lock(data["time"], data["ref"], data["x1.ph0"],
+                                       data["x1.ph180"], ratio=ratio, ref_hz=F_REF,
+                                       threshold=vdd / 2)
+    except (BenchError, measure.MeasurementError) as error:
+        log(f"failed: {error}")
+        return 1
+
+    figures["settle_ns"] -= T_START * 1e9
+    figures["band"] = point["band"]
+    figures["vctrl_lock_v"] = point["vctrl"]
+    figures["static_estimate_ps"] = point["static_ps"]
+    figures["charge_gain_fc_per_ps"] = point["charge_gain"]
+    figures["cpu_s"] = core.cpu_s
+    figures["ngspice_runs"] = core.runs
+    measure.print_figures(figures)
+
+    reference = measure.crossings(data["time"], data["ref"], vdd / 2, "rising", name="ref")
+    ring = measure.crossings(data["time"], data["x1.ph0"] - data["x1.ph180"], 0.0,
+                             "falling", name="ph0 - ph180")
+    edge_times, errors = measure.phase_errors(reference, ring)
+    plot(args.plot or Path(folder) / "lock.png", edge_times, errors, figures, ratio)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,265 @@
+"""Loop bench measurements."""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasurementError(Exception):
+    """A waveform file or waveform that cannot give the loop figures."""
+
+
+DIRECTIONS = ("rising", "falling")
+
+
+def _column_name(token):
+    name = token.strip().lower()
+    if name.startswith("v(") and name.endswith(")"):
+        name = name[2:-1]
+    return name
+
+
+def read_wrdata(path, names=("ref", "ph0", "ph180")):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    Returns a dict with the time column under "time" and one array per
+    requested name. Names match with or without the v( ) around them.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: waveform file not found")
+    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines:
+        raise MeasurementError(f"{path}: waveform file is empty")
+
+    # check the header line
+    header = lines[0].split()
+    try:
+        [float(token) for token in header]
+    except ValueError:
+        pass
+    else:
+        raise MeasurementError(
+            f"{path}: first line holds numbers, not vector names "
+            "(write the file with 'set wr_vecnames')")
+    columns = [_column_name(token) for token in header]
+    if columns[0] != "time":
+        raise MeasurementError(
+            f"{path}: first column is '{header[0]}', expected 'time'")
+    if "time" in columns[1:]:
+        raise MeasurementError(
+            f"{path}: header repeats the time column "
+            "(write the file with 'set wr_singlescale')")
+    missing = [name for name in names if _column_name(name) not in columns]
+    if missing:
+        raise MeasurementError(
+            f"{path}: header lacks column(s) {', '.join(missing)}; "
+            f"it has {', '.join(header)}")
+
+    # parse the rows, naming the first bad line
+    try:
+        data = np.loadtxt(lines[1:], ndmin=2)
+    except ValueError:
+        data = None
+    if data is None or data.shape[1] != len(columns):
+        for number, line in enumerate(lines[1:], start=2):
+            fields = line.split()
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                values = None
+            if values is None or len(values) != len(columns):
+                raise MeasurementError(
+                    f"{path}: line {number} is not {len(columns)} numbers: "
+                    f"'{line.strip()[:60]}'")
+        raise MeasurementError(f"{path}: rows could not be read")
+    if data.shape[0] < 2:
+        raise MeasurementError(f"{path}: fewer than two rows of data")
+    bad = np.flatnonzero(~np.all(np.isfinite(data), axis=1))
+    if bad.size:
+        raise MeasurementError(
+            f"{path}: line {bad[0] + 2} holds a value that is not finite")
+
+    # demand a strictly increasing time
+    time = data[:, 0]
+    step_back = np.flatnonzero(np.diff(time) <= 0)
+    if step_back.size:
+        row = step_back[0] + 1
+        raise MeasurementError(
+            f"{path}: time does not increase at line {row + 2} "
+            f"({time[row - 1]:.6g} then {time[row]:.6g})")
+
+    waves = {"time": time}
+    for name in names:
+        waves[name] = data[:, columns.index(_column_name(name))]
+    return waves
+
+
+def crossings(time, signal, threshold, direction="rising", name="signal"):
+    """Times where the signal crosses the threshold, by linear interpolation."""
+    if direction not in DIRECTIONS:
+        raise ValueError(f"direction must be one of {DIRECTIONS}, not {direction!r}")
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    before = signal[:-1]
+    after = signal[1:]
+    if direction == "rising":
+        index = np.flatnonzero((before < threshold) & (after >= threshold))
+    else:
+        index = np.flatnonzero((before > threshold) & (after <= threshold))
+    if index.size == 0:
+        raise MeasurementError(
+            f"{name} never crosses {threshold:.4g} V {direction} "
+            f"(range {signal.min():.4g} to {signal.max():.4g} V)")
+    fraction = (threshold - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def phase_errors(reference_edges, ring_edges):
+    """Per-cycle error in ps: nearest ring edge minus each reference edge.
+
+    Positive when the ring lags the reference. Only reference edges with a
+    ring edge on both sides are used, so the nearest edge is never a guess
+    at the ends of the run. Returns (reference edge times, errors in ps).
+    """
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    ring_edges = np.asarray(ring_edges, dtype=float)
+    if ring_edges.size < 2:
+        raise MeasurementError("fewer than two ring edges")
+    inside = (reference_edges >= ring_edges[0]) & (reference_edges <= ring_edges[-1])
+    reference_edges = reference_edges[inside]
+    if reference_edges.size == 0:
+        raise MeasurementError("no reference edge lies between two ring edges")
+
+    # pick the nearer of the two ring edges around each reference edge
+    after = np.searchsorted(ring_edges, reference_edges, side="left")
+    after = np.clip(after, 1, ring_edges.size - 1)
+    before = after - 1
+    late = ring_edges[after] - reference_edges
+    early = ring_edges[before] - reference_edges
+    nearest = np.where(np.abs(late) < np.abs(early), late, early)
+    return reference_edges, nearest * 1e12
+
+
+def settling(edge_times, errors_ps, t_end, window=0.5e-6, tolerance_ps=20.0):
+    """Final error, settling time and window spread of a per-cycle error record.
+
+    The final error is the mean over the last window. The settling time is
+    the first reference edge from which every later error stays within the
+    tolerance of the final error, or t_end when the last error does not.
+    """
+    edge_times = np.asarray(edge_times, dtype=float)
+    errors_ps = np.asarray(errors_ps, dtype=float)
+    in_window = edge_times >= t_end - window
+    if np.count_nonzero(in_window) < 2:
+        raise MeasurementError(
+            f"fewer than two reference cycles in the last {window * 1e6:.3g} us")
+    final = float(np.mean(errors_ps[in_window]))
+    deviation = np.abs(errors_ps - final)
+    spread = float(np.max(deviation[in_window]))
+
+    # find the last cycle outside the tolerance
+    outside = np.flatnonzero(deviation > tolerance_ps)
+    if outside.size == 0:
+        settle = edge_times[0]
+    elif outside[-1] == edge_times.size - 1:
+        settle = t_end
+    else:
+        settle = edge_times[outside[-1] + 1]
+    return {"final_error_ps": final, "settle_ns": float(settle) * 1e9,
+            "window_spread_ps": spread}
+
+
+def mean_frequency(ring_edges, t_end, window=0.5e-6):
+    """Mean frequency in Hz from the ring edges in the last window."""
+    ring_edges = np.asarray(ring_edges, dtype=float)
+    edges = ring_edges[ring_edges >= t_end - window]
+    if edges.size < 2:
+        raise MeasurementError(
+            f"fewer than two ring edges in the last {window * 1e6:.3g} us")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def measure_lock(time, ref, ph0, ph180, ratio=12, ref_hz=50e6, threshold=0.9,
+                 direction="falling", window=0.5e-6, tolerance_ps=20.0,
+                 static_limit_ps=100.0, ppm_limit=100.0):
+    """Loop figures from the reference pin and the ph0/ph180 ring taps."""
+    time = np.asarray(time, dtype=float)
+    t_end = time[-1]
+    reference_edges = crossings(time, ref, threshold, "rising", name="ref")
+    ring_edges = crossings(time, np.asarray(ph0) - np.asarray(ph180), 0.0,
+                           direction, name="ph0 - ph180")
+    edge_times, errors = phase_errors(reference_edges, ring_edges)
+    figures = settling(edge_times, errors, t_end, window, tolerance_ps)
+    frequency = mean_frequency(ring_edges, t_end, window)
+    ppm = (frequency / (ratio * ref_hz) - 1.0) * 1e6
+
+    locked = (figures["window_spread_ps"] <= tolerance_ps
+              and abs(figures["final_error_ps"]) <= static_limit_ps
+              and abs(ppm) <= ppm_limit)
+    return {
+        "locked": int(locked),
+        "settle_ns": figures["settle_ns"],
+        "final_error_ps": figures["final_error_ps"],
+        "initial_error_ps": float(errors[0]),
+        "window_spread_ps": figures["window_spread_ps"],
+        "freq_error_ppm": ppm,
+        "freq_mhz": frequency * 1e-6,
+        "cycles": int(edge_times.size),
+    }
+
+
+def measure_file(path, **options):
+    """Loop figures from a wrdata file holding ref, ph0 and ph180."""
+    waves = read_wrdata(path, ("ref", "ph0", "ph180"))
+    try:
+        return measure_lock(waves["time"], waves["ref"], waves["ph0"],
+                            waves["ph180"], **options)
+    except MeasurementError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+
+
+def print_figures(figures, stream=None):
+    """Print each figure as a 'name = number' line."""
+    stream = stream or sys.stdout
+    for name, value in figures.items():
+        if isinstance(value, (int, np.integer)):
+            text = str(int(value))
+        elif math.isfinite(value):
+            text = f"{value:.6g}"
+        else:
+            raise MeasurementError(f"figure {name} is not finite")
+        print(f"{name} = {text}", file=stream)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Loop bench figures from an ngspice wrdata file.")
+    parser.add_argument("path")
+    parser.add_argument("--ratio", type=int, default=12)
+    parser.add_argument("--ref-mhz", type=float, default=50.0)
+    parser.add_argument("--vdd", type=float, default=1.8, help="reference threshold is vdd/2")
+    parser.add_argument("--direction", choices=DIRECTIONS, default="falling")
+    parser.add_argument("--window-us", type=float, default=0.5)
+    parser.add_argument("--tolerance-ps", type=float, default=20.0)
+    parser.add_argument("--static-limit-ps", type=float, default=100.0)
+    parser.add_argument("--ppm-limit", type=float, default=100.0)
+    args = parser.parse_args(argv)
+
+    try:
+        figures = measure_file(
+            args.path, ratio=args.ratio, ref_hz=args.ref_mhz * 1e6,
+            threshold=args.vdd / 2, direction=args.direction,
+            window=args.window_us * 1e-6, tolerance_ps=args.tolerance_ps,
+            static_limit_ps=args.static_limit_ps, ppm_limit=args.ppm_limit)
+    except MeasurementError as error:
+        print(f"measurement failed: {error}", file=sys.stderr)
+        return 1
+    print_figures(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
