@@ -19,6 +19,15 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem -N $*.spice $<
 	@test -s $@
 
+# Schematics redrawn by their scripts, to compare with the committed xschem/*.sch
+DRAWN := ring bias divider pfd fllpump
+.PHONY: schematics
+schematics: $(addprefix build/draw/,$(addsuffix .sch,$(DRAWN)))
+
+build/draw/%.sch: xschem/draw/%.py xschem/draw/schematic.py
+	@mkdir -p build/draw
+	PYTHONDONTWRITEBYTECODE=1 $(PYTHON) $< $@
+
 clean:
 	rm -rf build
 

@@ -15,6 +15,6 @@ Bgate gate vss V = 0.5+0.5*tanh((v(pulse,vss)-0.5*v(vdd,vss))/0.1)
 
 * steered current
 Bdrive drive vss V = 1e6*v(enable,vss)*v(gate,vss)*gm*max(v(ibias,vss),0)/vdiode*v(holdp,holdn)
-Bout vss vctrl I = 1e-6*(max(v(drive,vss),0)*(0.5+0.5*tanh((v(vdd,vctrl)-0.25)/0.05))
-+ + min(v(drive,vss),0)*(0.5+0.5*tanh((v(vctrl,vss)-0.25)/0.05)))
+Bout vss vctrl I = 1e-6*v(drive,vss)*(0.5+0.5*tanh((v(vdd,vctrl)-0.25)/0.05))
++ *(0.5+0.5*tanh((v(vctrl,vss)-0.25)/0.05))
 .ends gmpump_behav

@@ -4,7 +4,7 @@
 .include pll_core_behav.sp
 
 * case settings, changed by alterparam in the control block
-.param ratio=12 band=1 fll=0 vshift=0 tadvance=80p lockoffset=-0.18n
+.param ratio=12 band=1 fll=0 vshift=0 tadvance=80p lockoffset=-309.2p
 .param fref=50e6 fcentre=720e6 bandstep=1.15 kvco=0.42 vcentre=0.85 phirest=0.1875
 
 * lock point of the chosen ratio and band
@@ -37,7 +37,7 @@ Vref ref 0 PWL(0 0 {tedge0} 0 {tedge0+100p} {vdd} {tedge0+10n} {vdd}
 
 * core and loads
 Xcore vdd 0 ref bias_en ring_en div_en sspd_en fll_en ratio12 band0 band1 band2
-+ preset c1_hold pfd_clear clk_cmd clk_dqs div_clk seen pll_core_behav
++ preset c1_hold pfd_clear clk_cmd clk_dqs div_clk seen pll_core_behav count0={ratio/2}
 Ccmd clk_cmd 0 100f
 Cdqs clk_dqs 0 100f
 Cdiv div_clk 0 5f
@@ -54,16 +54,42 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 
-* phase step at ratio 12, band 1, 50 steps a cycle
+* phase step at ratio 12, band 1, 50 steps a cycle of 600 MHz
 alterparam ratio=12
 alterparam band=1
-alterparam lockoffset=-0.18n
+alterparam fll=0
+alterparam vshift=0
+alterparam tadvance=80p
+alterparam lockoffset=-309.2p
 reset
 tran 33.333p 2u 0 33.333p
-wrdata loop_r12.txt v(ref) v(xcore.ph0) v(xcore.ph180) v(xcore.vctrl) v(xcore.up) v(xcore.dn) v(seen)
+wrdata loop_r12_step.txt v(ref) v(xcore.ph0) v(xcore.ph180) v(xcore.vctrl) v(xcore.up) v(xcore.dn) v(seen)
 echo case ratio12_step
 rusage trantime tranpoints accept rejected
 destroy all
 
+* phase step at ratio 8, band 4, 50 steps a cycle of 400 MHz
+alterparam ratio=8
+alterparam band=4
+alterparam lockoffset=-312.4p
+reset
+tran 50p 2u 0 50p
+wrdata loop_r8_step.txt v(ref) v(xcore.ph0) v(xcore.ph180) v(xcore.vctrl) v(xcore.up) v(xcore.dn) v(seen)
+echo case ratio8_step
+rusage trantime tranpoints accept rejected
+destroy all
+
+* cold start at ratio 12, band 1, vctrl one band step high, frequency loop on
+alterparam ratio=12
+alterparam band=1
+alterparam fll=1
+alterparam vshift=0.33277
+alterparam tadvance=0
+reset
+tran 33.333p 25u 0 33.333p
+wrdata loop_r12_cold.txt v(ref) v(xcore.ph0) v(xcore.ph180) v(xcore.vctrl) v(xcore.up) v(xcore.dn) v(seen)
+echo case ratio12_cold
+rusage trantime tranpoints accept rejected
+destroy all
 .endc
 .end

@@ -15,6 +15,7 @@
 
 .subckt pll_core_behav vdd vss ref bias_en ring_en div_en sspd_en fll_en ratio12
 + band0 band1 band2 preset c1_hold pfd_clear clk_cmd clk_dqs div_clk seen
++ params: count0=0
 
 * oscillator and bias
 Xbias vdd vss bias_en vctrl vbn vbp ibias bias_behav
@@ -28,7 +29,7 @@ Xgmpump vdd vss sspd_en ibias holdp holdn pulse vctrl gmpump_behav
 Xfilter vdd vss vctrl c1_hold preset filter_behav
 
 * frequency loop and lock monitor
-Xdivider vdd vss div_en ph90 ph270 ratio12 div_clk divider_behav
+Xdivider vdd vss div_en ph90 ph270 ratio12 div_clk divider_behav count0={count0}
 Xpfd vdd vss div_en refo div_clk pfd_clear up dn seen pfd_behav
 Xfllpump vdd vss fll_en up dn vctrl fllpump_behav
 

@@ -19,12 +19,12 @@ Bfband fband vss V = fcentre*1e-9*pow(bandstep,-v(code,vss))
 Bsharp sharp vss V = 2.197/(6.2832*v(fband,vss)*1e9*tedge) + 10*(1-v(enable,vss))
 
 * frequency in GHz from the bias current
-Bfreq freq vss V = v(fband,vss)*max(v(vbn,vss)+v(vdd,vbp),0)/(2*vbnom)*v(enable,vss)
+Bfreq freq vss V = v(fband,vss)*(v(vbn,vss)+v(vdd,vbp))/(2*vbnom)*v(enable,vss)
 
 * phase accumulator, 1 nF so that 1 A is 1 GHz
 Cphase phase vss 1n
-Bphase vss phase I = v(freq,vss)*u(time)
-Bhold phase vss I = ((1-v(enable,vss))*10+1e-12)*(v(phase,vss)-phirest)
+Bphase vss phase I = v(freq,vss)*u(time-1f)
+Bhold phase vss I = ((1-v(enable,vss))*10+(1-u(time-1f))*10+1e-12)*(v(phase,vss)-phirest)
 
 * taps
 B0 ph0 vss V = v(vdd,vss)*(0.5+0.5*tanh(v(sharp,vss)*sin(6.283185307*(v(phase,vss)-0.000))))

@@ -20,9 +20,12 @@ T_START = 40e-9
 T_RUN = 2e-6
 TUNE_CYCLES = 4
 STEP_PS = 80.0
+LOCK_CROSSINGS = ("rising", "falling")
 CORE_PORTS = ("vdd vss ref bias_en ring_en div_en sspd_en fll_en ratio12 band0 band1 band2 "
               "preset c1_hold pfd_clear clk_cmd clk_dqs div_clk seen vctrl")
 PROBES = ("ref", "x1.ph0", "x1.ph180", "vctrl")
+BENCH_CELLS = ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_4")
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
 class BenchError(Exception):
@@ -31,6 +34,27 @@ class BenchError(Exception):
 
 def log(text):
     print(f"[loop] {text}", file=sys.stderr, flush=True)
+
+
+def kit_cells(names, netlist):
+    """The kit's subcircuits of the bench's own buffers that the netlist lacks."""
+    have = Path(netlist).read_text().lower()
+    wanted = [name for name in names if f".subckt {name} " not in have]
+    if not KIT_CELLS.is_file():
+        raise BenchError(f"kit cell library {KIT_CELLS} not found")
+    blocks, keep = [], False
+    for line in KIT_CELLS.read_text().splitlines():
+        words = line.split()
+        if words[:1] and words[0].lower() == ".subckt":
+            keep = words[1] in wanted
+        if keep:
+            blocks.append(line)
+        if words[:1] and words[0].lower() == ".ends":
+            keep = False
+    found = {line.split()[1] for line in blocks if line.lower().startswith(".subckt")}
+    if set(wanted) - found:
+        raise BenchError(f"kit cells {sorted(set(wanted) - found)} not in {KIT_CELLS}")
+    return "\n".join(blocks) + "\n"
 
 
 def reference_source(first_edge, stop, vdd, edge=100e-12):
@@ -59,6 +83,7 @@ class Core:
         self.runs = 0
         self.cpu_s = 0.0
         self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / "bench_cells.spice").write_text(kit_cells(BENCH_CELLS, netlist))
         (self.folder / ".spiceinit").write_text(
             "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
 
@@ -73,6 +98,7 @@ class Core:
             f".include {self.header}",
             f".include {self.netlist}",
             f".include {ROOT / 'spice' / 'pll_core.sp'}",
+            ".include bench_cells.spice",
             f"vdd vdd 0 {vdd}",
             "vss vss 0 0",
             "",
@@ -107,7 +133,7 @@ class Core:
             lines += ["", "* vctrl held for tuning, with the filter isolated",
                       f"vforce vforce 0 {force:.6f}", "rforce vforce vctrl 10"]
         if start_v is not None:
-            lines += ["", f".ic v(x1.vctrl)={start_v:.6f}"]
+            lines += ["", f".ic v(vctrl)={start_v:.6f}"]
         names = " ".join(f"v({p})" for p in probes)
         if force is not None:
             names += " i(vforce)"
@@ -144,7 +170,8 @@ class Core:
             raise BenchError(f"{name}: ngspice failed (exit {result.returncode}), "
                              f"see {self.folder / (name + '.log')}")
         for line in (result.stdout + result.stderr).splitlines():
-            if "error" in line.lower() and "warning" not in line.lower():
+            text = line.lower()
+            if ("error" in text and "warning" not in text) or "non-existent" in text:
                 raise BenchError(f"{name}: ngspice reported '{line.strip()}'")
         target = self.folder / f"{name}.txt"
         wave.replace(target)
@@ -152,27 +179,34 @@ class Core:
         return target
 
     def tune(self, name, band, vctrl, first_edge=0.0):
-        """Frequency, ring edges and pump charge with vctrl held."""
+        """Frequency, ring edges of both directions and pump charge with vctrl held."""
         stop = T_START + (2 + TUNE_CYCLES) * T_REF
         wave = self.run(name, self.deck(band, first_edge, stop, force=vctrl))
         data = measure.read_wrdata(wave, ("ref", "x1.ph0", "x1.ph180", "i(vforce)"))
         time = data["time"]
-        ring = measure.crossings(time, data["x1.ph0"] - data["x1.ph180"], 0.0, "falling",
-                                 name="ph0 - ph180")
-        settled = ring[ring >= T_START + 2 * T_REF]
-        if settled.size < 3:
-            raise BenchError(f"{name}: ring did not oscillate at vctrl {vctrl:.3f} V")
+        differential = data["x1.ph0"] - data["x1.ph180"]
+        edges = {}
+        for direction in measure.DIRECTIONS:
+            found = measure.crossings(time, differential, 0.0, direction, name="ph0 - ph180")
+            edges[direction] = found[found >= T_START + 2 * T_REF]
+            if edges[direction].size < 3:
+                raise BenchError(f"{name}: ring did not oscillate at vctrl {vctrl:.3f} V")
+        settled = edges["falling"]
         frequency = (settled.size - 1) / (settled[-1] - settled[0])
 
         # pump charge per period from the holding source
         window = time >= T_START + 2 * T_REF
         charge = np.trapezoid(data["i(vforce)"][window], time[window]) / TUNE_CYCLES
-        return {"frequency": frequency, "ring_edges": settled, "charge_fc": charge * 1e15,
-                "ref": data}
+        return {"frequency": frequency, "ring_edges": edges, "charge_fc": charge * 1e15}
 
 
-def find_lock_point(core, target):
+def find_lock_point(core, target, band=None, vctrl=None):
     """Band and vctrl that put the ring on target, and the static phase offset."""
+    if band is not None and vctrl is not None:
+        result = core.tune("given", band, vctrl)
+        log(f"band {band}, vctrl {vctrl:.5f} V given: {result['frequency'] * 1e-6:.4f} MHz")
+        return lock_crossing(core, band, vctrl, result)
+
     # binary band search at mid-window, higher code lower frequency
     low, high = 0, 7
     middle_v = 0.85
@@ -210,20 +244,30 @@ def find_lock_point(core, target):
     else:
         raise BenchError(f"vctrl search did not reach {target * 1e-6:.1f} MHz within 20 ppm")
 
-    # pump charge at two phases around the ring's crossings
-    edges = result["ring_edges"]
-    charges = {}
-    for offset_ps in (-40.0, 40.0):
-        first_edge = edges[0] - offset_ps * 1e-12
-        charges[offset_ps] = core.tune(f"phase{offset_ps:+.0f}", band, vctrl,
-                                       first_edge)["charge_fc"]
-        log(f"ring {offset_ps:+.0f} ps from reference: {charges[offset_ps]:+.3f} fC a period")
-    gain = (charges[40.0] - charges[-40.0]) / 80.0
-    if gain <= 0:
-        raise BenchError(f"charge gain {gain:.4f} fC/ps: the falling crossing is not a lock point")
+    return lock_crossing(core, band, vctrl, result)
+
+
+def lock_crossing(core, band, vctrl, result):
+    """The stable crossing of ph0 - ph180, the charge gain and the static offset."""
+    # pump charge at two phases around each crossing, until one is a stable lock point
+    for direction in LOCK_CROSSINGS:
+        edges = result["ring_edges"][direction]
+        charges = {}
+        for offset_ps in (-40.0, 40.0):
+            first_edge = edges[0] - offset_ps * 1e-12
+            charges[offset_ps] = core.tune(f"{direction}{offset_ps:+.0f}", band, vctrl,
+                                           first_edge)["charge_fc"]
+            log(f"ring {offset_ps:+.0f} ps after the reference at its {direction} crossing: "
+                f"{charges[offset_ps]:+.3f} fC a period")
+        gain = (charges[40.0] - charges[-40.0]) / 80.0
+        if gain > 0:
+            break
+        log(f"charge gain {gain:+.4f} fC/ps at the {direction} crossing, not a lock point")
+    else:
+        raise BenchError("neither crossing of ph0 - ph180 is a stable lock point")
     static_ps = -40.0 - charges[-40.0] / gain
-    return {"band": band, "vctrl": vctrl, "ring_edges": edges, "charge_gain": gain,
-            "static_ps": static_ps}
+    return {"band": band, "vctrl": vctrl, "ring_edges": edges, "direction": direction,
+            "charge_gain": gain, "static_ps": static_ps}
 
 
 def plot(path, edge_times, errors, figures, ratio):
@@ -246,6 +290,8 @@ def plot(path, edge_times, errors, figures, ratio):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Transistor loop lock bench")
     parser.add_argument("--plot", help="write the lock transient plot here")
+    parser.add_argument("--band", type=int, help="skip the search: band code")
+    parser.add_argument("--vctrl", type=float, help="skip the search: vctrl in V")
     args = parser.parse_args(argv)
 
     try:
@@ -261,11 +307,12 @@ def main(argv=None):
         log(f"ratio {ratio} is neither 8 nor 12")
         return 2
     target = ratio * F_REF
-    core = Core(folder, header, netlist, vdd, ratio)
 
     try:
+        core = Core(folder, header, netlist, vdd, ratio)
+
         # lock point at this corner
-        point = find_lock_point(core, target)
+        point = find_lock_point(core, target, args.band, args.vctrl)
         log(f"static offset estimate {point['static_ps']:+.1f} ps, "
             f"charge gain {point['charge_gain']:.4f} fC/ps")
 
@@ -277,7 +324,7 @@ def main(argv=None):
         data = measure.read_wrdata(wave, ("ref", "x1.ph0", "x1.ph180"))
         figures = measure.measure_lock(data["time"], data["ref"], data["x1.ph0"],
                                        data["x1.ph180"], ratio=ratio, ref_hz=F_REF,
-                                       threshold=vdd / 2)
+                                       threshold=vdd / 2, direction=point["direction"])
     except (BenchError, measure.MeasurementError) as error:
         log(f"failed: {error}")
         return 1
@@ -285,6 +332,7 @@ def main(argv=None):
     figures["settle_ns"] -= T_START * 1e9
     figures["band"] = point["band"]
     figures["vctrl_lock_v"] = point["vctrl"]
+    figures["lock_on_rising"] = int(point["direction"] == "rising")
     figures["static_estimate_ps"] = point["static_ps"]
     figures["charge_gain_fc_per_ps"] = point["charge_gain"]
     figures["cpu_s"] = core.cpu_s
@@ -293,7 +341,7 @@ def main(argv=None):
 
     reference = measure.crossings(data["time"], data["ref"], vdd / 2, "rising", name="ref")
     ring = measure.crossings(data["time"], data["x1.ph0"] - data["x1.ph180"], 0.0,
-                             "falling", name="ph0 - ph180")
+                             point["direction"], name="ph0 - ph180")
     edge_times, errors = measure.phase_errors(reference, ring)
     plot(args.plot or Path(folder) / "lock.png", edge_times, errors, figures, ratio)
     return 0

@@ -1,0 +1,181 @@
+* Ring oscillator bands and gain
+
+* supplies, receivers on their own source so the ring power reads apart
+vdd vdd 0 {vdd}
+vrx vrx 0 {vdd}
+vss vss 0 0
+
+* bias enabled throughout, ring enable edge, band code
+.param bit0=0 bit1=0 bit2=0 vcon=0.5
+vbe bias_en 0 {vdd}
+ven en 0 pwl(0 0 0.5n 0 0.6n {vdd})
+vb0 band0 0 {bit0*vdd}
+vb1 band1 0 {bit1*vdd}
+vb2 band2 0 {bit2*vdd}
+
+* control voltage through the filter resistor and its shunt capacitor
+vcs vcs 0 {vcon}
+rctl vcs vctrl 3.5k
+cctl vctrl 0 4p
+
+* blocks under test, gm pump input diode on ibias
+xbias vdd vss bias_en vctrl vbn vbp ibias bias
+xring vdd vss vbn vbp en band0 band1 band2 ph0 ph45 ph90 ph135 ph180 ph225 ph270 ph315 ring
+xgmd ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1
+
+* two tap receivers on every tap
+xrp0a rx0a ph0 vrx vrx sky130_fd_pr__pfet_01v8 W=2 L=0.15
+xrn0a rx0a ph0 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15
+xrp0b rx0b ph0 vrx vrx sky130_fd_pr__pfet_01v8 W=2 L=0.15
+xrn0b rx0b ph0 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15
+xrp1a rx1a ph45 vrx vrx sky130_fd_pr__pfet_01v8 W=2 L=0.15
+xrn1a rx1a ph45 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15
+xrp1b rx1b ph45 vrx vrx sky130_fd_pr__pfet_01v8 W=2 L=0.15
+xrn1b rx1b ph45 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15
+xrp2a rx2a ph90 vrx vrx sky130_fd_pr__pfet_01v8 W=2 L=0.15
+xrn2a rx2a ph90 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15
+xrp2b rx2b ph90 vrx vrx sky130_fd_pr__pfet_01v8 W=2 L=0.15
+xrn2b rx2b ph90 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15
+xrp3a rx3a ph135 vrx vrx sky130_fd_pr__pfet_01v8 W=2 L=0.15
+xrn3a rx3a ph135 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15
+xrp3b rx3b ph135 vrx vrx sky130_fd_pr__pfet_01v8 W=2 L=0.15
+xrn3b rx3b ph135 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15
+xrp4a rx4a ph180 vrx vrx sky130_fd_pr__pfet_01v8 W=2 L=0.15
+xrn4a rx4a ph180 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15
+xrp4b rx4b ph180 vrx vrx sky130_fd_pr__pfet_01v8 W=2 L=0.15
+xrn4b rx4b ph180 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15
+xrp5a rx5a ph225 vrx vrx sky130_fd_pr__pfet_01v8 W=2 L=0.15
+xrn5a rx5a ph225 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15
+xrp5b rx5b ph225 vrx vrx sky130_fd_pr__pfet_01v8 W=2 L=0.15
+xrn5b rx5b ph225 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15
+xrp6a rx6a ph270 vrx vrx sky130_fd_pr__pfet_01v8 W=2 L=0.15
+xrn6a rx6a ph270 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15
+xrp6b rx6b ph270 vrx vrx sky130_fd_pr__pfet_01v8 W=2 L=0.15
+xrn6b rx6b ph270 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15
+xrp7a rx7a ph315 vrx vrx sky130_fd_pr__pfet_01v8 W=2 L=0.15
+xrn7a rx7a ph315 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15
+xrp7b rx7b ph315 vrx vrx sky130_fd_pr__pfet_01v8 W=2 L=0.15
+xrn7b rx7b ph315 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15
+crx0a rx0a 0 3f
+crx0b rx0b 0 3f
+crx1a rx1a 0 3f
+crx1b rx1b 0 3f
+crx2a rx2a 0 3f
+crx2b rx2b 0 3f
+crx3a rx3a 0 3f
+crx3b rx3b 0 3f
+crx4a rx4a 0 3f
+crx4b rx4b 0 3f
+crx5a rx5a 0 3f
+crx5b rx5b 0 3f
+crx6a rx6a 0 3f
+crx6b rx6b 0 3f
+crx7a rx7a 0 3f
+crx7b rx7b 0 3f
+
+.option method=trap
+.control
+* run every code at the band edges and at two middle points for the gain
+compose clist values 0 1 2 3 4 5 6 7
+compose vlist values 0.5 0.8 0.9 1.2
+let fres = vector(32)
+let ires = vector(32)
+let nrun = 0
+let ic = 0
+while ic < length(clist)
+  let code = clist[ic]
+  let b0 = code - 2*floor(code/2)
+  let b1 = floor(code/2) - 2*floor(code/4)
+  let b2 = floor(code/4)
+  alterparam bit0 = $&b0
+  alterparam bit1 = $&b1
+  alterparam bit2 = $&b2
+  let iv = 0
+  while iv < length(vlist)
+    let vc = vlist[iv]
+    alterparam vcon = $&vc
+    reset
+    * at least 50 steps a cycle, and 8 cycles once the bias has settled from the enable edge
+    let tstep = 20p + code*4p
+    let tstop = 2000*tstep
+    tran $&tstep $&tstop 0 $&tstep
+    let vd = v(ph0) - v(ph180)
+    let tskip = 15n + code*1n
+    let k = nrun
+    set n = $&k
+    * fresh measure names each run, preset to a failing value
+    let t1_$n = -1
+    let t9_$n = -1
+    meas tran t1_$n when vd=0 rise=1 from=$&tskip
+    meas tran t9_$n when vd=0 rise=9 from=$&tskip
+    let ta = t1_$n
+    let tb = t9_$n
+    let fres[k] = 0
+    let ires[k] = 0
+    if ta > 0 and tb > ta
+      let fres[k] = 8/(tb - ta)/1e6
+      let ia_$n = 1
+      meas tran ia_$n avg i(vdd) from=$&ta to=$&tb
+      let ires[k] = -ia_$n
+    end
+    let fk = fres[k]
+    let ik = ires[k]*1e3
+    echo run $&k code $&code vctrl $&vc f_mhz $&fk ivdd_ma $&ik
+    let nrun = nrun + 1
+    let iv = iv + 1
+  end
+  let ic = ic + 1
+end
+
+* figures for every code, a failed run prints a failing value
+let nbad = 0
+let ic = 0
+while ic < 8
+  set c = $&ic
+  let flo = fres[4*ic]
+  let fm1 = fres[4*ic + 1]
+  let fm2 = fres[4*ic + 2]
+  let fhi = fres[4*ic + 3]
+  if flo <= 0 or fm1 <= 0 or fm2 <= 0 or fhi <= 0
+    let nbad = nbad + 1
+  end
+  let f_code{$c}_lo_mhz = flo
+  let f_code{$c}_hi_mhz = fhi
+  let kvco_code{$c}_mhz_per_v = (fm2 - fm1)/0.1
+  print f_code{$c}_lo_mhz f_code{$c}_hi_mhz kvco_code{$c}_mhz_per_v
+  let ic = ic + 1
+end
+
+* least overlap of adjacent bands over the narrower band
+let overlap_pct = 1000
+let ic = 0
+while ic < 7
+  let lo_a = fres[4*ic]
+  let hi_a = fres[4*ic + 3]
+  let lo_b = fres[4*ic + 4]
+  let hi_b = fres[4*ic + 7]
+  let wa = hi_a - lo_a
+  let wb = hi_b - lo_b
+  let wn = wa
+  if wb < wa
+    let wn = wb
+  end
+  let ov = 100*(hi_b - lo_a)/wn
+  if ov < overlap_pct
+    let overlap_pct = ov
+  end
+  let ic = ic + 1
+end
+
+let f_low_mhz = fres[28]
+let f_high_mhz = fres[3]
+let ring_bias_ma_code0_hi = ires[3]*1e3
+if nbad > 0
+  let f_low_mhz = 99999
+  let f_high_mhz = 0
+  let overlap_pct = -100
+end
+print f_low_mhz f_high_mhz overlap_pct
+print nbad ring_bias_ma_code0_hi
+.endc
+.end

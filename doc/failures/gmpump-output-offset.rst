@@ -1,0 +1,24 @@
+Pump charge with equal held voltages
+====================================
+
+What was seen
+-------------
+With both hold inputs tied to 0.4 V and the pulser running at tt_1v80_27C, the
+pump delivered -1.7 fC per reference period into vctrl at 0.85 V, +0.4 fC at
+0.5 V and -3.1 fC at 1.2 V, against a budget of 1 fC for injection and leakage
+together.
+
+Cause
+-----
+The sink mirror's output sat at the vctrl level while its diode sat at 0.61 V,
+and at L = 0.5 um the higher drain voltage raised the sink current by a few
+percent over the source. The output resistance of both mirrors, about
+0.4 MOhm, sets the change across the control window.
+
+Fix
+---
+The sink output device was narrowed from 2 um to 1.85 um, which balances the
+two currents at 0.85 V. The same run gives -0.42 fC at 0.85 V, +1.7 fC at
+0.5 V and -2.0 fC at 1.2 V. The window ends still exceed 1 fC, worth about
+20 ps of static phase. Cascoded mirrors would cut this, at the cost of the
+0.5 V end of the window.

@@ -1,0 +1,28 @@
+Ring locked in its common-mode state
+====================================
+
+What was seen
+-------------
+At ff_1v89_m40C, band code 0 and vctrl = 1.2 V, ph0 and ph180 both settled at
+0.17 V about 2 ns after the enable edge and stayed there. The latch devices
+were then 0.23 of the inverter widths. At the slow and cold crossing
+(ss, 1.71 V, -40 C) the same state appeared at vctrl = 0.7 V with the latch at
+0.3.
+
+Cause
+-----
+The eight inverters form an even loop, which also has a static solution with
+both outputs of each stage equal. Only the cross-coupled latch makes that state
+unstable. At high current the main inverters overpowered the weak latch. At the
+slow and cold crossing the stage 0 bias switch, built of standard-threshold
+devices, passed vbn and vbp so slowly that stage 0 ran at a different current
+from the other stages for tens of nanoseconds and the ring fell into the same
+state.
+
+Fix
+---
+The latch devices are 0.3 of the inverter widths (1.8 um nfet, 4.8 um pfet),
+and the stage 0 bias switches are lvt devices 4 um wide. The ring now starts at
+every corner and at both crossings, and stays oscillating at ff_1v89_m40C with
+vctrl up to 1.8 V. A latch of 0.35 or more slows the ring below 700 MHz at
+ss_1v71_105C.
