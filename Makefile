@@ -20,7 +20,7 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@
 
 # Schematics redrawn by their scripts, to compare with the committed xschem/*.sch
-DRAWN := ring bias divider pfd fllpump
+DRAWN := ring bias pulser sampler gmpump filter divider pfd fllpump
 .PHONY: schematics
 schematics: $(addprefix build/draw/,$(addsuffix .sch,$(DRAWN)))
 
@@ -32,7 +32,7 @@ clean:
 	rm -rf build
 
 # Sign-off of every configuration, then the project's own tests
-test: netlists
+test: netlists schematics
 	signoff run signoff/pll.toml
 	@echo "Open items (signoff/pending):"
 	@grep -vE '^\s*(#|$$)' signoff/pending

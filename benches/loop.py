@@ -16,9 +16,11 @@ from pll import measure  # noqa: E402
 
 F_REF = 50e6
 T_REF = 1 / F_REF
-T_START = 40e-9
+T_RING = 10e-9
+T_START = 120e-9
+T_COARSE = 70e-9
 T_RUN = 2e-6
-TUNE_CYCLES = 4
+TUNE_CYCLES = 3
 STEP_PS = 80.0
 LOCK_CROSSINGS = ("rising", "falling")
 CORE_PORTS = ("vdd vss ref bias_en ring_en div_en sspd_en fll_en ratio12 band0 band1 band2 "
@@ -92,7 +94,8 @@ class Core:
         vdd = self.vdd
         step = 1 / (self.ratio * F_REF) / 50
         bits = [(band >> k) & 1 for k in range(3)]
-        ramp = f"PWL(0 0 {T_START * 1e9:.3f}n 0 {T_START * 1e9 + 0.1:.3f}n {vdd})"
+        ring_ramp = f"PWL(0 0 {T_RING * 1e9:.3f}n 0 {T_RING * 1e9 + 0.1:.3f}n {vdd})"
+        sspd_ramp = f"PWL(0 0 {T_START * 1e9:.3f}n 0 {T_START * 1e9 + 0.1:.3f}n {vdd})"
         lines = [
             f"* loop bench, ratio {self.ratio}, band {band}",
             f".include {self.header}",
@@ -108,8 +111,8 @@ class Core:
             "",
             "* control pins tied at the core",
             f"vbias_en bias_en 0 {vdd}",
-            f"vring_en ring_en 0 {ramp}",
-            f"vsspd_en sspd_en 0 {ramp}",
+            f"vring_en ring_en 0 {ring_ramp}",
+            f"vsspd_en sspd_en 0 {sspd_ramp}",
             f"vdiv_en div_en 0 {vdd}",
             "vfll_en fll_en 0 0",
             f"vratio12 ratio12 0 {vdd if self.ratio == 12 else 0}",
@@ -178,26 +181,43 @@ class Core:
         log(f"{name}: {cpu:.1f} s CPU")
         return target
 
+    def coarse(self, name, band, vctrl):
+        """Frequency with vctrl held, from a short run for the band search."""
+        stop = T_RING + T_COARSE
+        wave = self.run(name, self.deck(band, 0.0, stop, force=vctrl))
+        data = measure.read_wrdata(wave, ("x1.ph0", "x1.ph180"))
+        found = measure.crossings(data["time"], data["x1.ph0"] - data["x1.ph180"], 0.0,
+                                  "rising", name="ph0 - ph180")
+        edges = found[found >= stop - T_COARSE / 2]
+        if edges.size < 3:
+            raise BenchError(f"{name}: ring did not oscillate at vctrl {vctrl:.3f} V")
+        return (edges.size - 1) / (edges[-1] - edges[0])
+
     def tune(self, name, band, vctrl, first_edge=0.0):
-        """Frequency, ring edges of both directions and pump charge with vctrl held."""
-        stop = T_START + (2 + TUNE_CYCLES) * T_REF
+        """Frequency, ring edges, phase and pump charge with vctrl held."""
+        settled_from = T_START + T_REF
+        stop = settled_from + TUNE_CYCLES * T_REF
         wave = self.run(name, self.deck(band, first_edge, stop, force=vctrl))
         data = measure.read_wrdata(wave, ("ref", "x1.ph0", "x1.ph180", "i(vforce)"))
         time = data["time"]
         differential = data["x1.ph0"] - data["x1.ph180"]
-        edges = {}
+        reference = measure.crossings(time, data["ref"], self.vdd / 2, "rising", name="ref")
+        edges, errors = {}, {}
         for direction in measure.DIRECTIONS:
             found = measure.crossings(time, differential, 0.0, direction, name="ph0 - ph180")
-            edges[direction] = found[found >= T_START + 2 * T_REF]
+            edges[direction] = found[found >= settled_from]
             if edges[direction].size < 3:
                 raise BenchError(f"{name}: ring did not oscillate at vctrl {vctrl:.3f} V")
+            at, error = measure.phase_errors(reference[reference >= settled_from], found)
+            errors[direction] = float(np.mean(error))
         settled = edges["falling"]
         frequency = (settled.size - 1) / (settled[-1] - settled[0])
 
         # pump charge per period from the holding source
-        window = time >= T_START + 2 * T_REF
+        window = time >= settled_from
         charge = np.trapezoid(data["i(vforce)"][window], time[window]) / TUNE_CYCLES
-        return {"frequency": frequency, "ring_edges": edges, "charge_fc": charge * 1e15}
+        return {"frequency": frequency, "ring_edges": edges, "error_ps": errors,
+                "charge_fc": charge * 1e15}
 
 
 def find_lock_point(core, target, band=None, vctrl=None):
@@ -213,7 +233,7 @@ def find_lock_point(core, target, band=None, vctrl=None):
     tried = {}
     while low < high:
         band = (low + high) // 2
-        tried[band] = core.tune(f"band{band}", band, middle_v)["frequency"]
+        tried[band] = core.coarse(f"band{band}", band, middle_v)
         log(f"band {band} at {middle_v} V: {tried[band] * 1e-6:.2f} MHz")
         if tried[band] > target:
             low = band + 1
@@ -221,7 +241,7 @@ def find_lock_point(core, target, band=None, vctrl=None):
             high = band
     band = low
     if band not in tried:
-        tried[band] = core.tune(f"band{band}", band, middle_v)["frequency"]
+        tried[band] = core.coarse(f"band{band}", band, middle_v)
     if band > 0 and band - 1 in tried and abs(tried[band - 1] - target) < abs(tried[band] - target):
         band -= 1
     log(f"band {band} chosen")
@@ -248,26 +268,32 @@ def find_lock_point(core, target, band=None, vctrl=None):
 
 
 def lock_crossing(core, band, vctrl, result):
-    """The stable crossing of ph0 - ph180, the charge gain and the static offset."""
+    """The stable crossing of ph0 - ph180, the charge gain and the static offset.
+
+    Phases are measured at the reference pin, after the bench's kit buffer, so the
+    buffer's delay is part of the offset between the source and the pin.
+    """
     # pump charge at two phases around each crossing, until one is a stable lock point
     for direction in LOCK_CROSSINGS:
         edges = result["ring_edges"][direction]
-        charges = {}
+        runs = []
         for offset_ps in (-40.0, 40.0):
             first_edge = edges[0] - offset_ps * 1e-12
-            charges[offset_ps] = core.tune(f"{direction}{offset_ps:+.0f}", band, vctrl,
-                                           first_edge)["charge_fc"]
-            log(f"ring {offset_ps:+.0f} ps after the reference at its {direction} crossing: "
-                f"{charges[offset_ps]:+.3f} fC a period")
-        gain = (charges[40.0] - charges[-40.0]) / 80.0
+            tuned = core.tune(f"{direction}{offset_ps:+.0f}", band, vctrl, first_edge)
+            runs.append((offset_ps, tuned["error_ps"][direction], tuned["charge_fc"]))
+            log(f"ring {tuned['error_ps'][direction]:+.1f} ps after the reference pin at its "
+                f"{direction} crossing: {tuned['charge_fc']:+.3f} fC a period")
+        (offset_a, error_a, charge_a), (offset_b, error_b, charge_b) = runs
+        gain = (charge_b - charge_a) / (error_b - error_a)
         if gain > 0:
             break
         log(f"charge gain {gain:+.4f} fC/ps at the {direction} crossing, not a lock point")
     else:
         raise BenchError("neither crossing of ph0 - ph180 is a stable lock point")
-    static_ps = -40.0 - charges[-40.0] / gain
+    static_ps = error_a - charge_a / gain
+    buffer_ps = (offset_a - error_a + offset_b - error_b) / 2
     return {"band": band, "vctrl": vctrl, "ring_edges": edges, "direction": direction,
-            "charge_gain": gain, "static_ps": static_ps}
+            "charge_gain": gain, "static_ps": static_ps, "buffer_ps": buffer_ps}
 
 
 def plot(path, edge_times, errors, figures, ratio):
@@ -317,7 +343,8 @@ def main(argv=None):
             f"charge gain {point['charge_gain']:.4f} fC/ps")
 
         # loop run with the reference advanced by the step
-        first_edge = point["ring_edges"][0] - (point["static_ps"] + STEP_PS) * 1e-12
+        first_edge = point["ring_edges"][0] - (
+            point["static_ps"] + STEP_PS + point["buffer_ps"]) * 1e-12
         stop = T_START + T_RUN
         wave = core.run("loop", core.deck(point["band"], first_edge, stop,
                                           start_v=point["vctrl"]))
@@ -325,11 +352,21 @@ def main(argv=None):
         figures = measure.measure_lock(data["time"], data["ref"], data["x1.ph0"],
                                        data["x1.ph180"], ratio=ratio, ref_hz=F_REF,
                                        threshold=vdd / 2, direction=point["direction"])
+        reference = measure.crossings(data["time"], data["ref"], vdd / 2, "rising", name="ref")
+        ring = measure.crossings(data["time"], data["x1.ph0"] - data["x1.ph180"], 0.0,
+                                 point["direction"], name="ph0 - ph180")
+        edge_times, errors = measure.phase_errors(reference, ring)
+        engaged = np.flatnonzero(edge_times >= T_START)
+        if engaged.size == 0:
+            raise BenchError("no reference edge after the detector was enabled")
     except (BenchError, measure.MeasurementError) as error:
         log(f"failed: {error}")
         return 1
 
+    # step figures count from the first sample with the detector enabled
     figures["settle_ns"] -= T_START * 1e9
+    figures["initial_error_ps"] = float(errors[engaged[0]])
+    figures["step_ps"] = figures["initial_error_ps"] - figures["final_error_ps"]
     figures["band"] = point["band"]
     figures["vctrl_lock_v"] = point["vctrl"]
     figures["lock_on_rising"] = int(point["direction"] == "rising")
@@ -338,11 +375,6 @@ def main(argv=None):
     figures["cpu_s"] = core.cpu_s
     figures["ngspice_runs"] = core.runs
     measure.print_figures(figures)
-
-    reference = measure.crossings(data["time"], data["ref"], vdd / 2, "rising", name="ref")
-    ring = measure.crossings(data["time"], data["x1.ph0"] - data["x1.ph180"], 0.0,
-                             point["direction"], name="ph0 - ph180")
-    edge_times, errors = measure.phase_errors(reference, ring)
     plot(args.plot or Path(folder) / "lock.png", edge_times, errors, figures, ratio)
     return 0
 

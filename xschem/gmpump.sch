@@ -4,324 +4,325 @@ K {}
 V {}
 S {}
 E {}
-T {Transconductance pump} -300 -120 0 0 0.5 0.5 {}
-C {iopin.sym} -300 0 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -300 40 0 0 {name=p2 lab=vss}
-C {ipin.sym} -300 80 0 0 {name=p3 lab=en}
-C {iopin.sym} -300 120 0 0 {name=p4 lab=ibias}
-C {ipin.sym} -300 160 0 0 {name=p5 lab=holdp}
-C {ipin.sym} -300 200 0 0 {name=p6 lab=holdn}
-C {ipin.sym} -300 240 0 0 {name=p7 lab=pulse}
-C {iopin.sym} -300 280 0 0 {name=p8 lab=vctrl}
-T {bias input} 40 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 660 200 0 0 {name=Menn L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 680 170 0 1 {name=l1 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 640 200 0 0 {name=l2 sig_type=std_logic lab=en}
-C {lab_pin.sym} 680 230 0 1 {name=l3 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 680 200 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {minimum size, static} 720 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1220 200 0 0 {name=Menp L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1240 170 0 1 {name=l5 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1200 200 0 0 {name=l6 sig_type=std_logic lab=en}
-C {lab_pin.sym} 1240 230 0 1 {name=l7 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 1240 200 0 1 {name=l8 sig_type=std_logic lab=vdd}
-T {minimum size, static} 1280 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1780 200 0 0 {name=Mdiode L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1800 170 0 1 {name=l9 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 1760 200 0 0 {name=l10 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 1800 230 0 1 {name=l11 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1800 200 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {takes the 10 uA bias, long for matching} 1840 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2340 200 0 0 {name=Mbgn L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2360 170 0 1 {name=l13 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 2320 200 0 0 {name=l14 sig_type=std_logic lab=en}
-C {lab_pin.sym} 2360 230 0 1 {name=l15 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 2360 200 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {connects the mirror while enabled} 2400 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2900 200 0 0 {name=Mbgp L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2920 170 0 1 {name=l17 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 2880 200 0 0 {name=l18 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 2920 230 0 1 {name=l19 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 2920 200 0 1 {name=l20 sig_type=std_logic lab=vdd}
-T {connects the mirror while enabled} 2960 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 460 0 0 {name=Mnb_off L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 430 0 1 {name=l21 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 80 460 0 0 {name=l22 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 120 490 0 1 {name=l23 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 120 460 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {holds the mirror off when disabled} 160 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 660 460 0 0 {name=Mnb L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 680 430 0 1 {name=l25 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 640 460 0 0 {name=l26 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 680 490 0 1 {name=l27 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 680 460 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {copies the bias to the pfet side} 720 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1220 460 0 0 {name=Mpb L=2 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1240 430 0 1 {name=l29 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1200 460 0 0 {name=l30 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 1240 490 0 1 {name=l31 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 1240 460 0 1 {name=l32 sig_type=std_logic lab=vdd}
-T {tail mirror unit, lvt for headroom} 1280 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1780 460 0 0 {name=Mpb_off L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1800 430 0 1 {name=l33 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1760 460 0 0 {name=l34 sig_type=std_logic lab=en}
-C {lab_pin.sym} 1800 490 0 1 {name=l35 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 1800 460 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {holds the tails off when disabled} 1840 440 0 0 0.2 0.2 {}
-T {degenerated pair} 2280 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 460 0 0 {name=Mtail1 L=2 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2920 430 0 1 {name=l37 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2880 460 0 0 {name=l38 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 2920 490 0 1 {name=l39 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 2920 460 0 1 {name=l40 sig_type=std_logic lab=vdd}
-T {10 uA tail} 2960 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 720 0 0 {name=Mtail2 L=2 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 120 690 0 1 {name=l41 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 80 720 0 0 {name=l42 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 120 750 0 1 {name=l43 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 120 720 0 1 {name=l44 sig_type=std_logic lab=vdd}
-T {10 uA tail} 160 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 660 720 0 0 {name=Rdegen W=0.35 L=57 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 660 690 0 1 {name=l45 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 660 750 0 1 {name=l46 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 640 720 0 0 {name=l47 sig_type=std_logic lab=vss}
-T {57 kOhm sets gm to 20 uS with the output mirrors, same material as the filter resistor} 700 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1220 720 0 0 {name=Min1 L=0.5 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1240 690 0 1 {name=l48 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 1200 720 0 0 {name=l49 sig_type=std_logic lab=holdp}
-C {lab_pin.sym} 1240 750 0 1 {name=l50 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 1240 720 0 1 {name=l51 sig_type=std_logic lab=s1}
-T {wide lvt with body on source for the 0.3 V input level, gm well above the resistor} 1280 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1780 720 0 0 {name=Min2 L=0.5 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1800 690 0 1 {name=l52 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 1760 720 0 0 {name=l53 sig_type=std_logic lab=holdn}
-C {lab_pin.sym} 1800 750 0 1 {name=l54 sig_type=std_logic lab=d2}
-C {lab_pin.sym} 1800 720 0 1 {name=l55 sig_type=std_logic lab=s2}
-T {wide lvt with body on source for the 0.3 V input level, gm well above the resistor} 1840 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2340 720 0 0 {name=Mld1 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2360 690 0 1 {name=l56 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 2320 720 0 0 {name=l57 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 2360 750 0 1 {name=l58 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2360 720 0 1 {name=l59 sig_type=std_logic lab=vss}
-T {low diode voltage keeps the input pair saturated} 2400 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2900 720 0 0 {name=Mld2 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2920 690 0 1 {name=l60 sig_type=std_logic lab=d2}
-C {lab_pin.sym} 2880 720 0 0 {name=l61 sig_type=std_logic lab=d2}
-C {lab_pin.sym} 2920 750 0 1 {name=l62 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2920 720 0 1 {name=l63 sig_type=std_logic lab=vss}
-T {low diode voltage keeps the input pair saturated} 2960 700 0 0 0.2 0.2 {}
-T {output mirrors} 40 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 980 0 0 {name=Mosnk L=0.5 W=1.85 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 680 950 0 1 {name=l64 sig_type=std_logic lab=on}
-C {lab_pin.sym} 640 980 0 0 {name=l65 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 680 1010 0 1 {name=l66 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 680 980 0 1 {name=l67 sig_type=std_logic lab=vss}
-T {sinks the holdp branch current, narrowed to cancel its higher drain voltage at 0.85 V} 720 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1220 980 0 0 {name=Mofold L=0.5 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1240 950 0 1 {name=l68 sig_type=std_logic lab=d3}
-C {lab_pin.sym} 1200 980 0 0 {name=l69 sig_type=std_logic lab=d2}
-C {lab_pin.sym} 1240 1010 0 1 {name=l70 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1240 980 0 1 {name=l71 sig_type=std_logic lab=vss}
-T {copies the holdn branch current} 1280 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1780 980 0 0 {name=Mpdiode L=0.3 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1800 950 0 1 {name=l72 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1760 980 0 0 {name=l73 sig_type=std_logic lab=d3}
-C {lab_pin.sym} 1800 1010 0 1 {name=l74 sig_type=std_logic lab=d3}
-C {lab_pin.sym} 1800 980 0 1 {name=l75 sig_type=std_logic lab=vdd}
-T {standard vt puts the fold drain near the diode voltage} 1840 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2340 980 0 0 {name=Mosrc L=0.3 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2360 950 0 1 {name=l76 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2320 980 0 0 {name=l77 sig_type=std_logic lab=d3}
-C {lab_pin.sym} 2360 1010 0 1 {name=l78 sig_type=std_logic lab=op}
-C {lab_pin.sym} 2360 980 0 1 {name=l79 sig_type=std_logic lab=vdd}
-T {sources the holdn branch current} 2400 960 0 0 0.2 0.2 {}
-T {steering} 2840 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1240 0 0 {name=Mpgna L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 1210 0 1 {name=l80 sig_type=std_logic lab=pulseb}
-C {lab_pin.sym} 80 1240 0 0 {name=l81 sig_type=std_logic lab=pulse}
-C {lab_pin.sym} 120 1270 0 1 {name=l82 sig_type=std_logic lab=Mpg_x}
-C {lab_pin.sym} 120 1240 0 1 {name=l83 sig_type=std_logic lab=vss}
-T {pump only while enabled} 160 1220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 660 1240 0 0 {name=Mpgnb L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 680 1210 0 1 {name=l84 sig_type=std_logic lab=Mpg_x}
-C {lab_pin.sym} 640 1240 0 0 {name=l85 sig_type=std_logic lab=en}
-C {lab_pin.sym} 680 1270 0 1 {name=l86 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 680 1240 0 1 {name=l87 sig_type=std_logic lab=vss}
-T {pump only while enabled} 720 1220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1220 1240 0 0 {name=Mpgpa L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1240 1210 0 1 {name=l88 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1200 1240 0 0 {name=l89 sig_type=std_logic lab=pulse}
-C {lab_pin.sym} 1240 1270 0 1 {name=l90 sig_type=std_logic lab=pulseb}
-C {lab_pin.sym} 1240 1240 0 1 {name=l91 sig_type=std_logic lab=vdd}
-T {pump only while enabled} 1280 1220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1780 1240 0 0 {name=Mpgpb L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1800 1210 0 1 {name=l92 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1760 1240 0 0 {name=l93 sig_type=std_logic lab=en}
-C {lab_pin.sym} 1800 1270 0 1 {name=l94 sig_type=std_logic lab=pulseb}
-C {lab_pin.sym} 1800 1240 0 1 {name=l95 sig_type=std_logic lab=vdd}
-T {pump only while enabled} 1840 1220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2340 1240 0 0 {name=Mpin L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2360 1210 0 1 {name=l96 sig_type=std_logic lab=pulsei}
-C {lab_pin.sym} 2320 1240 0 0 {name=l97 sig_type=std_logic lab=pulseb}
-C {lab_pin.sym} 2360 1270 0 1 {name=l98 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2360 1240 0 1 {name=l99 sig_type=std_logic lab=vss}
-T {minimum size} 2400 1220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2900 1240 0 0 {name=Mpip L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2920 1210 0 1 {name=l100 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2880 1240 0 0 {name=l101 sig_type=std_logic lab=pulseb}
-C {lab_pin.sym} 2920 1270 0 1 {name=l102 sig_type=std_logic lab=pulsei}
-C {lab_pin.sym} 2920 1240 0 1 {name=l103 sig_type=std_logic lab=vdd}
-T {minimum size} 2960 1220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 1500 0 0 {name=Msrc_on L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 1470 0 1 {name=l104 sig_type=std_logic lab=op}
-C {lab_pin.sym} 80 1500 0 0 {name=l105 sig_type=std_logic lab=pulseb}
-C {lab_pin.sym} 120 1530 0 1 {name=l106 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 120 1500 0 1 {name=l107 sig_type=std_logic lab=vdd}
-T {minimum size for low injection} 160 1480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 660 1500 0 0 {name=Msrc_dump L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 680 1470 0 1 {name=l108 sig_type=std_logic lab=op}
-C {lab_pin.sym} 640 1500 0 0 {name=l109 sig_type=std_logic lab=dumpp}
-C {lab_pin.sym} 680 1530 0 1 {name=l110 sig_type=std_logic lab=dump}
-C {lab_pin.sym} 680 1500 0 1 {name=l111 sig_type=std_logic lab=vdd}
-T {same as the vctrl switch} 720 1480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1220 1500 0 0 {name=Msnk_on L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1240 1470 0 1 {name=l112 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 1200 1500 0 0 {name=l113 sig_type=std_logic lab=pulsei}
-C {lab_pin.sym} 1240 1530 0 1 {name=l114 sig_type=std_logic lab=on}
-C {lab_pin.sym} 1240 1500 0 1 {name=l115 sig_type=std_logic lab=vss}
-T {minimum size for low injection} 1280 1480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1780 1500 0 0 {name=Msnk_dump L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1800 1470 0 1 {name=l116 sig_type=std_logic lab=dump}
-C {lab_pin.sym} 1760 1500 0 0 {name=l117 sig_type=std_logic lab=dumpn}
-C {lab_pin.sym} 1800 1530 0 1 {name=l118 sig_type=std_logic lab=on}
-C {lab_pin.sym} 1800 1500 0 1 {name=l119 sig_type=std_logic lab=vss}
-T {same as the vctrl switch} 1840 1480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2340 1500 0 0 {name=Mdgna L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2360 1470 0 1 {name=l120 sig_type=std_logic lab=dumpp}
-C {lab_pin.sym} 2320 1500 0 0 {name=l121 sig_type=std_logic lab=pulseb}
-C {lab_pin.sym} 2360 1530 0 1 {name=l122 sig_type=std_logic lab=Mdg_x}
-C {lab_pin.sym} 2360 1500 0 1 {name=l123 sig_type=std_logic lab=vss}
-T {opens the dump switches when disabled} 2400 1480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2900 1500 0 0 {name=Mdgnb L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2920 1470 0 1 {name=l124 sig_type=std_logic lab=Mdg_x}
-C {lab_pin.sym} 2880 1500 0 0 {name=l125 sig_type=std_logic lab=en}
-C {lab_pin.sym} 2920 1530 0 1 {name=l126 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2920 1500 0 1 {name=l127 sig_type=std_logic lab=vss}
-T {opens the dump switches when disabled} 2960 1480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 1760 0 0 {name=Mdgpa L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 1730 0 1 {name=l128 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 80 1760 0 0 {name=l129 sig_type=std_logic lab=pulseb}
-C {lab_pin.sym} 120 1790 0 1 {name=l130 sig_type=std_logic lab=dumpp}
-C {lab_pin.sym} 120 1760 0 1 {name=l131 sig_type=std_logic lab=vdd}
-T {opens the dump switches when disabled} 160 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 660 1760 0 0 {name=Mdgpb L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 680 1730 0 1 {name=l132 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 640 1760 0 0 {name=l133 sig_type=std_logic lab=en}
-C {lab_pin.sym} 680 1790 0 1 {name=l134 sig_type=std_logic lab=dumpp}
-C {lab_pin.sym} 680 1760 0 1 {name=l135 sig_type=std_logic lab=vdd}
-T {opens the dump switches when disabled} 720 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1220 1760 0 0 {name=Mdin L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1240 1730 0 1 {name=l136 sig_type=std_logic lab=dumpn}
-C {lab_pin.sym} 1200 1760 0 0 {name=l137 sig_type=std_logic lab=dumpp}
-C {lab_pin.sym} 1240 1790 0 1 {name=l138 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1240 1760 0 1 {name=l139 sig_type=std_logic lab=vss}
-T {minimum size} 1280 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1780 1760 0 0 {name=Mdip L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1800 1730 0 1 {name=l140 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1760 1760 0 0 {name=l141 sig_type=std_logic lab=dumpp}
-C {lab_pin.sym} 1800 1790 0 1 {name=l142 sig_type=std_logic lab=dumpn}
-C {lab_pin.sym} 1800 1760 0 1 {name=l143 sig_type=std_logic lab=vdd}
-T {minimum size} 1840 1740 0 0 0.2 0.2 {}
-T {disabled output} 2280 1720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2900 1760 0 0 {name=Mop_off L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2920 1730 0 1 {name=l144 sig_type=std_logic lab=op}
-C {lab_pin.sym} 2880 1760 0 0 {name=l145 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 2920 1790 0 1 {name=l146 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2920 1760 0 1 {name=l147 sig_type=std_logic lab=vss}
-T {pulls the source branch low so its vctrl switch is reverse biased} 2960 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 2020 0 0 {name=Mon_off L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 1990 0 1 {name=l148 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 80 2020 0 0 {name=l149 sig_type=std_logic lab=en}
-C {lab_pin.sym} 120 2050 0 1 {name=l150 sig_type=std_logic lab=on}
-C {lab_pin.sym} 120 2020 0 1 {name=l151 sig_type=std_logic lab=vdd}
-T {pulls the sink branch high so its vctrl switch is reverse biased} 160 2000 0 0 0.2 0.2 {}
-T {dump level} 600 1980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1220 2020 0 0 {name=Mdump_en L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1240 1990 0 1 {name=l152 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1200 2020 0 0 {name=l153 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 1240 2050 0 1 {name=l154 sig_type=std_logic lab=dtop}
-C {lab_pin.sym} 1240 2020 0 1 {name=l155 sig_type=std_logic lab=vdd}
-T {turns the divider off when disabled} 1280 2000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1780 2020 0 0 {name=Rdump_top W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1780 1990 0 1 {name=l156 sig_type=std_logic lab=dtop}
-C {lab_pin.sym} 1780 2050 0 1 {name=l157 sig_type=std_logic lab=dump}
-C {lab_pin.sym} 1760 2020 0 0 {name=l158 sig_type=std_logic lab=vss}
-T {100 kOhm each side, mid supply near the lock point of vctrl} 1820 2000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2340 2020 0 0 {name=Rdump_bot W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2340 1990 0 1 {name=l159 sig_type=std_logic lab=dump}
-C {lab_pin.sym} 2340 2050 0 1 {name=l160 sig_type=std_logic lab=dbot}
-C {lab_pin.sym} 2320 2020 0 0 {name=l161 sig_type=std_logic lab=vss}
-T {100 kOhm each side, mid supply near the lock point of vctrl} 2380 2000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2900 2020 0 0 {name=Mdump_off L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2920 1990 0 1 {name=l162 sig_type=std_logic lab=dbot}
-C {lab_pin.sym} 2880 2020 0 0 {name=l163 sig_type=std_logic lab=en}
-C {lab_pin.sym} 2920 2050 0 1 {name=l164 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2920 2020 0 1 {name=l165 sig_type=std_logic lab=vss}
-T {turns the divider off when disabled} 2960 2000 0 0 0.2 0.2 {}
-T {wire loads} 40 2240 0 0 0.2 0.2 {}
-C {capa.sym} 660 2280 0 0 {name=Cw_nb value=3f}
-C {lab_pin.sym} 660 2250 0 1 {name=l166 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 660 2310 0 1 {name=l167 sig_type=std_logic lab=vss}
-T {wire estimate} 700 2260 0 0 0.2 0.2 {}
-C {capa.sym} 1220 2280 0 0 {name=Cw_pb value=3f}
-C {lab_pin.sym} 1220 2250 0 1 {name=l168 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 1220 2310 0 1 {name=l169 sig_type=std_logic lab=vss}
-T {wire estimate} 1260 2260 0 0 0.2 0.2 {}
-C {capa.sym} 1780 2280 0 0 {name=Cw_s1 value=2f}
-C {lab_pin.sym} 1780 2250 0 1 {name=l170 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 1780 2310 0 1 {name=l171 sig_type=std_logic lab=vss}
-T {wire estimate} 1820 2260 0 0 0.2 0.2 {}
-C {capa.sym} 2340 2280 0 0 {name=Cw_s2 value=2f}
-C {lab_pin.sym} 2340 2250 0 1 {name=l172 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 2340 2310 0 1 {name=l173 sig_type=std_logic lab=vss}
-T {wire estimate} 2380 2260 0 0 0.2 0.2 {}
-C {capa.sym} 2900 2280 0 0 {name=Cw_d1 value=2f}
-C {lab_pin.sym} 2900 2250 0 1 {name=l174 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 2900 2310 0 1 {name=l175 sig_type=std_logic lab=vss}
-T {wire estimate} 2940 2260 0 0 0.2 0.2 {}
-C {capa.sym} 100 2540 0 0 {name=Cw_d2 value=2f}
-C {lab_pin.sym} 100 2510 0 1 {name=l176 sig_type=std_logic lab=d2}
-C {lab_pin.sym} 100 2570 0 1 {name=l177 sig_type=std_logic lab=vss}
-T {wire estimate} 140 2520 0 0 0.2 0.2 {}
-C {capa.sym} 660 2540 0 0 {name=Cw_d3 value=2f}
-C {lab_pin.sym} 660 2510 0 1 {name=l178 sig_type=std_logic lab=d3}
-C {lab_pin.sym} 660 2570 0 1 {name=l179 sig_type=std_logic lab=vss}
-T {wire estimate} 700 2520 0 0 0.2 0.2 {}
-C {capa.sym} 1220 2540 0 0 {name=Cw_op value=2f}
-C {lab_pin.sym} 1220 2510 0 1 {name=l180 sig_type=std_logic lab=op}
-C {lab_pin.sym} 1220 2570 0 1 {name=l181 sig_type=std_logic lab=vss}
-T {wire estimate} 1260 2520 0 0 0.2 0.2 {}
-C {capa.sym} 1780 2540 0 0 {name=Cw_on value=2f}
-C {lab_pin.sym} 1780 2510 0 1 {name=l182 sig_type=std_logic lab=on}
-C {lab_pin.sym} 1780 2570 0 1 {name=l183 sig_type=std_logic lab=vss}
-T {wire estimate} 1820 2520 0 0 0.2 0.2 {}
-C {capa.sym} 2340 2540 0 0 {name=Cw_dump value=3f}
-C {lab_pin.sym} 2340 2510 0 1 {name=l184 sig_type=std_logic lab=dump}
-C {lab_pin.sym} 2340 2570 0 1 {name=l185 sig_type=std_logic lab=vss}
-T {wire estimate} 2380 2520 0 0 0.2 0.2 {}
-C {capa.sym} 2900 2540 0 0 {name=Cw_pulseb value=2f}
-C {lab_pin.sym} 2900 2510 0 1 {name=l186 sig_type=std_logic lab=pulseb}
-C {lab_pin.sym} 2900 2570 0 1 {name=l187 sig_type=std_logic lab=vss}
-T {wire estimate} 2940 2520 0 0 0.2 0.2 {}
-C {capa.sym} 100 2800 0 0 {name=Cw_pulsei value=2f}
-C {lab_pin.sym} 100 2770 0 1 {name=l188 sig_type=std_logic lab=pulsei}
-C {lab_pin.sym} 100 2830 0 1 {name=l189 sig_type=std_logic lab=vss}
-T {wire estimate} 140 2780 0 0 0.2 0.2 {}
-C {capa.sym} 660 2800 0 0 {name=Cw_dumpp value=2f}
-C {lab_pin.sym} 660 2770 0 1 {name=l190 sig_type=std_logic lab=dumpp}
-C {lab_pin.sym} 660 2830 0 1 {name=l191 sig_type=std_logic lab=vss}
-T {wire estimate} 700 2780 0 0 0.2 0.2 {}
-C {capa.sym} 1220 2800 0 0 {name=Cw_dumpn value=2f}
-C {lab_pin.sym} 1220 2770 0 1 {name=l192 sig_type=std_logic lab=dumpn}
-C {lab_pin.sym} 1220 2830 0 1 {name=l193 sig_type=std_logic lab=vss}
-T {wire estimate} 1260 2780 0 0 0.2 0.2 {}
+T {Transconductance pump} -400 -520 0 0 0.6 0.6 {}
+T {Drawn by xschem/draw/gmpump.py; edit the script, not this file} -400 -460 0 0 0.3 0.3 {}
+C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -400 -360 0 0 {name=p2 lab=vss}
+C {ipin.sym} -400 -320 0 0 {name=p3 lab=en}
+C {iopin.sym} -400 -280 0 0 {name=p4 lab=ibias}
+C {ipin.sym} -400 -240 0 0 {name=p5 lab=holdp}
+C {ipin.sym} -400 -200 0 0 {name=p6 lab=holdn}
+C {ipin.sym} -400 -160 0 0 {name=p7 lab=pulse}
+C {iopin.sym} -400 -120 0 0 {name=p8 lab=vctrl}
+T {bias input} 0 -60 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=Menn L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 230 0 1 {name=l1 lab=enb}
+C {lab_pin.sym} -20 260 0 0 {name=l2 lab=en}
+C {lab_pin.sym} 20 290 0 1 {name=l3 lab=vss}
+C {lab_pin.sym} 20 260 0 1 {name=l4 lab=vss}
+T {minimum size, static} 60 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 260 0 0 {name=Menp L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 290 0 1 {name=l5 lab=enb}
+C {lab_pin.sym} 400 260 0 0 {name=l6 lab=en}
+C {lab_pin.sym} 440 230 0 1 {name=l7 lab=vdd}
+C {lab_pin.sym} 440 260 0 1 {name=l8 lab=vdd}
+T {minimum size, static} 480 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 260 0 0 {name=Mdiode L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 230 0 1 {name=l9 lab=ibias}
+C {lab_pin.sym} 820 260 0 0 {name=l10 lab=ibias}
+C {lab_pin.sym} 860 290 0 1 {name=l11 lab=vss}
+C {lab_pin.sym} 860 260 0 1 {name=l12 lab=vss}
+T {takes the 10 uA bias, long for matching} 900 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 260 0 0 {name=Mbgn L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 230 0 1 {name=l13 lab=nb}
+C {lab_pin.sym} 1240 260 0 0 {name=l14 lab=en}
+C {lab_pin.sym} 1280 290 0 1 {name=l15 lab=ibias}
+C {lab_pin.sym} 1280 260 0 1 {name=l16 lab=vss}
+T {connects the mirror while enabled} 1320 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 260 0 0 {name=Mbgp L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 290 0 1 {name=l17 lab=nb}
+C {lab_pin.sym} 1660 260 0 0 {name=l18 lab=enb}
+C {lab_pin.sym} 1700 230 0 1 {name=l19 lab=ibias}
+C {lab_pin.sym} 1700 260 0 1 {name=l20 lab=vdd}
+T {connects the mirror while enabled} 1740 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=Mnb_off L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 490 0 1 {name=l21 lab=nb}
+C {lab_pin.sym} -20 520 0 0 {name=l22 lab=enb}
+C {lab_pin.sym} 20 550 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} 20 520 0 1 {name=l24 lab=vss}
+T {holds the mirror off when disabled} 60 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 520 0 0 {name=Mnb L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 490 0 1 {name=l25 lab=pb}
+C {lab_pin.sym} 400 520 0 0 {name=l26 lab=nb}
+C {lab_pin.sym} 440 550 0 1 {name=l27 lab=vss}
+C {lab_pin.sym} 440 520 0 1 {name=l28 lab=vss}
+T {copies the bias to the pfet side} 480 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 520 0 0 {name=Mpb L=2 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 860 550 0 1 {name=l29 lab=pb}
+C {lab_pin.sym} 820 520 0 0 {name=l30 lab=pb}
+C {lab_pin.sym} 860 490 0 1 {name=l31 lab=vdd}
+C {lab_pin.sym} 860 520 0 1 {name=l32 lab=vdd}
+T {tail mirror unit, lvt for headroom} 900 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 520 0 0 {name=Mpb_off L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 550 0 1 {name=l33 lab=pb}
+C {lab_pin.sym} 1240 520 0 0 {name=l34 lab=en}
+C {lab_pin.sym} 1280 490 0 1 {name=l35 lab=vdd}
+C {lab_pin.sym} 1280 520 0 1 {name=l36 lab=vdd}
+T {holds the tails off when disabled} 1320 560 0 0 0.2 0.2 {}
+T {degenerated pair} 0 720 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1040 0 0 {name=Mtail1 L=2 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1070 0 1 {name=l37 lab=s1}
+C {lab_pin.sym} -20 1040 0 0 {name=l38 lab=pb}
+C {lab_pin.sym} 20 1010 0 1 {name=l39 lab=vdd}
+C {lab_pin.sym} 20 1040 0 1 {name=l40 lab=vdd}
+T {10 uA tail} 60 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 1040 0 0 {name=Mtail2 L=2 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 440 1070 0 1 {name=l41 lab=s2}
+C {lab_pin.sym} 400 1040 0 0 {name=l42 lab=pb}
+C {lab_pin.sym} 440 1010 0 1 {name=l43 lab=vdd}
+C {lab_pin.sym} 440 1040 0 1 {name=l44 lab=vdd}
+T {10 uA tail} 480 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 840 1040 0 0 {name=Rdegen W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 840 1010 0 0 {name=l45 lab=s1}
+C {lab_pin.sym} 840 1070 0 0 {name=l46 lab=s2}
+C {lab_pin.sym} 820 1040 0 0 {name=l47 lab=vss}
+T {50 kOhm sets gm to 20 uS with the output mirrors, same material as the filter resistor} 880 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 1040 0 0 {name=Min1 L=0.5 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1280 1070 0 1 {name=l48 lab=d1}
+C {lab_pin.sym} 1240 1040 0 0 {name=l49 lab=holdp}
+C {lab_pin.sym} 1280 1010 0 1 {name=l50 lab=s1}
+C {lab_pin.sym} 1280 1040 0 1 {name=l51 lab=s1}
+T {wide lvt with body on source for the 0.3 V input level, gm well above the resistor} 1320 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 1040 0 0 {name=Min2 L=0.5 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1700 1070 0 1 {name=l52 lab=d2}
+C {lab_pin.sym} 1660 1040 0 0 {name=l53 lab=holdn}
+C {lab_pin.sym} 1700 1010 0 1 {name=l54 lab=s2}
+C {lab_pin.sym} 1700 1040 0 1 {name=l55 lab=s2}
+T {wide lvt with body on source for the 0.3 V input level, gm well above the resistor} 1740 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1300 0 0 {name=Mld1 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1270 0 1 {name=l56 lab=d1}
+C {lab_pin.sym} -20 1300 0 0 {name=l57 lab=d1}
+C {lab_pin.sym} 20 1330 0 1 {name=l58 lab=vss}
+C {lab_pin.sym} 20 1300 0 1 {name=l59 lab=vss}
+T {low diode voltage keeps the input pair saturated} 60 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 1300 0 0 {name=Mld2 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 440 1270 0 1 {name=l60 lab=d2}
+C {lab_pin.sym} 400 1300 0 0 {name=l61 lab=d2}
+C {lab_pin.sym} 440 1330 0 1 {name=l62 lab=vss}
+C {lab_pin.sym} 440 1300 0 1 {name=l63 lab=vss}
+T {low diode voltage keeps the input pair saturated} 480 1340 0 0 0.2 0.2 {}
+T {output mirrors} 0 1500 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1820 0 0 {name=Mosnk L=0.5 W=1.85 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1790 0 1 {name=l64 lab=on}
+C {lab_pin.sym} -20 1820 0 0 {name=l65 lab=d1}
+C {lab_pin.sym} 20 1850 0 1 {name=l66 lab=vss}
+C {lab_pin.sym} 20 1820 0 1 {name=l67 lab=vss}
+T {sinks the holdp branch current, narrowed to cancel its higher drain voltage at 0.85 V} 60 1860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 1820 0 0 {name=Mofold L=0.5 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 440 1790 0 1 {name=l68 lab=d3}
+C {lab_pin.sym} 400 1820 0 0 {name=l69 lab=d2}
+C {lab_pin.sym} 440 1850 0 1 {name=l70 lab=vss}
+C {lab_pin.sym} 440 1820 0 1 {name=l71 lab=vss}
+T {copies the holdn branch current} 480 1860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 1820 0 0 {name=Mpdiode L=0.3 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 1850 0 1 {name=l72 lab=d3}
+C {lab_pin.sym} 820 1820 0 0 {name=l73 lab=d3}
+C {lab_pin.sym} 860 1790 0 1 {name=l74 lab=vdd}
+C {lab_pin.sym} 860 1820 0 1 {name=l75 lab=vdd}
+T {standard vt puts the fold drain near the diode voltage} 900 1860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 1820 0 0 {name=Mosrc L=0.3 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 1850 0 1 {name=l76 lab=op}
+C {lab_pin.sym} 1240 1820 0 0 {name=l77 lab=d3}
+C {lab_pin.sym} 1280 1790 0 1 {name=l78 lab=vdd}
+C {lab_pin.sym} 1280 1820 0 1 {name=l79 lab=vdd}
+T {sources the holdn branch current} 1320 1860 0 0 0.2 0.2 {}
+T {steering} 0 2020 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2340 0 0 {name=Mpgna L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2310 0 1 {name=l80 lab=pulseb}
+C {lab_pin.sym} -20 2340 0 0 {name=l81 lab=pulse}
+C {lab_pin.sym} 20 2370 0 1 {name=l82 lab=Mpg_x}
+C {lab_pin.sym} 20 2340 0 1 {name=l83 lab=vss}
+T {pump only while enabled} 60 2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 2340 0 0 {name=Mpgnb L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 2310 0 1 {name=l84 lab=Mpg_x}
+C {lab_pin.sym} 400 2340 0 0 {name=l85 lab=en}
+C {lab_pin.sym} 440 2370 0 1 {name=l86 lab=vss}
+C {lab_pin.sym} 440 2340 0 1 {name=l87 lab=vss}
+T {pump only while enabled} 480 2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 2340 0 0 {name=Mpgpa L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 2370 0 1 {name=l88 lab=pulseb}
+C {lab_pin.sym} 820 2340 0 0 {name=l89 lab=pulse}
+C {lab_pin.sym} 860 2310 0 1 {name=l90 lab=vdd}
+C {lab_pin.sym} 860 2340 0 1 {name=l91 lab=vdd}
+T {pump only while enabled} 900 2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 2340 0 0 {name=Mpgpb L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 2370 0 1 {name=l92 lab=pulseb}
+C {lab_pin.sym} 1240 2340 0 0 {name=l93 lab=en}
+C {lab_pin.sym} 1280 2310 0 1 {name=l94 lab=vdd}
+C {lab_pin.sym} 1280 2340 0 1 {name=l95 lab=vdd}
+T {pump only while enabled} 1320 2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 2340 0 0 {name=Mpin L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 2310 0 1 {name=l96 lab=pulsei}
+C {lab_pin.sym} 1660 2340 0 0 {name=l97 lab=pulseb}
+C {lab_pin.sym} 1700 2370 0 1 {name=l98 lab=vss}
+C {lab_pin.sym} 1700 2340 0 1 {name=l99 lab=vss}
+T {minimum size} 1740 2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2600 0 0 {name=Mpip L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2630 0 1 {name=l100 lab=pulsei}
+C {lab_pin.sym} -20 2600 0 0 {name=l101 lab=pulseb}
+C {lab_pin.sym} 20 2570 0 1 {name=l102 lab=vdd}
+C {lab_pin.sym} 20 2600 0 1 {name=l103 lab=vdd}
+T {minimum size} 60 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 2600 0 0 {name=Msrc_on L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 2630 0 1 {name=l104 lab=vctrl}
+C {lab_pin.sym} 400 2600 0 0 {name=l105 lab=pulseb}
+C {lab_pin.sym} 440 2570 0 1 {name=l106 lab=op}
+C {lab_pin.sym} 440 2600 0 1 {name=l107 lab=vdd}
+T {minimum size for low injection} 480 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 2600 0 0 {name=Msrc_dump L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 2630 0 1 {name=l108 lab=dump}
+C {lab_pin.sym} 820 2600 0 0 {name=l109 lab=dumpp}
+C {lab_pin.sym} 860 2570 0 1 {name=l110 lab=op}
+C {lab_pin.sym} 860 2600 0 1 {name=l111 lab=vdd}
+T {same as the vctrl switch} 900 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 2600 0 0 {name=Msnk_on L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 2570 0 1 {name=l112 lab=vctrl}
+C {lab_pin.sym} 1240 2600 0 0 {name=l113 lab=pulsei}
+C {lab_pin.sym} 1280 2630 0 1 {name=l114 lab=on}
+C {lab_pin.sym} 1280 2600 0 1 {name=l115 lab=vss}
+T {minimum size for low injection} 1320 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 2600 0 0 {name=Msnk_dump L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 2570 0 1 {name=l116 lab=dump}
+C {lab_pin.sym} 1660 2600 0 0 {name=l117 lab=dumpn}
+C {lab_pin.sym} 1700 2630 0 1 {name=l118 lab=on}
+C {lab_pin.sym} 1700 2600 0 1 {name=l119 lab=vss}
+T {same as the vctrl switch} 1740 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2860 0 0 {name=Mdgna L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2830 0 1 {name=l120 lab=dumpp}
+C {lab_pin.sym} -20 2860 0 0 {name=l121 lab=pulseb}
+C {lab_pin.sym} 20 2890 0 1 {name=l122 lab=Mdg_x}
+C {lab_pin.sym} 20 2860 0 1 {name=l123 lab=vss}
+T {opens the dump switches when disabled} 60 2900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 2860 0 0 {name=Mdgnb L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 2830 0 1 {name=l124 lab=Mdg_x}
+C {lab_pin.sym} 400 2860 0 0 {name=l125 lab=en}
+C {lab_pin.sym} 440 2890 0 1 {name=l126 lab=vss}
+C {lab_pin.sym} 440 2860 0 1 {name=l127 lab=vss}
+T {opens the dump switches when disabled} 480 2900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 2860 0 0 {name=Mdgpa L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 2890 0 1 {name=l128 lab=dumpp}
+C {lab_pin.sym} 820 2860 0 0 {name=l129 lab=pulseb}
+C {lab_pin.sym} 860 2830 0 1 {name=l130 lab=vdd}
+C {lab_pin.sym} 860 2860 0 1 {name=l131 lab=vdd}
+T {opens the dump switches when disabled} 900 2900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 2860 0 0 {name=Mdgpb L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 2890 0 1 {name=l132 lab=dumpp}
+C {lab_pin.sym} 1240 2860 0 0 {name=l133 lab=en}
+C {lab_pin.sym} 1280 2830 0 1 {name=l134 lab=vdd}
+C {lab_pin.sym} 1280 2860 0 1 {name=l135 lab=vdd}
+T {opens the dump switches when disabled} 1320 2900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 2860 0 0 {name=Mdin L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 2830 0 1 {name=l136 lab=dumpn}
+C {lab_pin.sym} 1660 2860 0 0 {name=l137 lab=dumpp}
+C {lab_pin.sym} 1700 2890 0 1 {name=l138 lab=vss}
+C {lab_pin.sym} 1700 2860 0 1 {name=l139 lab=vss}
+T {minimum size} 1740 2900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3120 0 0 {name=Mdip L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 3150 0 1 {name=l140 lab=dumpn}
+C {lab_pin.sym} -20 3120 0 0 {name=l141 lab=dumpp}
+C {lab_pin.sym} 20 3090 0 1 {name=l142 lab=vdd}
+C {lab_pin.sym} 20 3120 0 1 {name=l143 lab=vdd}
+T {minimum size} 60 3160 0 0 0.2 0.2 {}
+T {disabled output} 0 3320 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3640 0 0 {name=Mop_off L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 3610 0 1 {name=l144 lab=op}
+C {lab_pin.sym} -20 3640 0 0 {name=l145 lab=enb}
+C {lab_pin.sym} 20 3670 0 1 {name=l146 lab=vss}
+C {lab_pin.sym} 20 3640 0 1 {name=l147 lab=vss}
+T {pulls the source branch low so its vctrl switch is reverse biased} 60 3680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 3640 0 0 {name=Mon_off L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 3670 0 1 {name=l148 lab=on}
+C {lab_pin.sym} 400 3640 0 0 {name=l149 lab=en}
+C {lab_pin.sym} 440 3610 0 1 {name=l150 lab=vdd}
+C {lab_pin.sym} 440 3640 0 1 {name=l151 lab=vdd}
+T {pulls the sink branch high so its vctrl switch is reverse biased} 480 3680 0 0 0.2 0.2 {}
+T {dump level} 0 3840 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 4160 0 0 {name=Mdump_en L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 4190 0 1 {name=l152 lab=dtop}
+C {lab_pin.sym} -20 4160 0 0 {name=l153 lab=enb}
+C {lab_pin.sym} 20 4130 0 1 {name=l154 lab=vdd}
+C {lab_pin.sym} 20 4160 0 1 {name=l155 lab=vdd}
+T {turns the divider off when disabled} 60 4200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 420 4160 0 0 {name=Rdump_top W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 420 4130 0 0 {name=l156 lab=dtop}
+C {lab_pin.sym} 420 4190 0 0 {name=l157 lab=dump}
+C {lab_pin.sym} 400 4160 0 0 {name=l158 lab=vss}
+T {100 kOhm each side, mid supply near the lock point of vctrl} 460 4200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 840 4160 0 0 {name=Rdump_bot W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 840 4130 0 0 {name=l159 lab=dump}
+C {lab_pin.sym} 840 4190 0 0 {name=l160 lab=dbot}
+C {lab_pin.sym} 820 4160 0 0 {name=l161 lab=vss}
+T {100 kOhm each side, mid supply near the lock point of vctrl} 880 4200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 4160 0 0 {name=Mdump_off L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 4130 0 1 {name=l162 lab=dbot}
+C {lab_pin.sym} 1240 4160 0 0 {name=l163 lab=en}
+C {lab_pin.sym} 1280 4190 0 1 {name=l164 lab=vss}
+C {lab_pin.sym} 1280 4160 0 1 {name=l165 lab=vss}
+T {turns the divider off when disabled} 1320 4200 0 0 0.2 0.2 {}
+T {wire loads} 0 4360 0 0 0.4 0.4 {}
+C {capa.sym} 0 4680 0 0 {name=Cw_nb m=1 value=3f}
+C {lab_pin.sym} 0 4650 0 0 {name=l166 lab=nb}
+C {lab_pin.sym} 0 4710 0 0 {name=l167 lab=vss}
+T {wire estimate} 40 4720 0 0 0.2 0.2 {}
+C {capa.sym} 420 4680 0 0 {name=Cw_pb m=1 value=3f}
+C {lab_pin.sym} 420 4650 0 0 {name=l168 lab=pb}
+C {lab_pin.sym} 420 4710 0 0 {name=l169 lab=vss}
+T {wire estimate} 460 4720 0 0 0.2 0.2 {}
+C {capa.sym} 840 4680 0 0 {name=Cw_s1 m=1 value=2f}
+C {lab_pin.sym} 840 4650 0 0 {name=l170 lab=s1}
+C {lab_pin.sym} 840 4710 0 0 {name=l171 lab=vss}
+T {wire estimate} 880 4720 0 0 0.2 0.2 {}
+C {capa.sym} 1260 4680 0 0 {name=Cw_s2 m=1 value=2f}
+C {lab_pin.sym} 1260 4650 0 0 {name=l172 lab=s2}
+C {lab_pin.sym} 1260 4710 0 0 {name=l173 lab=vss}
+T {wire estimate} 1300 4720 0 0 0.2 0.2 {}
+C {capa.sym} 1680 4680 0 0 {name=Cw_d1 m=1 value=2f}
+C {lab_pin.sym} 1680 4650 0 0 {name=l174 lab=d1}
+C {lab_pin.sym} 1680 4710 0 0 {name=l175 lab=vss}
+T {wire estimate} 1720 4720 0 0 0.2 0.2 {}
+C {capa.sym} 0 4940 0 0 {name=Cw_d2 m=1 value=2f}
+C {lab_pin.sym} 0 4910 0 0 {name=l176 lab=d2}
+C {lab_pin.sym} 0 4970 0 0 {name=l177 lab=vss}
+T {wire estimate} 40 4980 0 0 0.2 0.2 {}
+C {capa.sym} 420 4940 0 0 {name=Cw_d3 m=1 value=2f}
+C {lab_pin.sym} 420 4910 0 0 {name=l178 lab=d3}
+C {lab_pin.sym} 420 4970 0 0 {name=l179 lab=vss}
+T {wire estimate} 460 4980 0 0 0.2 0.2 {}
+C {capa.sym} 840 4940 0 0 {name=Cw_op m=1 value=2f}
+C {lab_pin.sym} 840 4910 0 0 {name=l180 lab=op}
+C {lab_pin.sym} 840 4970 0 0 {name=l181 lab=vss}
+T {wire estimate} 880 4980 0 0 0.2 0.2 {}
+C {capa.sym} 1260 4940 0 0 {name=Cw_on m=1 value=2f}
+C {lab_pin.sym} 1260 4910 0 0 {name=l182 lab=on}
+C {lab_pin.sym} 1260 4970 0 0 {name=l183 lab=vss}
+T {wire estimate} 1300 4980 0 0 0.2 0.2 {}
+C {capa.sym} 1680 4940 0 0 {name=Cw_dump m=1 value=3f}
+C {lab_pin.sym} 1680 4910 0 0 {name=l184 lab=dump}
+C {lab_pin.sym} 1680 4970 0 0 {name=l185 lab=vss}
+T {wire estimate} 1720 4980 0 0 0.2 0.2 {}
+C {capa.sym} 0 5200 0 0 {name=Cw_pulseb m=1 value=2f}
+C {lab_pin.sym} 0 5170 0 0 {name=l186 lab=pulseb}
+C {lab_pin.sym} 0 5230 0 0 {name=l187 lab=vss}
+T {wire estimate} 40 5240 0 0 0.2 0.2 {}
+C {capa.sym} 420 5200 0 0 {name=Cw_pulsei m=1 value=2f}
+C {lab_pin.sym} 420 5170 0 0 {name=l188 lab=pulsei}
+C {lab_pin.sym} 420 5230 0 0 {name=l189 lab=vss}
+T {wire estimate} 460 5240 0 0 0.2 0.2 {}
+C {capa.sym} 840 5200 0 0 {name=Cw_dumpp m=1 value=2f}
+C {lab_pin.sym} 840 5170 0 0 {name=l190 lab=dumpp}
+C {lab_pin.sym} 840 5230 0 0 {name=l191 lab=vss}
+T {wire estimate} 880 5240 0 0 0.2 0.2 {}
+C {capa.sym} 1260 5200 0 0 {name=Cw_dumpn m=1 value=2f}
+C {lab_pin.sym} 1260 5170 0 0 {name=l192 lab=dumpn}
+C {lab_pin.sym} 1260 5230 0 0 {name=l193 lab=vss}
+T {wire estimate} 1300 5240 0 0 0.2 0.2 {}

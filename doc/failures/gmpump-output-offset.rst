@@ -18,7 +18,8 @@ percent over the source. The output resistance of both mirrors, about
 Fix
 ---
 The sink output device was narrowed from 2 um to 1.85 um, which balances the
-two currents at 0.85 V. The same run gives -0.42 fC at 0.85 V, +1.7 fC at
-0.5 V and -2.0 fC at 1.2 V. The window ends still exceed 1 fC, worth about
-20 ps of static phase. Cascoded mirrors would cut this, at the cost of the
-0.5 V end of the window.
+two currents near 0.85 V. With the final pump and 10 uA of bias the same run
+gives -0.08 fC at 0.85 V, +2.9 fC at 0.5 V and -1.8 fC at 1.2 V at
+tt_1v80_27C, and +0.24, +2.7 and -2.0 fC at ss_1v71_105C. The window ends
+still exceed 1 fC, worth up to 30 ps of static phase at 0.5 V. Cascoded mirrors would cut this, at the cost of
+the 0.5 V end of the window.

@@ -16,6 +16,8 @@ volt, and the diode nodes then recovered with a time constant near 1 ns.
 
 Fix
 ---
-The loads and mirrors are W = 2 um, L = 0.5 um lvt, which cuts the node
-capacitance by eight and keeps the diode voltage low enough for the input pair.
-The pump current now settles before the pulse is 0.3 ns old.
+The loads and mirrors are W = 2 um, L = 0.5 um lvt and the folding pfet pair
+W = 0.84 um, L = 0.3 um, which cuts the node capacitance several times and keeps
+the diode voltage low enough for the input pair. The pump current now reaches
+90 % of its final value about 0.7 ns into the 2 ns pulse. The remaining loss is
+part of the measured charge gain, and the degeneration resistor was set with it.

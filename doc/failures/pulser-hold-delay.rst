@@ -20,5 +20,5 @@ Fix
 The ramp cells park their node high through their own enable devices, which
 removed both enable gates and the inverter before the ramp, the ramp current was
 raised to eleven units, and the switch drivers were enlarged. samp now falls
-328 ps after the reference edge at typical, and the tap path got two more
+340 ps after the reference edge at typical, and the tap path got two more
 inverters so that both paths hold the same number of gates.

@@ -1,8 +1,9 @@
 """Schematic drawing library for the xschem blocks.
 
-Writes xschem schematics as text: kit devices, wire-load estimates and kit
-standard cells, each with a lab_pin exactly on every pin, so no wires are
-needed. Devices go where `at=(x, y)` says, or else on the next slot of a grid.
+Writes xschem schematics as text: kit devices, small gates built from them,
+wire-load estimates and kit standard cells, each with a lab_pin exactly on
+every pin, so no wires are needed. Devices go where `at=(x, y)` says, or else
+on the next slot of a grid.
 """
 import os
 import re
@@ -136,6 +137,31 @@ class Schematic:
         self._symbol("capa.sym", x, y, f"name=Cw_{net} m=1 value={fF}f")
         self._pins(x, y, CAPA_PINS, {"p": net, "m": ground})
         self.note(reason, x + 40, y + 40)
+
+    # gates from kit devices, nfet first
+    def inv(self, name, a, y, wn=0.42, wp=0.84, reason=""):
+        """Inverter <name>n, <name>p."""
+        self.nmos(name + "n", y, a, "vss", "vss", wn, 0.15, reason=reason)
+        self.pmos(name + "p", y, a, "vdd", "vdd", wp, 0.15, reason=reason)
+
+    def tg(self, name, a, y, gn, gp, wn, wp, reason=""):
+        """Transmission gate from a to y, nfet gate gn, pfet gate gp."""
+        self.nmos(name + "n", y, gn, a, "vss", wn, 0.15, reason=reason)
+        self.pmos(name + "p", y, gp, a, "vdd", wp, 0.15, reason=reason)
+
+    def nand2(self, name, a, b, y, wn=0.84, wp=0.84, reason=""):
+        """Two-input nand, series node <name>_x."""
+        self.nmos(name + "na", y, a, name + "_x", "vss", wn, 0.15, reason=reason)
+        self.nmos(name + "nb", name + "_x", b, "vss", "vss", wn, 0.15, reason=reason)
+        self.pmos(name + "pa", y, a, "vdd", "vdd", wp, 0.15, reason=reason)
+        self.pmos(name + "pb", y, b, "vdd", "vdd", wp, 0.15, reason=reason)
+
+    def nor2(self, name, a, b, y, wn=0.42, wp=1.68, reason=""):
+        """Two-input nor, series node <name>_x."""
+        self.nmos(name + "na", y, a, "vss", "vss", wn, 0.15, reason=reason)
+        self.nmos(name + "nb", y, b, "vss", "vss", wn, 0.15, reason=reason)
+        self.pmos(name + "pa", y, a, name + "_x", "vdd", wp, 0.15, reason=reason)
+        self.pmos(name + "pb", name + "_x", b, "vdd", "vdd", wp, 0.15, reason=reason)
 
     def cell(self, cell, name, pins, reason="", vdd="vdd", vss="vss", at=None):
         """Kit standard cell sky130_fd_sc_hd__<cell>; pins maps every logic pin to its net."""

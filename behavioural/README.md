@@ -38,7 +38,7 @@ The models differ from the transistor blocks in a few ways that you must keep in
 Run it from a run folder that holds the usual `.spiceinit`:
 
 ```
-ngspice -b /work/main/behavioural/loop_behav.sp
+ngspice -b path/to/behavioural/loop_behav.sp
 ```
 
 It runs three cases and writes each as a table (`wrdata`, one time column) into the current folder:
