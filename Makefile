@@ -6,7 +6,7 @@ BLOCKS := ring bias pulser sampler gmpump filter divider pfd fllpump outbuf
 SCHEMATICS := $(wildcard $(addprefix xschem/,$(addsuffix .sch,$(BLOCKS))))
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists lock test signoff clean
+.PHONY: all netlists lock plots test clean
 
 all: netlists
 
@@ -38,7 +38,16 @@ test: netlists schematics
 	@grep -vE '^\s*(#|$$)' signoff/pending
 	$(PYTHON) -m pytest -q tests
 
-# Transistor lock at typical for both ratios, with the lock transient plot
+# Transistor lock at typical for both ratios, with the lock transient plots
+LOOP_RUNS := build/signoff/pll.sim.loop/spec/loop
 lock: netlists
-	$(PYTHON) benches/loop.py --corner tt_1v80_27C --ratio 12 --plot doc/plots/lock_600mhz.png
-	$(PYTHON) benches/loop.py --corner tt_1v80_27C --ratio 8 --plot doc/plots/lock_400mhz.png
+	signoff sim signoff/pll.toml loop --corner tt_1v80_27C --at ratio=8,12
+	@mkdir -p doc/plots
+	cp $(LOOP_RUNS)/tt_1v80_27C_ratio_12.0/lock.png doc/plots/lock_600mhz.png
+	cp $(LOOP_RUNS)/tt_1v80_27C_ratio_8.0/lock.png doc/plots/lock_400mhz.png
+
+# Ring tuning curves at the three corners
+plots: netlists
+	signoff sim signoff/pll.toml ring
+	@mkdir -p doc/plots
+	$(PYTHON) benches/plot_ring.py build/signoff/pll.sim.ring/spec/ring/*/run.log --output doc/plots/ring_bands.png

@@ -23,6 +23,7 @@ T_RUN = 2e-6
 TUNE_CYCLES = 3
 STEP_PS = 80.0
 LOCK_CROSSINGS = ("rising", "falling")
+EDGE = 100e-12
 CORE_PORTS = ("vdd vss ref bias_en ring_en div_en sspd_en fll_en ratio12 band0 band1 band2 "
               "preset c1_hold pfd_clear clk_cmd clk_dqs div_clk seen vctrl")
 PROBES = ("ref", "x1.ph0", "x1.ph180", "vctrl")
@@ -59,7 +60,7 @@ def kit_cells(names, netlist):
     return "\n".join(blocks) + "\n"
 
 
-def reference_source(first_edge, stop, vdd, edge=100e-12):
+def reference_source(first_edge, stop, vdd, edge=EDGE):
     """PWL points of a 50 MHz square wave whose rising edges start at first_edge."""
     first_edge = first_edge % T_REF
     points = [(0.0, 0.0)]
@@ -213,11 +214,16 @@ class Core:
         settled = edges["falling"]
         frequency = (settled.size - 1) / (settled[-1] - settled[0])
 
+        # delay of the bench's kit buffer, from the source's mid-edge to the pin
+        source = first_edge % T_REF + EDGE / 2
+        late = (reference - source) % T_REF
+        buffer_ps = float(np.mean(np.where(late > T_REF / 2, late - T_REF, late))) * 1e12
+
         # pump charge per period from the holding source
         window = time >= settled_from
         charge = np.trapezoid(data["i(vforce)"][window], time[window]) / TUNE_CYCLES
         return {"frequency": frequency, "ring_edges": edges, "error_ps": errors,
-                "charge_fc": charge * 1e15}
+                "charge_fc": charge * 1e15, "buffer_ps": buffer_ps}
 
 
 def find_lock_point(core, target, band=None, vctrl=None):
@@ -278,12 +284,12 @@ def lock_crossing(core, band, vctrl, result):
         edges = result["ring_edges"][direction]
         runs = []
         for offset_ps in (-40.0, 40.0):
-            first_edge = edges[0] - offset_ps * 1e-12
+            first_edge = edges[0] - (offset_ps + result["buffer_ps"]) * 1e-12
             tuned = core.tune(f"{direction}{offset_ps:+.0f}", band, vctrl, first_edge)
-            runs.append((offset_ps, tuned["error_ps"][direction], tuned["charge_fc"]))
+            runs.append((tuned["error_ps"][direction], tuned["charge_fc"]))
             log(f"ring {tuned['error_ps'][direction]:+.1f} ps after the reference pin at its "
                 f"{direction} crossing: {tuned['charge_fc']:+.3f} fC a period")
-        (offset_a, error_a, charge_a), (offset_b, error_b, charge_b) = runs
+        (error_a, charge_a), (error_b, charge_b) = runs
         gain = (charge_b - charge_a) / (error_b - error_a)
         if gain > 0:
             break
@@ -291,22 +297,24 @@ def lock_crossing(core, band, vctrl, result):
     else:
         raise BenchError("neither crossing of ph0 - ph180 is a stable lock point")
     static_ps = error_a - charge_a / gain
-    buffer_ps = (offset_a - error_a + offset_b - error_b) / 2
     return {"band": band, "vctrl": vctrl, "ring_edges": edges, "direction": direction,
-            "charge_gain": gain, "static_ps": static_ps, "buffer_ps": buffer_ps}
+            "charge_gain": gain, "static_ps": static_ps, "buffer_ps": result["buffer_ps"]}
 
 
-def plot(path, edge_times, errors, figures, ratio):
+def plot(path, edge_times, errors, figures, ratio, corner):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
+    shown = edge_times >= T_START - 2 * T_REF
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
-    axes.plot((edge_times - T_START) * 1e9, errors, ".-", markersize=3)
+    axes.plot((edge_times[shown] - T_START) * 1e9, errors[shown], ".-", markersize=3)
     axes.axhline(figures["final_error_ps"], color="grey", linewidth=0.8)
-    axes.set_xlabel("time from enable (ns)")
-    axes.set_ylabel("phase error (ps)")
-    axes.set_title(f"Transistor loop at {ratio * 50} MHz, 80 ps step")
+    axes.axvline(0, color="grey", linewidth=0.8, linestyle=":")
+    axes.set_xlabel("time from detector enable (ns)")
+    axes.set_ylabel("phase error at the ref pin (ps)")
+    axes.set_title(f"Schematic loop at {ratio * 50} MHz, {figures['step_ps']:.0f} ps step, "
+                   f"{corner}")
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(path)
@@ -375,7 +383,8 @@ def main(argv=None):
     figures["cpu_s"] = core.cpu_s
     figures["ngspice_runs"] = core.runs
     measure.print_figures(figures)
-    plot(args.plot or Path(folder) / "lock.png", edge_times, errors, figures, ratio)
+    plot(args.plot or Path(folder) / "lock.png", edge_times, errors, figures, ratio,
+         os.environ.get("SIGNOFF_CORNER", ""))
     return 0
 
 

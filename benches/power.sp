@@ -13,7 +13,7 @@ xrefbuf refsrc vss vss vbench vbench ref sky130_fd_sc_hd__buf_2
 
 * control pins tied at the core, helper pump off
 * Band and starting vctrl are the loop bench's lock point for 600 MHz at the typical corner.
-.param band_code=BAND_CODE vlock=VLOCK
+.param band_code=3 vlock=0.760
 vbias_en bias_en 0 {vdd}
 vring_en ring_en 0 PWL(0 0 5n 0 5.1n {vdd})
 vsspd_en sspd_en 0 PWL(0 0 5n 0 5.1n {vdd})
