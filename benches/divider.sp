@@ -1,4 +1,4 @@
-Helper divider frequency range
+FLL divider frequency range
 
 * stimulus
 .param fmhz=500 r12=0

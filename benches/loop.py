@@ -60,6 +60,26 @@ def kit_cells(names, netlist):
     return "\n".join(blocks) + "\n"
 
 
+def source_to_pin_ps(reference_edges, first_edge):
+    """Delay from the start of the source's rising edges to the reference pin, in ps."""
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    if reference_edges.size == 0:
+        raise BenchError("no reference edge at the pin")
+    late = (reference_edges - first_edge) % T_REF
+    return float(np.mean(np.where(late > T_REF / 2, late - T_REF, late))) * 1e12
+
+
+def fit_lock_point(points):
+    """Charge gain (fC/ps) and zero-charge phase (ps) from two (phase ps, charge fC) points."""
+    (error_a, charge_a), (error_b, charge_b) = sorted(points)
+    if error_b - error_a < 1.0:
+        raise BenchError(f"charge measured at {error_a:.1f} and {error_b:.1f} ps, too close to fit")
+    gain = (charge_b - charge_a) / (error_b - error_a)
+    if gain <= 0:
+        return gain, None
+    return gain, error_a - charge_a / gain
+
+
 def reference_source(first_edge, stop, vdd, edge=EDGE):
     """PWL points of a 50 MHz square wave whose rising edges start at first_edge."""
     first_edge = first_edge % T_REF
@@ -214,10 +234,7 @@ class Core:
         settled = edges["falling"]
         frequency = (settled.size - 1) / (settled[-1] - settled[0])
 
-        # delay of the bench's kit buffer, from the source's mid-edge to the pin
-        source = first_edge % T_REF + EDGE / 2
-        late = (reference - source) % T_REF
-        buffer_ps = float(np.mean(np.where(late > T_REF / 2, late - T_REF, late))) * 1e12
+        buffer_ps = source_to_pin_ps(reference, first_edge)
 
         # pump charge per period from the holding source
         window = time >= settled_from
@@ -289,14 +306,12 @@ def lock_crossing(core, band, vctrl, result):
             runs.append((tuned["error_ps"][direction], tuned["charge_fc"]))
             log(f"ring {tuned['error_ps'][direction]:+.1f} ps after the reference pin at its "
                 f"{direction} crossing: {tuned['charge_fc']:+.3f} fC a period")
-        (error_a, charge_a), (error_b, charge_b) = runs
-        gain = (charge_b - charge_a) / (error_b - error_a)
-        if gain > 0:
+        gain, static_ps = fit_lock_point(runs)
+        if static_ps is not None:
             break
         log(f"charge gain {gain:+.4f} fC/ps at the {direction} crossing, not a lock point")
     else:
         raise BenchError("neither crossing of ph0 - ph180 is a stable lock point")
-    static_ps = error_a - charge_a / gain
     return {"band": band, "vctrl": vctrl, "ring_edges": edges, "direction": direction,
             "charge_gain": gain, "static_ps": static_ps, "buffer_ps": result["buffer_ps"]}
 

@@ -11,7 +11,7 @@ vss vss 0 0
 vrefsrc refsrc 0 PULSE(0 {vdd} 1n 100p 100p 9.9n 20n)
 xrefbuf refsrc vss vss vbench vbench ref sky130_fd_sc_hd__buf_2
 
-* control pins tied at the core, helper pump off
+* control pins tied at the core, FLL pump off
 * Band and starting vctrl are the loop bench's lock point for 600 MHz at the typical corner.
 .param band_code=3 vlock=0.760
 vbias_en bias_en 0 {vdd}

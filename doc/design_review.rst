@@ -115,11 +115,11 @@ case yet, the row says so and names the part that will.
      - Not yet covered. The model bench's bandwidth row will cover it.
    * - S5
      - Found in the behavioural loop, not by a reader. The sampling loop holds the first lock point it
-       meets against the 5 uA helper pump while the divided edge sits 2 to 6 ns from the reference, so
+       meets against the 5 uA FLL pump while the divided edge sits 2 to 6 ns from the reference, so
        the pfd passes a pulse every cycle and a standing error of 35 to 160 ps remains.
      - serious
      - None yet, because the remedy changes the handoff. Candidates are a handoff in sequence (the
-       helper alone until the pfd is quiet, then the sampling loop alone) with a lock-monitor dead zone
+       FLL alone until the pfd is quiet, then the sampling loop alone) with a lock-monitor dead zone
        wider than half a ring period beyond the pump's, or a monitor that looks for slips of the divided
        edge.
      - Not yet covered. The architecture change needs its own review, and the logic bench must hold the

@@ -13,7 +13,7 @@ xsampler vdd vss sspd_en ph0 ph180 samp sampb holdp holdn sampler
 xgmpump vdd vss sspd_en ibias holdp holdn pulse vctrl gmpump
 xfilter vdd vss vctrl c1_hold preset filter
 
-* frequency-locked helper
+* frequency-locked loop
 xdivider vdd vss div_en ph90 ph270 ratio12 div_clk divider
 xpfd vdd vss div_en refo div_clk pfd_clear up dn seen pfd
 xfllpump vdd vss fll_en up dn vctrl fllpump

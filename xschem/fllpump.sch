@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Frequency-locked helper pump} -400 -520 0 0 0.6 0.6 {}
+T {Frequency-locked loop pump} -400 -520 0 0 0.6 0.6 {}
 T {Drawn by xschem/draw/fllpump.py; edit the script, not this file} -400 -460 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -360 0 0 {name=p2 lab=vss}

@@ -4,7 +4,7 @@ Usage: python3 xschem/draw/divider.py [output.sch]
 """
 from schematic import Schematic
 
-s = Schematic("divider", "Helper divider by 8 or 12")
+s = Schematic("divider", "FLL divider by 8 or 12")
 s.ports([("io", "vdd"), ("io", "vss"), ("in", "en"), ("in", "inp"), ("in", "inn"),
          ("in", "ratio12"), ("out", "out")])
 

@@ -6,7 +6,7 @@ from schematic import Schematic
 
 RES_L = 200     # reference resistor length (um)
 
-s = Schematic("fllpump", "Frequency-locked helper pump")
+s = Schematic("fllpump", "Frequency-locked loop pump")
 s.ports([("io", "vdd"), ("io", "vss"), ("in", "en"), ("in", "up"), ("in", "dn"), ("io", "vctrl")])
 
 s.section("enable and switch drive")

@@ -1,0 +1,89 @@
+"""Loop bench placement and lock-point fit"""
+
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
+loop = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(loop)
+
+T_REF = loop.T_REF
+
+
+def source_rises(text):
+    """Start times of the rising edges of a PWL point list written by reference_source."""
+    values = text.split()
+    times = np.array([float(v[:-1]) * 1e-9 for v in values[0::2]])
+    levels = np.array([float(v) for v in values[1::2]])
+    rises = [times[k - 1] for k in range(1, len(levels)) if levels[k - 1] == 0 and levels[k] > 0]
+    return np.array(rises)
+
+
+def test_reference_source_starts_edges_at_first_edge():
+    print("reference source edges")
+    rises = source_rises(loop.reference_source(47.3e-9, 120e-9, 1.8))
+    assert np.allclose(np.diff(rises), T_REF)
+    assert np.allclose(rises % T_REF, 7.3e-9, atol=1e-15)
+
+
+def test_source_to_pin_delay_is_positive_for_a_late_pin():
+    print("source to pin delay")
+    pin = 3e-9 + 0.131e-9 + T_REF * np.arange(5)
+    assert loop.source_to_pin_ps(pin, 3e-9) == pytest.approx(131.0, abs=0.01)
+    assert loop.source_to_pin_ps(pin, 3e-9 + 2 * T_REF) == pytest.approx(131.0, abs=0.01)
+
+
+def test_source_to_pin_delay_of_an_early_pin_is_negative():
+    print("early pin")
+    pin = 3e-9 - 0.05e-9 + T_REF * np.arange(5)
+    assert loop.source_to_pin_ps(pin, 3e-9) == pytest.approx(-50.0, abs=0.01)
+
+
+def test_source_to_pin_delay_without_edges_fails():
+    print("no pin edges")
+    with pytest.raises(loop.BenchError, match="no reference edge"):
+        loop.source_to_pin_ps([], 0.0)
+
+
+def test_lock_point_fit_in_both_orders():
+    print("lock point fit")
+    # 0.092 fC/ps through a zero at +30 ps
+    points = [(-10.0, 0.092 * -40.0), (70.0, 0.092 * 40.0)]
+    for ordered in (points, points[::-1]):
+        gain, zero = loop.fit_lock_point(ordered)
+        assert gain == pytest.approx(0.092)
+        assert zero == pytest.approx(30.0)
+
+
+def test_lock_point_fit_rejects_a_falling_charge():
+    print("unstable crossing")
+    gain, zero = loop.fit_lock_point([(-40.0, 4.0), (40.0, -4.0)])
+    assert gain == pytest.approx(-0.1)
+    assert zero is None
+
+
+def test_lock_point_fit_rejects_coincident_points():
+    print("coincident points")
+    with pytest.raises(loop.BenchError, match="too close"):
+        loop.fit_lock_point([(10.0, 1.0), (10.2, 2.0)])
+
+
+def test_kit_cells_takes_only_what_the_netlist_lacks(tmp_path):
+    print("kit cells")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt sky130_fd_sc_hd__buf_1 A VGND VNB VPB VPWR X\n.ends\n")
+    text = loop.kit_cells(("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2"), netlist)
+    assert ".subckt sky130_fd_sc_hd__buf_2 " in text
+    assert "sky130_fd_sc_hd__buf_1 " not in text
+
+
+def test_kit_cells_fails_on_a_missing_cell(tmp_path):
+    print("missing kit cell")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* empty\n")
+    with pytest.raises(loop.BenchError, match="nokit_cell"):
+        loop.kit_cells(("nokit_cell",), netlist)

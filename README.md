@@ -4,7 +4,7 @@ A clock source IP on SKY130 (sky130A) for a DRAM PHY test chip. It locks a four-
 ring oscillator to a 50 MHz reference at 400 MHz (ratio 8) or 600 MHz (ratio 12) and gives a command
 clock (0 degrees) and a quadrature strobe clock (90 degrees). The reference samples the ring directly
 through a slope buffer, hold capacitors and a transconductance pump, so no divider sits in the locked
-path. A frequency-locked helper (TSPC divider, dead-zone PFD, small pump) brings the ring to the right
+path. A frequency-locked loop (FLL: TSPC divider, dead-zone PFD, small pump) brings the ring to the right
 harmonic. The supply is 1.8 V within 5 % and the temperature range is -40 to 105 C.
 
 ```
