@@ -21,6 +21,7 @@ T_START = 120e-9
 T_COARSE = 70e-9
 T_RUN = 2e-6
 TUNE_CYCLES = 3
+SEARCH_RUNS = 8
 STEP_PS = 80.0
 LOCK_CROSSINGS = ("rising", "falling")
 EDGE = 100e-12
@@ -269,10 +270,10 @@ def find_lock_point(core, target, band=None, vctrl=None):
         band -= 1
     log(f"band {band} chosen")
 
-    # secant search on vctrl
+    # secant search on vctrl, kept inside the bracket once the target is bracketed
     points = [(middle_v, tried[band])]
     vctrl = middle_v + (target - tried[band]) / (0.42 * target)
-    for attempt in range(6):
+    for attempt in range(SEARCH_RUNS):
         vctrl = float(np.clip(vctrl, 0.3, core.vdd - 0.3))
         result = core.tune(f"tune{attempt}", band, vctrl)
         points.append((vctrl, result["frequency"]))
@@ -280,14 +281,29 @@ def find_lock_point(core, target, band=None, vctrl=None):
         log(f"vctrl {vctrl:.5f} V: {result['frequency'] * 1e-6:.4f} MHz ({error_ppm:+.1f} ppm)")
         if abs(error_ppm) < 20:
             break
-        (v0, f0), (v1, f1) = points[-2], points[-1]
-        if f1 == f0:
-            raise BenchError("frequency does not move with vctrl")
-        vctrl = v1 + (target - f1) * (v1 - v0) / (f1 - f0)
+        vctrl = next_vctrl(points, target)
     else:
-        raise BenchError(f"vctrl search did not reach {target * 1e-6:.1f} MHz within 20 ppm")
+        raise BenchError(f"vctrl search did not reach {target * 1e-6:.1f} MHz within 20 ppm "
+                         f"in {SEARCH_RUNS} runs")
 
     return lock_crossing(core, band, vctrl, result)
+
+
+def next_vctrl(points, target):
+    """Secant step from the last two (vctrl, frequency) points, bisecting when it leaves the bracket."""
+    (v0, f0), (v1, f1) = points[-2], points[-1]
+    if f1 == f0:
+        raise BenchError("frequency does not move with vctrl")
+    step = v1 + (target - f1) * (v1 - v0) / (f1 - f0)
+    below = [v for v, f in points if f < target]
+    above = [v for v, f in points if f > target]
+    if below and above:
+        low, high = max(below), min(above)
+        low, high = min(low, high), max(low, high)
+        margin = (high - low) / 20
+        if not low + margin < step < high - margin:
+            step = (low + high) / 2
+    return step
 
 
 def lock_crossing(core, band, vctrl, result):

@@ -87,3 +87,25 @@ def test_kit_cells_fails_on_a_missing_cell(tmp_path):
     netlist.write_text("* empty\n")
     with pytest.raises(loop.BenchError, match="nokit_cell"):
         loop.kit_cells(("nokit_cell",), netlist)
+
+
+def test_next_vctrl_secant_on_a_straight_line():
+    print("secant step")
+    line = [(0.6, 500e6), (0.7, 550e6)]
+    assert loop.next_vctrl(line, 600e6) == pytest.approx(0.8)
+    assert loop.next_vctrl(line[::-1], 600e6) == pytest.approx(0.8)
+
+
+def test_next_vctrl_bisects_when_the_secant_leaves_the_bracket():
+    print("bracketed step")
+    # a compressive curve: the last two points overshoot far past the bracket
+    points = [(0.5, 300e6), (0.9, 420e6), (0.8, 415e6)]
+    step = loop.next_vctrl(points, 400e6)
+    assert 0.5 < step < 0.8
+    assert step == pytest.approx(0.65)
+
+
+def test_next_vctrl_fails_on_a_flat_frequency():
+    print("flat frequency")
+    with pytest.raises(loop.BenchError, match="does not move"):
+        loop.next_vctrl([(0.5, 400e6), (0.6, 400e6)], 500e6)
