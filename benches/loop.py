@@ -300,8 +300,8 @@ def next_vctrl(points, target):
     if below and above:
         low, high = max(below), min(above)
         low, high = min(low, high), max(low, high)
-        margin = (high - low) / 20
-        if not low + margin < step < high - margin:
+        repeats = any(abs(step - v) < 1e-6 for v, _ in points)
+        if repeats or not low < step < high:
             step = (low + high) / 2
     return step
 

@@ -109,3 +109,11 @@ def test_next_vctrl_fails_on_a_flat_frequency():
     print("flat frequency")
     with pytest.raises(loop.BenchError, match="does not move"):
         loop.next_vctrl([(0.5, 400e6), (0.6, 400e6)], 500e6)
+
+
+def test_next_vctrl_keeps_a_secant_step_near_the_bracket_edge():
+    print("step near the bracket edge")
+    # steep curve: the root lies just above the last point, inside the bracket
+    points = [(0.3, 229e6), (0.711, 486.7e6), (0.652, 399.92e6)]
+    step = loop.next_vctrl(points, 400e6)
+    assert 0.652 < step < 0.6521
