@@ -13,8 +13,7 @@ state. The sampling loop held the ring 35 ps away from its own lock point
 the 25 us run, so seen could never stay low. An earlier run with the divider
 started at another count ended the same way, with 2.08 ns pulses and a
 standing error of 106 ps. Started in lock with the frequency pump on and the
-divider two or three counts late (``standoff.sp`` in the behavioural run
-folder), the loop stayed on its lock point for the whole 2 us, with 1.0 ns
+divider two or three counts late (``behavioural/standoff.sp``), the loop stayed on its lock point for the whole 2 us, with 1.0 ns
 passed up pulses and a 58 ps standing error, or 2.6 ns pulses and 162 ps.
 
 Cause

@@ -8,8 +8,7 @@ With R 3.5 kOhm, C1 100 pF and C2 4 pF, the loop gain of the behavioural
 models (gm 20 uS, 2.3 mV/ps, tau_p 2 ns over 20 ns, Kvco/f 0.42 /V, a 100 Ohm
 hold switch, the T_ref/2 sampling lag and 1.5 ns of pulse and tracking delay)
 crosses over at 1.13 MHz with 58.0 degrees of margin, and the closed-loop
--3 dB bandwidth is 1.77 MHz with 2.2 dB of peaking (``loop_numbers.py`` in the
-behavioural run folder). The sampled slope that the detector bench measures
+-3 dB bandwidth is 1.77 MHz with 2.2 dB of peaking (``behavioural/loop_numbers.py``). The sampled slope that the detector bench measures
 (2.14 mV/ps) lowers these to 1.07 MHz, 57.4 degrees and 1.65 MHz. The
 transient agrees: an 80 ps phase step at ratio 12 in ``loop_behav.sp``
 overshoots by 18.2 ps and enters the 20 ps band after 171 ns, against

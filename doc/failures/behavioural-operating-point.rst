@@ -7,8 +7,8 @@ What was seen
 The first 100 ns run of ``loop_behav.sp`` failed gmin and source stepping
 with a singular matrix at ``xcore.xsampler.bufn``, fell back to the
 transient operating point, and took over ten minutes of CPU time without
-reaching 2 us. An ``op`` of the core blocks (``op1.sp`` in the behavioural
-run folder) showed the ring phase at 0.2313 cycles instead of its rest value
+reaching 2 us. An ``op`` of the core blocks (a development deck of the
+behavioural models, not kept) showed the ring phase at 0.2313 cycles instead of its rest value
 of 0.1875, with ph0 low where it should be high.
 
 Cause

@@ -5,8 +5,7 @@ What was seen
 -------------
 
 With the slope buffer set to 2.3 mV/ps and a 1 kOhm switch on each 100 fF
-hold capacitor, the detector bench (``detector.sp`` in the behavioural run
-folder, the ring beating 0.5 MHz against the reference) measured a held
+hold capacitor, the detector bench (``behavioural/detector.sp``, the ring beating 0.5 MHz against the reference) measured a held
 slope of 2.14 mV/ps at the lock point and a linear range (5 %) of -144 ps to
 +156 ps. With a 100 Ohm switch the same bench gave 2.29 mV/ps and -184 ps to
 +216 ps.

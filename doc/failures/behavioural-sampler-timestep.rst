@@ -7,7 +7,7 @@ What was seen
 With a 100 Ohm sampling switch on the 100 fF hold capacitors (10 ps time
 constant), the ratio 12 phase step of ``loop_behav.sp`` settled to a lock
 point of -218.5 ps at 50 steps a cycle and -227.2 ps at 200 steps a cycle
-(``step200.sp`` in the behavioural run folder), and 25 steps a cycle gave
+(a development deck of the behavioural models, not kept), and 25 steps a cycle gave
 -214.4 ps. The per-cycle scatter in lock was 3.5 ps peak to peak at 50 steps
 a cycle and 0.3 ps at 200. The settling itself changed by one reference
 cycle. A smoother turn of the slope buffer made no difference (-221.0 ps

@@ -22,7 +22,24 @@ harmonic. The supply is 1.8 V within 5 % and the temperature range is -40 to 105
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematics with estimated wire loads, in the sign-off run of
+`make test` on a clean clone of commit 1ba0f81 (the CI run recorded in `doc/runs.rst`). No layout is
+drawn yet, and the model is not built yet.
+
+| Row | Limit | Worst over corners | Status |
+|---|---|---|---|
+| band_low | at most 380 MHz | 243.0 MHz (ff_1v89_m40C) | met |
+| band_high | at least 630 MHz | 751.5 MHz (ss_1v71_105C) | met |
+| band_overlap | at least 10 % | 57.8 % (ss_1v71_105C) | met |
+| divider_low | at most 380 MHz | 200 MHz, the lowest tested (every corner) | met |
+| divider_high | at least 630 MHz | 1000 MHz, the highest tested (every corner) | met |
+| power | at most 14 mW at typical | 6.63 mW (tt_1v80_27C, 600 MHz, FLL pump off) | met |
+| lock_typical | locks at both ratios at typical | locked at 400 and 600 MHz | met |
+| lock_corners | locks at every corner | locked at both ratios at all three corners | met |
+
+The transistor loop starts in its held state with the reference 80 ps ahead of the lock point and runs
+for 2 us. At tt_1v80_27C it settles to within 20 ps in 121 ns at 600 MHz and 101 ns at 400 MHz, with final
+errors of -8.3 ps and -43.0 ps at the reference pin (plots in `doc/plots/`).
 
 The rows not listed above are open, and `signoff/pending` gives the reason for each.
 

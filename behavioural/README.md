@@ -20,6 +20,9 @@ Every block model has exactly the ports of the transistor block, in the same ord
 | outbuf.sp | outbuf_behav | differential-to-CMOS with a 200 Ohm driver |
 | pll_core_behav.sp | pll_core_behav | the core, wired as the transistor core will be |
 | loop_behav.sp | | closed-loop deck (phase steps at both ratios, cold start) |
+| standoff.sp | | the loop started in lock with the FLL pump on and the divider two or three counts late |
+| detector.sp | | the detector's characteristic, with the ring beating against the reference |
+| loop_numbers.py | | small-signal crossover, phase margin and closed-loop bandwidth of the loop from the model values |
 
 Every parameter is a subcircuit parameter with the nominal value as its default, so a bench can fit a model to a block bench at any corner by overriding it on the instance.
 
