@@ -109,9 +109,12 @@ case yet, the row says so and names the part that will.
      - The plan's 2.1 MHz was the open-loop crossover. With the zero, the C2 pole and the delays, the
        closed-loop -3 dB bandwidth was about 3.8 MHz, over the 3 MHz limit.
      - serious
-     - The filter moves to R 3.5 kOhm, C1 100 pF and C2 4 pF with the same charge gain, so the
-       crossover falls to about 1.2 MHz and the closed-loop bandwidth to about 2.1 MHz. The ring's
-       phase-noise target is to be recomputed with the model.
+     - The filter is built with R 3.5 kOhm, C1 100 pF and C2 4 pF. With the plan's gains that gives a
+       crossover of 1.13 MHz and a closed-loop bandwidth of 1.77 MHz (``behavioural/loop_numbers.py``),
+       and 4.2 kOhm, 88 pF and 3.5 pF would centre it at 2.1 MHz. The transistor gains differ from the
+       plan's (the detector's charge gain spreads from 0.046 to 0.157 fC/ps over corners and ratios in
+       the loop bench), so the final values are set with the model, and the ring's phase-noise target is
+       recomputed there.
      - Not yet covered. The model bench's bandwidth row will cover it.
    * - S5
      - Found in the behavioural loop, not by a reader. The sampling loop holds the first lock point it

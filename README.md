@@ -53,6 +53,7 @@ pending list.
 | Command | What it does |
 |---|---|
 | `make lock` | runs the transistor loop at the typical corner at both ratios and writes the lock transient plots to `doc/plots/` |
+| `make plots` | runs the ring bench at the three corners and writes the tuning curves to `doc/plots/ring_bands.png` |
 | `make test` | runs what CI runs: builds the netlists from the schematics, runs `signoff run signoff/pll.toml`, prints the pending list and runs the project's own tests |
 
 ## Layout of the project
