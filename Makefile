@@ -3,8 +3,7 @@
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BLOCKS := ring bias pulser sampler gmpump filter divider pfd fllpump outbuf
-SCHEMATICS := $(wildcard $(addprefix xschem/,$(addsuffix .sch,$(BLOCKS))))
-NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
+NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(BLOCKS)))
 
 .PHONY: all netlists lock plots test clean
 
