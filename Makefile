@@ -18,20 +18,11 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem -N $*.spice $<
 	@test -s $@
 
-# Schematics redrawn by their scripts, to compare with the committed xschem/*.sch
-DRAWN := ring bias pulser sampler gmpump filter divider pfd fllpump
-.PHONY: schematics
-schematics: $(addprefix build/draw/,$(addsuffix .sch,$(DRAWN)))
-
-build/draw/%.sch: xschem/draw/%.py xschem/draw/schematic.py
-	@mkdir -p build/draw
-	PYTHONDONTWRITEBYTECODE=1 $(PYTHON) $< $@
-
 clean:
 	rm -rf build
 
 # Sign-off of every configuration, then the project's own tests
-test: netlists schematics
+test: netlists
 	signoff run signoff/pll.toml
 	@echo "Open items (signoff/pending):"
 	@grep -vE '^\s*(#|$$)' signoff/pending

@@ -1,7 +1,7 @@
 * Clock source core
 
 .subckt pll_core vdd vss ref bias_en ring_en div_en sspd_en fll_en ratio12 band0 band1 band2
-+ preset c1_hold pfd_clear clk_cmd clk_dqs div_clk seen vctrl
++ gain0 gain1 gain2 preset c1_hold pfd_clear nudge clk_cmd clk_dqs div_clk seen quad inwin vctrl
 
 * bias and ring
 xbias vdd vss bias_en vctrl vbn vbp ibias bias
@@ -10,29 +10,39 @@ xring vdd vss vbn vbp ring_en band0 band1 band2 ph0 ph45 ph90 ph135 ph180 ph225 
 * sampling detector
 xpulser vdd vss sspd_en ref refo samp sampb pulse pulser
 xsampler vdd vss sspd_en ph0 ph180 samp sampb holdp holdn sampler
-xgmpump vdd vss sspd_en ibias holdp holdn pulse vctrl gmpump
+xgmpump vdd vss sspd_en ibias gain0 gain1 gain2 holdp holdn pulse vctrl gmpump
 xfilter vdd vss vctrl c1_hold preset filter
 
-* frequency-locked loop
+* lock detector
+xlockdet vdd vss sspd_en ph90 ph270 samp sampb pulse holdp holdn quad inwin lockdet
+
+* frequency-locked helper
 xdivider vdd vss div_en ph90 ph270 ratio12 div_clk divider
 xpfd vdd vss div_en refo div_clk pfd_clear up dn seen pfd
-xfllpump vdd vss fll_en up dn vctrl fllpump
+xfllpump vdd vss fll_en up dn nudge vctrl fllpump
 
 * clock outputs
 xcmd vdd vss ph0 ph180 clk_cmd outbuf
 xdqs vdd vss ph90 ph270 clk_dqs outbuf
 
 * dummy tap receivers
-* Each unused tap carries the two receivers that a used tap carries, so that the eight ring nodes see
-* the same load and the quadrature spacing is not skewed.
+* ph90 and ph270 feed three receivers (divider, lock detector, strobe buffer). Every other tap gets
+* dummies up to three, so that the eight ring nodes carry the same load and the quadrature spacing is
+* not skewed.
+xd0 vdd vss ph0 d0 tap_receiver
+xd180 vdd vss ph180 d180 tap_receiver
 xd45a vdd vss ph45 d45a tap_receiver
 xd45b vdd vss ph45 d45b tap_receiver
+xd45c vdd vss ph45 d45c tap_receiver
 xd135a vdd vss ph135 d135a tap_receiver
 xd135b vdd vss ph135 d135b tap_receiver
+xd135c vdd vss ph135 d135c tap_receiver
 xd225a vdd vss ph225 d225a tap_receiver
 xd225b vdd vss ph225 d225b tap_receiver
+xd225c vdd vss ph225 d225c tap_receiver
 xd315a vdd vss ph315 d315a tap_receiver
 xd315b vdd vss ph315 d315b tap_receiver
+xd315c vdd vss ph315 d315c tap_receiver
 .ends pll_core
 
 * dummy receiver, the size of every block's tap input
