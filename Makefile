@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-BLOCKS := ring bias pulser sampler gmpump filter divider pfd fllpump outbuf
+BLOCKS := ring bias pulser sampler gmpump filter divider pfd lockdet fllpump outbuf
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(BLOCKS)))
 
 .PHONY: all netlists lock plots test clean

@@ -1,9 +1,9 @@
-"""Closed-loop lock bench"""
+"""Model and closed-loop benches"""
 
 import argparse
+import json
+import math
 import os
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,410 +12,483 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from pll import measure  # noqa: E402
+from pll import blocks, measure, noise  # noqa: E402
+from pll.model import design, params as model_params  # noqa: E402
 
-F_REF = 50e6
-T_REF = 1 / F_REF
-T_RING = 10e-9
-T_START = 120e-9
-T_COARSE = 70e-9
-T_RUN = 2e-6
-TUNE_CYCLES = 3
-SEARCH_RUNS = 8
-STEP_PS = 80.0
-LOCK_CROSSINGS = ("rising", "falling")
-EDGE = 100e-12
+F_REF = blocks.F_REF
+T_REF = blocks.T_REF
+RING_ENABLE = blocks.RING_ENABLE
+START_OFFSET_HZ = 0.6e6
+LEAST_OFFSET_HZ = 0.5e6
+START_LAG_S = 250e-12
+LEAST_LAG_S = 200e-12
+SSPD_AT = 121e-9
+SETTLED_WITHIN_S = 1e-12
+LOCK_WINDOW_S = 0.5e-6
+SHORTEST_RUN_S = 1.2e-6
+LONGEST_RUN_S = 2.0e-6
+STATIC_LIMIT_PS = 100.0
+PFD_DECK = ROOT / "benches" / "pfd.sp"
+GAIN_TABLE = ROOT / "pll" / "model" / "gain_table.json"
+CORE = ROOT / "spice" / "pll_core.sp"
 CORE_PORTS = ("vdd vss ref bias_en ring_en div_en sspd_en fll_en ratio12 band0 band1 band2 "
-              "preset c1_hold pfd_clear clk_cmd clk_dqs div_clk seen vctrl")
-PROBES = ("ref", "x1.ph0", "x1.ph180", "vctrl")
-BENCH_CELLS = ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_4")
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+              "gain0 gain1 gain2 preset c1_hold pfd_clear nudge clk_cmd clk_dqs div_clk seen "
+              "quad inwin vctrl")
+NOISE_CORNERS_FROM = ROOT / "signoff" / "pll.limits.toml"
 
 
 class BenchError(Exception):
-    """A simulation of the bench failed or gave no usable waveform."""
+    """A bench step that failed or gave no usable result."""
 
 
 def log(text):
     print(f"[loop] {text}", file=sys.stderr, flush=True)
 
 
-def kit_cells(names, netlist):
-    """The kit's subcircuits of the bench's own buffers that the netlist lacks."""
-    have = Path(netlist).read_text().lower()
-    wanted = [name for name in names if f".subckt {name} " not in have]
-    if not KIT_CELLS.is_file():
-        raise BenchError(f"kit cell library {KIT_CELLS} not found")
-    blocks, keep = [], False
-    for line in KIT_CELLS.read_text().splitlines():
-        words = line.split()
-        if words[:1] and words[0].lower() == ".subckt":
-            keep = words[1] in wanted
-        if keep:
-            blocks.append(line)
-        if words[:1] and words[0].lower() == ".ends":
-            keep = False
-    found = {line.split()[1] for line in blocks if line.lower().startswith(".subckt")}
-    if set(wanted) - found:
-        raise BenchError(f"kit cells {sorted(set(wanted) - found)} not in {KIT_CELLS}")
-    return "\n".join(blocks) + "\n"
+# Gain table
+
+def table_code(band, ratio, path=GAIN_TABLE):
+    """Gain code that the logic's table gives for a band and ratio."""
+    try:
+        table = json.loads(Path(path).read_text())
+        return int(table["codes"][str(ratio)][int(band)])
+    except FileNotFoundError:
+        raise BenchError(f"gain table {path} not found") from None
+    except (KeyError, IndexError, ValueError, TypeError) as error:
+        raise BenchError(f"gain table {path} has no code for band {band}, ratio {ratio}: "
+                         f"{error}") from None
 
 
-def source_to_pin_ps(reference_edges, first_edge):
-    """Delay from the start of the source's rising edges to the reference pin, in ps."""
-    reference_edges = np.asarray(reference_edges, dtype=float)
-    if reference_edges.size == 0:
-        raise BenchError("no reference edge at the pin")
-    late = (reference_edges - first_edge) % T_REF
-    return float(np.mean(np.where(late > T_REF / 2, late - T_REF, late))) * 1e12
+# Start of the closed-loop run
 
+def reference_rises(ring_edges, sample_at, lag_s, ref_delay, stop):
+    """Source edges whose first sample after sample_at finds the ring lag_s late.
 
-def fit_lock_point(points):
-    """Charge gain (fC/ps) and zero-charge phase (ps) from two (phase ps, charge fC) points."""
-    (error_a, charge_a), (error_b, charge_b) = sorted(points)
-    if error_b - error_a < 1.0:
-        raise BenchError(f"charge measured at {error_a:.1f} and {error_b:.1f} ps, too close to fit")
-    gain = (charge_b - charge_a) / (error_b - error_a)
-    if gain <= 0:
-        return gain, None
-    return gain, error_a - charge_a / gain
-
-
-def reference_source(first_edge, stop, vdd, edge=EDGE):
-    """PWL points of a 50 MHz square wave whose rising edges start at first_edge."""
-    first_edge = first_edge % T_REF
-    points = [(0.0, 0.0)]
-    start = first_edge - T_REF
-    while start < stop:
-        for at, level in ((start, 0.0), (start + edge, vdd),
-                          (start + T_REF / 2, vdd), (start + T_REF / 2 + edge, 0.0)):
-            if at > points[-1][0]:
-                points.append((at, level))
-        start += T_REF
-    return " ".join(f"{at * 1e9:.6f}n {level:g}" for at, level in points)
-
-
-class Core:
-    """One corner's core, simulated in its own folder."""
-
-    def __init__(self, folder, header, netlist, vdd, ratio):
-        self.folder = Path(folder)
-        self.header = header
-        self.netlist = netlist
-        self.vdd = vdd
-        self.ratio = ratio
-        self.runs = 0
-        self.cpu_s = 0.0
-        self.folder.mkdir(parents=True, exist_ok=True)
-        (self.folder / "bench_cells.spice").write_text(kit_cells(BENCH_CELLS, netlist))
-        (self.folder / ".spiceinit").write_text(
-            "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-
-    def deck(self, band, first_edge, stop, force=None, start_v=None, probes=PROBES):
-        """A deck of the core with its ports tied, the reference and the output loads."""
-        vdd = self.vdd
-        step = 1 / (self.ratio * F_REF) / 50
-        bits = [(band >> k) & 1 for k in range(3)]
-        ring_ramp = f"PWL(0 0 {T_RING * 1e9:.3f}n 0 {T_RING * 1e9 + 0.1:.3f}n {vdd})"
-        sspd_ramp = f"PWL(0 0 {T_START * 1e9:.3f}n 0 {T_START * 1e9 + 0.1:.3f}n {vdd})"
-        lines = [
-            f"* loop bench, ratio {self.ratio}, band {band}",
-            f".include {self.header}",
-            f".include {self.netlist}",
-            f".include {ROOT / 'spice' / 'pll_core.sp'}",
-            ".include bench_cells.spice",
-            f"vdd vdd 0 {vdd}",
-            "vss vss 0 0",
-            "",
-            "* reference through a kit buffer",
-            f"vrefsrc refsrc 0 PWL({reference_source(first_edge, stop, vdd)})",
-            "xrefbuf refsrc vss vss vdd vdd ref sky130_fd_sc_hd__buf_2",
-            "",
-            "* control pins tied at the core",
-            f"vbias_en bias_en 0 {vdd}",
-            f"vring_en ring_en 0 {ring_ramp}",
-            f"vsspd_en sspd_en 0 {sspd_ramp}",
-            f"vdiv_en div_en 0 {vdd}",
-            "vfll_en fll_en 0 0",
-            f"vratio12 ratio12 0 {vdd if self.ratio == 12 else 0}",
-        ]
-        lines += [f"vband{k} band{k} 0 {vdd * bit}" for k, bit in enumerate(bits)]
-        lines += [
-            "vpreset preset 0 0",
-            f"vc1_hold c1_hold 0 {vdd if force is not None else 0}",
-            "vpfd_clear pfd_clear 0 0",
-            f"x1 {CORE_PORTS} pll_core",
-            "",
-            "* output loads",
-            "ccmd clk_cmd 0 100f",
-            "xcmdload clk_cmd vss vss vdd vdd cmd_load sky130_fd_sc_hd__clkbuf_4",
-            "cdqs clk_dqs 0 100f",
-            "xdqsload clk_dqs vss vss vdd vdd dqs_load sky130_fd_sc_hd__clkbuf_4",
-            "xdivload div_clk vss vss vdd vdd div_load sky130_fd_sc_hd__buf_1",
-            "xseenload seen vss vss vdd vdd seen_load sky130_fd_sc_hd__buf_1",
-        ]
-        if force is not None:
-            lines += ["", "* vctrl held for tuning, with the filter isolated",
-                      f"vforce vforce 0 {force:.6f}", "rforce vforce vctrl 10"]
-        if start_v is not None:
-            lines += ["", f".ic v(vctrl)={start_v:.6f}"]
-        names = " ".join(f"v({p})" for p in probes)
-        if force is not None:
-            names += " i(vforce)"
-        lines += [
-            "",
-            ".options method=trap",
-            f".tran {step * 1e12:.3f}p {stop * 1e9:.3f}n 0 {step * 1e12:.3f}p",
-            ".control",
-            "set wr_singlescale",
-            "set wr_vecnames",
-            "run",
-            f"wrdata wave.txt {names}",
-            ".endc",
-            ".end",
-        ]
-        return "\n".join(lines) + "\n"
-
-    def run(self, name, deck):
-        """Run one deck and return its waveform file."""
-        path = self.folder / f"{name}.sp"
-        path.write_text(deck)
-        wave = self.folder / "wave.txt"
-        if wave.exists():
-            wave.unlink()
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder,
-                                capture_output=True, text=True)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        self.cpu_s += cpu
-        self.runs += 1
-        (self.folder / f"{name}.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0 or not wave.exists():
-            raise BenchError(f"{name}: ngspice failed (exit {result.returncode}), "
-                             f"see {self.folder / (name + '.log')}")
-        for line in (result.stdout + result.stderr).splitlines():
-            text = line.lower()
-            if ("error" in text and "warning" not in text) or "non-existent" in text:
-                raise BenchError(f"{name}: ngspice reported '{line.strip()}'")
-        target = self.folder / f"{name}.txt"
-        wave.replace(target)
-        log(f"{name}: {cpu:.1f} s CPU")
-        return target
-
-    def coarse(self, name, band, vctrl):
-        """Frequency with vctrl held, from a short run for the band search."""
-        stop = T_RING + T_COARSE
-        wave = self.run(name, self.deck(band, 0.0, stop, force=vctrl))
-        data = measure.read_wrdata(wave, ("x1.ph0", "x1.ph180"))
-        found = measure.crossings(data["time"], data["x1.ph0"] - data["x1.ph180"], 0.0,
-                                  "rising", name="ph0 - ph180")
-        edges = found[found >= stop - T_COARSE / 2]
-        if edges.size < 3:
-            raise BenchError(f"{name}: ring did not oscillate at vctrl {vctrl:.3f} V")
-        return (edges.size - 1) / (edges[-1] - edges[0])
-
-    def tune(self, name, band, vctrl, first_edge=0.0):
-        """Frequency, ring edges, phase and pump charge with vctrl held."""
-        settled_from = T_START + T_REF
-        stop = settled_from + TUNE_CYCLES * T_REF
-        wave = self.run(name, self.deck(band, first_edge, stop, force=vctrl))
-        data = measure.read_wrdata(wave, ("ref", "x1.ph0", "x1.ph180", "i(vforce)"))
-        time = data["time"]
-        differential = data["x1.ph0"] - data["x1.ph180"]
-        reference = measure.crossings(time, data["ref"], self.vdd / 2, "rising", name="ref")
-        edges, errors = {}, {}
-        for direction in measure.DIRECTIONS:
-            found = measure.crossings(time, differential, 0.0, direction, name="ph0 - ph180")
-            edges[direction] = found[found >= settled_from]
-            if edges[direction].size < 3:
-                raise BenchError(f"{name}: ring did not oscillate at vctrl {vctrl:.3f} V")
-            at, error = measure.phase_errors(reference[reference >= settled_from], found)
-            errors[direction] = float(np.mean(error))
-        settled = edges["falling"]
-        frequency = (settled.size - 1) / (settled[-1] - settled[0])
-
-        buffer_ps = source_to_pin_ps(reference, first_edge)
-
-        # pump charge per period from the holding source
-        window = time >= settled_from
-        charge = np.trapezoid(data["i(vforce)"][window], time[window]) / TUNE_CYCLES
-        return {"frequency": frequency, "ring_edges": edges, "error_ps": errors,
-                "charge_fc": charge * 1e15, "buffer_ps": buffer_ps}
-
-
-def find_lock_point(core, target, band=None, vctrl=None):
-    """Band and vctrl that put the ring on target, and the static phase offset."""
-    if band is not None and vctrl is not None:
-        result = core.tune("given", band, vctrl)
-        log(f"band {band}, vctrl {vctrl:.5f} V given: {result['frequency'] * 1e-6:.4f} MHz")
-        return lock_crossing(core, band, vctrl, result)
-
-    # binary band search at mid-window, higher code lower frequency
-    low, high = 0, 7
-    middle_v = 0.85
-    tried = {}
-    while low < high:
-        band = (low + high) // 2
-        tried[band] = core.coarse(f"band{band}", band, middle_v)
-        log(f"band {band} at {middle_v} V: {tried[band] * 1e-6:.2f} MHz")
-        if tried[band] > target:
-            low = band + 1
-        else:
-            high = band
-    band = low
-    if band not in tried:
-        tried[band] = core.coarse(f"band{band}", band, middle_v)
-    if band > 0 and band - 1 in tried and abs(tried[band - 1] - target) < abs(tried[band] - target):
-        band -= 1
-    log(f"band {band} chosen")
-
-    # secant search on vctrl, kept inside the bracket once the target is bracketed
-    points = [(middle_v, tried[band])]
-    vctrl = middle_v + (target - tried[band]) / (0.42 * target)
-    for attempt in range(SEARCH_RUNS):
-        vctrl = float(np.clip(vctrl, 0.3, core.vdd - 0.3))
-        result = core.tune(f"tune{attempt}", band, vctrl)
-        points.append((vctrl, result["frequency"]))
-        error_ppm = (result["frequency"] / target - 1) * 1e6
-        log(f"vctrl {vctrl:.5f} V: {result['frequency'] * 1e-6:.4f} MHz ({error_ppm:+.1f} ppm)")
-        if abs(error_ppm) < 20:
-            break
-        vctrl = next_vctrl(points, target)
-    else:
-        raise BenchError(f"vctrl search did not reach {target * 1e-6:.1f} MHz within 20 ppm "
-                         f"in {SEARCH_RUNS} runs")
-
-    return lock_crossing(core, band, vctrl, result)
-
-
-def next_vctrl(points, target):
-    """Secant step from the last two (vctrl, frequency) points, bisecting when it leaves the bracket."""
-    (v0, f0), (v1, f1) = points[-2], points[-1]
-    if f1 == f0:
-        raise BenchError("frequency does not move with vctrl")
-    step = v1 + (target - f1) * (v1 - v0) / (f1 - f0)
-    below = [v for v, f in points if f < target]
-    above = [v for v, f in points if f > target]
-    if below and above:
-        low, high = max(below), min(above)
-        low, high = min(low, high), max(low, high)
-        repeats = any(abs(step - v) < 1e-6 for v, _ in points)
-        if repeats or not low < step < high:
-            step = (low + high) / 2
-    return step
-
-
-def lock_crossing(core, band, vctrl, result):
-    """The stable crossing of ph0 - ph180, the charge gain and the static offset.
-
-    Phases are measured at the reference pin, after the bench's kit buffer, so the
-    buffer's delay is part of the offset between the source and the pin.
+    The ring edges come from the ring-alone run at the start vctrl, so the
+    lag holds for the first sample only; the ring runs off frequency after it.
     """
-    # pump charge at two phases around each crossing, until one is a stable lock point
-    for direction in LOCK_CROSSINGS:
-        edges = result["ring_edges"][direction]
-        runs = []
-        for offset_ps in (-40.0, 40.0):
-            first_edge = edges[0] - (offset_ps + result["buffer_ps"]) * 1e-12
-            tuned = core.tune(f"{direction}{offset_ps:+.0f}", band, vctrl, first_edge)
-            runs.append((tuned["error_ps"][direction], tuned["charge_fc"]))
-            log(f"ring {tuned['error_ps'][direction]:+.1f} ps after the reference pin at its "
-                f"{direction} crossing: {tuned['charge_fc']:+.3f} fC a period")
-        gain, static_ps = fit_lock_point(runs)
-        if static_ps is not None:
-            break
-        log(f"charge gain {gain:+.4f} fC/ps at the {direction} crossing, not a lock point")
-    else:
-        raise BenchError("neither crossing of ph0 - ph180 is a stable lock point")
-    return {"band": band, "vctrl": vctrl, "ring_edges": edges, "direction": direction,
-            "charge_gain": gain, "static_ps": static_ps, "buffer_ps": result["buffer_ps"]}
+    ring_edges = np.asarray(ring_edges, dtype=float)
+    nearest = ring_edges[np.argmin(np.abs(ring_edges - sample_at))]
+    first = nearest - lag_s - ref_delay
+    count = int(math.ceil((stop - first) / T_REF)) + 1
+    before = int(math.floor((first - 2e-9) / T_REF))
+    return first + T_REF * np.arange(-before, count)
 
 
-def plot(path, edge_times, errors, figures, ratio, corner):
+def run_length(settle_s):
+    """Closed-loop run from the detector's enable: settling, then the lock window."""
+    return float(np.clip(settle_s + LOCK_WINDOW_S, SHORTEST_RUN_S, LONGEST_RUN_S))
+
+
+def settle_time(time_s, error_s, within_s=SETTLED_WITHIN_S):
+    """First time from which every later error stays within within_s of zero."""
+    error_s = np.asarray(error_s, dtype=float)
+    outside = np.flatnonzero(np.abs(error_s) > within_s)
+    if outside.size == 0:
+        return float(time_s[0])
+    if outside[-1] == error_s.size - 1:
+        raise BenchError(f"the model does not settle within {within_s * 1e12:.1f} ps "
+                         f"in {time_s[-1] * 1e6:.2f} us")
+    return float(time_s[outside[-1] + 1])
+
+
+def core_deck(sim, band, code, ratio, rises, stop, start_v, sspd_at=SSPD_AT):
+    """The whole core with the helper off, the detector enabled at SSPD_AT."""
+    vdd = sim.vdd
+    lines = [f".include {CORE}", *blocks.supplies(vdd), "",
+             *blocks.reference(rises, stop, vdd), "",
+             "* control pins, helper off",
+             f"vbias_en bias_en 0 {vdd}",
+             blocks.step_pwl("ring_en", RING_ENABLE, vdd),
+             blocks.step_pwl("sspd_en", sspd_at, vdd),
+             "vdiv_en div_en 0 0", "vfll_en fll_en 0 0", "vnudge nudge 0 0",
+             f"vratio12 ratio12 0 {vdd if ratio == 12 else 0}",
+             *blocks.bits("band", band, vdd), *blocks.bits("gain", code, vdd),
+             "vpreset preset 0 0", "vc1_hold c1_hold 0 0", "vpfd_clear pfd_clear 0 0",
+             f"x1 {CORE_PORTS} pll_core", "",
+             "* output loads",
+             "ccmd clk_cmd 0 100f",
+             "xcmdload clk_cmd vss vss vdd vdd cmd_load sky130_fd_sc_hd__clkbuf_4",
+             "cdqs clk_dqs 0 100f",
+             "xdqsload clk_dqs vss vss vdd vdd dqs_load sky130_fd_sc_hd__clkbuf_4",
+             "xdivload div_clk vss vss vdd vdd div_load sky130_fd_sc_hd__buf_1",
+             "xseenload seen vss vss vdd vdd seen_load sky130_fd_sc_hd__buf_1",
+             "xquadload quad vss vss vdd vdd quad_load sky130_fd_sc_hd__buf_1",
+             "xinwinload inwin vss vss vdd vdd inwin_load sky130_fd_sc_hd__buf_1", "",
+             f".ic v(vctrl)={start_v:.6f}"]
+    return "\n".join(lines)
+
+
+# Model inputs
+
+def model_inputs(sim, ratio, lock, static, whole, code, filter_values, corner):
+    """The model's parameter dict from this run's measurements."""
+    period = 1 / (ratio * F_REF)
+    detector = {
+        "lag_ps": list(whole["lag_s"] * 1e12), "charge_fc": list(whole["charge_c"] * 1e15),
+        "charge_gain_fc_per_ps": static["gain_c_per_s"] * 1e3,
+        "static_ps": static["static_s"] * 1e12, "gain_code": code,
+        "pulse_delay_s": whole["pulse_delay_s"], "pulse_width_s": whole["pulse_width_s"],
+        "first_pulse_fc": whole["first_pulse_c"] * 1e15}
+    if "quad" in whole:
+        detector["quad_lag_ps"] = detector["lag_ps"]
+        detector["quad"] = [int(flag) for flag in whole["quad"]]
+        low, high = blocks.detector.window_bounds(whole["lag_s"], whole["inwin"], period,
+                                                  static["static_s"])
+        detector["inwin_low_ps"] = (low - static["static_s"]) * 1e12
+        detector["inwin_high_ps"] = (high - static["static_s"]) * 1e12
+    ring = {"band": lock["band"], "vctrl_lock_v": lock["vctrl"], "f_lock_hz": lock["frequency"],
+            "kvco_hz_per_v": lock["kvco"], "start_delay_s": lock["start_delay"],
+            "start_spread_s": lock["start_spread"]}
+    return {"corner": corner, "ratio": ratio, "f_ref_hz": F_REF, "vdd": sim.vdd,
+            "source": f"measured by benches/loop.py at {corner}",
+            "ring": ring, "detector": detector, "filter": dict(filter_values)}
+
+
+# Behavioural ring of the settling run
+
+HARMONICS = 7
+BEHAVIOURAL_TAPS = ("ph0", "ph180", "ph90", "ph270")
+SETTLING_SSPD_AT = 21e-9
+CHECK_PERIODS = 10
+CHECK_LAG_S = 40e-12
+CHECK_SSPD_AT = 61e-9
+
+
+def tap_phase(time, crossings):
+    """Ring phase in radians at each time, zero at each rising crossing of ph0 - ph180."""
+    index = np.searchsorted(crossings, time, side="right") - 1
+    inside = (index >= 0) & (index < crossings.size - 1)
+    index = np.clip(index, 0, crossings.size - 2)
+    share = (time - crossings[index]) / (crossings[index + 1] - crossings[index])
+    return 2 * np.pi * (index + share), inside
+
+
+def fourier_fit(theta, values, harmonics=HARMONICS):
+    """Mean and cosine and sine coefficients of a periodic waveform against its phase."""
+    columns = [np.ones_like(theta)]
+    for k in range(1, harmonics + 1):
+        columns += [np.cos(k * theta), np.sin(k * theta)]
+    solution, *_ = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)
+    return solution
+
+
+def fourier_expression(coefficients, angle):
+    """A B-source expression of the fitted waveform at the given angle expression."""
+    terms = [f"{coefficients[0]:.6g}"]
+    for k in range(1, (len(coefficients) - 1) // 2 + 1):
+        a, b = coefficients[2 * k - 1], coefficients[2 * k]
+        terms.append(f"{a:+.6g}*cos({k}*({angle})) {b:+.6g}*sin({k}*({angle}))")
+    return " ".join(terms)
+
+
+def tap_shapes(sim, lock, settle=50e-9, cycles=24):
+    """Fourier fits of the four taps that the detector and lock detector use, at lock."""
+    period = 1 / lock["frequency"]
+    stop = blocks.RING_ENABLE + settle + cycles * period
+    body = "\n".join(blocks.ring_deck(sim, lock["band"], lock["vctrl"]))
+    control = [blocks.tran(blocks.step_for(lock["frequency"], 100), stop),
+               "wrdata taps.txt " + " ".join(f"v({tap})" for tap in BEHAVIOURAL_TAPS)]
+    folder = sim.run("taps", body, control)
+    data = sim.wave(folder, "taps.txt", BEHAVIOURAL_TAPS)
+    keep = data["time"] >= blocks.RING_ENABLE + settle
+    time = data["time"][keep]
+    crossings = measure.crossings(time, data["ph0"][keep] - data["ph180"][keep], 0.0,
+                                  "rising", name="ph0 - ph180")
+    if crossings.size < 4:
+        raise BenchError("taps: fewer than four ring periods to fit")
+    theta, inside = tap_phase(time, crossings)
+    shapes = {}
+    for tap in BEHAVIOURAL_TAPS:
+        coefficients = fourier_fit(theta[inside], data[tap][keep][inside])
+        fitted = np.column_stack([np.ones(inside.sum())] + [
+            f(k * theta[inside]) for k in range(1, HARMONICS + 1) for f in (np.cos, np.sin)])
+        error = np.max(np.abs(fitted @ coefficients - data[tap][keep][inside]))
+        log(f"taps: {tap} fitted with {HARMONICS} harmonics, worst error {error * 1e3:.1f} mV")
+        shapes[tap] = coefficients
+    return shapes
+
+
+def tuning_expression(lock, span=0.15):
+    """Ring frequency against vctrl: the parabola through the search's points, clipped."""
+    volts, hertz = np.array(lock["tune_v"]), np.array(lock["tune_hz"])
+    curve = np.polyfit(volts - lock["vctrl"], hertz, 2)
+    dv = f"min(max(v(vctrl)-{lock['vctrl']:.6f},{-span}),{span})"
+    return f"{curve[2]:.9g} + {curve[1]:.9g}*({dv}) + {curve[0]:.9g}*({dv})*({dv})", curve
+
+
+def settling_deck(sim, lock, code, ratio, rises, stop, start_v, start_phase, shapes):
+    """Behavioural ring with the transistor bias, detector, lock detector, filter and pump."""
+    vdd = sim.vdd
+    target = ratio * F_REF
+    frequency, _ = tuning_expression(lock)
+    angle = f"2*pi*({target:.9g}*time + v(ringphase))"
+    lines = [*blocks.supplies(vdd), "", *blocks.reference(rises, stop, vdd), "",
+             "* behavioural ring fitted to the ring and bias at this corner",
+             f"bringphase 0 ringphase I = {frequency} - {target:.9g}",
+             "cringphase ringphase 0 1",
+             f".ic v(ringphase)={start_phase:.9f}"]
+    lines += [f"b{tap} {tap} 0 V = {fourier_expression(shapes[tap], angle)}"
+              for tap in BEHAVIOURAL_TAPS]
+    lines += ["", "* transistor detector, filter and disabled helper pump",
+              f"vbias_en bias_en 0 {vdd}",
+              sim.instance("bias", "bias", en="bias_en", vbn="vbn", vbp="vbp"),
+              blocks.step_pwl("sspd_en", SETTLING_SSPD_AT, vdd),
+              *blocks.bits("gain", code, vdd),
+              sim.instance("pulser", "pulser", en="sspd_en"),
+              sim.instance("sampler", "sampler", en="sspd_en", inp="ph0", inn="ph180"),
+              sim.instance("gmpump", "gmpump", en="sspd_en"),
+              sim.instance("lockdet", "lockdet", en="sspd_en", inp="ph90", inn="ph270",
+                           latch="pulse"),
+              "xquadload quad vss vss vdd vdd quad_load sky130_fd_sc_hd__buf_1",
+              "xinwinload inwin vss vss vdd vdd inwin_load sky130_fd_sc_hd__buf_1",
+              "xrefoload refo vss vss vdd vdd refo_load sky130_fd_sc_hd__buf_1",
+              "vc1_hold c1_hold 0 0", "vpreset preset 0 0",
+              sim.instance("filter", "filter", hold="c1_hold"),
+              "vfll_en fll_en 0 0", "vup up 0 0", "vdn dn 0 0", "vnudge nudge 0 0",
+              sim.instance("fllpump", "fllpump", en="fll_en"),
+              f".ic v(vctrl)={start_v:.6f}"]
+    return "\n".join(lines)
+
+
+def ring_lags(data, vdd, ratio, after, ring_names=("ph0", "ph180")):
+    """Reference pin edges after a time and the ring's lag at each, in seconds."""
+    pins = measure.crossings(data["time"], data["ref"], vdd / 2, "rising", name="ref")
+    ring = measure.crossings(data["time"], data[ring_names[0]] - data[ring_names[1]], 0.0,
+                             "rising", name="ph0 - ph180")
+    pins = pins[pins > after]
+    times, lags_ps = measure.phase_errors(pins, ring)
+    return times, lags_ps * 1e-12, ring
+
+
+# Loop bench: settling run and transistor check
+
+def loop_bench(sim, ratio, corner, folder):
+    target = ratio * F_REF
+    period = 1 / target
+
+    # lock point on the ring and bias, and the detector alone
+    lock = blocks.lock_point(sim, ratio)
+    code = table_code(lock["band"], ratio)
+    log(f"band {lock['band']}, vctrl {lock['vctrl']:.4f} V, Kvco {lock['kvco'] * 1e-6:.1f} MHz/V, "
+        f"gain code {code}")
+    static = blocks.static_error(sim, lock, ratio, code)
+    whole = blocks.characteristic(sim, lock, ratio, code)
+    shapes = tap_shapes(sim, lock)
+    values = blocks.filter_values(sim)
+    values["droop_v_per_s"] = 0.0
+    inputs = model_inputs(sim, ratio, lock, static, whole, code, values, corner)
+    (Path(folder) / "params.json").write_text(json.dumps(inputs, indent=1))
+
+    # start off frequency and off phase, the signs whose model response settles first
+    _, curve = tuning_expression(lock)
+    starts = []
+    for frequency_sign in (1, -1):
+        start_v = lock["vctrl"] + frequency_sign * START_OFFSET_HZ / lock["kvco"]
+        offset_hz = float(np.polyval(curve, start_v - lock["vctrl"])) - target
+        if abs(offset_hz) < LEAST_OFFSET_HZ:
+            raise BenchError(f"start vctrl {start_v:.4f} V gives only "
+                             f"{offset_hz * 1e-6:+.3f} MHz of offset")
+        for lag_sign in (1, -1):
+            model = design.step_response(inputs, lag_sign * START_LAG_S, offset_hz,
+                                         periods=int(LONGEST_RUN_S / T_REF), gain_code=code)
+            try:
+                settle = settle_time(model["time_s"], model["phase_error_s"])
+            except BenchError:
+                settle = math.inf
+            starts.append((settle, lag_sign, start_v, offset_hz, model))
+            log(f"start {lag_sign * START_LAG_S * 1e12:+.0f} ps, {offset_hz * 1e-6:+.3f} MHz: "
+                f"model settles within {SETTLED_WITHIN_S * 1e12:.0f} ps at {settle * 1e9:.0f} ns")
+    settle, lag_sign, start_v, offset_hz, model = min(starts, key=lambda item: item[0])
+    if not math.isfinite(settle):
+        raise BenchError("the model settles from none of the four starts")
+    length = run_length(settle)
+    log(f"settling run {length * 1e6:.2f} us")
+    ref_delay = static["sweep"]["ref_delay"]
+    first_sample = SETTLING_SSPD_AT - 1e-9 + T_REF
+    start_lag = static["static_s"] + lag_sign * START_LAG_S
+
+    # settling run: behavioural ring, transistor detector and filter
+    stop = SETTLING_SSPD_AT + length
+    first_rise = first_sample - ref_delay - T_REF * math.floor((first_sample - 2e-9) / T_REF)
+    rises = first_rise + T_REF * np.arange(int((stop - first_rise) / T_REF) + 2)
+    crossing_at = first_sample + start_lag
+    body = settling_deck(sim, lock, code, ratio, rises, stop, start_v,
+                         (-(target + offset_hz) * crossing_at) % 1.0, shapes)
+    probes = ("ref", "ph0", "ph180", "vctrl", "quad", "inwin")
+    control = [blocks.tran(blocks.step_for(target * 1.05), stop),
+               "wrdata settling.txt " + " ".join(f"v({p})" for p in probes)]
+    run = sim.run("settling", body, control)
+    data = sim.wave(run, "settling.txt", probes)
+    settling = measure.measure_lock(data["time"], data["ref"], data["ph0"], data["ph180"],
+                                    ratio=ratio, ref_hz=F_REF, threshold=sim.vdd / 2,
+                                    direction="rising", window=LOCK_WINDOW_S,
+                                    static_limit_ps=STATIC_LIMIT_PS)
+    times, lags, _ = ring_lags(data, sim.vdd, ratio, SETTLING_SSPD_AT)
+    error_s = measure.wrap(lags - static["static_s"], period)
+    if abs(error_s[0]) < LEAST_LAG_S:
+        raise BenchError(f"the first sample found the ring {error_s[0] * 1e12:+.0f} ps from the "
+                         f"lock point, less than {LEAST_LAG_S * 1e12:.0f} ps")
+    count = min(error_s.size, model["phase_error_s"].size)
+    model_s = np.asarray(model["phase_error_s"][:count])
+    difference = measure.wrap(model_s - error_s[:count], period)
+    agreement = float(np.max(np.abs(difference)) / abs(error_s[0]) * 100)
+    plot(Path(folder) / "lock.png", times[:count] - times[0], error_s[:count], model_s,
+         ratio, corner)
+
+    # transistor check: ten periods of the whole core started near lock
+    check = transistor_check(sim, lock, code, ratio, static)
+
+    locked = int(settling["locked"] == 1 and check["count_ok"] and check["correction_ok"])
+    return {
+        "locked": locked,
+        "settling_locked": settling["locked"],
+        "settle_ns": settling["settle_ns"] - SETTLING_SSPD_AT * 1e9,
+        "final_error_ps": settling["final_error_ps"],
+        "freq_error_ppm": settling["freq_error_ppm"],
+        "window_spread_ps": settling["window_spread_ps"],
+        "agreement_pct": agreement,
+        "start_offset_mhz": offset_hz * 1e-6,
+        "start_error_ps": float(error_s[0] * 1e12),
+        "transistor_count_ok": int(check["count_ok"]),
+        "transistor_correction_ok": int(check["correction_ok"]),
+        "transistor_correction_mv_per_ps": check["slope_v_per_s"] * 1e-9,
+        "band": lock["band"], "gain_code": code,
+        "vctrl_lock_v": lock["vctrl"],
+        "static_ps": static["static_s"] * 1e12,
+        "charge_gain_fc_per_ps": static["gain_c_per_s"] * 1e3,
+        "model_settle_ns": settle * 1e9,
+        "settling_run_us": length * 1e6,
+    }
+
+
+def transistor_check(sim, lock, code, ratio, static):
+    """The whole core for ten periods from the lock vctrl, the ring a little late.
+
+    Every period must hold exactly ratio ring cycles, and each period's step
+    of vctrl must follow the lag from the lock point with a positive slope
+    (a late ring raises vctrl), whatever the ring's own start drift.
+    """
+    target = ratio * F_REF
+    start = blocks.ring_points(sim, "check_start", [(lock["band"], lock["vctrl"])],
+                               stop=CHECK_SSPD_AT + 2 * T_REF, settle=30e-9, top=target * 1.1)[0]
+    sample_at = CHECK_SSPD_AT - 1e-9 + T_REF
+    stop = CHECK_SSPD_AT + (CHECK_PERIODS + 1) * T_REF + 1e-9
+    rises = reference_rises(start["edges"], sample_at, static["static_s"] + CHECK_LAG_S,
+                            static["sweep"]["ref_delay"], stop)
+    body = core_deck(sim, lock["band"], code, ratio, rises, stop, lock["vctrl"],
+                     sspd_at=CHECK_SSPD_AT)
+    probes = ("ref", "x1.ph0", "x1.ph180", "vctrl")
+    control = [blocks.tran(blocks.step_for(target * 1.05), stop),
+               "wrdata check.txt " + " ".join(f"v({p})" for p in probes)]
+    run = sim.run("check", body, control)
+    data = sim.wave(run, "check.txt", probes)
+    times, lags, ring = ring_lags(data, sim.vdd, ratio, CHECK_SSPD_AT, ("x1.ph0", "x1.ph180"))
+    counts = [int(np.count_nonzero((ring > a) & (ring <= b))) for a, b in zip(times, times[1:])]
+
+    # vctrl step of each period against the lag that its sample found
+    settled = times + T_REF / 2
+    vctrl = np.interp(settled, data["time"], data["vctrl"])
+    steps = np.diff(vctrl)
+    error = measure.wrap(lags[1:-1] - static["static_s"], 1 / target)
+    if error.size < 3:
+        raise BenchError(f"check: only {error.size} samples with a full period after them")
+    pairs = min(error.size, steps.size)
+    slope = float(np.polyfit(error[:pairs], steps[:pairs], 1)[0])
+    result = {"counts": counts, "count_ok": len(counts) >= CHECK_PERIODS and
+              all(number == ratio for number in counts),
+              "slope_v_per_s": slope, "correction_ok": slope > 0}
+    log(f"check: ring cycles a period {counts}, lag from the lock point "
+        + " ".join(f"{e * 1e12:+.0f}" for e in error) + " ps, vctrl steps "
+        + " ".join(f"{v * 1e3:+.2f}" for v in steps) + f" mV, slope {slope * 1e-9:.3f} mV/ps")
+    return result
+
+
+def plot(path, time_s, transistor_s, model_s, ratio, corner):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    shown = edge_times >= T_START - 2 * T_REF
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
-    axes.plot((edge_times[shown] - T_START) * 1e9, errors[shown], ".-", markersize=3)
-    axes.axhline(figures["final_error_ps"], color="grey", linewidth=0.8)
-    axes.axvline(0, color="grey", linewidth=0.8, linestyle=":")
-    axes.set_xlabel("time from detector enable (ns)")
-    axes.set_ylabel("phase error at the ref pin (ps)")
-    axes.set_title(f"Schematic loop at {ratio * 50} MHz, {figures['step_ps']:.0f} ps step, "
-                   f"{corner}")
+    axes.plot(time_s * 1e9, transistor_s * 1e12, ".", markersize=3, label="transistors")
+    axes.plot(time_s * 1e9, model_s * 1e12, "-", linewidth=1, label="model")
+    axes.axhline(0, color="grey", linewidth=0.6)
+    axes.set_xlabel("time from the first sample (ns)")
+    axes.set_ylabel("lag from the lock point (ps)")
+    axes.set_title(f"Schematic loop at {ratio * 50} MHz from {START_OFFSET_HZ * 1e-6:.1f} MHz off, "
+                   f"{corner}", fontsize=9)
+    axes.legend(fontsize=8)
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
 
 
+# Model bench
+
+def noise_corners(path=NOISE_CORNERS_FROM):
+    """Corners at which the locked jitter row is judged."""
+    import tomllib
+    rows = tomllib.loads(Path(path).read_text()).get("spec", [])
+    found = [row.get("corners", []) for row in rows if row.get("name") == "jitter"]
+    if not found:
+        raise BenchError(f"no jitter row in {path}")
+    return set(found[0])
+
+
+def model_bench(sim, ratio, corner, folder, with_noise):
+    lock = blocks.lock_point(sim, ratio)
+    code = table_code(lock["band"], ratio)
+    static = blocks.static_error(sim, lock, ratio, code)
+    whole = blocks.characteristic(sim, lock, ratio, code)
+    values = blocks.filter_inputs(sim, lock)
+    inputs = model_inputs(sim, ratio, lock, static, whole, code, values, corner)
+    inputs["ring"]["tuning"] = blocks.tuning_curves(sim)
+    inputs["detector"]["code_charges"] = list(blocks.gm_code_charges(sim, lock["vctrl"]))
+    inputs["fll"] = blocks.fll_inputs(sim, lock, ratio, PFD_DECK)
+    if with_noise:
+        inputs["noise"] = noise.measure_noise(
+            Path(folder) / "noise", sim.header, sim.netlist, sim.vdd, lock["band"],
+            lock["vctrl"], lock["frequency"], gain_code=code,
+            charge_gain_c_per_s=static["gain_c_per_s"], pulse_width_s=whole["pulse_width_s"])
+    (Path(folder) / "params.json").write_text(json.dumps(inputs, indent=1))
+    figures = design.figures(inputs, gain_code=code, jitter=with_noise)
+    if with_noise:
+        log(figures["note"])
+        log("jitter by source: " + ", ".join(
+            f"{name} {number:.2f} ps" for name, number in figures["jitter_by_source_ps"].items()))
+    return figures
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Transistor loop lock bench")
-    parser.add_argument("--plot", help="write the lock transient plot here")
-    parser.add_argument("--band", type=int, help="skip the search: band code")
-    parser.add_argument("--vctrl", type=float, help="skip the search: vctrl in V")
+    parser = argparse.ArgumentParser(description="Model and closed-loop benches")
+    parser.add_argument("bench", choices=("model", "loop"))
     args = parser.parse_args(argv)
 
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
+        sim = blocks.simulator_from_environment()
         ratio = int(float(os.environ["SIGNOFF_RATIO"]))
-    except KeyError as missing:
-        log(f"missing environment variable {missing}; run it through signoff")
+        corner = os.environ.get("SIGNOFF_CORNER", "")
+    except (blocks.SimulationError, KeyError, ValueError) as error:
+        log(f"cannot start: {error}")
         return 2
     if ratio not in (8, 12):
         log(f"ratio {ratio} is neither 8 nor 12")
         return 2
-    target = ratio * F_REF
 
     try:
-        core = Core(folder, header, netlist, vdd, ratio)
-
-        # lock point at this corner
-        point = find_lock_point(core, target, args.band, args.vctrl)
-        log(f"static offset estimate {point['static_ps']:+.1f} ps, "
-            f"charge gain {point['charge_gain']:.4f} fC/ps")
-
-        # loop run with the reference advanced by the step
-        first_edge = point["ring_edges"][0] - (
-            point["static_ps"] + STEP_PS + point["buffer_ps"]) * 1e-12
-        stop = T_START + T_RUN
-        wave = core.run("loop", core.deck(point["band"], first_edge, stop,
-                                          start_v=point["vctrl"]))
-        data = measure.read_wrdata(wave, ("ref", "x1.ph0", "x1.ph180"))
-        figures = measure.measure_lock(data["time"], data["ref"], data["x1.ph0"],
-                                       data["x1.ph180"], ratio=ratio, ref_hz=F_REF,
-                                       threshold=vdd / 2, direction=point["direction"])
-        reference = measure.crossings(data["time"], data["ref"], vdd / 2, "rising", name="ref")
-        ring = measure.crossings(data["time"], data["x1.ph0"] - data["x1.ph180"], 0.0,
-                                 point["direction"], name="ph0 - ph180")
-        edge_times, errors = measure.phase_errors(reference, ring)
-        engaged = np.flatnonzero(edge_times >= T_START)
-        if engaged.size == 0:
-            raise BenchError("no reference edge after the detector was enabled")
-    except (BenchError, measure.MeasurementError) as error:
+        if args.bench == "loop":
+            figures = loop_bench(sim, ratio, corner, sim.folder)
+        else:
+            figures = model_bench(sim, ratio, corner, sim.folder,
+                                  with_noise=corner in noise_corners())
+    except (BenchError, blocks.SimulationError, measure.MeasurementError,
+            model_params.ModelInputError, noise.NoiseError, ArithmeticError) as error:
         log(f"failed: {error}")
         return 1
-
-    # step figures count from the first sample with the detector enabled
-    figures["settle_ns"] -= T_START * 1e9
-    figures["initial_error_ps"] = float(errors[engaged[0]])
-    figures["step_ps"] = figures["initial_error_ps"] - figures["final_error_ps"]
-    figures["band"] = point["band"]
-    figures["vctrl_lock_v"] = point["vctrl"]
-    figures["lock_on_rising"] = int(point["direction"] == "rising")
-    figures["static_estimate_ps"] = point["static_ps"]
-    figures["charge_gain_fc_per_ps"] = point["charge_gain"]
-    figures["cpu_s"] = core.cpu_s
-    figures["ngspice_runs"] = core.runs
-    measure.print_figures(figures)
-    plot(args.plot or Path(folder) / "lock.png", edge_times, errors, figures, ratio,
-         os.environ.get("SIGNOFF_CORNER", ""))
+    figures["cpu_s"] = sim.cpu_s
+    measure.print_figures({name: number for name, number in figures.items()
+                           if isinstance(number, (int, float)) and not isinstance(number, bool)})
     return 0
 
 

@@ -37,7 +37,8 @@ def main(argv=None):
         corner = Path(log).parent.name
         print(f"[plot] {corner}: {len(runs)} runs")
         for code in sorted({code for code, _, _ in runs}):
-            points = sorted((v, f) for c, v, f in runs if c == code)
+            # failed runs print 0 MHz
+            points = sorted((v, f) for c, v, f in runs if c == code and f > 0)
             axes.plot([v for v, _ in points], [f for _, f in points],
                       styles[index % len(styles)], color=f"C{code}",
                       label=f"code {code}" if index == 0 else None)

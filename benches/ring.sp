@@ -75,11 +75,12 @@ crx7b rx7b 0 3f
 
 .option method=trap
 .control
-* run every code at the band edges and at two middle points for the gain
+* every code at the band edges and at three points of the lock region
 compose clist values 0 1 2 3 4 5 6 7
-compose vlist values 0.5 0.8 0.9 1.2
-let fres = vector(32)
-let ires = vector(32)
+compose vlist values 0.5 0.65 0.85 1.05 1.2
+let npt = 5
+let fres = vector(40)
+let ires = vector(40)
 let nrun = 0
 let ic = 0
 while ic < length(clist)
@@ -95,25 +96,25 @@ while ic < length(clist)
     let vc = vlist[iv]
     alterparam vcon = $&vc
     reset
-    * at least 50 steps a cycle, and 8 cycles once the bias has settled from the enable edge
+    * at least 50 steps a cycle, 7.5 cycles of the slowest expected ring after the bias settles
     let tstep = 20p + code*4p
-    let tstop = 2000*tstep
+    let tskip = 15n + code*1n
+    let tstop = tskip + 7.5*(1 + 0.25*code)/500e6
     tran $&tstep $&tstop 0 $&tstep
     let vd = v(ph0) - v(ph180)
-    let tskip = 15n + code*1n
     let k = nrun
     set n = $&k
     * fresh measure names each run, preset to a failing value
     let t1_$n = -1
-    let t9_$n = -1
+    let t7_$n = -1
     meas tran t1_$n when vd=0 rise=1 from=$&tskip
-    meas tran t9_$n when vd=0 rise=9 from=$&tskip
+    meas tran t7_$n when vd=0 rise=7 from=$&tskip
     let ta = t1_$n
-    let tb = t9_$n
+    let tb = t7_$n
     let fres[k] = 0
     let ires[k] = 0
-    if ta > 0 and tb > ta
-      let fres[k] = 8/(tb - ta)/1e6
+    if ta > 0 and tb > ta + 1n
+      let fres[k] = 6/(tb - ta)/1e6
       let ia_$n = 1
       meas tran ia_$n avg i(vdd) from=$&ta to=$&tb
       let ires[k] = -ia_$n
@@ -127,55 +128,101 @@ while ic < length(clist)
   let ic = ic + 1
 end
 
-* figures for every code, a failed run prints a failing value
+* band edges, gain and relative gain of every code, a failed run prints a failing value
 let nbad = 0
+let span_min = 1000
+let kf_max = 0
+let kf_min = 1000
 let ic = 0
 while ic < 8
   set c = $&ic
-  let flo = fres[4*ic]
-  let fm1 = fres[4*ic + 1]
-  let fm2 = fres[4*ic + 2]
-  let fhi = fres[4*ic + 3]
-  if flo <= 0 or fm1 <= 0 or fm2 <= 0 or fhi <= 0
+  let flo = fres[npt*ic]
+  let fa = fres[npt*ic + 1]
+  let fm = fres[npt*ic + 2]
+  let fb = fres[npt*ic + 3]
+  let fhi = fres[npt*ic + 4]
+  if flo <= 0 or fa <= 0 or fm <= 0 or fb <= 0 or fhi <= 0
     let nbad = nbad + 1
+    let flo = 1
+    let fa = 1
+    let fm = 1
+    let fb = 1
+    let fhi = 1
   end
   let f_code{$c}_lo_mhz = flo
   let f_code{$c}_hi_mhz = fhi
-  let kvco_code{$c}_mhz_per_v = (fm2 - fm1)/0.1
-  print f_code{$c}_lo_mhz f_code{$c}_hi_mhz kvco_code{$c}_mhz_per_v
+  let kvco_code{$c}_mhz_per_v = (fb - fa)/0.4
+  * relative gain on each half of the lock region
+  let kf_a = ln(fm/fa)/0.2
+  let kf_b = ln(fb/fm)/0.2
+  let kvco_f_code{$c}_per_v = ln(fb/fa)/0.4
+  print f_code{$c}_lo_mhz f_code{$c}_hi_mhz kvco_code{$c}_mhz_per_v kvco_f_code{$c}_per_v
+  if kf_a > kf_max
+    let kf_max = kf_a
+  end
+  if kf_b > kf_max
+    let kf_max = kf_b
+  end
+  if kf_a < kf_min
+    let kf_min = kf_a
+  end
+  if kf_b < kf_min
+    let kf_min = kf_b
+  end
+  if fhi/flo < span_min
+    let span_min = fhi/flo
+  end
   let ic = ic + 1
 end
 
-* least overlap of adjacent bands over the narrower band
+* least overlap of adjacent bands over the narrower band, largest step between codes at mid-window
 let overlap_pct = 1000
+let step_max = 0
 let ic = 0
 while ic < 7
-  let lo_a = fres[4*ic]
-  let hi_a = fres[4*ic + 3]
-  let lo_b = fres[4*ic + 4]
-  let hi_b = fres[4*ic + 7]
+  let lo_a = fres[npt*ic]
+  let hi_a = fres[npt*ic + 4]
+  let lo_b = fres[npt*ic + npt]
+  let hi_b = fres[npt*ic + npt + 4]
   let wa = hi_a - lo_a
   let wb = hi_b - lo_b
   let wn = wa
   if wb < wa
     let wn = wb
   end
-  let ov = 100*(hi_b - lo_a)/wn
+  let ov = -100
+  if wn > 0
+    let ov = 100*(hi_b - lo_a)/wn
+  end
   if ov < overlap_pct
     let overlap_pct = ov
+  end
+  let fmb = fres[npt*ic + npt + 2]
+  if fmb > 0
+    let st = fres[npt*ic + 2]/fmb
+    if st > step_max
+      let step_max = st
+    end
   end
   let ic = ic + 1
 end
 
-let f_low_mhz = fres[28]
-let f_high_mhz = fres[3]
-let ring_bias_ma_code0_hi = ires[3]*1e3
+let f_low_mhz = fres[7*npt]
+let f_high_mhz = fres[4]
+let kvco_spread = 1000
+if kf_min > 0
+  let kvco_spread = kf_max/kf_min
+end
+let ring_bias_ma_code0_hi = ires[4]*1e3
 if nbad > 0
   let f_low_mhz = 99999
   let f_high_mhz = 0
   let overlap_pct = -100
+  let kvco_spread = 1000
+  let span_min = 0
 end
 print f_low_mhz f_high_mhz overlap_pct
+print kvco_spread kf_min kf_max span_min step_max
 print nbad ring_bias_ma_code0_hi
 .endc
 .end

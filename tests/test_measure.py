@@ -202,13 +202,34 @@ def test_frequency_slow_200_ppm_is_not_locked():
 def test_frequency_limit_alone_decides_lock():
     # hold the window near zero error while the ring runs 50 ppm fast
     waves = build_waves(constant(87e-12), ppm=50.0)
-    relaxed = measure_lock(*waves)
+    relaxed = measure_lock(*waves, ppm_limit=100.0)
     strict = measure_lock(*waves, ppm_limit=30.0)
     assert relaxed["freq_error_ppm"] == pytest.approx(50.0, abs=2.0)
     assert relaxed["window_spread_ps"] < 20.0
     assert abs(relaxed["final_error_ps"]) < 100.0
     assert relaxed["locked"] == 1
     assert strict["locked"] == 0
+
+
+@pytest.mark.parametrize("ppm, start_ps", [(-20.0, 39.0), (-5.0, 73.0), (5.0, 55.0), (20.0, 73.0)])
+def test_free_running_ring_is_not_locked(ppm, start_ps):
+    # a ring with no loop drifts ppm x 2 us from where it started
+    figures = measure_lock(*build_waves(constant(start_ps * 1e-12), ppm=ppm))
+    assert figures["freq_error_ppm"] == pytest.approx(ppm, abs=0.5)
+    assert figures["locked"] == 0
+
+
+def test_free_running_ring_half_megahertz_off_is_not_locked():
+    ppm = 0.5e6 / 600e6 * 1e6
+    figures = measure_lock(*build_waves(constant(0.0), ppm=ppm))
+    assert figures["freq_error_ppm"] == pytest.approx(ppm, rel=1e-3)
+    assert figures["locked"] == 0
+
+
+def test_ring_within_one_ppm_is_locked():
+    figures = measure_lock(*build_waves(constant(-40e-12), ppm=0.8))
+    assert abs(figures["freq_error_ppm"]) < 1.3
+    assert figures["locked"] == 1
 
 
 def test_ratio_8_at_600_mhz_is_not_locked():
@@ -270,7 +291,8 @@ def test_refuses_non_finite_figure():
 
 
 def test_command_line_prints_figures(capsys):
-    assert main([str(CASES / "wrdata_lag80.txt"), "--window-us", "0.025"]) == 0
+    assert main([str(CASES / "wrdata_lag80.txt"), "--window-us", "0.025",
+                 "--ppm-limit", "100"]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert lines[0] == "locked = 1"
     assert any(line.startswith("final_error_ps = 79.9") or line.startswith("final_error_ps = 80.0")
@@ -280,3 +302,12 @@ def test_command_line_prints_figures(capsys):
 def test_command_line_reports_failure(capsys):
     assert main([str(CASES / "empty.txt")]) == 1
     assert "file is empty" in capsys.readouterr().err
+
+
+def test_mean_frequency_over_whole_reference_periods_ignores_ripple():
+    print("ring with a ripple inside each reference period")
+    ripple = lambda time: 3e-12 * np.sin(2 * np.pi * 50e6 * time)
+    time, ref, ph0, ph180 = build_waves(ripple)
+    figures = measure_lock(time, ref, ph0, ph180)
+    assert abs(figures["freq_error_ppm"]) < 0.3
+    assert figures["locked"] == 1

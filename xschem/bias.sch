@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {Ring bias} -400 -520 0 0 0.6 0.6 {}
-T {Drawn by xschem/draw/bias.py; edit the script, not this file} -400 -460 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -360 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -320 0 0 {name=p3 lab=en}
@@ -99,32 +98,32 @@ C {lab_pin.sym} 20 630 0 1 {name=l52 lab=vbn}
 C {lab_pin.sym} -20 600 0 0 {name=l53 lab=pb}
 C {lab_pin.sym} 20 570 0 1 {name=l54 lab=vdd}
 C {lab_pin.sym} 20 600 0 1 {name=l55 lab=vdd}
-T {six units, the constant-gm share of the ring current} 60 640 0 0 0.2 0.2 {}
+T {six units, 58 uA: only 26 % of the vbn current at vctrl 0.85 V, tt (85 % planned)} 60 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 600 0 0 {name=MP5 L=1.0 W=4.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 630 0 1 {name=l56 lab=ibias}
 C {lab_pin.sym} 380 600 0 0 {name=l57 lab=pb}
 C {lab_pin.sym} 420 570 0 1 {name=l58 lab=vdd}
 C {lab_pin.sym} 420 600 0 1 {name=l59 lab=vdd}
-T {one unit, 10 uA for the gm pump} 460 640 0 0 0.2 0.2 {}
+T {one unit, 10.8 uA for the gm pump at tt} 460 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MNTA L=1.0 W=36 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 570 0 1 {name=l60 lab=sa}
 C {lab_pin.sym} 780 600 0 0 {name=l61 lab=nb}
 C {lab_pin.sym} 820 630 0 1 {name=l62 lab=vss}
 C {lab_pin.sym} 820 600 0 1 {name=l63 lab=vss}
-T {nine units, tail half of the control pair} 860 640 0 0 0.2 0.2 {}
+T {nine units; in triode, drain at 0.15 V at vctrl 0.85 V, tt} 860 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MNTB L=1.0 W=36 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 1 {name=l64 lab=sb}
 C {lab_pin.sym} 1180 600 0 0 {name=l65 lab=nb}
 C {lab_pin.sym} 1220 630 0 1 {name=l66 lab=vss}
 C {lab_pin.sym} 1220 600 0 1 {name=l67 lab=vss}
-T {nine units, tail half of the control pair} 1260 640 0 0 0.2 0.2 {}
+T {nine units; in triode, drain at 0.15 V at vctrl 0.85 V, tt} 1260 640 0 0 0.2 0.2 {}
 T {control pair} 0 900 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1000 0 0 {name=MCA L=0.5 W=10 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 970 0 1 {name=l68 lab=pd}
 C {lab_pin.sym} -20 1000 0 0 {name=l69 lab=vctrl}
 C {lab_pin.sym} 20 1030 0 1 {name=l70 lab=sa}
 C {lab_pin.sym} 20 1000 0 1 {name=l71 lab=vss}
-T {low threshold for tail headroom, wide for gain} 60 1040 0 0 0.2 0.2 {}
+T {low threshold, still leaves the tails only 0.15 V} 60 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1000 0 0 {name=MCB L=0.5 W=10 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 970 0 1 {name=l72 lab=vdd}
 C {lab_pin.sym} 380 1000 0 0 {name=l73 lab=vmid}
@@ -147,7 +146,7 @@ C {lab_pin.sym} 1620 1030 0 1 {name=l83 lab=vbn}
 C {lab_pin.sym} 1580 1000 0 0 {name=l84 lab=pd}
 C {lab_pin.sym} 1620 970 0 1 {name=l85 lab=vdd}
 C {lab_pin.sym} 1620 1000 0 1 {name=l86 lab=vdd}
-T {twice the diode, adds the pair current to the ring current} 1660 1040 0 0 0.2 0.2 {}
+T {twice the diode, 170 uA of the vbn current at vctrl 0.85 V, tt} 1660 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 1000 0 0 {name=MPDOFF L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 1030 0 1 {name=l87 lab=pd}
 C {lab_pin.sym} 1980 1000 0 0 {name=l88 lab=en}
@@ -188,7 +187,7 @@ C {lab_pin.sym} 2020 1630 0 1 {name=l109 lab=r1}
 C {lab_pin.sym} 1980 1600 0 0 {name=l110 lab=vbp}
 C {lab_pin.sym} 2020 1570 0 1 {name=l111 lab=vdd}
 C {lab_pin.sym} 2020 1600 0 1 {name=l112 lab=vdd}
-T {replica pull-up starve, 1/26 of a ring starve so the ring pull-up slightly leads} 2060 1640 0 0 0.2 0.2 {}
+T {replica pull-up starve, 1/26 of a ring half-stage (2 x 64 um), so the ring pull-up slightly leads} 2060 1640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1800 0 0 {name=MPR L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 1830 0 1 {name=l113 lab=vbp}
 C {lab_pin.sym} 1980 1800 0 0 {name=l114 lab=vss}
@@ -269,3 +268,6 @@ C {capa.sym} 3700 200 0 0 {name=Cw_vbp m=1 value=3f}
 C {lab_pin.sym} 3700 170 0 0 {name=l155 lab=vbp}
 C {lab_pin.sym} 3700 230 0 0 {name=l156 lab=vss}
 T {wire estimate} 3740 240 0 0 0.2 0.2 {}
+N 20 -130 420 -130 {}
+N 20 -70 20 120 {}
+N 420 -70 420 120 {}

@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {Detector sampler} -400 -520 0 0 0.6 0.6 {}
-T {Drawn by xschem/draw/sampler.py; edit the script, not this file} -400 -460 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -360 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -320 0 0 {name=p3 lab=en}
@@ -172,12 +171,12 @@ C {sky130_fd_pr/res_high_po.sym} 1260 2600 0 0 {name=Rloadp W=1.41 L=6.6 model=r
 C {lab_pin.sym} 1260 2570 0 0 {name=l100 lab=sp}
 C {lab_pin.sym} 1260 2630 0 0 {name=l101 lab=vss}
 C {lab_pin.sym} 1240 2600 0 0 {name=l102 lab=vss}
-T {1.8 kOhm, about 0.33 ns with the hold capacitor, settles within a 600 MHz half period} 1300 2640 0 0 0.2 0.2 {}
+T {1.8 kOhm: with the hold capacitor and the pump input the node settles with about 0.23 ns (10-90 % in 0.5 ns at tt), inside a 600 MHz half period} 1300 2640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1680 2600 0 0 {name=Rloadn W=1.41 L=6.6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1680 2570 0 0 {name=l103 lab=sn}
 C {lab_pin.sym} 1680 2630 0 0 {name=l104 lab=vss}
 C {lab_pin.sym} 1660 2600 0 0 {name=l105 lab=vss}
-T {1.8 kOhm, about 0.33 ns with the hold capacitor, settles within a 600 MHz half period} 1720 2640 0 0 0.2 0.2 {}
+T {1.8 kOhm: with the hold capacitor and the pump input the node settles with about 0.23 ns (10-90 % in 0.5 ns at tt), inside a 600 MHz half period} 1720 2640 0 0 0.2 0.2 {}
 T {switch drive gating} 0 2800 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 3120 0 0 {name=Mgatenn L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 3090 0 1 {name=l106 lab=swn}
@@ -221,25 +220,25 @@ C {lab_pin.sym} 20 3870 0 1 {name=l130 lab=holdp}
 C {lab_pin.sym} -20 3900 0 0 {name=l131 lab=swn}
 C {lab_pin.sym} 20 3930 0 1 {name=l132 lab=sp}
 C {lab_pin.sym} 20 3900 0 1 {name=l133 lab=vss}
-T {switch, nfet carries the track at the 0.3 V level, about 0.25 kOhm} 60 3940 0 0 0.2 0.2 {}
+T {switch, nfet carries the track at the 0.3 V level, 0.25 kOhm at tt} 60 3940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 3900 0 0 {name=Mswpp L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 3930 0 1 {name=l134 lab=holdp}
 C {lab_pin.sym} 400 3900 0 0 {name=l135 lab=swp}
 C {lab_pin.sym} 440 3870 0 1 {name=l136 lab=sp}
 C {lab_pin.sym} 440 3900 0 1 {name=l137 lab=vdd}
-T {complementary switch, cancels injection} 480 3940 0 0 0.2 0.2 {}
+T {off over the 0 to 0.6 V hold range (2.8 GOhm at 0.3 V, tt), so it neither conducts nor cancels the nfet's channel charge; it only adds gate overlap of opposite phase} 480 3940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 3900 0 0 {name=Mdumpn L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 3870 0 1 {name=l138 lab=holdp}
 C {lab_pin.sym} 820 3900 0 0 {name=l139 lab=swp}
 C {lab_pin.sym} 860 3930 0 1 {name=l140 lab=holdp}
 C {lab_pin.sym} 860 3900 0 1 {name=l141 lab=vss}
-T {half-size dummy} 900 3940 0 0 0.2 0.2 {}
+T {half-size nfet dummy on the opposite phase, takes back the nfet switch channel charge} 900 3940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 3900 0 0 {name=Mdumpp L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 3930 0 1 {name=l142 lab=holdp}
 C {lab_pin.sym} 1240 3900 0 0 {name=l143 lab=swn}
 C {lab_pin.sym} 1280 3870 0 1 {name=l144 lab=holdp}
 C {lab_pin.sym} 1280 3900 0 1 {name=l145 lab=vdd}
-T {half-size dummy} 1320 3940 0 0 0.2 0.2 {}
+T {half-size pfet dummy, matches the off pfet switch overlap} 1320 3940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 3900 0 0 {name=Choldp W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1680 3870 0 0 {name=l146 lab=holdp}
 C {lab_pin.sym} 1680 3930 0 0 {name=l147 lab=vss}
@@ -255,25 +254,25 @@ C {lab_pin.sym} 440 4130 0 1 {name=l152 lab=holdn}
 C {lab_pin.sym} 400 4160 0 0 {name=l153 lab=swn}
 C {lab_pin.sym} 440 4190 0 1 {name=l154 lab=sn}
 C {lab_pin.sym} 440 4160 0 1 {name=l155 lab=vss}
-T {switch, nfet carries the track at the 0.3 V level, about 0.25 kOhm} 480 4200 0 0 0.2 0.2 {}
+T {switch, nfet carries the track at the 0.3 V level, 0.25 kOhm at tt} 480 4200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 4160 0 0 {name=Mswnp L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 4190 0 1 {name=l156 lab=holdn}
 C {lab_pin.sym} 820 4160 0 0 {name=l157 lab=swp}
 C {lab_pin.sym} 860 4130 0 1 {name=l158 lab=sn}
 C {lab_pin.sym} 860 4160 0 1 {name=l159 lab=vdd}
-T {complementary switch, cancels injection} 900 4200 0 0 0.2 0.2 {}
+T {off over the 0 to 0.6 V hold range (2.8 GOhm at 0.3 V, tt), so it neither conducts nor cancels the nfet's channel charge; it only adds gate overlap of opposite phase} 900 4200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 4160 0 0 {name=Mdumnn L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 4130 0 1 {name=l160 lab=holdn}
 C {lab_pin.sym} 1240 4160 0 0 {name=l161 lab=swp}
 C {lab_pin.sym} 1280 4190 0 1 {name=l162 lab=holdn}
 C {lab_pin.sym} 1280 4160 0 1 {name=l163 lab=vss}
-T {half-size dummy} 1320 4200 0 0 0.2 0.2 {}
+T {half-size nfet dummy on the opposite phase, takes back the nfet switch channel charge} 1320 4200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1680 4160 0 0 {name=Mdumnp L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 4190 0 1 {name=l164 lab=holdn}
 C {lab_pin.sym} 1660 4160 0 0 {name=l165 lab=swn}
 C {lab_pin.sym} 1700 4130 0 1 {name=l166 lab=holdn}
 C {lab_pin.sym} 1700 4160 0 1 {name=l167 lab=vdd}
-T {half-size dummy} 1740 4200 0 0 0.2 0.2 {}
+T {half-size pfet dummy, matches the off pfet switch overlap} 1740 4200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 4420 0 0 {name=Choldn W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 4390 0 0 {name=l168 lab=holdn}
 C {lab_pin.sym} 0 4450 0 0 {name=l169 lab=vss}

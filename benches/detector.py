@@ -1,0 +1,70 @@
+"""Detector static error and reference spur bench"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from pll import blocks, detector, measure  # noqa: E402
+
+
+def log(text):
+    print(f"[detector] {text}", file=sys.stderr, flush=True)
+
+
+def ratio_from_environment():
+    text = os.environ.get("SIGNOFF_RATIO")
+    if text is None:
+        raise blocks.SimulationError("SIGNOFF_RATIO is not set (8 or 12)")
+    try:
+        ratio = int(float(text))
+    except ValueError:
+        raise blocks.SimulationError(f"SIGNOFF_RATIO is not a number: {text!r}") from None
+    if ratio not in (8, 12):
+        raise blocks.SimulationError(f"SIGNOFF_RATIO must be 8 or 12, not {ratio}")
+    return ratio
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--spur", action="store_true",
+                        help="print the reference spur instead of the static error")
+    parser.add_argument("--gain-code", type=int, default=blocks.NOMINAL_GAIN_CODE)
+    args = parser.parse_args(argv)
+
+    try:
+        ratio = ratio_from_environment()
+        sim = blocks.simulator_from_environment()
+        log(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, ratio {ratio}, "
+            f"seed {os.environ.get('SIGNOFF_SEED', 'none')}, vdd {sim.vdd} V")
+
+        # lock point on the ring and bias alone
+        lock = blocks.lock_point(sim, ratio)
+
+        # lock lag on the detector with vctrl held
+        static = blocks.static_error(sim, lock, ratio, args.gain_code)
+        figures = {}
+        if args.spur:
+            result = blocks.spur(sim, lock, ratio, static, args.gain_code)
+            figures["spur_dbc"] = result["spur_dbc"]
+            figures["ripple_mv"] = result["v1_v"] * 1e3
+            figures["kick_ps"] = result["dt_k_s"] * 1e12
+            figures["kvco_mhz_per_v"] = lock["kvco"] * 1e-6
+        else:
+            figures["static_error_ps"] = static["static_s"] * 1e12
+            figures["charge_gain_fc_per_ps"] = static["gain_c_per_s"] * 1e3
+        figures["band"] = lock["band"]
+        figures["vctrl_lock_v"] = lock["vctrl"]
+        figures["cpu_s"] = sim.cpu_s
+    except (blocks.SimulationError, detector.DetectorError, measure.MeasurementError) as error:
+        print(f"detector bench failed: {error}", file=sys.stderr, flush=True)
+        return 1
+    measure.print_figures(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

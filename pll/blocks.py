@@ -1,0 +1,881 @@
+"""Block measurement decks"""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from pll import detector, measure
+
+F_REF = 50e6
+T_REF = 1 / F_REF
+WINDOW = (0.5, 1.2)
+EDGE = 100e-12
+RING_ENABLE = 1e-9
+RING_TAPS = ("ph0", "ph45", "ph90", "ph135", "ph180", "ph225", "ph270", "ph315")
+NOMINAL_GAIN_CODE = 4
+KIT_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+ERROR_WORDS = ("error", "timestep too small", "singular matrix", "could not find",
+               "unknown subckt", "no such vector", "aborted", "fatal")
+
+
+class SimulationError(Exception):
+    """An ngspice run that failed or gave no usable result."""
+
+
+def log(text):
+    print(f"[blocks] {text}", file=sys.stderr, flush=True)
+
+
+# Kit cells
+
+def kit_cells(texts, library=None):
+    """Kit standard cells that the given deck texts use and do not define."""
+    library = Path(library or Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_LIBRARY)
+    joined = "\n".join(texts).lower()
+    defined = {line.split()[1] for line in joined.splitlines()
+               if line.startswith(".subckt") and len(line.split()) > 1}
+    used = set()
+    for line in joined.splitlines():
+        if line[:1] == "x":
+            used.update(word for word in line.split() if word.startswith("sky130_fd_sc_hd__"))
+    wanted = used - defined
+    if not wanted:
+        return ""
+    if not library.is_file():
+        raise SimulationError(f"kit cell library {library} not found")
+
+    # copy each wanted subcircuit
+    blocks, keep, found = [], False, set()
+    for line in library.read_text().splitlines():
+        words = line.split()
+        if words[:1] and words[0].lower() == ".subckt":
+            keep = words[1].lower() in wanted
+            if keep:
+                found.add(words[1].lower())
+        if keep:
+            blocks.append(line)
+        if words[:1] and words[0].lower() == ".ends":
+            keep = False
+    if wanted - found:
+        raise SimulationError(f"kit cells {sorted(wanted - found)} not in {library}")
+    return "\n".join(blocks) + "\n"
+
+
+def check_log(text, name):
+    """Raise on the first line of an ngspice log that reports a failure."""
+    for line in text.splitlines():
+        lower = line.lower()
+        if lower.lstrip().startswith("warning"):
+            continue
+        if any(word in lower for word in ERROR_WORDS):
+            raise SimulationError(f"{name}: ngspice reported '{line.strip()}'")
+
+
+def subckt_ports(text, cell):
+    """Port names of a subcircuit in a netlist, or None when it is absent."""
+    joined = re.sub(r"\n\+", " ", text)
+    for line in joined.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
+            return [word.lower() for word in words[2:] if "=" not in word]
+    return None
+
+
+# Simulator
+
+class Simulator:
+    """Runs decks of one corner, each in its own folder, and keeps their CPU time."""
+
+    def __init__(self, folder, header, netlist, vdd, seed=None):
+        self.folder = Path(folder)
+        self.header = Path(header)
+        self.netlist = Path(netlist)
+        self.vdd = float(vdd)
+        self.seed = seed
+        self.cpu = {}
+        if not self.header.is_file():
+            raise SimulationError(f"model header {self.header} not found")
+        if not self.netlist.is_file():
+            raise SimulationError(f"netlist {self.netlist} not found")
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.netlist_text = self.netlist.read_text()
+
+    @property
+    def cpu_s(self):
+        return sum(self.cpu.values())
+
+    def has(self, cell):
+        return subckt_ports(self.netlist_text, cell) is not None
+
+    def instance(self, cell, name, **renamed):
+        """Instance line of a block, each port on the net of its own name unless renamed."""
+        ports = subckt_ports(self.netlist_text, cell)
+        if ports is None:
+            raise SimulationError(f"block {cell} is not in {self.netlist}")
+        return f"x{name} " + " ".join(renamed.get(port, port) for port in ports) + f" {cell}"
+
+    def run(self, name, body, control):
+        """Run one deck in folder/name and return that folder."""
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        for old in folder.glob("*.txt"):
+            old.unlink()
+        init = ["set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1"]
+        if self.seed is not None:
+            init.append(f"set rndseed={int(self.seed)}")
+        (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+        (folder / "bench_cells.spice").write_text(
+            kit_cells([self.netlist_text, body]) or "* no kit cells\n")
+        lines = [f"* {name}", f".include {self.header.resolve()}",
+                 f".include {self.netlist.resolve()}", ".include bench_cells.spice", "",
+                 body, "", ".options method=trap", ".control", "set num_threads=1",
+                 "set wr_singlescale", "set wr_vecnames", *control, ".endc", ".end"]
+        deck = folder / f"{name}.sp"
+        deck.write_text("\n".join(lines) + "\n")
+
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                                capture_output=True, text=True)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        self.cpu[name] = self.cpu.get(name, 0.0) + cpu
+        text = result.stdout + result.stderr
+        (folder / f"{name}.log").write_text(text)
+        log(f"{name}: {cpu:.1f} s CPU")
+        if result.returncode != 0:
+            raise SimulationError(f"{name}: ngspice failed (exit {result.returncode}), "
+                                  f"see {folder / (name + '.log')}")
+        check_log(text, name)
+        return folder
+
+    def wave(self, folder, file, names):
+        try:
+            return measure.read_wrdata(Path(folder) / file, names)
+        except measure.MeasurementError as error:
+            raise SimulationError(str(error)) from None
+
+
+# Deck pieces
+
+RECEIVER = """.subckt bench_receiver vdd vss in
+xmn out in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
++ nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1
+xmp out in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
++ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1
+cout out vss 2f
+.ends bench_receiver"""
+
+
+def tap_loads(used=()):
+    """Three receivers on every ring tap, less those that blocks in the deck provide."""
+    lines = ["* tap loads, three receivers a tap", RECEIVER]
+    for tap in RING_TAPS:
+        for copy in range(3 - list(used).count(tap)):
+            lines.append(f"xrx_{tap}_{copy} vdd vss {tap} bench_receiver")
+    return lines
+
+
+def supplies(vdd):
+    return [f"vdd vdd 0 {vdd}", "vss vss 0 0"]
+
+
+def bits(name, code, vdd):
+    return [f"v{name}{bit} {name}{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in range(3)]
+
+
+def step_pwl(name, at, vdd):
+    return f"v{name} {name} 0 PWL(0 0 {at * 1e9:.4f}n 0 {at * 1e9 + 0.1:.4f}n {vdd})"
+
+
+def reference_source(rises, stop, vdd, edge=EDGE):
+    """PWL points of a clock whose rising edges start at the given times, high half a period."""
+    rises = np.asarray(rises, dtype=float)
+    if rises.size == 0 or np.any(np.diff(rises) < T_REF / 2 + 2 * edge):
+        raise SimulationError("reference edges are missing or closer than half a period")
+    points = [(0.0, 0.0)]
+    for start in rises:
+        for at, level in ((start, 0.0), (start + edge, vdd),
+                          (start + T_REF / 2, vdd), (start + T_REF / 2 + edge, 0.0)):
+            if at <= points[-1][0]:
+                raise SimulationError(f"reference edge at {at * 1e9:.3f} ns is out of order")
+            points.append((at, level))
+    return " ".join(f"{at * 1e9:.6f}n {level:g}" for at, level in points if at <= stop + T_REF)
+
+
+def reference(rises, stop, vdd):
+    """The reference through a kit buffer, as a real source impedance."""
+    return ["* reference through a kit buffer",
+            f"vrefsrc refsrc 0 PWL({reference_source(rises, stop, vdd)})",
+            "xrefbuf refsrc vss vss vdd vdd ref sky130_fd_sc_hd__buf_2"]
+
+
+def step_for(frequency, steps=50):
+    return 1.0 / frequency / steps
+
+
+def tran(step, stop):
+    return f"tran {step * 1e12:.4f}p {stop * 1e9:.4f}n 0 {step * 1e12:.4f}p"
+
+
+def ring_core(sim, band, enable_at=RING_ENABLE):
+    """Bias and ring with the band code; bias on from the start, ring enabled at enable_at."""
+    vdd = sim.vdd
+    return ["* bias on throughout, ring enable edge, band code",
+            *supplies(vdd),
+            f"vbias_en bias_en 0 {vdd}",
+            step_pwl("ring_en", enable_at, vdd),
+            *bits("band", band, vdd),
+            sim.instance("bias", "bias", en="bias_en"),
+            sim.instance("ring", "ring", en="ring_en")]
+
+
+# Ring and bias
+
+def ring_deck(sim, band, vctrl, enable_at=RING_ENABLE, loaded=True):
+    """Ring and bias with vctrl held, loaded by the disabled detector blocks.
+
+    The gm pump's input diode loads ibias, and the pulser, sampler and
+    lock detector load the taps as they do in the detector bench, so the
+    frequency found here is the one that the detector bench sees.
+    """
+    vdd = sim.vdd
+    lines = [*ring_core(sim, band, enable_at),
+             f"vhold vctrl 0 {vctrl:.6f}",
+             "* detector blocks disabled",
+             "vsspd_en sspd_en 0 0", *bits("gain", 0, vdd),
+             f"vholdp holdp 0 {vdd / 2}", f"vholdn holdn 0 {vdd / 2}",
+             sim.instance("gmpump", "gmpump", vctrl="pumpout", holdp="holdp", pulse="pulse"),
+             f"vpumpout pumpout 0 {vctrl:.6f}"]
+    used = []
+    if loaded and sim.has("pulser") and sim.has("sampler"):
+        lines += ["vref ref 0 0",
+                  sim.instance("pulser", "pulser", en="sspd_en"),
+                  sim.instance("sampler", "sampler", en="sspd_en", inp="ph0", inn="ph180",
+                               holdp="samplep", holdn="samplen")]
+        used += ["ph0", "ph180"]
+    else:
+        lines.append("vpulse pulse 0 0")
+    if loaded and sim.has("lockdet"):
+        lines.append(sim.instance("lockdet", "lockdet", en="sspd_en", inp="ph90", inn="ph270",
+                                  latch="pulse", holdp="samplep", holdn="samplen"))
+        used += ["ph90", "ph270"]
+    return lines + tap_loads(used)
+
+
+def ring_points(sim, name, points, stop=60e-9, settle=40e-9, top=None, enable_at=RING_ENABLE,
+                loaded=True, steps=50):
+    """Frequency with vctrl held for each (band, vctrl) point, all in one ngspice run.
+
+    The ring's frequency settles with a time constant of some 15 ns after
+    ring_en (its bias nodes), so the frequency is read from settle on.
+    top is the highest frequency expected, for the time step. Returns one
+    dict a point: band, vctrl, frequency, the start delay after ring_en
+    and every rising edge of ph0 - ph180.
+    """
+    vdd = sim.vdd
+    body = "\n".join(ring_deck(sim, points[0][0], points[0][1], enable_at, loaded))
+    control = []
+    for number, (band, vctrl) in enumerate(points):
+        control += [f"alter vhold dc = {vctrl:.6f}", f"alter vpumpout dc = {vctrl:.6f}"]
+        control += [f"alter vband{bit} dc = {vdd * ((band >> bit) & 1)}" for bit in range(3)]
+        control += [tran(step_for(top or 1.0e9, steps), stop),
+                    f"wrdata point{number}.txt v(ph0) v(ph180)", "destroy all"]
+    folder = sim.run(name, body, control)
+
+    results = []
+    for number, (band, vctrl) in enumerate(points):
+        data = sim.wave(folder, f"point{number}.txt", ("ph0", "ph180"))
+        try:
+            edges = measure.crossings(data["time"], data["ph0"] - data["ph180"], 0.0, "rising",
+                                      name="ph0 - ph180")
+            frequency = measure.edge_frequency(edges, enable_at + settle)
+            delay = measure.start_delay(edges, enable_at, tolerance=0.05,
+                                        settled_from=enable_at + settle)
+        except measure.MeasurementError as error:
+            raise SimulationError(f"{name}: band {band}, vctrl {vctrl:.3f} V: {error}") from None
+        if measure.steps_per_cycle(data["time"], frequency, enable_at + settle) < 0.8 * steps:
+            log(f"{name}: band {band} at {vctrl:.3f} V ran {frequency * 1e-6:.1f} MHz "
+                f"with fewer than {steps} steps a cycle")
+        results.append({"band": band, "vctrl": vctrl, "frequency": frequency,
+                        "start_delay": delay, "edges": edges})
+    return results
+
+
+def band_search(sim, target, vctrl=None):
+    """Every band at the preset voltage (mid-supply); the band nearest the target."""
+    vctrl = sim.vdd / 2 if vctrl is None else vctrl
+    results = ring_points(sim, "bands", [(band, vctrl) for band in range(8)], stop=12e-9,
+                          settle=4e-9, loaded=False, steps=30)
+    at_preset = {item["band"]: item["frequency"] for item in results}
+    band = min(at_preset, key=lambda code: abs(at_preset[code] - target))
+    log("bands at %.3f V: %s MHz" % (vctrl, ", ".join(
+        f"{code}:{at_preset[code] * 1e-6:.0f}" for code in sorted(at_preset))))
+    log(f"band {band} chosen for {target * 1e-6:.0f} MHz")
+    return band, at_preset
+
+
+def lock_vctrl(sim, band, target, start_v, start_f, kvco_over_f=0.42, spacing=0.03,
+               tries=2):
+    """The vctrl that puts a band on target, and Kvco there.
+
+    Each try runs three points spacing apart around the estimate, fits a
+    parabola of frequency against vctrl and solves it for the target; a
+    solution outside the three points starts another try around it.
+    """
+    estimate = start_v + (target - start_f) / (kvco_over_f * target)
+    for attempt in range(tries):
+        estimate = float(np.clip(estimate, 0.2 + spacing, sim.vdd - 0.2 - spacing))
+        points = ring_points(sim, f"tune{attempt}",
+                             [(band, estimate + k * spacing) for k in (-1, 0, 1)],
+                             top=target * 1.1, stop=50e-9, settle=35e-9, loaded=False)
+        volts = np.array([p["vctrl"] for p in points])
+        hertz = np.array([p["frequency"] for p in points])
+        curve = np.polyfit(volts - estimate, hertz - target, 2)
+        roots = np.roots(curve).real[np.isreal(np.roots(curve))] + estimate
+        slopes = np.polyval(np.polyder(curve), roots - estimate)
+        roots = roots[slopes > 0]
+        if roots.size == 0:
+            raise SimulationError(f"band {band}: frequency does not rise with vctrl "
+                                  f"near {estimate:.3f} V")
+        vctrl = float(roots[np.argmin(np.abs(roots - estimate))])
+        kvco = float(np.polyval(np.polyder(curve), vctrl - estimate))
+        log(f"band {band}: " + ", ".join(f"{f * 1e-6:.2f} MHz at {v:.3f} V"
+                                         for v, f in zip(volts, hertz))
+            + f"; lock {vctrl:.4f} V, Kvco {kvco * 1e-6:.1f} MHz/V")
+        if volts[0] - spacing / 2 <= vctrl <= volts[-1] + spacing / 2:
+            break
+        estimate = vctrl
+    else:
+        raise SimulationError(f"band {band}: vctrl for {target * 1e-6:.1f} MHz not bracketed "
+                              f"in {tries} tries")
+
+    # edges at the lock vctrl, between those of the nearest pair
+    low = int(np.clip(np.searchsorted(volts, vctrl) - 1, 0, 1))
+    share = (vctrl - volts[low]) / (volts[low + 1] - volts[low])
+    pair = points[low], points[low + 1]
+    count = min(pair[0]["edges"].size, pair[1]["edges"].size)
+    edges = pair[0]["edges"][:count] * (1 - share) + pair[1]["edges"][:count] * share
+    delays = [p["start_delay"] for p in points]
+    return {"band": band, "vctrl": vctrl, "frequency": float(target), "kvco": kvco,
+            "edges": edges, "start_delay": float(np.interp(vctrl, volts, delays)),
+            "start_spread": float(np.ptp(delays)),
+            "tune_v": [float(v) for v in volts], "tune_hz": [float(f) for f in hertz]}
+
+
+def lock_point(sim, ratio):
+    """Band, vctrl and Kvco at ratio x 50 MHz on the ring and bias alone."""
+    target = ratio * F_REF
+    band, at_preset = band_search(sim, target)
+    lock = lock_vctrl(sim, band, target, sim.vdd / 2, at_preset[band])
+    lock["at_preset"] = at_preset
+    if not WINDOW[0] <= lock["vctrl"] <= WINDOW[1]:
+        log(f"lock vctrl {lock['vctrl']:.3f} V lies outside the control window")
+    return lock
+
+
+def tuning_curves(sim, bands=range(8), voltages=(0.5, 0.675, 0.85, 1.025, 1.2)):
+    """f(vctrl) of every band over the control window, one ngspice run for all."""
+    points = [(band, vctrl) for band in bands for vctrl in voltages]
+    curves = {}
+    for item in ring_points(sim, "tuning", points, stop=40e-9, settle=25e-9):
+        curves.setdefault(str(item["band"]), []).append([item["vctrl"], item["frequency"]])
+    return curves
+
+
+# Detector
+
+def predicted_edges(lock, stop):
+    """Ring rising edges at the lock vctrl: the ring-alone run's, carried on to stop."""
+    edges = lock["edges"]
+    period = 1.0 / lock["frequency"]
+    count = int((stop - edges[-1]) / period) + 2
+    return np.concatenate((edges, edges[-1] + period * np.arange(1, count + 1)))
+
+
+def reference_for_lags(lock, first, lags, ref_delay=60e-12):
+    """Source edges that put the ring's lag at each reference pin edge near the wanted lags.
+
+    The first edge samples near first; each later edge one reference
+    period on. ref_delay is a guess of the kit buffer's delay; the lag
+    that each sample really has is measured afterwards.
+    """
+    stop = first + (len(lags) + 1) * T_REF
+    ring = predicted_edges(lock, stop)
+    rises = []
+    for number, lag in enumerate(lags):
+        nominal = first + number * T_REF
+        nearest = ring[np.argmin(np.abs(ring - nominal))]
+        rises.append(nearest - lag - ref_delay)
+    return np.array(rises)
+
+
+def detector_deck(sim, lock, rises, stop, gain_code, sspd_at=None, hold=True, start_v=None):
+    """Ring, bias, pulser, sampler, gm pump, lock detector, filter and the disabled FLL pump.
+
+    With hold, a source holds vctrl at the lock voltage and its current is
+    the pumps' net current. Without it, the loop is closed through the
+    filter from start_v. The detector is enabled at sspd_at, or throughout.
+    """
+    vdd = sim.vdd
+    lines = [*ring_core(sim, lock["band"]), "", *reference(rises, stop, vdd), ""]
+    if sspd_at is None:
+        lines.append(f"vsspd_en sspd_en 0 {vdd}")
+    else:
+        lines.append(step_pwl("sspd_en", sspd_at, vdd))
+    lines += [*bits("gain", gain_code, vdd),
+              sim.instance("pulser", "pulser", en="sspd_en"),
+              sim.instance("sampler", "sampler", en="sspd_en", inp="ph0", inn="ph180"),
+              sim.instance("gmpump", "gmpump", en="sspd_en")]
+    used = ["ph0", "ph180"]
+    if sim.has("lockdet"):
+        lines.append(sim.instance("lockdet", "lockdet", en="sspd_en", inp="ph90", inn="ph270",
+                                  latch="pulse"))
+        used += ["ph90", "ph270"]
+        lines += ["xquadload quad vss vss vdd vdd quad_load sky130_fd_sc_hd__buf_1",
+                  "xinwinload inwin vss vss vdd vdd inwin_load sky130_fd_sc_hd__buf_1"]
+    lines += ["* filter in lock, FLL pump disabled",
+              "vc1_hold c1_hold 0 0", "vpreset preset 0 0",
+              sim.instance("filter", "filter", hold="c1_hold"),
+              "vfll_en fll_en 0 0", "vup up 0 0", "vdn dn 0 0", "vnudge nudge 0 0",
+              sim.instance("fllpump", "fllpump", en="fll_en"),
+              "xrefoload refo vss vss vdd vdd refo_load sky130_fd_sc_hd__buf_1"]
+    if hold:
+        lines.append(f"vhold vctrl 0 {lock['vctrl']:.6f}")
+    else:
+        lines.append(f".ic v(vctrl)={start_v:.6f}")
+    return lines + tap_loads(used)
+
+
+def sweep(sim, name, lock, ratio, lags, gain_code=NOMINAL_GAIN_CODE, first=10e-9,
+          enable=False, steps=50, offsets=None):
+    """Net charge a period into the held vctrl at each wanted lag, one period each.
+
+    The first reference edge only wakes the detector (its hold capacitors
+    start empty), so its sample is reported apart. With enable, sspd_en
+    rises 1 ns after a reference edge that comes one period before the
+    first sample, as the logic enables it.
+    """
+    vdd = sim.vdd
+    period = 1 / (ratio * F_REF)
+    wanted = [0.0, *lags]
+    if enable:
+        first = max(first, 3e-9 + T_REF)
+    if offsets is not None:
+        wanted = np.array(wanted) - offsets
+    rises = reference_for_lags(lock, first, wanted)
+    sspd_at = None
+    if enable:
+        rises = np.concatenate(([rises[0] - T_REF], rises))
+        sspd_at = rises[0] + 1e-9
+    stop = rises[-1] + T_REF + 0.5e-9
+    body = "\n".join(detector_deck(sim, lock, rises, stop, gain_code, sspd_at=sspd_at))
+    probes = ["ref", "ph0", "ph180", "pulse", "i(vhold)"]
+    if sim.has("lockdet"):
+        probes += ["quad", "inwin"]
+    control = [tran(step_for(ratio * F_REF, steps), stop),
+               "wrdata sweep.txt " + " ".join(p if p.startswith("i(") else f"v({p})"
+                                               for p in probes)]
+    folder = sim.run(name, body, control)
+    data = sim.wave(folder, "sweep.txt", probes)
+    result = analyse_sweep(data, vdd, period, rises, sspd_at, name)
+    if result["lags"].size != len(wanted):
+        raise SimulationError(f"{name}: {result['lags'].size} samples, {len(wanted)} placed")
+    result["offsets"] = detector.wrap(result["lags"] - np.asarray(wanted), period)
+    if offsets is not None:
+        result["offsets"] = result["offsets"] + offsets
+    return result
+
+
+def analyse_sweep(data, vdd, period, rises, sspd_at, name):
+    """Lag, net charge and lock detector flags of each sample in a sweep's waveforms."""
+    time = data["time"]
+    try:
+        pins = measure.crossings(time, data["ref"], vdd / 2, "rising", name="ref")
+        ring = measure.crossings(time, data["ph0"] - data["ph180"], 0.0, "rising",
+                                 name="ph0 - ph180")
+        if sspd_at is not None:
+            pins = pins[pins > sspd_at]
+        if pins.size < 3:
+            raise detector.DetectorError(f"only {pins.size} reference edges at the pin")
+        ends = np.concatenate((pins[1:], [pins[-1] + T_REF])) - 0.5e-9
+        charges = detector.charge_per_period(time, data["i(vhold)"],
+                                             np.concatenate(([pins[0] - 0.5e-9], ends)))
+        lags = detector.sample_lags(pins, ring, period)
+        if np.any(~np.isfinite(lags)):
+            raise detector.DetectorError("a sample has no ring edge on one side")
+        rises_p = measure.crossings(time, data["pulse"], vdd / 2, "rising", name="pulse")
+        falls_p = measure.crossings(time, data["pulse"], vdd / 2, "falling", name="pulse")
+        delay, width = detector.pulse_timing(pins, rises_p, falls_p)
+    except (measure.MeasurementError, detector.DetectorError) as error:
+        raise SimulationError(f"{name}: {error}") from None
+    result = {"pins": pins, "lags": lags, "charges": charges, "ring_edges": ring,
+              "pulse_delay": delay, "pulse_width": width,
+              "ref_delay": float(np.median(pins - rises[-pins.size:]))}
+    if "quad" in data:
+        read_at = pins + T_REF - 1.0e-9
+        result["quad"] = np.interp(read_at, time, data["quad"]) > vdd / 2
+        result["inwin"] = np.interp(read_at, time, data["inwin"]) > vdd / 2
+    for lag, charge in zip(lags, charges):
+        log(f"{name}: lag {lag * 1e12:+7.1f} ps, net charge {charge * 1e15:+8.3f} fC")
+    return result
+
+
+def extended(offsets, count):
+    """Lag offsets of a sweep carried on to count samples along their last trend."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.size >= count:
+        return offsets[:count]
+    trend = offsets[-1] - offsets[-2] if offsets.size > 1 else 0.0
+    more = offsets[-1] + trend * np.arange(1, count - offsets.size + 1)
+    return np.concatenate((offsets, more))
+
+
+def static_error(sim, lock, ratio, gain_code=NOMINAL_GAIN_CODE, lags_ps=(25, -25, 75, -75),
+                 probe=3, linear_range=110e-12):
+    """Lag of zero net charge a period (the lock point), from a few lags around it.
+
+    The detector's own kick moves the ring's phase each period, so the lag
+    that a reference edge gets is first probed with every edge placed for
+    zero lag. The main sweep is then placed around the probe's estimate of
+    the zero, corrected by the offsets that the probe found.
+    """
+    period = 1 / (ratio * F_REF)
+    lags = np.array(lags_ps) * 1e-12
+    first = sweep(sim, "probe", lock, ratio, np.zeros(probe), gain_code)
+    offsets = extended(first["offsets"], lags.size + 1)
+    centre = detector.zero_estimate(first["lags"], first["charges"], period)
+    for attempt in range(2):
+        log(f"static: sweeping around {centre * 1e12:+.0f} ps")
+        result = sweep(sim, f"static{attempt}", lock, ratio, centre + lags, gain_code,
+                       offsets=offsets)
+        lags_m, charges = result["lags"][1:], result["charges"][1:]
+        try:
+            zero, slope = detector.lock_zero(lags_m, charges, linear_range)
+            break
+        except detector.DetectorError as error:
+            if attempt:
+                raise SimulationError(f"static: {error}") from None
+            centre = detector.zero_estimate(lags_m, charges, period)
+            offsets = result["offsets"]
+    log(f"static: lock point {zero * 1e12:+.2f} ps, charge gain {slope * 1e3:.4f} fC/ps")
+    return {"static_s": zero, "gain_c_per_s": slope, "sweep": result}
+
+
+def characteristic(sim, lock, ratio, gain_code=NOMINAL_GAIN_CODE, points=24):
+    """Net charge a period, quad and inwin over a whole ring period, with timing and first pulse.
+
+    The lags are visited alternately either side of the middle so that any
+    memory of the previous sample does not bend the curve one way.
+    """
+    period = 1 / (ratio * F_REF)
+    grid = (np.arange(points) - points // 2) * period / points
+    order = np.argsort(np.abs(grid) + 1e-15 * np.sign(grid))
+    result = sweep(sim, "characteristic", lock, ratio, grid[order], gain_code, enable=True)
+    lags, charges = detector.characteristic(result["lags"][1:], result["charges"][1:], period)
+    out = {"lag_s": lags, "charge_c": charges, "first_pulse_c": float(result["charges"][0]),
+           "pulse_delay_s": result["pulse_delay"], "pulse_width_s": result["pulse_width"],
+           "sweep": result}
+    if "quad" in result:
+        sort = np.argsort(detector.wrap(result["lags"][1:], period))
+        out["quad"] = result["quad"][1:][sort]
+        out["inwin"] = result["inwin"][1:][sort]
+    return out
+
+
+# Spur
+
+def spur(sim, lock, ratio, static, gain_code=NOMINAL_GAIN_CODE, periods=10, measured=6,
+         steps=50, guard=2e-9):
+    """Control ripple at 50 MHz in a closed loop started at the lock point, and the kick step.
+
+    The kick step is fitted on the held sweep, where vctrl carries no
+    ripple. The closed run starts with vctrl at the lock voltage and the
+    reference at the lock lag; its last measured periods give V1.
+    """
+    target = ratio * F_REF
+    held = static["sweep"]
+    samples = held["pins"][1:]
+    edges = held["ring_edges"]
+    try:
+        dt_k = detector.edge_step(edges[edges > held["pins"][0] + guard], samples, guard)
+    except detector.DetectorError as error:
+        raise SimulationError(f"spur: {error}") from None
+
+    first = 10e-9
+    lags = static["static_s"] - extended(held["offsets"], periods)
+    rises = reference_for_lags(lock, first, lags)
+    stop = rises[-1] + T_REF
+    body = "\n".join(detector_deck(sim, lock, rises, stop, gain_code, hold=False,
+                                   start_v=lock["vctrl"]))
+    control = [tran(step_for(target, steps), stop), "wrdata spur.txt v(ref) v(ph0) v(ph180) v(vctrl)"]
+    folder = sim.run("spur", body, control)
+    data = sim.wave(folder, "spur.txt", ("ref", "ph0", "ph180", "vctrl"))
+    try:
+        pins = measure.crossings(data["time"], data["ref"], sim.vdd / 2, "rising", name="ref")
+        ring = measure.crossings(data["time"], data["ph0"] - data["ph180"], 0.0, "rising",
+                                 name="ph0 - ph180")
+        start = pins[-measured - 1] - 0.5e-9
+        v1 = detector.fourier_amplitude(data["time"], data["vctrl"], F_REF, start, measured)
+        lags = detector.sample_lags(pins, ring, 1 / target)
+        spur_dbc = detector.spur_dbc(lock["kvco"], v1, F_REF, target, dt_k)
+    except (measure.MeasurementError, detector.DetectorError) as error:
+        raise SimulationError(f"spur: {error}") from None
+    log("spur: closed-loop lags " + " ".join(f"{lag * 1e12:+.1f}" for lag in lags) + " ps")
+    log(f"spur: V1 {v1 * 1e3:.3f} mV, kick step {dt_k * 1e12:+.3f} ps, "
+        f"Kvco {lock['kvco'] * 1e-6:.1f} MHz/V, spur {spur_dbc:.1f} dBc")
+    return {"spur_dbc": spur_dbc, "v1_v": v1, "dt_k_s": dt_k,
+            "drift_v": float(data["vctrl"][-1] - data["vctrl"][0]), "lags": lags}
+
+
+# Filter, standby and start
+
+def filter_values(sim):
+    """R, C1 and C2 read from the filter's netlist text."""
+    try:
+        values = detector.filter_values(sim.netlist_text)
+        values.pop("nodes")
+        return values
+    except detector.DetectorError as error:
+        raise SimulationError(f"filter: {error}") from None
+
+
+def filter_droop(sim, lock, length=1e-6, settle=50e-9):
+    """Drift of vctrl over length in standby: filter held, bias on, ring and pumps off.
+
+    vctrl starts at the lock voltage; c1_hold is high from the start, so
+    the filter's capacitors float with the pumps' and the switch's leakage.
+    The rate is read on the filter's side of the hold switch.
+    """
+    vdd = sim.vdd
+    values = detector.filter_nodes(sim.netlist_text)
+    stop = settle + length + 10e-9
+    body = "\n".join([
+        *ring_core(sim, lock["band"], enable_at=stop + 1e-9),
+        "vsspd_en sspd_en 0 0", *bits("gain", NOMINAL_GAIN_CODE, vdd),
+        f"vholdp holdp 0 {vdd / 2}", f"vholdn holdn 0 {vdd / 2}", "vpulse pulse 0 0",
+        sim.instance("gmpump", "gmpump", en="sspd_en"),
+        "vfll_en fll_en 0 0", "vup up 0 0", "vdn dn 0 0", "vnudge nudge 0 0",
+        sim.instance("fllpump", "fllpump", en="fll_en"),
+        f"vc1_hold c1_hold 0 {vdd}", "vpreset preset 0 0",
+        sim.instance("filter", "filter", hold="c1_hold"),
+        *tap_loads(),
+        f".ic v(vctrl)={lock['vctrl']:.6f} " + " ".join(
+            f"v(xfilter.{node})={lock['vctrl']:.6f}" for node in values)])
+    control = ["option reltol=1e-6 abstol=1e-15 chgtol=1e-18",
+               tran(1e-9, stop), "wrdata droop.txt " + " ".join(
+                   f"v(xfilter.{node})" for node in values)]
+    folder = sim.run("droop", body, control)
+    names = [f"xfilter.{node}" for node in values]
+    data = sim.wave(folder, "droop.txt", names)
+    try:
+        rate = detector.droop(data["time"], data[names[0]], settle, length)
+    except detector.DetectorError as error:
+        raise SimulationError(f"droop: {error}") from None
+    log(f"droop: {rate:.4g} V/s on the held filter node")
+    return rate
+
+
+# Model inputs
+
+def ring_inputs(sim, ratio, tuning=True):
+    lock = lock_point(sim, ratio)
+    inputs = {"band": lock["band"], "vctrl_lock_v": lock["vctrl"], "f_lock_hz": lock["frequency"],
+              "kvco_hz_per_v": lock["kvco"], "start_delay_s": lock["start_delay"],
+              "start_spread_s": lock["start_spread"]}
+    if tuning:
+        inputs["tuning"] = tuning_curves(sim)
+    return lock, inputs
+
+
+def detector_inputs(sim, lock, ratio, gain_code=NOMINAL_GAIN_CODE):
+    """The detector's table for the model: charge and quad against lag, gain and timing."""
+    period = 1 / (ratio * F_REF)
+    static = static_error(sim, lock, ratio, gain_code)
+    whole = characteristic(sim, lock, ratio, gain_code)
+    inputs = {"lag_ps": list(whole["lag_s"] * 1e12), "charge_fc": list(whole["charge_c"] * 1e15),
+              "charge_gain_fc_per_ps": static["gain_c_per_s"] * 1e3,
+              "static_ps": static["static_s"] * 1e12, "gain_code": gain_code,
+              "pulse_delay_s": whole["pulse_delay_s"], "pulse_width_s": whole["pulse_width_s"],
+              "first_pulse_fc": whole["first_pulse_c"] * 1e15}
+    if "quad" in whole:
+        inputs["quad_lag_ps"] = inputs["lag_ps"]
+        inputs["quad"] = [int(flag) for flag in whole["quad"]]
+        try:
+            low, high = detector.window_bounds(whole["lag_s"], whole["inwin"], period,
+                                               static["static_s"])
+            inputs["inwin_low_ps"] = (low - static["static_s"]) * 1e12
+            inputs["inwin_high_ps"] = (high - static["static_s"]) * 1e12
+        except detector.DetectorError as error:
+            raise SimulationError(f"inwin: {error}") from None
+    else:
+        log("no lockdet block in the netlist, so quad and inwin are not measured")
+    return static, inputs
+
+
+def filter_inputs(sim, lock):
+    values = filter_values(sim)
+    values["droop_v_per_s"] = filter_droop(sim, lock)
+    return values
+
+
+def simulator_from_environment(scratch=None):
+    """A simulator on the sign-off tool's header, netlist and folder."""
+    try:
+        folder = Path(scratch or os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as error:
+        raise SimulationError(f"environment variable {error.args[0]} is not set") from None
+    except ValueError:
+        raise SimulationError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from None
+    seed = os.environ.get("SIGNOFF_SEED")
+    return Simulator(folder, header, netlist, vdd, int(seed) if seed not in (None, "") else None)
+
+
+# Helper loop
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def printed_figures(text):
+    """Every `name = number` line of an ngspice log."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def deck_figures(sim, name, deck, wanted):
+    """Run one of the project's plain decks on this corner and read the figures it prints."""
+    lines = Path(deck).read_text().splitlines()[1:]
+    body = "\n".join(line for line in lines if line.strip().lower() != ".end")
+    folder = sim.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    (folder / "bench_cells.spice").write_text(
+        kit_cells([sim.netlist_text, body]) or "* no kit cells\n")
+    text = "\n".join([f"* {name}", f".include {sim.header.resolve()}",
+                      f".include {sim.netlist.resolve()}", ".include bench_cells.spice",
+                      body, ".end"])
+    (folder / f"{name}.sp").write_text(text + "\n")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
+                            text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    sim.cpu[name] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    log_text = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log_text)
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice failed (exit {result.returncode})")
+    check_log(log_text, name)
+    figures = printed_figures(log_text)
+    missing = [figure for figure in wanted if figure not in figures]
+    if missing:
+        raise SimulationError(f"{name}: the deck printed no {', '.join(missing)}")
+    return figures
+
+
+def fll_pump_currents(sim, vctrl):
+    """Up, down and nudge currents of the FLL pump into a held vctrl."""
+    vdd = sim.vdd
+    body = "\n".join([*supplies(vdd), f"vhold vctrl 0 {vctrl:.6f}",
+                      f"vfll_en fll_en 0 {vdd}", f"vup up 0 {vdd}", "vdn dn 0 0",
+                      "vnudge nudge 0 0", sim.instance("fllpump", "fllpump", en="fll_en")])
+    control = ["op", "let up_a = i(vhold)", "print up_a", "alter vup dc = 0",
+               f"alter vdn dc = {vdd}", "op", "let dn_a = -i(vhold)", "print dn_a",
+               "alter vdn dc = 0", "alter vfll_en dc = 0", f"alter vnudge dc = {vdd}", "op",
+               "let nudge_a = i(vhold)", "print nudge_a"]
+    folder = sim.run("fllpump", body, control)
+    figures = printed_figures((folder / "fllpump.log").read_text())
+    if not {"up_a", "dn_a", "nudge_a"} <= set(figures):
+        raise SimulationError("fllpump: currents not printed")
+    for name in ("up_a", "dn_a", "nudge_a"):
+        if figures[name] <= 0:
+            raise SimulationError(f"fllpump: {name} is {figures[name]:.3g} A, the wrong sign")
+    log(f"fllpump: up {figures['up_a'] * 1e6:.2f} uA, down {figures['dn_a'] * 1e6:.2f} uA, "
+        f"nudge {figures['nudge_a'] * 1e9:.1f} nA")
+    return figures
+
+
+def divider_delay(sim, lock, ratio, periods=3):
+    """Delay from the ring's ph90 - ph270 rising crossing to the divided clock's rising edge."""
+    vdd = sim.vdd
+    stop = RING_ENABLE + 40e-9 + periods * T_REF
+    body = "\n".join([*ring_core(sim, lock["band"]), f"vhold vctrl 0 {lock['vctrl']:.6f}",
+                      step_pwl("div_en", RING_ENABLE + 30e-9, vdd),
+                      f"vratio12 ratio12 0 {vdd if ratio == 12 else 0}",
+                      sim.instance("divider", "divider", en="div_en", inp="ph90", inn="ph270",
+                                   out="div_clk"),
+                      "xdivload div_clk vss vss vdd vdd div_load sky130_fd_sc_hd__buf_1",
+                      *tap_loads(["ph90", "ph270"])])
+    control = [tran(step_for(lock["frequency"]), stop),
+               "wrdata divider.txt v(ph90) v(ph270) v(div_clk)"]
+    folder = sim.run("divider", body, control)
+    data = sim.wave(folder, "divider.txt", ("ph90", "ph270", "div_clk"))
+    try:
+        ring = measure.crossings(data["time"], data["ph90"] - data["ph270"], 0.0, "rising",
+                                 name="ph90 - ph270")
+        divided = measure.crossings(data["time"], data["div_clk"], vdd / 2, "rising",
+                                    name="div_clk")
+    except measure.MeasurementError as error:
+        raise SimulationError(f"divider: {error}") from None
+    divided = divided[divided > RING_ENABLE + 30e-9 + T_REF]
+    if divided.size == 0:
+        raise SimulationError("divider: no divided edge after its first period")
+    delays = [edge - ring[ring < edge][-1] for edge in divided]
+    log(f"divider: delay {np.mean(delays) * 1e12:.0f} ps")
+    return float(np.mean(delays))
+
+
+def fll_inputs(sim, lock, ratio, pfd_deck):
+    """The helper loop's pump currents, dead zone and divider delay for the model."""
+    currents = fll_pump_currents(sim, lock["vctrl"])
+    zone = deck_figures(sim, "pfd", pfd_deck, ["dead_zone_ns"])["dead_zone_ns"] * 1e-9
+    return {"icp_a": (currents["up_a"] + currents["dn_a"]) / 2, "dead_zone_s": zone,
+            "nudge_a": currents["nudge_a"], "divider_delay_s": divider_delay(sim, lock, ratio)}
+
+
+def gm_code_charges(sim, vctrl, step=0.03):
+    """Relative output current of the gm pump at codes 0 to 7, from DC points.
+
+    Each code is read at +step and -step of differential input and the two
+    are subtracted, so the pump's own offset drops out.
+    """
+    vdd = sim.vdd
+    body = "\n".join([*supplies(vdd), f"vhold vctrl 0 {vctrl:.6f}", f"ven en 0 {vdd}",
+                      f"vpulse pulse 0 {vdd}", *bits("gain", 0, vdd),
+                      f"vholdp holdp 0 {vdd / 2 + step / 2:.6f}",
+                      f"vholdn holdn 0 {vdd / 2 - step / 2:.6f}",
+                      sim.instance("bias", "bias", en="en", vctrl="vbiasctrl"),
+                      f"vbiasctrl vbiasctrl 0 {vctrl:.6f}",
+                      sim.instance("gmpump", "gmpump", en="en")])
+    control = []
+    for code in range(8):
+        control += [f"alter vgain{bit} dc = {vdd * ((code >> bit) & 1)}" for bit in range(3)]
+        control += [f"alter vholdp dc = {vdd / 2 + step / 2:.6f}",
+                    f"alter vholdn dc = {vdd / 2 - step / 2:.6f}", "op",
+                    f"let plus{code} = i(vhold)", f"print plus{code}",
+                    f"alter vholdp dc = {vdd / 2 - step / 2:.6f}",
+                    f"alter vholdn dc = {vdd / 2 + step / 2:.6f}", "op",
+                    f"let minus{code} = i(vhold)", f"print minus{code}"]
+    folder = sim.run("gmcodes", body, control)
+    figures = printed_figures((folder / "gmcodes.log").read_text())
+    try:
+        currents = np.array([figures[f"plus{code}"] - figures[f"minus{code}"]
+                             for code in range(8)])
+    except KeyError as missing:
+        raise SimulationError(f"gmcodes: {missing.args[0]} not printed") from None
+    currents = np.abs(currents)
+    if np.any(np.diff(currents) <= 0):
+        raise SimulationError("gmcodes: the pump current does not rise with the code: " +
+                              ", ".join(f"{current * 1e9:.1f}" for current in currents) + " nA")
+    log("gmcodes: " + ", ".join(f"{current / currents[4]:.3f}" for current in currents))
+    return currents

@@ -1,0 +1,205 @@
+"""Detector and spur measurement tests"""
+
+import math
+
+import numpy as np
+import pytest
+
+from pll import detector
+from pll.detector import DetectorError
+
+PERIOD = 1 / 600e6
+
+
+# Charge a period
+
+def test_charge_per_period_of_known_pulses():
+    time = np.linspace(0, 40e-9, 40001)
+    current = np.where((time % 20e-9 > 2e-9) & (time % 20e-9 < 4e-9), 3e-6, 0.0)
+    current = np.where(time > 20e-9, -current, current)
+    charges = detector.charge_per_period(time, current, [1e-9, 21e-9, 39e-9])
+    assert charges == pytest.approx([6e-15, -6e-15], rel=2e-3)
+
+
+def test_charge_per_period_rejects_bad_input():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(DetectorError, match="outside"):
+        detector.charge_per_period(time, np.zeros(11), [0.0, 2e-9])
+    with pytest.raises(DetectorError, match="against"):
+        detector.charge_per_period(time, np.zeros(10), [0.0, 0.5e-9])
+    with pytest.raises(DetectorError, match="not finite"):
+        detector.charge_per_period(time, np.full(11, np.nan), [0.0, 0.5e-9])
+    with pytest.raises(DetectorError, match="do not increase"):
+        detector.charge_per_period(time, np.zeros(11), [0.5e-9, 0.2e-9])
+
+
+def test_sample_lags_sign_and_wrap():
+    ring = np.arange(20) * PERIOD + 0.3e-9
+    reference = np.array([0.3e-9 + 5 * PERIOD - 40e-12, 0.3e-9 + 9 * PERIOD + 60e-12])
+    lags = detector.sample_lags(reference, ring, PERIOD)
+    assert lags == pytest.approx([40e-12, -60e-12], abs=1e-15)
+
+
+def test_sample_lags_marks_edges_outside_the_ring():
+    ring = np.arange(5) * PERIOD + 1e-9
+    lags = detector.sample_lags([0.0, 1e-9 + 2 * PERIOD], ring, PERIOD)
+    assert math.isnan(lags[0]) and lags[1] == pytest.approx(0.0, abs=1e-15)
+
+
+# Lock point
+
+def line(lags, zero=-23e-12, gain=0.092e-3):
+    """Charge (C) of a detector whose charge rises gain C/s through zero at zero."""
+    return gain * (np.asarray(lags) - zero)
+
+
+def test_lock_zero_of_a_line_in_any_order():
+    lags = np.array([25, -25, 75, -75, 125, -125]) * 1e-12
+    zero, slope = detector.lock_zero(lags, line(lags), 110e-12)
+    assert zero == pytest.approx(-23e-12, abs=1e-15)
+    assert slope == pytest.approx(0.092e-3, rel=1e-9)
+
+
+def test_lock_zero_ignores_the_falling_crossing():
+    # a sine over one period has one rising and one falling zero
+    lags = np.linspace(-PERIOD / 2, PERIOD / 2, 24, endpoint=False)
+    charges = 20e-15 * np.sin(2 * np.pi * (lags - 30e-12) / PERIOD)
+    zero, slope = detector.lock_zero(lags, charges, 60e-12)
+    assert zero == pytest.approx(30e-12, abs=3e-12)
+    assert slope > 0
+
+
+def test_lock_zero_needs_a_rising_zero():
+    lags = np.array([-50, 0, 50]) * 1e-12
+    with pytest.raises(DetectorError, match="never rises"):
+        detector.lock_zero(lags, -line(lags), 110e-12)
+    with pytest.raises(DetectorError, match="never rises"):
+        detector.lock_zero(lags, line(lags) + 1e-14, 110e-12)
+    with pytest.raises(DetectorError, match="against"):
+        detector.lock_zero(lags, line(lags)[:2], 110e-12)
+
+
+def test_zero_estimate_from_one_side():
+    lags = np.array([60, 90, 120]) * 1e-12
+    assert detector.zero_estimate(lags, line(lags), PERIOD) == pytest.approx(-23e-12, abs=1e-15)
+    lags = -lags
+    assert detector.zero_estimate(lags, line(lags), PERIOD) == pytest.approx(-23e-12, abs=1e-15)
+
+
+def test_zero_estimate_steps_off_a_flat_top():
+    lags = np.array([300, 350, 400]) * 1e-12
+    estimate = detector.zero_estimate(lags, np.full(3, 20e-15), PERIOD)
+    assert estimate < 300e-12
+    estimate = detector.zero_estimate(lags, np.full(3, -20e-15), PERIOD)
+    assert detector.wrap(estimate - 400e-12, PERIOD) > 0
+
+
+def test_characteristic_sorts_and_wraps():
+    lags = np.array([0.6, 0.1, -0.2, 0.3, -0.05, 0.45]) * PERIOD
+    sorted_lags, charges = detector.characteristic(lags, [1.0, 2.0, 3.0, 4.0, 5.0, 6.0], PERIOD)
+    assert sorted_lags == pytest.approx(np.array([-0.4, -0.2, -0.05, 0.1, 0.3, 0.45]) * PERIOD)
+    assert charges == pytest.approx([1.0, 3.0, 5.0, 2.0, 4.0, 6.0])
+    with pytest.raises(DetectorError, match="gap"):
+        detector.characteristic([0, 1e-12, 2e-12, 3e-12], [1, 2, 3, 4], PERIOD)
+
+
+def test_window_bounds_either_side():
+    lags = np.arange(-10, 10) * 50e-12
+    flags = (lags >= -100e-12) & (lags <= 50e-12)
+    low, high = detector.window_bounds(lags, flags, PERIOD, 0.0)
+    assert low == pytest.approx(-125e-12) and high == pytest.approx(75e-12)
+    with pytest.raises(DetectorError, match="off at"):
+        detector.window_bounds(lags, ~flags, PERIOD, 0.0)
+
+
+def test_pulse_timing():
+    reference = np.array([10e-9, 30e-9, 50e-9])
+    delay, width = detector.pulse_timing(reference, reference + 1.1e-9, reference + 3.1e-9)
+    assert delay == pytest.approx(1.1e-9) and width == pytest.approx(2.0e-9)
+    with pytest.raises(DetectorError, match="no pulse"):
+        detector.pulse_timing(reference, [1e-9, 2e-9], [1.5e-9, 2.5e-9])
+
+
+# Spur
+
+def test_fourier_amplitude_of_a_sine_on_a_drift():
+    time = np.linspace(0, 200e-9, 20001)
+    signal = 0.8 + 2e-3 * np.sin(2 * np.pi * 50e6 * time + 0.7) + 5e4 * time
+    assert detector.fourier_amplitude(time, signal, 50e6, 40e-9, 6) == pytest.approx(2e-3, rel=1e-3)
+    assert detector.fourier_amplitude(time, 0.8 + 5e4 * time, 50e6, 40e-9, 6) < 1e-7
+
+
+def test_fourier_amplitude_rejects_bad_windows():
+    time = np.linspace(0, 100e-9, 1001)
+    with pytest.raises(DetectorError, match="outside"):
+        detector.fourier_amplitude(time, np.zeros(1001), 50e6, 50e-9, 6)
+    with pytest.raises(DetectorError, match="whole number"):
+        detector.fourier_amplitude(time, np.zeros(1001), 50e6, 0.0, 2.5)
+
+
+def test_edge_step_of_known_kicks():
+    edges = np.arange(120) * PERIOD + 0.2e-9
+    samples = np.array([20e-9, 40e-9, 60e-9])
+    edges = edges + np.searchsorted(samples, edges) * 7e-12
+    assert detector.edge_step(edges, samples, 1e-9) == pytest.approx(7e-12, rel=1e-6)
+    assert detector.edge_step(edges - np.searchsorted(samples, edges) * 14e-12, samples,
+                              1e-9) == pytest.approx(-7e-12, rel=1e-6)
+
+
+def test_edge_step_needs_a_sample_inside():
+    edges = np.arange(20) * PERIOD
+    with pytest.raises(DetectorError, match="span"):
+        detector.edge_step(edges, [1.0], 1e-9)
+
+
+def test_spur_of_known_ripple_and_kick():
+    # 1 mV at 300 MHz/V: 6e-3; 5 ps at 600 MHz: 2 x 3e-3 = 6e-3; sum 12e-3, half 6e-3
+    spur = detector.spur_dbc(300e6, 1e-3, 50e6, 600e6, 5e-12)
+    assert spur == pytest.approx(20 * math.log10(6e-3), abs=1e-9)
+    assert detector.spur_dbc(300e6, 1e-3, 50e6, 600e6, -5e-12) == pytest.approx(spur)
+    assert detector.spur_dbc(300e6, 1e-3, 50e6, 600e6, 0.0) == pytest.approx(
+        20 * math.log10(3e-3))
+
+
+def test_spur_rejects_bad_input():
+    with pytest.raises(DetectorError, match="both zero"):
+        detector.spur_dbc(300e6, 0.0, 50e6, 600e6, 0.0)
+    with pytest.raises(DetectorError, match="finite"):
+        detector.spur_dbc(300e6, float("nan"), 50e6, 600e6, 1e-12)
+    with pytest.raises(DetectorError, match="positive"):
+        detector.spur_dbc(-300e6, 1e-3, 50e6, 600e6, 1e-12)
+
+
+# Filter and droop
+
+FILTER = """* filter
+.subckt filter vdd vss vctrl hold preset
+XMholdn vctrl holdb vf vss sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=4
+XRz vc1 vf vss sky130_fd_pr__res_high_po W=1.41 L=14 mult=1 m=1
+XC1 vc1 vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=55 m=55
+XC2 vf vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=5 m=5
+XRkeep vmid vdd vss sky130_fd_pr__res_high_po W=0.35 L=500 mult=1 m=1
+.ends
+"""
+
+
+def test_filter_values_from_text():
+    values = detector.filter_values(FILTER)
+    assert values["c1_f"] == pytest.approx(55 * 900 * 2e-15)
+    assert values["c2_f"] == pytest.approx(5 * 400 * 2e-15)
+    assert values["r_ohm"] == pytest.approx(325 * 14.247 / 1.409 + 345.8312 / 1.5648, rel=1e-6)
+    assert values["nodes"] == ("vf", "vc1")
+
+
+def test_filter_values_rejects_missing_parts():
+    with pytest.raises(DetectorError, match="not found"):
+        detector.filter_values(FILTER.replace("filter", "other"))
+    with pytest.raises(DetectorError, match="0 resistors"):
+        detector.filter_values(FILTER.replace("XC2 vf", "XC2 vx"))
+
+
+def test_droop_of_a_ramp():
+    time = np.linspace(0, 1.2e-6, 1201)
+    assert detector.droop(time, 0.8 - 300.0 * time, 0.1e-6, 1e-6) == pytest.approx(-300.0)
+    with pytest.raises(DetectorError, match="outside"):
+        detector.droop(time, time, 0.5e-6, 1e-6)
