@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from pll import blocks, measure, noise  # noqa: E402
-from pll.model import design, params as model_params  # noqa: E402
+from pll.model import design, jitter, params as model_params  # noqa: E402
 
 F_REF = blocks.F_REF
 T_REF = blocks.T_REF
@@ -25,8 +25,8 @@ LEAST_LAG_S = 200e-12
 SSPD_AT = 121e-9
 SETTLED_WITHIN_S = 1e-12
 LOCK_WINDOW_S = 0.5e-6
-SHORTEST_RUN_S = 1.2e-6
-LONGEST_RUN_S = 2.0e-6
+SHORTEST_RUN_S = 2.2e-6
+LONGEST_RUN_S = 2.2e-6
 STATIC_LIMIT_PS = 100.0
 PFD_DECK = ROOT / "benches" / "pfd.sp"
 GAIN_TABLE = ROOT / "pll" / "model" / "gain_table.json"
@@ -251,11 +251,25 @@ def settling_deck(sim, lock, code, ratio, rises, stop, start_v, start_phase, sha
     return "\n".join(lines)
 
 
+def single_crossings(edges, period):
+    """Crossings with the second of any pair closer than a quarter period dropped.
+
+    The sampler's kick can bend ph0 - ph180 back through zero right at a
+    crossing, which would count one ring period twice.
+    """
+    kept = [edges[0]]
+    for edge in edges[1:]:
+        if edge - kept[-1] >= period / 4:
+            kept.append(edge)
+    return np.array(kept)
+
+
 def ring_lags(data, vdd, ratio, after, ring_names=("ph0", "ph180")):
     """Reference pin edges after a time and the ring's lag at each, in seconds."""
     pins = measure.crossings(data["time"], data["ref"], vdd / 2, "rising", name="ref")
     ring = measure.crossings(data["time"], data[ring_names[0]] - data[ring_names[1]], 0.0,
                              "rising", name="ph0 - ph180")
+    ring = single_crossings(ring, 1 / (ratio * F_REF))
     pins = pins[pins > after]
     times, lags_ps = measure.phase_errors(pins, ring)
     return times, lags_ps * 1e-12, ring
@@ -451,6 +465,7 @@ def model_bench(sim, ratio, corner, folder, with_noise):
             Path(folder) / "noise", sim.header, sim.netlist, sim.vdd, lock["band"],
             lock["vctrl"], lock["frequency"], gain_code=code,
             charge_gain_c_per_s=static["gain_c_per_s"], pulse_width_s=whole["pulse_width_s"])
+        inputs["noise"]["reference_l_dbc_hz"] = jitter.REFERENCE_L_DBC_HZ
     (Path(folder) / "params.json").write_text(json.dumps(inputs, indent=1))
     figures = design.figures(inputs, gain_code=code, jitter=with_noise)
     if with_noise:

@@ -74,11 +74,9 @@ meas tran upc_max max v(upc) from=2n to=84n
 meas tran dnc_max max v(dnc) from=2n to=84n
 meas tran upd_max max v(upd) from=10.5n to=84n
 meas tran dnd_max max v(dnd) from=10.5n to=84n
-meas tran dnc_w trig v(dnc) val=half rise=2 targ v(dnc) val=half fall=2
-meas tran upd_w trig v(upd) val=half rise=2 targ v(upd) val=half fall=2
 let start_branch_ok = (upc_max lt half) and (dnc_max gt half) and (dnd_max lt half) and (upd_max gt half)
 print dead_zone_up_ns dead_zone_dn_ns seen_zone_up_ns seen_zone_dn_ns
-print seen_clean dnc_w upd_w
+print seen_clean
 print dead_zone_ns
 print start_branch_ok
 .endc

@@ -309,8 +309,8 @@ def ring_points(sim, name, points, stop=60e-9, settle=40e-9, top=None, enable_at
 def band_search(sim, target, vctrl=None):
     """Every band at the preset voltage (mid-supply); the band nearest the target."""
     vctrl = sim.vdd / 2 if vctrl is None else vctrl
-    results = ring_points(sim, "bands", [(band, vctrl) for band in range(8)], stop=12e-9,
-                          settle=4e-9, loaded=False, steps=30)
+    results = ring_points(sim, "bands", [(band, vctrl) for band in range(8)], stop=20e-9,
+                          settle=8e-9, loaded=False, steps=30)
     at_preset = {item["band"]: item["frequency"] for item in results}
     band = min(at_preset, key=lambda code: abs(at_preset[code] - target))
     log("bands at %.3f V: %s MHz" % (vctrl, ", ".join(
@@ -378,11 +378,16 @@ def lock_point(sim, ratio):
     return lock
 
 
-def tuning_curves(sim, bands=range(8), voltages=(0.5, 0.675, 0.85, 1.025, 1.2)):
-    """f(vctrl) of every band over the control window, one ngspice run for all."""
+def tuning_curves(sim, bands=range(8), voltages=(0.5, 0.85, 1.2)):
+    """f(vctrl) of every band over the control window, one ngspice run for all.
+
+    The ring runs without the detector's loads and for 40 ns a point, so the
+    curves are a few tenths of a percent fast and serve the band search and
+    the FLL, never the lock point.
+    """
     points = [(band, vctrl) for band in bands for vctrl in voltages]
     curves = {}
-    for item in ring_points(sim, "tuning", points, stop=40e-9, settle=25e-9):
+    for item in ring_points(sim, "tuning", points, stop=40e-9, settle=20e-9, loaded=False):
         curves.setdefault(str(item["band"]), []).append([item["vctrl"], item["frequency"]])
     return curves
 

@@ -78,21 +78,21 @@ C {lab_pin.sym} -90 180 0 0 {name=l11 lab=fb}
 C {lab_pin.sym} -90 200 0 0 {name=l12 lab=vdd}
 C {lab_pin.sym} -90 220 0 0 {name=l13 lab=rstb}
 C {lab_pin.sym} 200 180 0 1 {name=l14 lab=dnr}
-T {kit flops, as the kit PFD} -80 250 0 0 0.2 0.2 {}
+T {kit flops with reset: the two-flop PFD} -80 250 0 0 0.2 0.2 {}
 C {sky130_stdcells/nand2_1.sym} 300 100 0 0 {name=xboth VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 400 100 3 0 {name=l15 lab=bothb}
 C {sky130_stdcells/buf_1.sym} 480 100 0 0 {name=xlate VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 520 100 0 1 {name=l16 lab=lateb}
-T {late edge mark, 60 ps: sets the zone to 0.4 ns at tt} 420 40 0 0 0.2 0.2 {}
+T {late edge mark, 70 to 140 ps over corners: smallest buffer for three gate loads} 420 40 0 0 0.2 0.2 {}
 C {sky130_stdcells/dlygate4sd1_1.sym} 480 200 0 0 {name=xdly VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-T {reset delay, 0.1 to 0.2 ns: the gates and the catcher} 420 235 0 0 0.2 0.2 {}
+T {reset delay, 0.11 to 0.25 ns: the gates and the catcher} 420 235 0 0 0.2 0.2 {}
 T {see the late edge before the flops clear} 420 250 0 0 0.2 0.2 {}
 C {sky130_stdcells/and2_1.sym} 680 220 0 0 {name=xrst VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 620 240 0 0 {name=l17 lab=run}
 C {lab_pin.sym} 740 220 0 1 {name=l18 lab=rstb}
 T {flops held clear until run} 640 260 0 0 0.2 0.2 {}
 C {sky130_stdcells/dlygate4sd3_1.sym} 300 -100 0 0 {name=xupd VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-T {dead zone delay, 0.28 to 0.39 ns over corners} 220 -150 0 0 0.2 0.2 {}
+T {dead zone delay, 0.29 to 0.43 ns over corners: zone 0.28 to 0.38 ns} 220 -150 0 0 0.2 0.2 {}
 C {sky130_stdcells/dlygate4sd3_1.sym} 300 300 0 0 {name=xdnd VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 T {same delay for the dn side} 220 340 0 0 0.2 0.2 {}
 C {sky130_stdcells/and3_1.sym} 700 -80 0 0 {name=xupo VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
@@ -113,7 +113,7 @@ C {lab_pin.sym} 940 100 0 0 {name=l28 lab=upd}
 C {lab_pin.sym} 940 140 0 0 {name=l29 lab=dnd}
 T {seen holds itself} 920 170 0 0 0.2 0.2 {}
 C {sky130_stdcells/buf_1.sym} 1140 100 0 0 {name=xlongd VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-T {60 ps, matches the and gate} 1080 60 0 0 0.2 0.2 {}
+T {or3 and buffer 0.10 to 0.19 ns, near the and3's 0.11 to 0.24 ns,} 1080 60 0 0 0.2 0.2 {}
 T {so seen's zone is within 20 ps of up's} 1080 45 0 0 0.2 0.2 {}
 C {sky130_stdcells/dfrtn_1.sym} 1350 120 0 0 {name=xseen VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1260 100 0 0 {name=l30 lab=lateb}

@@ -158,7 +158,7 @@ def params_cases(params_by_corner_and_ratio):
         for ratio, params in item.items():
             cases.append((str(key), int(ratio), params))
     for corner, ratio, params in cases:
-        check_params(params)
+        check_params(params, noise=False)
         if ratio_of(params) != ratio:
             raise ModelInputError(f"parameters under {corner} ratio {ratio} say ratio {ratio_of(params)}")
     return cases
@@ -307,13 +307,29 @@ def params_for_other(params, ratio):
     return other
 
 
+def searched_band(params):
+    """The band that the logic's search picks: the one nearest the target at the preset voltage."""
+    target = lock_frequency(params)
+    preset = positive(params, "vdd") / 2
+    tunings = band_tunings(params)
+    if not tunings:
+        raise ModelInputError("no band tuning curves, so the searched band is unknown")
+    return min(tunings, key=lambda band: abs(tunings[band].frequency(preset) - target))
+
+
 def fll_settle_worst(params, periods=4000):
-    """Worst FLL settling over every band that locks inside the window."""
-    results = {point["band"]: fll_settling(params, point["band"], periods) for point in lock_points(params)}
-    if not results:
-        raise ModelInputError("no band reaches ratio x f_ref inside the control window")
-    worst = max(results, key=lambda band: results[band]["settle_s"])
-    return {"worst_s": results[worst]["settle_s"], "worst_band": worst, "by_band": results}
+    """FLL settling in the band that the search picks (the logic runs the FLL there alone).
+
+    Bands that lock far from the preset voltage are never handed to the FLL by
+    the search, so they do not set the band-step timeout.
+    """
+    points = {point["band"]: point for point in lock_points(params)}
+    band = searched_band(params)
+    if band not in points:
+        raise ModelInputError(f"the searched band {band} does not reach ratio x f_ref inside "
+                              "the control window")
+    results = {band: fll_settling(params, band, periods)}
+    return {"worst_s": results[band]["settle_s"], "worst_band": band, "by_band": results}
 
 
 def fractional_lock(params, start_offset=-0.023, start_lags=8, periods=4000):
@@ -348,7 +364,7 @@ def fractional_lock(params, start_offset=-0.023, start_lags=8, periods=4000):
 def figures(params, gain_code=None, relock=True, fll=True, jitter=True, relock_margin=2.0,
             fll_margin=2.0):
     """The model bench's figures at one corner and ratio."""
-    check_params(params)
+    check_params(params, noise=jitter)
     code = centring_code(params) if gain_code is None else int(gain_code)
     band, v = int(value(params, "ring.band")), value(params, "ring.vctrl_lock_v")
     loop = (band_loop(params, band, v, code) if band in band_tunings(params)
@@ -380,6 +396,8 @@ def figures(params, gain_code=None, relock=True, fll=True, jitter=True, relock_m
         result.update({"fll_settle_s": settling["worst_s"], "fll_worst_band": settling["worst_band"]})
         result["fll_timeout_s"] = settling["worst_s"] * fll_margin
         result["fll_timeout_cycles"] = math.ceil(result["fll_timeout_s"] / t_ref)
+        if not math.isfinite(settling["worst_s"]):
+            raise ModelInputError(f"the FLL never goes quiet in band {settling['worst_band']}")
         points = lock_points(params)
         result["fll_damping_low"] = min(fll_damping(params, p["kvco_hz_per_v"]) for p in points)
     return result

@@ -12,6 +12,9 @@ BAND_HZ = (10e3, 25e6)
 
 # Shares of the jitter budget at the slow corner, from the architecture's
 # spur, static phase and noise budgets
+# Assumed reference: a crystal source with a -150 dBc/Hz floor, not a measurement
+REFERENCE_L_DBC_HZ = [[1e3, -130.0], [1e4, -145.0], [1e5, -150.0], [1e7, -150.0]]
+
 BUDGET_PS = {"ring": 6.5, "resistor": 2.0, "detector": 3.0, "buffer": 2.0, "reference": 1.0}
 LIMIT_PS = 12.0
 

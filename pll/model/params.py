@@ -422,14 +422,18 @@ def curve(params, name, minimum_length=1):
     return rows[:, 0], rows[:, 1]
 
 
-def check_params(params):
-    """Every required entry present and usable; raises ModelInputError on the first fault."""
+def check_params(params, noise=True):
+    """Every required entry present and usable; raises ModelInputError on the first fault.
+
+    Without noise, the noise entries are not needed (corners where no jitter is judged).
+    """
     if not isinstance(params, dict):
         raise ModelInputError("model parameters must be a JSON object")
     for name in ("f_ref_hz", "vdd", "ring.f_lock_hz", "ring.kvco_hz_per_v", "detector.pulse_delay_s",
                  "detector.pulse_width_s", "filter.r_ohm", "filter.c1_f", "filter.c2_f",
                  "fll.icp_a", "fll.dead_zone_s", "fll.nudge_a", "fll.divider_delay_s",
-                 "ring.start_delay_s", "noise.temperature_k", "noise.ring_flicker_corner_hz"):
+                 "ring.start_delay_s") + (("noise.temperature_k", "noise.ring_flicker_corner_hz")
+                                          if noise else ()):
         positive(params, name)
     for name in ("ring.vctrl_lock_v", "ring.band", "detector.gain_code", "filter.droop_v_per_s"):
         value(params, name)
@@ -438,5 +442,6 @@ def check_params(params):
     Characteristic(params)
     code_charges(params)
     for name in ("reference_l_dbc_hz", "detector_l_dbc_hz", "buffer_l_dbc_hz", "ring_l_dbc_hz"):
-        curve(params, "noise." + name)
+        if noise:
+            curve(params, "noise." + name)
     return params
