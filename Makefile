@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BLOCKS := ring bias pulser sampler gmpump filter divider pfd lockdet fllpump outbuf
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(BLOCKS)))
 
-.PHONY: all netlists lock plots test clean
+.PHONY: all netlists lock plots binned gain-table test clean
 
 all: netlists
 
@@ -41,3 +41,24 @@ plots: netlists
 	signoff sim signoff/pll.toml ring
 	@mkdir -p doc/plots
 	$(PYTHON) benches/plot_ring.py build/signoff/pll.sim.ring/spec/ring/*/run.log --output doc/plots/ring_bands.png
+
+# Ring bench on the kit's binned library at typical, as a user's xschem set-up loads it
+BINNED := build/binned
+binned: netlists
+	@mkdir -p $(BINNED)
+	printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' > $(BINNED)/.spiceinit
+	{ echo "* ring bench on the binned library"; \
+	  echo ".lib $(PDK_ROOT)/sky130A/libs.tech/ngspice/sky130.lib.spice tt"; \
+	  echo ".temp 27"; echo ".param vdd=1.8"; \
+	  echo ".include $(CURDIR)/build/xschem/bias.spice"; \
+	  echo ".include $(CURDIR)/build/xschem/ring.spice"; \
+	  tail -n +2 benches/ring.sp; } > $(BINNED)/ring.sp
+	cd $(BINNED) && ngspice -b ring.sp > ring.log 2>&1
+	@! grep -i -E "could not find|error" $(BINNED)/ring.log
+	@grep -E "^(f_low_mhz|f_high_mhz|overlap_pct)" $(BINNED)/ring.log
+
+# Gain table, timeouts and the logic bench's parameters from the model bench at every corner
+MODEL_RUNS := build/signoff/pll.sim.model/spec/model
+gain-table: netlists
+	signoff sim signoff/pll.toml model
+	$(PYTHON) -m pll.model.table $(MODEL_RUNS)/*/params.json

@@ -9,6 +9,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from pll import blocks, detector, measure  # noqa: E402
+from pll.model import table  # noqa: E402
+from pll.model.params import ModelInputError  # noqa: E402
 
 
 def log(text):
@@ -32,7 +34,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--spur", action="store_true",
                         help="print the reference spur instead of the static error")
-    parser.add_argument("--gain-code", type=int, default=blocks.NOMINAL_GAIN_CODE)
+    parser.add_argument("--gain-code", type=int,
+                        help="gain code (default: the logic's table for the band found)")
     args = parser.parse_args(argv)
 
     try:
@@ -43,6 +46,9 @@ def main(argv=None):
 
         # lock point on the ring and bias alone
         lock = blocks.lock_point(sim, ratio)
+        if args.gain_code is None:
+            args.gain_code = table.code_for(lock["band"], ratio)
+        log(f"band {lock['band']}, gain code {args.gain_code}")
 
         # lock lag on the detector with vctrl held
         static = blocks.static_error(sim, lock, ratio, args.gain_code)
@@ -59,7 +65,8 @@ def main(argv=None):
         figures["band"] = lock["band"]
         figures["vctrl_lock_v"] = lock["vctrl"]
         figures["cpu_s"] = sim.cpu_s
-    except (blocks.SimulationError, detector.DetectorError, measure.MeasurementError) as error:
+    except (blocks.SimulationError, detector.DetectorError, measure.MeasurementError,
+            ModelInputError) as error:
         print(f"detector bench failed: {error}", file=sys.stderr, flush=True)
         return 1
     measure.print_figures(figures)

@@ -13,7 +13,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from pll import blocks, measure, noise  # noqa: E402
-from pll.model import design, jitter, params as model_params  # noqa: E402
+from pll.model import design, params as model_params, table  # noqa: E402
+from pll.model.jitter import REFERENCE_L_DBC_HZ  # noqa: E402
 
 F_REF = blocks.F_REF
 T_REF = blocks.T_REF
@@ -50,13 +51,9 @@ def log(text):
 def table_code(band, ratio, path=GAIN_TABLE):
     """Gain code that the logic's table gives for a band and ratio."""
     try:
-        table = json.loads(Path(path).read_text())
-        return int(table["codes"][str(ratio)][int(band)])
-    except FileNotFoundError:
-        raise BenchError(f"gain table {path} not found") from None
-    except (KeyError, IndexError, ValueError, TypeError) as error:
-        raise BenchError(f"gain table {path} has no code for band {band}, ratio {ratio}: "
-                         f"{error}") from None
+        return table.code_for(band, ratio, path)
+    except model_params.ModelInputError as error:
+        raise BenchError(str(error)) from None
 
 
 # Start of the closed-loop run
@@ -121,6 +118,24 @@ def core_deck(sim, band, code, ratio, rises, stop, start_v, sspd_at=SSPD_AT):
 
 # Model inputs
 
+def inwin_bounds(static, whole, period):
+    """The lock detector's window from the static sweep's close samples and the whole-period sweep.
+
+    The whole-period sweep alone samples every 70 to 100 ps, about the window's
+    width, so the static sweep's samples near the lock point are added.
+    """
+    near = static["sweep"]
+    if "inwin" not in near:
+        raise BenchError("the static sweep has no lock detector flags")
+    lags = np.concatenate((near["lags"][1:], whole["lag_s"]))
+    flags = np.concatenate((near["inwin"][1:], whole["inwin"]))
+    try:
+        return blocks.detector.window_bounds(lags, flags, period, static["static_s"])
+    except blocks.detector.DetectorError as error:
+        raise BenchError(f"inwin: {error}; the lock detector's window misses the lock point")
+
+
+
 def model_inputs(sim, ratio, lock, static, whole, code, filter_values, corner):
     """The model's parameter dict from this run's measurements."""
     period = 1 / (ratio * F_REF)
@@ -133,10 +148,19 @@ def model_inputs(sim, ratio, lock, static, whole, code, filter_values, corner):
     if "quad" in whole:
         detector["quad_lag_ps"] = detector["lag_ps"]
         detector["quad"] = [int(flag) for flag in whole["quad"]]
-        low, high = blocks.detector.window_bounds(whole["lag_s"], whole["inwin"], period,
-                                                  static["static_s"])
-        detector["inwin_low_ps"] = (low - static["static_s"]) * 1e12
-        detector["inwin_high_ps"] = (high - static["static_s"]) * 1e12
+        try:
+            low, high = inwin_bounds(static, whole, period)
+            detector["inwin_low_ps"] = (low - static["static_s"]) * 1e12
+            detector["inwin_high_ps"] = (high - static["static_s"]) * 1e12
+        except BenchError as error:
+            log(str(error))
+            near = static["sweep"]
+            lags = measure.wrap(np.concatenate((near["lags"][1:], whole["lag_s"])), period)
+            flags = np.concatenate((near["inwin"][1:], whole["inwin"]))
+            lags, unique = np.unique(lags, return_index=True)
+            detector["inwin_missing"] = str(error)
+            detector["inwin_lag_ps"] = list(lags * 1e12)
+            detector["inwin"] = [int(flag) for flag in flags[unique]]
     ring = {"band": lock["band"], "vctrl_lock_v": lock["vctrl"], "f_lock_hz": lock["frequency"],
             "kvco_hz_per_v": lock["kvco"], "start_delay_s": lock["start_delay"],
             "start_spread_s": lock["start_spread"]}
@@ -310,12 +334,14 @@ def loop_bench(sim, ratio, corner, folder):
                 settle = settle_time(model["time_s"], model["phase_error_s"])
             except BenchError:
                 settle = math.inf
-            starts.append((settle, lag_sign, start_v, offset_hz, model))
+            tail = float(abs(model["phase_error_s"][-1]))
+            starts.append((settle, tail, lag_sign, start_v, offset_hz, model))
             log(f"start {lag_sign * START_LAG_S * 1e12:+.0f} ps, {offset_hz * 1e-6:+.3f} MHz: "
                 f"model settles within {SETTLED_WITHIN_S * 1e12:.0f} ps at {settle * 1e9:.0f} ns")
-    settle, lag_sign, start_v, offset_hz, model = min(starts, key=lambda item: item[0])
+    settle, _, lag_sign, start_v, offset_hz, model = min(starts, key=lambda item: item[:2])
     if not math.isfinite(settle):
-        raise BenchError("the model settles from none of the four starts")
+        log("the model settles within the longest run from none of the four starts; "
+            "the start that ends nearest the lock point is run")
     length = run_length(settle)
     log(f"settling run {length * 1e6:.2f} us")
     ref_delay = static["sweep"]["ref_delay"]
@@ -465,8 +491,10 @@ def model_bench(sim, ratio, corner, folder, with_noise):
             Path(folder) / "noise", sim.header, sim.netlist, sim.vdd, lock["band"],
             lock["vctrl"], lock["frequency"], gain_code=code,
             charge_gain_c_per_s=static["gain_c_per_s"], pulse_width_s=whole["pulse_width_s"])
-        inputs["noise"]["reference_l_dbc_hz"] = jitter.REFERENCE_L_DBC_HZ
+        inputs["noise"]["reference_l_dbc_hz"] = REFERENCE_L_DBC_HZ
     (Path(folder) / "params.json").write_text(json.dumps(inputs, indent=1))
+    if inputs["detector"].get("inwin_missing"):
+        log("the lock detector's window misses the lock point; the model uses its samples")
     figures = design.figures(inputs, gain_code=code, jitter=with_noise)
     if with_noise:
         log(figures["note"])
@@ -501,9 +529,17 @@ def main(argv=None):
             model_params.ModelInputError, noise.NoiseError, ArithmeticError) as error:
         log(f"failed: {error}")
         return 1
+    if args.bench == "model" and not math.isfinite(figures.get("relock_ns", 0.0)):
+        span = design.RELOCK_SPAN_S * 1e9
+        log(f"the model does not relock within {span:.0f} ns from every start; that span is "
+            f"printed as relock_ns, a lower bound")
+        figures["relock_ns"] = span
     figures["cpu_s"] = sim.cpu_s
-    measure.print_figures({name: number for name, number in figures.items()
-                           if isinstance(number, (int, float)) and not isinstance(number, bool)})
+    numbers = {name: number for name, number in figures.items()
+               if isinstance(number, (int, float)) and not isinstance(number, bool)}
+    for name in [name for name, number in numbers.items() if not math.isfinite(number)]:
+        log(f"{name} is {numbers.pop(name)}, so it is not printed")
+    measure.print_figures(numbers)
     return 0
 
 

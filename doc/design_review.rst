@@ -127,3 +127,121 @@ case yet, the row says so and names the part that will.
        edge.
      - Not yet covered. The architecture change needs its own review, and the logic bench must hold the
        standoff as a case.
+
+Review of the first transistor loop and of the handoff change
+-------------------------------------------------------------
+
+The first transistor loop was read netlist by netlist with short checks on a copy (cases D1 to D10),
+and the handoff change that it forced was reviewed by hand calculation (cases H1 to H5). Run names
+refer to the runs record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - With preset low the preset divider's midpoint floated and leaked through the off pass gate
+       into vctrl: 163 pA at ss_1v71_105C and 5.5 nA at the fast-hot crossing.
+     - serious
+     - A resistor keeper holds the midpoint near mid-supply and a tie switch joins vctrl to it in
+       preset and hold, so no node of the preset path floats.
+     - The leak bench (filter, disabled FLL pump and gm pump) at the three corners and at the
+       fast-hot crossing: rows vctrl_leakage and vctrl_leakage_fast_hot.
+   * - D2
+     - The control pair's tails sat in triode, so Kvco fell about eightfold across the window.
+     - serious
+     - Not fixed. Two attempts failed (pfet pair; gate-input stage with resistor degeneration): no
+       gate-input pair keeps its tail saturated over 0.5 to 1.2 V at 1.71 V, and the ring's frequency
+       follows its current only as about I^0.45. The gm pump's gain code was widened instead, so the
+       table can trim a larger Kvco spread.
+     - The ring bench prints Kvco/f per band and kvco_spread. The attempts are in the failure notes
+       on the bias. Stands in the pending list.
+   * - D3
+     - Free-running rings 20 ppm off read locked under the first loop bench's test.
+     - serious
+     - The loop bench starts at least 0.5 MHz off frequency and 200 ps off phase, and locked needs the
+       mean frequency over whole reference periods of the last 0.5 us within 2 ppm and the final
+       error within 100 ps.
+     - lock_typical and lock_corners; measurement tests with free-running rings that must read
+       unlocked.
+   * - D4
+     - An off band switch node floated and swung from -0.50 to +1.31 V each cycle.
+     - moderate
+     - A weak pfet (L 1 um) from each switch node to its ring node, gated by the band bit, so the off
+       node follows the ring node. At tt, code 0, 0.85 V the off nodes stay within 0.11 to 1.89 V.
+     - The ring bench's band rows at every corner.
+   * - D5
+     - The schematics were written by a program as grids joined by labels.
+     - moderate
+     - The drawing scripts are removed. Every schematic is edited by hand with wires, and the redrawn
+       pulser, divider and bias netlist to the same circuits as before.
+     - Reading.
+   * - D6
+     - Wrong size reasons in the sampler and the bias, and a PFD catcher clocked by the OR of up and
+       dn that made runts.
+     - moderate
+     - The reasons were measured and corrected. The catcher is a kit flop clocked by the same late
+       edge that passes up or dn.
+     - The pfd bench's seen_clean figure, and reading.
+   * - D7
+     - CI ran 66 minutes and 328 core-minutes; the frequency search on the whole core thrashed at ff.
+     - serious
+     - Searches run on the ring and bias alone or on the detector alone. The loop bench uses the
+       specification's two-run method: a settling run with a behavioural ring fitted at the corner and
+       the transistor detector and filter, and ten periods of the whole transistor core started near
+       lock.
+     - CI's wall and CPU times in the runs record.
+   * - D8
+     - The first pump pulse after enable sampled hold nodes still charging from 0 V and delivered
+       -4.2 fC, against a 72 ps lag.
+     - serious
+     - A kit flop in the pulser, cleared while en is low, blanks the first pulse.
+     - The model's relock figure takes the first pulse from the detector's characteristic sweep.
+   * - D9
+     - The PFD took the branch where up stays high about 18 ns each cycle, from its start history.
+     - serious
+     - The phase flops are released at the first falling reference edge after the divider's first
+       edge, so acquisition starts on the short branch that the phase gives.
+     - The pfd bench's start_branch_ok with both edge orders (row pfd_start_branch), and the logic
+       bench's cold starts.
+   * - D10
+     - The ring's lvt pfet (L 0.5 um, W 128 um) stopped ngspice on the kit's binned library.
+     - moderate
+     - Every device lies inside the binned library's ranges (starve pfets split into two W 64 um).
+     - ``make binned`` runs the ring bench on the binned library at typical.
+   * - H1
+     - The FLL alone was underdamped (0.09 to 0.24) on the filter sized for the sampling loop.
+     - serious
+     - The FLL pump delivers about 95 uA (damping 0.74 at ss_1v71_105C), and the band-step timeout
+       comes from the model's FLL settling.
+     - The model's fll_settle and the logic bench's cold starts at three corners.
+   * - H2
+     - A tail-scaled gain code hardly moved a degenerated gm, and two bits could not span the spread.
+     - serious
+     - Three bits select repeated output legs of the gm pump, unselected legs steered to a dump node
+       that follows vctrl. The model fills the table per band and ratio.
+     - The bandwidth and phase_margin rows at every corner with the table's code.
+   * - H3
+     - A wide-zone PFD monitor could not see slips of the sampling loop.
+     - serious
+     - A lock detector samples ph90/ph270 at the detector's instant (quad) and compares the held
+       detector value with a window (inwin). The helper is off in lock.
+     - The detector sweep's quad and inwin, the logic bench's slip and drift cases, and the power row
+       with the helper off.
+   * - H4
+     - Relock with the sampling loop alone had no bound from the unstable crossing.
+     - serious
+     - While quad is wrong the FLL pump adds a fixed nudge current (about 160 nA at tt), and the relock
+       figure is the worst over a full period of restart phase and the droop range.
+     - The relock row and the logic bench's standby exits over a full period.
+   * - H5
+     - Every standby write restarted the loop.
+     - moderate
+     - A write restarts only when it changes ratio12, an override flag or an override value.
+     - The logic bench's standby_keeps_state case.
+

@@ -1,5 +1,6 @@
 """Block measurement decks"""
 
+import math
 import os
 import re
 import resource
@@ -268,7 +269,7 @@ def ring_deck(sim, band, vctrl, enable_at=RING_ENABLE, loaded=True):
 
 
 def ring_points(sim, name, points, stop=60e-9, settle=40e-9, top=None, enable_at=RING_ENABLE,
-                loaded=True, steps=50):
+                loaded=True, steps=50, stopped_ok=False):
     """Frequency with vctrl held for each (band, vctrl) point, all in one ngspice run.
 
     The ring's frequency settles with a time constant of some 15 ns after
@@ -297,6 +298,11 @@ def ring_points(sim, name, points, stop=60e-9, settle=40e-9, top=None, enable_at
             delay = measure.start_delay(edges, enable_at, tolerance=0.05,
                                         settled_from=enable_at + settle)
         except measure.MeasurementError as error:
+            if stopped_ok:
+                log(f"{name}: band {band}, vctrl {vctrl:.3f} V: {error}")
+                results.append({"band": band, "vctrl": vctrl, "frequency": 0.0,
+                                "start_delay": math.nan, "edges": np.array([])})
+                continue
             raise SimulationError(f"{name}: band {band}, vctrl {vctrl:.3f} V: {error}") from None
         if measure.steps_per_cycle(data["time"], frequency, enable_at + settle) < 0.8 * steps:
             log(f"{name}: band {band} at {vctrl:.3f} V ran {frequency * 1e-6:.1f} MHz "
@@ -320,7 +326,7 @@ def band_search(sim, target, vctrl=None):
 
 
 def lock_vctrl(sim, band, target, start_v, start_f, kvco_over_f=0.42, spacing=0.03,
-               tries=2):
+               tries=4):
     """The vctrl that puts a band on target, and Kvco there.
 
     Each try runs three points spacing apart around the estimate, fits a
@@ -349,7 +355,10 @@ def lock_vctrl(sim, band, target, start_v, start_f, kvco_over_f=0.42, spacing=0.
             + f"; lock {vctrl:.4f} V, Kvco {kvco * 1e-6:.1f} MHz/V")
         if volts[0] - spacing / 2 <= vctrl <= volts[-1] + spacing / 2:
             break
-        estimate = vctrl
+        if attempt == 0:
+            estimate = coarse_vctrl(sim, band, target)
+        else:
+            estimate = vctrl
     else:
         raise SimulationError(f"band {band}: vctrl for {target * 1e-6:.1f} MHz not bracketed "
                               f"in {tries} tries")
@@ -365,6 +374,23 @@ def lock_vctrl(sim, band, target, start_v, start_f, kvco_over_f=0.42, spacing=0.
             "edges": edges, "start_delay": float(np.interp(vctrl, volts, delays)),
             "start_spread": float(np.ptp(delays)),
             "tune_v": [float(v) for v in volts], "tune_hz": [float(f) for f in hertz]}
+
+
+def coarse_vctrl(sim, band, target, voltages=(0.4, 0.6, 0.8, 1.0, 1.2, 1.4)):
+    """vctrl for the target by interpolation on a coarse sweep of the band, for a far first guess."""
+    points = ring_points(sim, "coarse", [(band, v) for v in voltages], stop=60e-9, settle=30e-9,
+                         top=1.2e9, loaded=False, stopped_ok=True)
+    volts = np.array([p["vctrl"] for p in points])
+    hertz = np.array([p["frequency"] for p in points])
+    log(f"band {band} coarse: " + ", ".join(f"{f * 1e-6:.0f} MHz at {v:.1f} V"
+                                            for v, f in zip(volts, hertz)))
+    above = np.flatnonzero(hertz >= target)
+    if above.size == 0 or above[0] == 0:
+        raise SimulationError(f"band {band} does not cross {target * 1e-6:.1f} MHz between "
+                              f"{volts[0]:.1f} and {volts[-1]:.1f} V")
+    k = above[0]
+    return float(volts[k - 1] + (target - hertz[k - 1]) * (volts[k] - volts[k - 1])
+                 / (hertz[k] - hertz[k - 1]))
 
 
 def lock_point(sim, ratio):
@@ -554,7 +580,8 @@ def static_error(sim, lock, ratio, gain_code=NOMINAL_GAIN_CODE, lags_ps=(25, -25
     first = sweep(sim, "probe", lock, ratio, np.zeros(probe), gain_code)
     offsets = extended(first["offsets"], lags.size + 1)
     centre = detector.zero_estimate(first["lags"], first["charges"], period)
-    for attempt in range(2):
+    attempts = 3
+    for attempt in range(attempts):
         log(f"static: sweeping around {centre * 1e12:+.0f} ps")
         result = sweep(sim, f"static{attempt}", lock, ratio, centre + lags, gain_code,
                        offsets=offsets)
@@ -563,15 +590,19 @@ def static_error(sim, lock, ratio, gain_code=NOMINAL_GAIN_CODE, lags_ps=(25, -25
             zero, slope = detector.lock_zero(lags_m, charges, linear_range)
             break
         except detector.DetectorError as error:
-            if attempt:
+            if attempt == attempts - 1:
                 raise SimulationError(f"static: {error}") from None
             centre = detector.zero_estimate(lags_m, charges, period)
-            offsets = result["offsets"]
+
+            # the ring's own drift moves where the edges land, so probe again there
+            again = sweep(sim, f"probe{attempt + 1}", lock, ratio, np.full(probe, centre),
+                          gain_code)
+            offsets = extended(again["offsets"], lags.size + 1)
     log(f"static: lock point {zero * 1e12:+.2f} ps, charge gain {slope * 1e3:.4f} fC/ps")
     return {"static_s": zero, "gain_c_per_s": slope, "sweep": result}
 
 
-def characteristic(sim, lock, ratio, gain_code=NOMINAL_GAIN_CODE, points=24):
+def characteristic(sim, lock, ratio, gain_code=NOMINAL_GAIN_CODE, points=16):
     """Net charge a period, quad and inwin over a whole ring period, with timing and first pulse.
 
     The lags are visited alternately either side of the middle so that any

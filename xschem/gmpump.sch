@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {Transconductance pump} -400 -520 0 0 0.6 0.6 {}
-T {Degenerated pfet pair, wide-swing cascoded mirrors, output legs in four groups of 5, 2, 4 and 8 units.
-Code c steers 5 + 2c units to vctrl during pulse; the other groups go to the dump node.} -400 -440 0 0 0.3 0.3 {}
+T {Degenerated pfet pair, wide-swing cascoded mirrors, output legs in four groups of 1, 1, 2 and 4 legs of 5 units.
+Code c steers 1 + c legs (5 + 5c units) to vctrl during pulse; the other groups go to the dump node.} -400 -440 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -360 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -320 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -280 0 0 {name=p3 lab=en}
@@ -165,7 +165,7 @@ C {sky130_fd_pr/res_high_po.sym} 240 600 0 0 {name=Rdegen W=0.35 L=80 model=res_
 C {lab_pin.sym} 220 600 0 0 {name=l63 lab=vss}
 T {10 uA tails} -140 440 0 0 0.2 0.2 {}
 T {wide lvt, body on source, for the 0.3 V input level; gm well above the resistor} -260 600 0 0 0.2 0.2 {}
-T {80 kOhm: about 0.11 fC/ps at code 4 (tt, 588 MHz), same material as the filter resistor} 160 660 0 0 0.2 0.2 {}
+T {80 kOhm: about 0.1 fC/ps with 13 units on (tt, 588 MHz); 10 units (code 1) give 0.94 and 40 units (code 7) 3.4 times that, pulser bench, tt; same material as the filter resistor} 160 660 0 0 0.2 0.2 {}
 T {cascode and diode of 8 units (0.5/0.5 a unit); the pair's drain sits at the diode gate, about 0.5 V} -260 900 0 0 0.2 0.2 {}
 
 T {fold of the holdn branch} 800 400 0 0 0.4 0.4 {}
@@ -189,7 +189,7 @@ C {lab_pin.sym} 820 860 0 1 {name=l72 lab=vss}
 C {lab_pin.sym} 820 680 0 1 {name=l73 lab=d3}
 T {copies the holdn branch into a wide-swing pfet diode, all 8 units, standard vt} 860 900 0 0 0.2 0.2 {}
 
-T {output groups: base 5 units, gain0 2, gain1 4, gain2 8} 0 1100 0 0 0.4 0.4 {}
+T {output groups: base 5 units, gain0 5, gain1 10, gain2 20 (a unit is one W0.5/L0.5 finger, a leg 5 units)} 0 1100 0 0 0.4 0.4 {}
 T {pfet source mirror, cascode, switches to vctrl and dump; nfet switches, cascode, sink mirror below} 0 1140 0 0 0.2 0.2 {}
 N 20 1230 20 1290 {lab=ha}
 N 20 1350 20 1410 {lab=opa}
@@ -237,17 +237,17 @@ C {lab_pin.sym} 200 1650 0 1 {name=l101 lab=vdd}
 C {lab_pin.sym} 160 1680 0 0 {name=l102 lab=en}
 C {lab_pin.sym} 200 1680 0 1 {name=l103 lab=vdd}
 C {lab_pin.sym} 200 1710 0 1 {name=l104 lab=ona}
-T {base group, 5 units, always steered by pulse} -20 1880 0 0 0.2 0.2 {}
+T {base group, one leg of 5 units (nf 5), always steered by pulse} -20 1880 0 0 0.2 0.2 {}
 N 520 1230 520 1290 {lab=h0}
 N 520 1350 520 1410 {lab=op0}
 N 520 1470 520 1530 {lab=vctrl}
 N 520 1590 520 1650 {lab=on0}
 N 520 1710 520 1770 {lab=j0}
-C {sky130_fd_pr/pfet_01v8.sym} 500 1200 0 0 {name=Msrc0 L=0.5 W=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 1200 0 0 {name=Msrc0 L=0.5 W=2.5 nf=5 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 1170 0 1 {name=l105 lab=vdd}
 C {lab_pin.sym} 480 1200 0 0 {name=l106 lab=d3}
 C {lab_pin.sym} 520 1200 0 1 {name=l107 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 500 1320 0 0 {name=Mscas0 L=0.5 W=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 1320 0 0 {name=Mscas0 L=0.5 W=2.5 nf=5 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 1320 0 0 {name=l108 lab=vcp}
 C {lab_pin.sym} 520 1320 0 1 {name=l109 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 500 1440 0 0 {name=Mson0 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -257,10 +257,10 @@ C {lab_pin.sym} 520 1500 0 1 {name=l112 lab=vctrl}
 C {sky130_fd_pr/nfet_01v8.sym} 500 1560 0 0 {name=Mkon0 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 1560 0 0 {name=l113 lab=sel0}
 C {lab_pin.sym} 520 1560 0 1 {name=l114 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1680 0 0 {name=Mkcas0 L=0.5 W=1 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1680 0 0 {name=Mkcas0 L=0.5 W=2.5 nf=5 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 480 1680 0 0 {name=l115 lab=vcn}
 C {lab_pin.sym} 520 1680 0 1 {name=l116 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1800 0 0 {name=Msnk0 L=0.5 W=1 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1800 0 0 {name=Msnk0 L=0.5 W=2.5 nf=5 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 480 1800 0 0 {name=l117 lab=d1}
 C {lab_pin.sym} 520 1830 0 1 {name=l118 lab=vss}
 C {lab_pin.sym} 520 1800 0 1 {name=l119 lab=vss}
@@ -284,34 +284,34 @@ C {lab_pin.sym} 700 1650 0 1 {name=l132 lab=vdd}
 C {lab_pin.sym} 660 1680 0 0 {name=l133 lab=en}
 C {lab_pin.sym} 700 1680 0 1 {name=l134 lab=vdd}
 C {lab_pin.sym} 700 1710 0 1 {name=l135 lab=on0}
-T {gain0 group, 2 units} 480 1880 0 0 0.2 0.2 {}
+T {gain0 group, one leg of 5 units (nf 5)} 480 1880 0 0 0.2 0.2 {}
 N 1020 1230 1020 1290 {lab=h1}
 N 1020 1350 1020 1410 {lab=op1}
 N 1020 1470 1020 1530 {lab=vctrl}
 N 1020 1590 1020 1650 {lab=on1}
 N 1020 1710 1020 1770 {lab=j1}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 1200 0 0 {name=Msrc1 L=0.5 W=2 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1200 0 0 {name=Msrc1 L=0.5 W=5 nf=10 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1170 0 1 {name=l136 lab=vdd}
 C {lab_pin.sym} 980 1200 0 0 {name=l137 lab=d3}
 C {lab_pin.sym} 1020 1200 0 1 {name=l138 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 1320 0 0 {name=Mscas1 L=0.5 W=2 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1320 0 0 {name=Mscas1 L=0.5 W=5 nf=10 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 1320 0 0 {name=l139 lab=vcp}
 C {lab_pin.sym} 1020 1320 0 1 {name=l140 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 1440 0 0 {name=Mson1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1440 0 0 {name=Mson1 L=0.15 W=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 1440 0 0 {name=l141 lab=selb1}
 C {lab_pin.sym} 1020 1440 0 1 {name=l142 lab=vdd}
 C {lab_pin.sym} 1020 1500 0 1 {name=l143 lab=vctrl}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1560 0 0 {name=Mkon1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 1560 0 0 {name=l144 lab=sel1}
 C {lab_pin.sym} 1020 1560 0 1 {name=l145 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 1680 0 0 {name=Mkcas1 L=0.5 W=2 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 1680 0 0 {name=Mkcas1 L=0.5 W=5 nf=10 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 980 1680 0 0 {name=l146 lab=vcn}
 C {lab_pin.sym} 1020 1680 0 1 {name=l147 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 1800 0 0 {name=Msnk1 L=0.5 W=2 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 1800 0 0 {name=Msnk1 L=0.5 W=5 nf=10 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 980 1800 0 0 {name=l148 lab=d1}
 C {lab_pin.sym} 1020 1830 0 1 {name=l149 lab=vss}
 C {lab_pin.sym} 1020 1800 0 1 {name=l150 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1180 1440 0 0 {name=Msdp1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1180 1440 0 0 {name=Msdp1 L=0.15 W=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1200 1410 0 1 {name=l151 lab=op1}
 C {lab_pin.sym} 1160 1440 0 0 {name=l152 lab=dmpb1}
 C {lab_pin.sym} 1200 1440 0 1 {name=l153 lab=vdd}
@@ -331,39 +331,39 @@ C {lab_pin.sym} 1200 1650 0 1 {name=l163 lab=vdd}
 C {lab_pin.sym} 1160 1680 0 0 {name=l164 lab=en}
 C {lab_pin.sym} 1200 1680 0 1 {name=l165 lab=vdd}
 C {lab_pin.sym} 1200 1710 0 1 {name=l166 lab=on1}
-T {gain1 group, 4 units} 980 1880 0 0 0.2 0.2 {}
+T {gain1 group, two legs of 5 units (nf 10); switches W2 for twice the current} 980 1880 0 0 0.2 0.2 {}
 N 1520 1230 1520 1290 {lab=h2}
 N 1520 1350 1520 1410 {lab=op2}
 N 1520 1470 1520 1530 {lab=vctrl}
 N 1520 1590 1520 1650 {lab=on2}
 N 1520 1710 1520 1770 {lab=j2}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 1200 0 0 {name=Msrc2 L=0.5 W=4 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1200 0 0 {name=Msrc2 L=0.5 W=10 nf=20 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 1170 0 1 {name=l167 lab=vdd}
 C {lab_pin.sym} 1480 1200 0 0 {name=l168 lab=d3}
 C {lab_pin.sym} 1520 1200 0 1 {name=l169 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 1320 0 0 {name=Mscas2 L=0.5 W=4 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1320 0 0 {name=Mscas2 L=0.5 W=10 nf=20 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 1320 0 0 {name=l170 lab=vcp}
 C {lab_pin.sym} 1520 1320 0 1 {name=l171 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 1440 0 0 {name=Mson2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1440 0 0 {name=Mson2 L=0.15 W=4 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 1440 0 0 {name=l172 lab=selb2}
 C {lab_pin.sym} 1520 1440 0 1 {name=l173 lab=vdd}
 C {lab_pin.sym} 1520 1500 0 1 {name=l174 lab=vctrl}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1560 0 0 {name=Mkon2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1560 0 0 {name=Mkon2 L=0.15 W=0.84 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 1560 0 0 {name=l175 lab=sel2}
 C {lab_pin.sym} 1520 1560 0 1 {name=l176 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1680 0 0 {name=Mkcas2 L=0.5 W=4 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1680 0 0 {name=Mkcas2 L=0.5 W=10 nf=20 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1480 1680 0 0 {name=l177 lab=vcn}
 C {lab_pin.sym} 1520 1680 0 1 {name=l178 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1800 0 0 {name=Msnk2 L=0.5 W=4 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1800 0 0 {name=Msnk2 L=0.5 W=10 nf=20 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1480 1800 0 0 {name=l179 lab=d1}
 C {lab_pin.sym} 1520 1830 0 1 {name=l180 lab=vss}
 C {lab_pin.sym} 1520 1800 0 1 {name=l181 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 1440 0 0 {name=Msdp2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 1440 0 0 {name=Msdp2 L=0.15 W=4 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 1410 0 1 {name=l182 lab=op2}
 C {lab_pin.sym} 1660 1440 0 0 {name=l183 lab=dmpb2}
 C {lab_pin.sym} 1700 1440 0 1 {name=l184 lab=vdd}
 C {lab_pin.sym} 1700 1470 0 1 {name=l185 lab=dump}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 1560 0 0 {name=Mkdn2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 1560 0 0 {name=Mkdn2 L=0.15 W=0.84 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 1530 0 1 {name=l186 lab=dump}
 C {lab_pin.sym} 1660 1560 0 0 {name=l187 lab=dmp2}
 C {lab_pin.sym} 1700 1560 0 1 {name=l188 lab=vss}
@@ -378,8 +378,8 @@ C {lab_pin.sym} 1700 1650 0 1 {name=l194 lab=vdd}
 C {lab_pin.sym} 1660 1680 0 0 {name=l195 lab=en}
 C {lab_pin.sym} 1700 1680 0 1 {name=l196 lab=vdd}
 C {lab_pin.sym} 1700 1710 0 1 {name=l197 lab=on2}
-T {gain2 group, 8 units} 1480 1880 0 0 0.2 0.2 {}
-T {nfet switches minimum for low injection; pfet switches W1, since at W0.42 the source leg node rose to 1.12 V with vctrl at 0.85 V (1.04 V at W1); off pulls hold each vctrl switch reverse biased when disabled} 0 1920 0 0 0.2 0.2 {}
+T {gain2 group, four legs of 5 units (nf 20); switches W4 and nfet W0.84 for four times the current} 1480 1880 0 0 0.2 0.2 {}
+T {nfet switches minimum for low injection; pfet switches W1 a leg, since at W0.42 the source leg node rose to 1.12 V with vctrl at 0.85 V (1.04 V at W1); switch width follows the group current, so every source leg node sits at the same level (1.00 V at vctrl 0.5 V, code 7, tt); off pulls hold each vctrl switch reverse biased when disabled} 0 1920 0 0 0.2 0.2 {}
 
 T {steering logic, minimum size gates} 0 2050 0 0 0.4 0.4 {}
 T {pulseb = not (pulse and en), pe its inverse; the base group's switches} 0 2100 0 0 0.2 0.2 {}

@@ -167,9 +167,9 @@ def params_cases(params_by_corner_and_ratio):
 def gain_table(params_by_corner_and_ratio, bandwidth_hz=TARGET_BANDWIDTH_HZ, drift_v=0.15):
     """The gain code for each band and ratio that centres the closed-loop bandwidth.
 
-    A band's code covers every corner where that band reaches ratio x f_ref
-    inside the window, at its lock point and drift_v either side (drift in
-    lock with the code frozen). The code minimises the worst ratio of
+    A band's code covers every corner where the logic's search picks that band,
+    at its lock point and drift_v either side (drift in lock with the code
+    frozen). The code minimises the worst ratio of
     bandwidth to target on a log scale. Bands that never lock take the code
     of the nearest band that does. Returns the table and, for each corner and
     ratio, the worst band choice with the table's code.
@@ -177,7 +177,8 @@ def gain_table(params_by_corner_and_ratio, bandwidth_hz=TARGET_BANDWIDTH_HZ, dri
     cases = params_cases(params_by_corner_and_ratio)
     loops = {}
     for corner, ratio, params in cases:
-        for point in lock_points(params):
+        searched = searched_band(params)
+        for point in [p for p in lock_points(params) if p["band"] == searched]:
             for v in drift_points(point["vctrl_v"], drift_v):
                 for code in range(8):
                     loop = band_loop(params, point["band"], v, code)
@@ -301,8 +302,9 @@ def params_for_other(params, ratio):
     other["ring"] = dict(params["ring"], f_lock_hz=ratio * positive(params, "f_ref_hz"))
     period_scale = ratio_of(params) / ratio
     detector = dict(params["detector"])
-    for name in ("lag_ps", "quad_lag_ps"):
-        detector[name] = [x * period_scale for x in detector[name]]
+    for name in ("lag_ps", "quad_lag_ps", "inwin_lag_ps"):
+        if name in detector:
+            detector[name] = [x * period_scale for x in detector[name]]
     other["detector"] = detector
     return other
 
@@ -361,6 +363,9 @@ def fractional_lock(params, start_offset=-0.023, start_lags=8, periods=4000):
 
 # figures for the model bench
 
+RELOCK_SPAN_S = 2500 / 50e6
+
+
 def figures(params, gain_code=None, relock=True, fll=True, jitter=True, relock_margin=2.0,
             fll_margin=2.0):
     """The model bench's figures at one corner and ratio."""
@@ -389,15 +394,20 @@ def figures(params, gain_code=None, relock=True, fll=True, jitter=True, relock_m
         result.update({"relock_ns": relocking["worst_ns"], "relock_design_ns": relocking["design_worst_ns"],
                        "relock_worst_lag_ps": relocking["worst_lag_ps"],
                        "relock_worst_droop_v": relocking["worst_droop_v"]})
-        result["relock_timeout_s"] = relocking["worst_ns"] * 1e-9 * relock_margin
-        result["relock_timeout_cycles"] = math.ceil(result["relock_timeout_s"] / t_ref)
+        if math.isfinite(relocking["worst_ns"]):
+            result["relock_timeout_s"] = relocking["worst_ns"] * 1e-9 * relock_margin
+            result["relock_timeout_cycles"] = math.ceil(result["relock_timeout_s"] / t_ref)
+        else:
+            result["relock_note"] = "the loop does not relock within the simulated span"
     if fll:
         settling = fll_settle_worst(params)
         result.update({"fll_settle_s": settling["worst_s"], "fll_worst_band": settling["worst_band"]})
-        result["fll_timeout_s"] = settling["worst_s"] * fll_margin
-        result["fll_timeout_cycles"] = math.ceil(result["fll_timeout_s"] / t_ref)
-        if not math.isfinite(settling["worst_s"]):
-            raise ModelInputError(f"the FLL never goes quiet in band {settling['worst_band']}")
+        if math.isfinite(settling["worst_s"]):
+            result["fll_timeout_s"] = settling["worst_s"] * fll_margin
+            result["fll_timeout_cycles"] = math.ceil(result["fll_timeout_s"] / t_ref)
+        else:
+            result["fll_note"] = (f"the FLL never goes quiet in band {settling['worst_band']} "
+                                  "within the simulated span")
         points = lock_points(params)
         result["fll_damping_low"] = min(fll_damping(params, p["kvco_hz_per_v"]) for p in points)
     return result

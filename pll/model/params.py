@@ -271,6 +271,14 @@ class Characteristic:
             raise ModelInputError("model input detector.quad must hold 0 or 1")
         self.quad_lag = quad_lag - self.lock_offset_s
         self.quad_value = quad
+        self.inwin_table = None
+        if "inwin_low_ps" not in params.get("detector", {}) and "inwin_lag_ps" in params.get(
+                "detector", {}):
+            # the measured window misses the lock point, so its samples stand as they are
+            lag, flags = periodic_table(params, "detector.inwin_lag_ps", "detector.inwin",
+                                        self.period_s)
+            self.inwin_table = (lag - self.lock_offset_s, flags)
+            return
         self.inwin_low_s = value(params, "detector.inwin_low_ps") * 1e-12
         self.inwin_high_s = value(params, "detector.inwin_high_ps") * 1e-12
         if self.inwin_high_s <= self.inwin_low_s:
@@ -285,6 +293,8 @@ class Characteristic:
 
     def inwin(self, lag_s):
         """Held value near zero, at either crossing, since the window sees only its size."""
+        if self.inwin_table is not None:
+            return periodic_interp(lag_s, *self.inwin_table, self.period_s) >= 0.5
         rising = wrap(lag_s, self.period_s)
         falling = wrap(np.asarray(lag_s) - self.falling_lag_s, self.period_s)
         return (((rising >= self.inwin_low_s) & (rising <= self.inwin_high_s))

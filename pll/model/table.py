@@ -15,6 +15,18 @@ TABLE_SV = ROOT / "rtl" / "gain_table.sv"
 LOGIC_PARAMS = ROOT / "tests" / "logic" / "params"
 
 
+def code_for(band, ratio, path=TABLE_JSON):
+    """Gain code that the logic's table gives for a band and ratio."""
+    try:
+        table = json.loads(Path(path).read_text())
+        return int(table["codes"][str(ratio)][int(band)])
+    except FileNotFoundError:
+        raise ModelInputError(f"gain table {path} not found") from None
+    except (KeyError, IndexError, ValueError, TypeError) as error:
+        raise ModelInputError(f"gain table {path} has no code for band {band}, ratio {ratio}: "
+                              f"{error}") from None
+
+
 def log(text):
     print(f"[table] {text}", file=sys.stderr, flush=True)
 
@@ -41,17 +53,29 @@ def load(paths):
 
 
 def timeouts(sets, table):
-    """The worst FLL settling and relock over every corner and ratio, in reference cycles."""
-    fll, relock = 0, 0
+    """The worst FLL settling and relock over every corner and ratio, in reference cycles.
+
+    A corner where the FLL never goes quiet or the loop never relocks is named and left out
+    of the worst case, so the logic's timeout covers the corners that work.
+    """
+    fll, relock = [], []
     for corner, by_ratio in sorted(sets.items()):
         for ratio, params in sorted(by_ratio.items()):
             code = table[ratio][int(params["ring"]["band"])]
             found = design.figures(params, gain_code=code, jitter=False)
-            log(f"{corner} ratio {ratio}: code {code}, FLL settles in "
+            log(f"{corner} ratio {ratio}: code {code}, bandwidth {found['bandwidth_mhz']:.2f} MHz, "
+                f"margin {found['phase_margin_deg']:.1f} deg, FLL settles in "
                 f"{found['fll_settle_s'] * 1e6:.2f} us, relock {found['relock_ns']:.0f} ns")
-            fll = max(fll, found["fll_timeout_cycles"])
-            relock = max(relock, found["relock_timeout_cycles"])
-    return fll, relock
+            for note in ("fll_note", "relock_note"):
+                if note in found:
+                    log(f"{corner} ratio {ratio}: {found[note]}")
+            if "fll_timeout_cycles" in found:
+                fll.append(found["fll_timeout_cycles"])
+            if "relock_timeout_cycles" in found:
+                relock.append(found["relock_timeout_cycles"])
+    if not fll or not relock:
+        raise ModelInputError("no corner gives a finite FLL settling or relock time")
+    return max(fll), max(relock)
 
 
 def package_text(table, fll_cycles, relock_cycles, sources):
