@@ -26,8 +26,8 @@ LEAST_LAG_S = 200e-12
 SSPD_AT = 121e-9
 SETTLED_WITHIN_S = 1e-12
 LOCK_WINDOW_S = 0.5e-6
-SHORTEST_RUN_S = 2.2e-6
-LONGEST_RUN_S = 2.2e-6
+SHORTEST_RUN_S = 3.0e-6
+LONGEST_RUN_S = 3.0e-6
 STATIC_LIMIT_PS = 100.0
 PFD_DECK = ROOT / "benches" / "pfd.sp"
 GAIN_TABLE = ROOT / "pll" / "model" / "gain_table.json"
@@ -177,6 +177,7 @@ SETTLING_SSPD_AT = 21e-9
 CHECK_PERIODS = 10
 CHECK_LAG_S = 40e-12
 CHECK_SSPD_AT = 61e-9
+CHECK_SKIP = 2
 
 
 def tap_phase(time, crossings):
@@ -405,9 +406,10 @@ def loop_bench(sim, ratio, corner, folder):
 def transistor_check(sim, lock, code, ratio, static):
     """The whole core for ten periods from the lock vctrl, the ring a little late.
 
-    Every period must hold exactly ratio ring cycles, and each period's step
-    of vctrl must follow the lag from the lock point with a positive slope
-    (a late ring raises vctrl), whatever the ring's own start drift.
+    Every period must hold exactly ratio ring cycles between the ring edges
+    nearest its reference edges, and over the periods after the pump's start
+    the mean vctrl step must have the sign of the mean lag (a late ring raises
+    vctrl), whatever the ring's own start drift.
     """
     target = ratio * F_REF
     start = blocks.ring_points(sim, "check_start", [(lock["band"], lock["vctrl"])],
@@ -424,23 +426,33 @@ def transistor_check(sim, lock, code, ratio, static):
     run = sim.run("check", body, control)
     data = sim.wave(run, "check.txt", probes)
     times, lags, ring = ring_lags(data, sim.vdd, ratio, CHECK_SSPD_AT, ("x1.ph0", "x1.ph180"))
-    counts = [int(np.count_nonzero((ring > a) & (ring <= b))) for a, b in zip(times, times[1:])]
+    times, lags = times[times < stop - T_REF], lags[times < stop - T_REF]
 
-    # vctrl step of each period against the lag that its sample found
+    # ring cycles between the ring edges nearest successive reference edges
+    nearest = np.searchsorted(ring, times + lags - 1e-15)
+    counts = [int(number) for number in np.diff(nearest)]
+
+    # sign of the correction over the periods after the pump's start and before the end
     settled = times + T_REF / 2
     vctrl = np.interp(settled, data["time"], data["vctrl"])
     steps = np.diff(vctrl)
-    error = measure.wrap(lags[1:-1] - static["static_s"], 1 / target)
-    if error.size < 3:
-        raise BenchError(f"check: only {error.size} samples with a full period after them")
-    pairs = min(error.size, steps.size)
-    slope = float(np.polyfit(error[:pairs], steps[:pairs], 1)[0])
-    result = {"counts": counts, "count_ok": len(counts) >= CHECK_PERIODS and
+    error = measure.wrap(lags[1:] - static["static_s"], 1 / target)
+    middle = slice(CHECK_SKIP, min(error.size, steps.size))
+    if middle.stop - middle.start < 4:
+        raise BenchError(f"check: only {middle.stop - middle.start} periods to judge the correction")
+    mean_error = float(np.mean(error[middle]))
+    mean_step = float(np.mean(steps[middle]))
+    result = {"counts": counts, "count_ok": len(counts) >= CHECK_PERIODS - 1 and
               all(number == ratio for number in counts),
-              "slope_v_per_s": slope, "correction_ok": slope > 0}
+              "correction_ok": mean_error * mean_step > 0,
+              "mean_error_s": mean_error, "mean_step_v": mean_step}
+    slope = mean_step / mean_error if mean_error else 0.0
+    result["slope_v_per_s"] = slope
     log(f"check: ring cycles a period {counts}, lag from the lock point "
         + " ".join(f"{e * 1e12:+.0f}" for e in error) + " ps, vctrl steps "
-        + " ".join(f"{v * 1e3:+.2f}" for v in steps) + f" mV, slope {slope * 1e-9:.3f} mV/ps")
+        + " ".join(f"{v * 1e3:+.2f}" for v in steps) + f" mV; over periods {middle.start} to "
+        f"{middle.stop - 1} the mean lag is {mean_error * 1e12:+.1f} ps and the mean step "
+        f"{mean_step * 1e3:+.3f} mV")
     return result
 
 

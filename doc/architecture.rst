@@ -1,63 +1,83 @@
 Architecture as built
 =====================
 
-The clock source follows the plan of blocks, ports and budgets given in the project's architecture
-document. This page records where the built design departs from that plan and why. Figures come from the
-schematics with estimated wire loads, and each names the run that made it.
+The clock source follows the blocks, ports and budgets of the project's architecture document, with the
+helper loop handing over to the sampling loop in sequence and switched off in lock. This page records where
+the built design departs from that plan and why. Figures come from the schematics with estimated wire loads,
+and the runs record names the run that made each one.
 
 Core
 ----
 
-``spice/pll_core.sp`` instantiates the ten leaf blocks with the ports of the plan's block table. Two
-things are added at this level.
+``spice/pll_core.sp`` instantiates the eleven leaf blocks with the ports of the plan's block table, the
+lock detector included. Two things are added at this level.
 
-* The core brings ``vctrl`` out as an analog test port. The loop bench holds it from a source only while
-  it measures the ring's frequency and the detector's charge with the filter isolated (``c1_hold`` high),
-  and leaves it open in the closed-loop run.
-* The unused taps (ph45, ph135, ph225, ph315) carry two dummy tap receivers each. Every tap then drives
-  exactly two receivers of the same size (nfet W 1 um, pfet W 2 um, both L 0.15 um), which is the input of
-  the sampler, the divider and the output buffer.
+* The core brings ``vctrl`` out as an analog test port, which the benches hold or leave open.
+* Every ring tap drives three receivers of the same size (nfet W 1 um, pfet W 2 um, L 0.15 um). The taps
+  that feed fewer blocks carry dummy receivers, so the eight ring nodes see the same load.
 
 Ring and bias
 -------------
 
-Every ring pfet is ``pfet_01v8_lvt`` at L 0.35 um, the shortest length that device takes, because the
-standard pfet has a threshold near 0.9 V at L 0.3 um and above in the kit's models and stalled the first
-ring (see the failure notes). The ring nfets are at twice the minimum length as planned.
+Every ring pfet is ``pfet_01v8_lvt`` at L 0.35 um, the shortest length that device takes in the kit's
+binned library. The starve pfets are split into two devices of W 64 um each so that no device leaves the
+binned library's range, and ``make binned`` runs the ring bench on that library at typical. An off band
+switch node follows its ring node through a weak pfet (L 1 um) gated by the band bit, so it no longer swings
+below ground.
 
-The constant-gm reference carries about 65 % of the mid-window ring current, not 85 %. The control pair
-needs the larger share for each band to span at least 1.3:1 at the slow corner.
+The voltage-to-current stage does not meet the plan. The constant-gm reference carries about 26 % of the
+ring current at mid-window at tt_1v80_27C, not 85 %, and the control pair's tails sit in triode. Kvco/f over
+the lock region therefore spreads about 5:1 at every corner (0.22 to 1.07 /V at tt_1v80_27C), against the
+plan's 1.3:1. Two reworks failed, for reasons given in the failure notes: no gate-input pair keeps its tail
+saturated over 0.5 to 1.2 V at 1.71 V, and the ring's frequency follows its bias current only as about
+I^0.45 because the starve devices work in triode. The bias is kept as it was, and the gm pump's gain code
+takes the spread instead (below).
 
-Loop filter
------------
+Loop filter and FLL pump
+------------------------
 
-The plan's 2.1 MHz was the open-loop crossover, which left the closed-loop -3 dB bandwidth near 3.8 MHz.
-The filter is built with R 3.5 kOhm, C1 100 pF and C2 4 pF (``filter`` schematic). With the plan's
-charge gain and Kvco, the behavioural loop then crosses over at 1.13 MHz with 58 degrees of margin and a
-closed-loop bandwidth of 1.77 MHz (``behavioural-loop-bandwidth`` failure note), and R 4.2 kOhm, C1 88 pF
-and C2 3.5 pF would centre it at 2.1 MHz. The transistor blocks do not have the plan's gains, though.
-The ring's Kvco at the 600 MHz lock point is about 455 MHz/V rather than 250 MHz/V, and the detector's
-charge gain ranges from 0.066 to 0.122 fC/ps over corners and ratios on its own bench. The filter values are
-therefore left as built until the model, which is not built yet, sets them from the measured gains at every
-corner.
+The filter keeps R 3.5 kOhm, C1 100 pF and C2 4 pF. The gain code, filled from the model, centres the
+bandwidth instead of new filter values, because the Kvco spread is larger than any one set of values can
+hold. With preset low no node of the preset path floats: a resistor keeper holds the divider's midpoint near
+mid-supply and a tie switch joins vctrl to it in preset and hold.
 
-Detector
---------
+The FLL pump delivers about 95 uA at typical (85 uA at ss_1v71_105C, 110 uA at ff_1v89_m40C), not the
+plan's 50 uA, because 50 uA gives a damping of only 0.57 at the plan's Kvco/f. The nudge current is about
+160 nA at typical (110 to 230 nA over corners) and flows whatever the pump's enable.
 
-The sampler's slope buffer is a PMOS tail of about 380 uA steered into 1.8 kOhm loads that carry the
-100 fF hold capacitors, so the sampled slope is the tail current over the node capacitance and does not
-follow the ring's edge. Three inverters after each tap receiver match the gates of the reference path in
-the pulser. The gm pump is an lvt PMOS pair degenerated by 50 kOhm of res_high_po, because the held level
-sits near 0.3 V. The pulser makes the hold edge and the 2 ns pump pulse from current-starved ramps biased
-from a copy of the sampler's resistor reference.
+Detector and lock detector
+--------------------------
 
-The detector draws about 0.98 mW at tt_1v80_27C and 600 MHz, over its 0.7 mW share of the plan, and its
-pump delivers up to 3 fC a period at the ends of the control window from the mirrors' output resistance.
-Both are open and listed.
+The gm pump's gain code selects 1 + c equal output legs (code 0 one leg, code 7 eight legs), an 8:1 span in
+even steps rather than the plan's steps of 1.15, because the loop gain has to follow the 5:1 Kvco spread on
+top of the detector's own. Unselected legs go to a dump node that a follower holds at vctrl, so switching a
+leg shares no charge with vctrl. With zero input the pump still delivers about -1.5 fC a period at code 7
+in steady state, over the 1 fC budget.
 
-Lock point
+The lock detector's window comparator is centred on zero held difference. The gm pump's zero-charge point
+sits up to about 85 mV from zero, so at ff_1v89_m40C the lock point falls outside the window and lock is not
+claimed there. This is open.
+
+The pulser blanks its first pump pulse after enable with a kit flop, and the PFD releases its phase flops
+only at the first falling reference edge after the divider's first edge.
+
+Gain table
 ----------
 
-The transistor detector locks on the rising zero crossing of ph0 - ph180, not the falling one. The loop
-bench measures the pump charge at two phases around a crossing and takes the crossing where the charge
-rises with the ring's lag, so it finds the lock point from the circuit rather than from a convention.
+The logic's table gives one code for each band and ratio. The model fills it from the band that the search
+picks at each of the three corners, with the lock point and 0.15 V of drift either side. Because the ring's
+Kvco/f is not flat, one band can serve two corners with different gains: band 7 at ratio 8 serves both
+tt_1v80_27C and ff_1v89_m40C, and no single code holds both inside 1.5 to 3 MHz.
+
+Loop bench
+----------
+
+The whole transistor core runs at about 0.7 s of CPU a nanosecond here, so a 2 us closed-loop run would take
+about 24 minutes of CPU a corner, over 30 minutes on a machine three times slower. The loop bench therefore
+uses the specification's two-run method. The settling run keeps the transistor bias, pulser, sampler, gm pump,
+lock detector, filter and disabled FLL pump, and replaces the ring by a behavioural oscillator fitted at the
+same corner: its frequency follows the parabola through the ring-alone search's three points, and its four
+taps replay the ring's own tap waveforms as seven-harmonic Fourier fits. The transistor check runs the whole
+core for ten reference periods from the lock vctrl with the ring a little late, and passes when every period
+holds exactly N ring cycles and each period's vctrl step follows the lag with the sign that corrects it.
+``locked`` needs both runs.

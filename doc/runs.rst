@@ -1,12 +1,161 @@
 Run record
 ==========
 
-Each run below names its command, the commit it ran on and its corner. Every figure comes from the
-schematics with estimated wire loads. No layout is drawn yet, and no figure comes from the model, which is
-not built yet.
+Each run below names its command, the commit it ran on and its corner. Figures come from the schematics
+with estimated wire loads or from the model fed by block simulations of the same corner, and each says
+which. No layout is drawn yet.
+
+CI run 1 of the lock detector and the two-run loop bench
+--------------------------------------------------------
+
+``.ci/run`` on a clean clone of commit d93fcb7 with an empty home folder, on this machine (8 cores).
+``signoff run`` ended in SIGNOFF FAIL: the spec group passed 15 of 27 items, and lock_typical and
+lock_corners, rows met before, failed under the stricter loop bench. CI_TIMES
+
+.. list-table:: Loop bench, CI run 1 (settling run with the behavioural ring, transistor check)
+   :header-rows: 1
+
+   * - Corner, ratio
+     - Settling run locked
+     - Final error
+     - Frequency error
+     - Agreement
+     - Check: count, sign
+     - CPU
+   * - tt_1v80_27C, 12
+     - yes
+     - -12.2 ps
+     - 0.66 ppm
+     - 8.1 %
+     - one period counted 13, right
+     - 776 s
+   * - tt_1v80_27C, 8
+     - no
+     - -57.3 ps
+     - -7.56 ppm
+     - 10.8 %
+     - 8 each, wrong
+     - 609 s
+   * - ss_1v71_105C, 12
+     - no
+     - 24.4 ps
+     - 7.06 ppm
+     - 38.9 %
+     - one period off, right
+     - 840 s
+   * - ss_1v71_105C, 8
+     - no
+     - -53.8 ps
+     - -3.60 ppm
+     - 38.2 %
+     - 8 each, right
+     - 541 s
+   * - ff_1v89_m40C, 12
+     - yes
+     - -13.6 ps
+     - -0.14 ppm
+     - 24.9 %
+     - 12 each, right
+     - 873 s
+   * - ff_1v89_m40C, 8
+     - yes
+     - -58.4 ps
+     - 0.01 ppm
+     - 33.5 %
+     - one period off, right
+     - 815 s
+
+Only ff_1v89_m40C ratio 12 read locked. Two faults of the
+bench showed in these runs. The check counted the ring edges between two reference edges, which reads
+N + 1 when the ring's start drift carries an edge across a reference edge, and it fitted a slope that the
+pump's start-up pulse and the run's last period could turn over. It now counts between the ring edges
+nearest the reference edges and compares the signs of the mean lag and the mean vctrl step after the first
+two periods. The settling runs at ratio 8 and at ss_1v71_105C still drifted by 2 to 4 ps over the last
+0.5 us after 2.2 us, so the settling run now lasts 3 us. CI has not run on these changes yet. One development run of the corrected bench
+(``signoff sim`` of the loop bench at tt_1v80_27C, ratio 8, on the working copy after commit d93fcb7) read
+locked: settling run -57.0 ps and 0.02 ppm after 3 us, 10.8 % agreement, eight ring cycles in each checked
+period and a mean vctrl step of -0.099 mV against a mean lag of -160 ps. Its lock transient is
+``doc/plots/lock_400mhz.png``; ``doc/plots/lock_600mhz.png`` is the tt_1v80_27C ratio 12 settling run of CI
+run 1.
+
+.. list-table:: Model bench, CI run 1 (model, with the gain table's code)
+   :header-rows: 1
+
+   * - Corner, ratio
+     - Bandwidth
+     - Phase margin
+     - Jitter (estimate)
+     - Relock
+   * - tt_1v80_27C, 12
+     - 2.06 MHz
+     - 58.8 degrees
+     - not judged here
+     - 1360 ns
+   * - tt_1v80_27C, 8
+     - 1.40 MHz
+     - 55.1 degrees
+     - not judged here
+     - 2520 ns
+   * - ss_1v71_105C, 12
+     - 1.84 MHz
+     - 57.7 degrees
+     - 11.6 ps
+     - none within 50 us
+   * - ss_1v71_105C, 8
+     - 1.27 MHz
+     - 53.3 degrees
+     - 17.0 ps
+     - 1980 ns
+   * - ff_1v89_m40C, 12
+     - 1.99 MHz
+     - 58.8 degrees
+     - not judged here
+     - 1320 ns
+   * - ff_1v89_m40C, 8
+     - 4.02 MHz
+     - 58.4 degrees
+     - not judged here
+     - 1140 ns
+
+The other rows of that run: bands 213.5 to 1227.7 MHz over corners with at least 62.5 % overlap; the
+divider counts correctly over the whole tested 200 to 1000 MHz; power 6.91 mW at tt_1v80_27C, 600 MHz,
+helper off; the PFD's dead zone 0.28 to 0.38 ns with the short start branch at every corner; leakage onto
+vctrl -23.8 to 4.1 pA; static error without mismatch -72.9 to 24.4 ps; the spur -41.5 dBc at worst; under
+mismatch at tt_1v80_27C the static error reached -560 to +76 ps and three samples at ratio 12 found no zero;
+the logic bench failed 6 of its cases, flagged cal_fail and left no unknown output after reset.
+
+Gain table run
+--------------
+
+``make gain-table`` ran the model bench at every corner and ratio on the circuits of commit d93fcb7 (the
+ss_1v71_105C ratio 12, tt_1v80_27C ratio 8 and both ff_1v89_m40C runs were repeated by the same command
+script after fixes to the bench's search and to the model's handling of a lock detector window that misses
+the lock point). ``python3 -m pll.model.table`` then wrote ``rtl/gain_table.sv``,
+``pll/model/gain_table.json`` and ``tests/logic/params/``. The phase-noise plot
+``doc/plots/phase_noise_ss_600mhz.png`` comes from the ss_1v71_105C ratio 12 parameters of that run
+(``python3 benches/plot_noise.py``): 11.85 ps in all, of which the bias 11.55 ps, the ring 2.46 ps and the
+detector 0.92 ps, with the ring alone at -106.0 dBc/Hz at 1 MHz against the plan's -98.5 dBc/Hz. The bias's
+noise takes more than the whole ring and bias share, so the model's recomputed ring target has no finite
+value there.
+
+The tuning curves ``doc/plots/ring_bands.png`` come from ``make plots`` (the ring bench at the three
+corners) on the circuits of commit d93fcb7. They show the flat top of every band above about 0.85 V, which
+is the Kvco spread of design review D2.
+
+Attempts on the flat tuning gain
+--------------------------------
+
+Design review D2 asks for Kvco/f within 1.3:1 over the lock region. Attempt 1 replaced the control pair with
+a degenerated lvt pfet pair: 2:1 at tt_1v80_27C, and the slow corner's code 0 spanned only 1.16:1 with its top
+at 678 MHz. Attempt 2 tried 40 variants of a gate-input stage with a source resistor: the flattest reached
+1.12 to 1.19 at tt and ff, but no code reached 600 MHz in the lock region at ss_1v71_105C. Both are in the
+failure notes on the bias, and the bias was kept as it was.
+
+Earlier record: the first transistor loop
+-----------------------------------------
 
 Loop bench CPU time
--------------------
+~~~~~~~~~~~~~~~~~~~
 
 The loop bench's CPU time was measured on its first working runs, before any tuning of the loop. The
 2 us closed-loop run of the core (about 450 devices, trap, 50 steps a ring cycle) took 844 s of CPU at
@@ -23,7 +172,7 @@ runs set the wall time. The whole CI run took 42 minutes on eight cores, over th
 aims at.
 
 Development runs of the closed loop
------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 These runs used ``signoff sim`` on a copy of the project with the final blocks, before the bench placed
 its step against the reference pin. Their steps are larger than 80 ps for that reason, and the charge gains
@@ -55,7 +204,7 @@ are read off-centre. They show the loop's behaviour and are not the record.
      - 638 s / 1143 s
 
 Sign-off runs
--------------
+~~~~~~~~~~~~~
 
 The CI run is ``make test`` on a clean clone of commit 1ba0f81, with an empty home folder. Its loop
 figures are below, each from the loop bench at one corner and ratio (schematic, 80 ps step, 2 us).

@@ -108,13 +108,19 @@ def positive(params, name, default=None, required=True):
     return number
 
 
-def array(params, name, minimum_length=2):
-    """A list of numbers at a dotted name, checked finite and long enough."""
+def entry(params, name):
+    """The raw entry at a dotted name, or a clear error when any part of it is missing."""
     node = params
     for part in name.split("."):
         if not isinstance(node, dict) or part not in node:
             raise ModelInputError(f"model input {name} is missing")
         node = node[part]
+    return node
+
+
+def array(params, name, minimum_length=2):
+    """A list of numbers at a dotted name, checked finite and long enough."""
+    node = entry(params, name)
     try:
         values = np.asarray(node, dtype=float)
     except (TypeError, ValueError):
@@ -414,11 +420,7 @@ def schema_text():
 
 def curve(params, name, minimum_length=1):
     """A list of [x, y] rows at a dotted name, x positive and rising."""
-    node = params
-    for part in name.split("."):
-        if not isinstance(node, dict) or part not in node:
-            raise ModelInputError(f"model input {name} is missing")
-        node = node[part]
+    node = entry(params, name)
     try:
         rows = np.asarray(node, dtype=float)
     except (TypeError, ValueError):

@@ -5,7 +5,8 @@ ring oscillator to a 50 MHz reference at 400 MHz (ratio 8) or 600 MHz (ratio 12)
 clock (0 degrees) and a quadrature strobe clock (90 degrees). The reference samples the ring directly
 through a slope buffer, hold capacitors and a transconductance pump, so no divider sits in the locked
 path. A frequency-locked loop (FLL: TSPC divider, dead-zone PFD, small pump) brings the ring to the right
-harmonic. The supply is 1.8 V within 5 % and the temperature range is -40 to 105 C.
+harmonic and is switched off in lock, and a lock detector at the sampler tells lock and slips. The
+supply is 1.8 V within 5 % and the temperature range is -40 to 105 C.
 
 ```
  ref ──► pulser ──samp──► sampler ◄── slope buffer ◄── ring ph0/ph180
@@ -14,34 +15,72 @@ harmonic. The supply is 1.8 V within 5 % and the temperature range is -40 to 105
            │      fllpump ──────► vctrl ──────────► bias ┘
            │        ▲ up/dn         │ hold switch
            │        │             filter (R, C1, C2), preset
-           └──────► pfd ◄── divider ◄── ring ph90/ph270
-                     └── seen
+           ├──────► pfd ◄── divider ◄── ring ph90/ph270 ──► div_clk ──► logic
+           │         └── seen ──► logic
+           └──samp──► lockdet ◄── ring ph90/ph270, hold ──► quad, inwin ──► logic
                                  ring ph0/ph180 ──► outbuf ──► clk_cmd
                                  ring ph90/ph270 ─► outbuf ──► clk_dqs
 ```
 
 ## Results
 
-Every figure below comes from the schematics with estimated wire loads, in the sign-off run of
-`make test` on a clean clone of commit 1ba0f81 (the CI run recorded in `doc/runs.rst`). No layout is
-drawn yet, and the model is not built yet.
+Every figure below comes from CI run 1 of the runs record (`make test` on a clean clone of commit
+d93fcb7), on the schematics with estimated wire loads (schematic) or from the model fed by block
+simulations of the same corner (model). No layout is drawn yet. The rows marked open stand in
+`signoff/pending` with their reasons.
 
-| Row | Limit | Worst over corners | Status |
-|---|---|---|---|
-| band_low | at most 380 MHz | 243.0 MHz (ff_1v89_m40C) | met |
-| band_high | at least 630 MHz | 751.5 MHz (ss_1v71_105C) | met |
-| band_overlap | at least 10 % | 57.8 % (ss_1v71_105C) | met |
-| divider_low | at most 380 MHz | 200 MHz, the lowest tested (every corner) | met |
-| divider_high | at least 630 MHz | 1000 MHz, the highest tested (every corner) | met |
-| power | at most 14 mW at typical | 6.63 mW (tt_1v80_27C, 600 MHz, FLL pump off) | met |
-| lock_typical | locks at both ratios at typical | locked at 400 and 600 MHz | met |
-| lock_corners | locks at every corner | locked at both ratios at all three corners | met |
+| Row | Limit | Worst over corners and ratios | From | Status |
+|---|---|---|---|---|
+| band_low | at most 380 MHz | 243.0 MHz | schematic | met |
+| band_high | at least 630 MHz | 716.0 MHz | schematic | met |
+| band_overlap | at least 10 % | 62.5 % | schematic | met |
+| divider_low, divider_high | 380 to 630 MHz | 200 to 1000 MHz, the whole tested span | schematic | met |
+| static_phase_error_corners | within 100 ps | -72.9 ps (ff_1v89_m40C, ratio 8) | schematic | met |
+| static_phase_error | within 100 ps under mismatch | -560 to +76 ps, three samples without a zero | schematic | open |
+| reference_spur | at most -35 dBc | -41.5 dBc (tt_1v80_27C, ratio 12) | schematic | met |
+| power | at most 14 mW at typical | 6.91 mW (600 MHz, helper off) | schematic | met |
+| bandwidth | 1.5 to 3 MHz | 1.27 to 4.02 MHz | model | open |
+| phase_margin | at least 50 degrees | 53.3 degrees (ss_1v71_105C, ratio 8) | model | met |
+| jitter | at most 12 ps at the slow corner | 11.6 ps (600 MHz), 17.0 ps (400 MHz), estimated | model | open |
+| relock | at most 2 us | 1.14 to 1.98 us in four cases, 2.52 us and no relock in two | model | open |
+| lock_typical, lock_corners | locked | not locked in that run (see below) | settling run and transistor check | failed |
+| model_agreement | at most 20 % | 8.1 to 38.9 % | settling run against model | open |
+| logic_bench | no failure | 6 failed cases | logic bench on the model | open |
+| logic_calibration_failure | cal_fail set | set | logic bench on the model | met |
+| logic_reset | no unknown output | 0 | Icarus reset test | met |
+| pfd_dead_zone (own row) | 0.25 to 0.6 ns | 0.28 to 0.38 ns | schematic | met |
+| pfd_start_branch (own row) | short branch | short branch with either edge first | schematic | met |
+| vctrl_leakage (own rows) | within 50 pA | -23.8 pA at 105 C and at the fast-hot crossing | schematic | met |
 
-The transistor loop starts in its held state with the reference 80 ps ahead of the lock point and runs
-for 2 us. At tt_1v80_27C it settles to within 20 ps in 121 ns at 600 MHz and 101 ns at 400 MHz, with final
-errors of -8.3 ps and -43.0 ps at the reference pin (plots in `doc/plots/`).
+In that run the lock rows failed under the stricter loop bench. The transistor check counted one period
+twice where the ring's start drift carried an edge across a reference edge, and the settling runs at
+ratio 8 and at ss_1v71_105C had not reached 2 ppm in 2.2 us. The count and the correction sign have been
+corrected and the settling run lengthened to 3 us since, and CI has not run again on them. The jitter
+figure is an estimate from the ring's impulse sensitivity and device noise from `.noise`, because ngspice
+devices are silent in transient.
 
-The rows not listed above are open, and `signoff/pending` gives the reason for each.
+## How it works
+
+Cold start holds vctrl at mid-supply, searches the band with the helper's counts and sets the gm pump's
+gain code from a table that the model fills for each band and ratio. The frequency-locked helper then
+acquires alone. Once its PFD has stayed quiet for 64 reference cycles with the count at 32 plus or minus 1,
+one retimed reference edge turns the helper off and the sampling loop on. The lock detector samples ph90 and
+ph270 at the detector's instant: its quad output tells the stable crossing from the unstable one, and its
+inwin output says that the held error is inside about 50 ps. Lock is claimed after 64 periods with both
+right. While quad is wrong the FLL pump adds a small nudge current that carries the loop off the unstable
+crossing. Standby holds the filter with the hold switch and keeps the band and code, and exit uses the
+sampling loop alone.
+
+| Register | Address | Fields |
+|---|---|---|
+| CTRL | 0 | enable, ratio12, standby, band_override, gain_override |
+| BAND | 1 | override band [2:0], override gain [6:4]; reads the band and gain in use |
+| STATUS | 2 | locked, calibrated, cal_fail, lost_lock (sticky, write 1 to clear), state [7:4] |
+| COUNT | 3 | last window count |
+
+The state field reads 0 off, 1 preset, 2 search, 3 FLL, 4 acquire, 5 locked, 6 relock, 7 hold,
+8 standby, 9 wake and 10 fail. A write restarts the loop only when it changes ratio12, an override flag or
+an override value that is in use.
 
 ## Set-up
 
@@ -52,7 +91,9 @@ pending list.
 
 | Command | What it does |
 |---|---|
-| `make lock` | runs the transistor loop at the typical corner at both ratios and writes the lock transient plots to `doc/plots/` |
+| `make lock` | runs the loop bench at the typical corner at both ratios and writes the lock transient plots to `doc/plots/` |
+| `make gain-table` | runs the model bench at every corner and ratio and regenerates `rtl/gain_table.sv`, `pll/model/gain_table.json` and the logic bench's parameters in `tests/logic/params/` |
+| `make binned` | runs the ring bench on the kit's binned ngspice library at typical, as a user's xschem set-up loads it |
 | `make plots` | runs the ring bench at the three corners and writes the tuning curves to `doc/plots/ring_bands.png` |
 | `make test` | runs what CI runs: builds the netlists from the schematics, runs `signoff run signoff/pll.toml`, prints the pending list and runs the project's own tests |
 
@@ -62,8 +103,9 @@ pending list.
 |---|---|
 | `xschem/` | leaf schematics, one block a file |
 | `spice/` | hand-written core above the leaves |
-| `benches/` | ngspice decks and the loop bench script that `signoff` runs |
-| `pll/` | measurement code of the loop bench |
+| `benches/` | ngspice decks and the bench scripts that `signoff` runs (detector and spur, model and loop, logic) |
+| `pll/` | measurement code of the benches, and the phase-domain model in `pll/model/` |
+| `rtl/` | the control logic in SystemVerilog (top `pll_ctrl`) |
 | `behavioural/` | behavioural development models, never part of the IP or of sign-off |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | the project's own tests, the inputs they use (`tests/cases/`) and planted faults (`tests/faults/`) |
