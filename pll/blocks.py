@@ -345,6 +345,10 @@ def lock_vctrl(sim, band, target, start_v, start_f, kvco_over_f=0.42, spacing=0.
         roots = np.roots(curve).real[np.isreal(np.roots(curve))] + estimate
         slopes = np.polyval(np.polyder(curve), roots - estimate)
         roots = roots[slopes > 0]
+        if roots.size == 0 and attempt == 0:
+            log(f"band {band}: frequency does not rise with vctrl near {estimate:.3f} V")
+            estimate = coarse_vctrl(sim, band, target)
+            continue
         if roots.size == 0:
             raise SimulationError(f"band {band}: frequency does not rise with vctrl "
                                   f"near {estimate:.3f} V")
