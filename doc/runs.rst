@@ -10,7 +10,14 @@ CI run 1 of the lock detector and the two-run loop bench
 
 ``.ci/run`` on a clean clone of commit d93fcb7 with an empty home folder, on this machine (8 cores).
 ``signoff run`` ended in SIGNOFF FAIL: the spec group passed 15 of 27 items, and lock_typical and
-lock_corners, rows met before, failed under the stricter loop bench. CI_TIMES
+lock_corners, rows met before, failed under the stricter loop bench. The faults group failed too: the divider fault was caught,
+but the logic and gm pump faults aim at rows (logic_bench, bandwidth) that fail without them, so they
+could catch nothing. The run took 3370 s of wall time (56 minutes, of which the spec group 2052 s and the
+faults group 1315 s) and 256 core-minutes of CPU (253 minutes user, 3 system), against the 30 minutes
+that CI aims at and the 150 core-minutes of the CPU budget. The six loop benches took 541 to 873 s of CPU
+each and the model bench 316 to 508 s each; the gm pump fault's six reruns of the model bench are most of
+the faults group. The project's own tests did not run, because ``make test`` stops when ``signoff run``
+fails; they pass on the same tree (151 tests).
 
 .. list-table:: Loop bench, CI run 1 (settling run with the behavioural ring, transistor check)
    :header-rows: 1
