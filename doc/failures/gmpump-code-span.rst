@@ -68,6 +68,5 @@ After en rises, d1 overshoots to 1.3 V while the cascode bias starts, and the pu
 A pulse in that time is wrong: the pulse 26 ns after enable gives +39 fC at code 7 (old pump +5.4 fC).
 Later periods are steady.
 A charge window that starts 25 ns after enable includes this pulse, which explains part of the zero-input charge reported in Pump charge from the dump level.
-First-pulse blanking is still missing.
+These runs used the pulser without its first-pulse blanking; with the blanking pulser, the second pulse after enable still falls inside the 37 ns start-up, and that case was not run.
 
-Runs are in /tmp/work/gmspan: dc_new_tt, dc_new_ss, dc_new_ff and dc_old_tt (DC code steps and zero-input current), chk_tt and chk_ss (code 7 levels and disabled state), tr2_new and tr2_old (pulser bench), k_new and k_old (tracking holds), w_new and w_old (start-up).

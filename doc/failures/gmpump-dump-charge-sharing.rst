@@ -16,7 +16,7 @@ A second fault at the low end: a pfet switch alone passes the source leg's curre
 Fix
 ---
 
-The dump node is driven by a unity-gain OTA follower of vctrl (5 uA), so a leg node carries almost no voltage step when it is switched, and the pfet mirrors get 0.3 V of drain room (cascode bias resistor 120 kOhm). The same bench (/tmp/work/gmlock/g1: pulser, bias and gm pump, charge averaged over three periods) then gives, at tt with zero input:
+The dump node is driven by a unity-gain OTA follower of vctrl (5 uA), so a leg node carries almost no voltage step when it is switched, and the pfet mirrors get 0.3 V of drain room (cascode bias resistor 120 kOhm). The same development bench (pulser, bias and gm pump, charge averaged over three periods, not kept in the project) then gives, at tt with zero input:
 
 | vctrl | code 0 | code 4 | code 7 |
 |---|---|---|---|
@@ -37,4 +37,4 @@ Tried and dropped
 Still open
 ----------
 
-In the detector bench (ring free-running at 588 MHz, code 4, vctrl 0.85 V, tt, /tmp/work/gmlock/d4) the zero of the charge falls at a lag of about -29 ps, where the held differential is -84 mV, against -8 mV with the pass-gate variant (/tmp/work/gmlock/d3). The DC offset above accounts for about -16 mV of it; the rest comes with the tracking waveform and was not isolated. The lock detector's window is centred on zero held differential, so this offset eats into one side of it.
+In the detector bench (ring free-running at 588 MHz, code 4, vctrl 0.85 V, tt, a development deck not kept in the project) the zero of the charge falls at a lag of about -29 ps, where the held differential is -84 mV, against -8 mV with the pass-gate variant. The DC offset above accounts for about -16 mV of it; the rest comes with the tracking waveform and was not isolated. The lock detector's window is centred on zero held differential, so this offset eats into one side of it.

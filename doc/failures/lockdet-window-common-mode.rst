@@ -4,7 +4,7 @@ Lock window narrower than its reference difference
 What was seen
 -------------
 
-With held inputs stepped by 4 mV a period about 0.28 V (tt_1v80_27C, /tmp/work/gmlock/t1), the window comparators gave inwin high up to 102 mV of held differential and low from 106 mV, while the reference divider put 118 mV between refh and refl.
+With held inputs stepped by 4 mV a period about 0.28 V (tt_1v80_27C, a development deck not kept in the project), the window comparators gave inwin high up to 102 mV of held differential and low from 106 mV, while the reference divider put 118 mV between refh and refl.
 
 Cause
 -----
@@ -14,4 +14,4 @@ Likely cause, not isolated by a run: each comparator sums the currents of a hold
 Fix
 ---
 
-The middle resistor was lengthened from 23 um to 26 um (about 130 mV between the references) to bring the edges near the 115 mV wanted, about 50 ps of phase at 2.3 mV/ps. The same bench (/tmp/work/gmlock/t2) then gives inwin high from -114 mV to +114 mV and low at 118 mV. The edge still moves with the held common mode, so the window in ps is a bench figure at each corner, not a design constant.
+The middle resistor was lengthened from 23 um to 26 um (about 130 mV between the references) to bring the edges near the 115 mV wanted, about 50 ps of phase at 2.3 mV/ps. The same deck then gives inwin high from -114 mV to +114 mV and low at 118 mV. The edge still moves with the held common mode, so the window in ps is a bench figure at each corner, not a design constant.
