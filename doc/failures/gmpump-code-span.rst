@@ -68,5 +68,5 @@ After en rises, d1 overshoots to 1.3 V while the cascode bias starts, and the pu
 A pulse in that time is wrong: the pulse 26 ns after enable gives +39 fC at code 7 (old pump +5.4 fC).
 Later periods are steady.
 A charge window that starts 25 ns after enable includes this pulse, which explains part of the zero-input charge reported in Pump charge from the dump level.
-These runs used the pulser without its first-pulse blanking; with the blanking pulser, the second pulse after enable still falls inside the 37 ns start-up, and that case was not run.
+These runs used the pulser without its first-pulse blanking; with the blanking pulser, the second pulse after enable can fall inside the 37 ns start-up, and that case was not run.
 
