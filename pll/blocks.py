@@ -722,41 +722,6 @@ def filter_droop(sim, lock, length=1e-6, settle=50e-9):
 
 # Model inputs
 
-def ring_inputs(sim, ratio, tuning=True):
-    lock = lock_point(sim, ratio)
-    inputs = {"band": lock["band"], "vctrl_lock_v": lock["vctrl"], "f_lock_hz": lock["frequency"],
-              "kvco_hz_per_v": lock["kvco"], "start_delay_s": lock["start_delay"],
-              "start_spread_s": lock["start_spread"]}
-    if tuning:
-        inputs["tuning"] = tuning_curves(sim)
-    return lock, inputs
-
-
-def detector_inputs(sim, lock, ratio, gain_code=NOMINAL_GAIN_CODE):
-    """The detector's table for the model: charge and quad against lag, gain and timing."""
-    period = 1 / (ratio * F_REF)
-    static = static_error(sim, lock, ratio, gain_code)
-    whole = characteristic(sim, lock, ratio, gain_code)
-    inputs = {"lag_ps": list(whole["lag_s"] * 1e12), "charge_fc": list(whole["charge_c"] * 1e15),
-              "charge_gain_fc_per_ps": static["gain_c_per_s"] * 1e3,
-              "static_ps": static["static_s"] * 1e12, "gain_code": gain_code,
-              "pulse_delay_s": whole["pulse_delay_s"], "pulse_width_s": whole["pulse_width_s"],
-              "first_pulse_fc": whole["first_pulse_c"] * 1e15}
-    if "quad" in whole:
-        inputs["quad_lag_ps"] = inputs["lag_ps"]
-        inputs["quad"] = [int(flag) for flag in whole["quad"]]
-        try:
-            low, high = detector.window_bounds(whole["lag_s"], whole["inwin"], period,
-                                               static["static_s"])
-            inputs["inwin_low_ps"] = (low - static["static_s"]) * 1e12
-            inputs["inwin_high_ps"] = (high - static["static_s"]) * 1e12
-        except detector.DetectorError as error:
-            raise SimulationError(f"inwin: {error}") from None
-    else:
-        log("no lockdet block in the netlist, so quad and inwin are not measured")
-    return static, inputs
-
-
 def filter_inputs(sim, lock):
     values = filter_values(sim)
     values["droop_v_per_s"] = filter_droop(sim, lock)
