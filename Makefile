@@ -57,8 +57,9 @@ binned: netlists
 	@! grep -i -E "could not find|error" $(BINNED)/ring.log
 	@grep -E "^(f_low_mhz|f_high_mhz|overlap_pct)" $(BINNED)/ring.log
 
-# Gain table, timeouts and the logic bench's parameters from the model bench at every corner
+# Gain table, timeouts and the logic bench's parameters from the model bench at every corner,
+# which measures every band's tuning, the dead zone and the divider delay only when asked
 MODEL_RUNS := build/signoff/pll.sim.model/spec/model
 gain-table: netlists
-	signoff sim signoff/pll.toml model
+	PLL_MODEL_DESIGN_INPUTS=1 signoff sim signoff/pll.toml model
 	$(PYTHON) -m pll.model.table $(MODEL_RUNS)/*/params.json

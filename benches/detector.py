@@ -50,16 +50,18 @@ def main(argv=None):
             args.gain_code = table.code_for(lock["band"], ratio)
         log(f"band {lock['band']}, gain code {args.gain_code}")
 
-        # lock lag on the detector with vctrl held
-        static = blocks.static_error(sim, lock, ratio, args.gain_code)
+        # lock lag on the detector with vctrl held; the spur's closed run
+        # starts from the probe's rough estimate and settles on its own
         figures = {}
         if args.spur:
+            static = blocks.probe_zero(sim, lock, ratio, args.gain_code)
             result = blocks.spur(sim, lock, ratio, static, args.gain_code)
             figures["spur_dbc"] = result["spur_dbc"]
             figures["ripple_mv"] = result["v1_v"] * 1e3
             figures["kick_ps"] = result["dt_k_s"] * 1e12
             figures["kvco_mhz_per_v"] = lock["kvco"] * 1e-6
         else:
+            static = blocks.static_error(sim, lock, ratio, args.gain_code)
             figures["static_error_ps"] = static["static_s"] * 1e12
             figures["charge_gain_fc_per_ps"] = static["gain_c_per_s"] * 1e3
         figures["band"] = lock["band"]

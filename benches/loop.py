@@ -26,8 +26,11 @@ LEAST_LAG_S = 200e-12
 SSPD_AT = 121e-9
 SETTLED_WITHIN_S = 1e-12
 LOCK_WINDOW_S = 0.5e-6
-SHORTEST_RUN_S = 3.0e-6
 LONGEST_RUN_S = 3.0e-6
+FIRST_CHECK_S = 1.0e-6
+CHECK_EVERY_S = 0.25e-6
+SETTLED_DRIFT_S = 0.25e-12
+EARLIER_DRIFT_S = 0.5e-12
 STATIC_LIMIT_PS = 100.0
 PFD_DECK = ROOT / "benches" / "pfd.sp"
 GAIN_TABLE = ROOT / "pll" / "model" / "gain_table.json"
@@ -36,6 +39,7 @@ CORE_PORTS = ("vdd vss ref bias_en ring_en div_en sspd_en fll_en ratio12 band0 b
               "gain0 gain1 gain2 preset c1_hold pfd_clear nudge clk_cmd clk_dqs div_clk seen "
               "quad inwin vctrl")
 NOISE_CORNERS_FROM = ROOT / "signoff" / "pll.limits.toml"
+DESIGN_INPUTS = "PLL_MODEL_DESIGN_INPUTS"  # set to 1 by `make gain-table`
 
 
 class BenchError(Exception):
@@ -72,9 +76,46 @@ def reference_rises(ring_edges, sample_at, lag_s, ref_delay, stop):
     return first + T_REF * np.arange(-before, count)
 
 
-def run_length(settle_s):
-    """Closed-loop run from the detector's enable: settling, then the lock window."""
-    return float(np.clip(settle_s + LOCK_WINDOW_S, SHORTEST_RUN_S, LONGEST_RUN_S))
+def settling_control(step, stop, period, threshold, first_check):
+    """ngspice control lines that run the settling transient only as long as settling needs.
+
+    The run pauses at first_check and then every CHECK_EVERY_S. At each pause it
+    reads the ring's lag at reference edges 0.5 us apart. The run ends once the
+    lag has moved by less than SETTLED_DRIFT_S over the last lock window (0.5 ppm
+    of frequency against the lock test's 2 ppm, since ngspice reads the lags to
+    about half a picosecond) and by less than EARLIER_DRIFT_S over the window a
+    check earlier, or else at stop.
+    """
+    ahead = (LOCK_WINDOW_S + CHECK_EVERY_S + 25e-9, LOCK_WINDOW_S + 25e-9,
+             CHECK_EVERY_S + 25e-9, 25e-9)
+    lines = [f"let per = {period:.9g}", f"let tstop = {stop:.9g}",
+             f"let tcheck = {first_check:.9g}", "let going = 1", "let count = 0",
+             f"stop when time > {first_check:.9g}", blocks.tran(step, stop),
+             "while going", "  let k = count", "  set n = $&k"]
+    for number, back in enumerate(ahead):
+        lines += [f"  let at{number} = tcheck - {back:.9g}",
+                  f"  meas tran ref{number}_$n when v(ref)={threshold:.6g} rise=1 td=$&at{number}",
+                  f"  let ra{number} = ref{number}_$n",
+                  f"  meas tran ring{number}_$n when v(ringdiff)=0 rise=1 td=$&ra{number}",
+                  f"  let lag{number} = ring{number}_$n - ra{number}"]
+    lines += ["  let d1 = lag3 - lag1", "  let d1 = d1 - per * floor(d1 / per + 0.5)",
+              "  let d0 = lag2 - lag0", "  let d0 = d0 - per * floor(d0 / per + 0.5)",
+              "  echo settling check at $&tcheck s: drift $&d1 s, a check earlier $&d0 s",
+              f"  if abs(d1) < {SETTLED_DRIFT_S:.3g} and abs(d0) < {EARLIER_DRIFT_S:.3g}",
+              "    let going = 0",
+              "  else",
+              f"    let tcheck = tcheck + {CHECK_EVERY_S:.9g}",
+              "    delete all",
+              "    if tcheck < tstop",
+              "      stop when time > $&tcheck",
+              "    else",
+              "      let going = 0",
+              "    end",
+              "    resume",
+              "  end",
+              "  let count = count + 1",
+              "end"]
+    return lines
 
 
 def settle_time(time_s, error_s, within_s=SETTLED_WITHIN_S):
@@ -207,12 +248,16 @@ def fourier_expression(coefficients, angle):
     return " ".join(terms)
 
 
-def tap_shapes(sim, lock, settle=50e-9, cycles=24):
-    """Fourier fits of the four taps that the detector and lock detector use, at lock."""
+def tap_shapes(sim, lock, settle=50e-9, cycles=12):
+    """Fourier fits of the four taps that the detector and lock detector use, at lock.
+
+    Twelve cycles at the benches' 50 steps a cycle give 600 samples for the
+    fifteen coefficients of each tap.
+    """
     period = 1 / lock["frequency"]
     stop = blocks.RING_ENABLE + settle + cycles * period
     body = "\n".join(blocks.ring_deck(sim, lock["band"], lock["vctrl"]))
-    control = [blocks.tran(blocks.step_for(lock["frequency"], 100), stop),
+    control = [blocks.tran(blocks.step_for(lock["frequency"]), stop),
                "wrdata taps.txt " + " ".join(f"v({tap})" for tap in BEHAVIOURAL_TAPS)]
     folder = sim.run("taps", body, control)
     data = sim.wave(folder, "taps.txt", BEHAVIOURAL_TAPS)
@@ -255,6 +300,7 @@ def settling_deck(sim, lock, code, ratio, rises, stop, start_v, start_phase, sha
              f".ic v(ringphase)={start_phase:.9f}"]
     lines += [f"b{tap} {tap} 0 V = {fourier_expression(shapes[tap], angle)}"
               for tap in BEHAVIOURAL_TAPS]
+    lines.append("bringdiff ringdiff 0 V = v(ph0) - v(ph180)")
     lines += ["", "* transistor detector, filter and disabled helper pump",
               f"vbias_en bias_en 0 {vdd}",
               sim.instance("bias", "bias", en="bias_en", vbn="vbn", vbp="vbp"),
@@ -343,24 +389,25 @@ def loop_bench(sim, ratio, corner, folder):
     if not math.isfinite(settle):
         log("the model settles within the longest run from none of the four starts; "
             "the start that ends nearest the lock point is run")
-    length = run_length(settle)
-    log(f"settling run {length * 1e6:.2f} us")
     ref_delay = static["sweep"]["ref_delay"]
     first_sample = SETTLING_SSPD_AT - 1e-9 + T_REF
     start_lag = static["static_s"] + lag_sign * START_LAG_S
 
     # settling run: behavioural ring, transistor detector and filter
-    stop = SETTLING_SSPD_AT + length
+    stop = SETTLING_SSPD_AT + LONGEST_RUN_S
     first_rise = first_sample - ref_delay - T_REF * math.floor((first_sample - 2e-9) / T_REF)
     rises = first_rise + T_REF * np.arange(int((stop - first_rise) / T_REF) + 2)
     crossing_at = first_sample + start_lag
     body = settling_deck(sim, lock, code, ratio, rises, stop, start_v,
                          (-(target + offset_hz) * crossing_at) % 1.0, shapes)
     probes = ("ref", "ph0", "ph180", "vctrl", "quad", "inwin")
-    control = [blocks.tran(blocks.step_for(target * 1.05), stop),
+    control = [*settling_control(blocks.step_for(target * 1.05), stop, period, sim.vdd / 2,
+                                 SETTLING_SSPD_AT + FIRST_CHECK_S),
                "wrdata settling.txt " + " ".join(f"v({p})" for p in probes)]
     run = sim.run("settling", body, control)
     data = sim.wave(run, "settling.txt", probes)
+    length = float(data["time"][-1]) - SETTLING_SSPD_AT
+    log(f"settling run {length * 1e6:.2f} us")
     settling = measure.measure_lock(data["time"], data["ref"], data["ph0"], data["ph180"],
                                     ratio=ratio, ref_hz=F_REF, threshold=sim.vdd / 2,
                                     direction="rising", window=LOCK_WINDOW_S,
@@ -488,16 +535,31 @@ def noise_corners(path=NOISE_CORNERS_FROM):
     return set(found[0])
 
 
-def model_bench(sim, ratio, corner, folder, with_noise):
+def model_bench(sim, ratio, corner, folder, with_noise, design_inputs=False):
+    """The model's rows at one corner and ratio, from this run's block simulations.
+
+    The rows (bandwidth, margin, relock, and jitter where it is judged) need
+    the lock point, the detector, the filter and the nudge only. With
+    design_inputs, as the gain table's generator asks, the run also measures
+    every band's tuning, the PFD's dead zone and the divider's delay for the
+    FLL's settling and the table.
+    """
     lock = blocks.lock_point(sim, ratio)
     code = table_code(lock["band"], ratio)
     static = blocks.static_error(sim, lock, ratio, code)
     whole = blocks.characteristic(sim, lock, ratio, code)
     values = blocks.filter_inputs(sim, lock)
     inputs = model_inputs(sim, ratio, lock, static, whole, code, values, corner)
-    inputs["ring"]["tuning"] = blocks.tuning_curves(sim)
     inputs["detector"]["code_charges"] = list(blocks.gm_code_charges(sim, lock["vctrl"]))
-    inputs["fll"] = blocks.fll_inputs(sim, lock, ratio, PFD_DECK)
+    if design_inputs:
+        inputs["ring"]["tuning"] = blocks.tuning_curves(sim)
+        inputs["fll"] = blocks.fll_inputs(sim, lock, ratio, PFD_DECK)
+    else:
+        inputs["ring"]["tuning"] = {str(lock["band"]): [
+            [v, f] for v, f in zip(lock["tune_v"], lock["tune_hz"])]}
+        currents = blocks.fll_pump_currents(sim, lock["vctrl"])
+        inputs["fll"] = {"icp_a": (currents["up_a"] + currents["dn_a"]) / 2,
+                         "nudge_a": currents["nudge_a"]}
     if with_noise:
         inputs["noise"] = noise.measure_noise(
             Path(folder) / "noise", sim.header, sim.netlist, sim.vdd, lock["band"],
@@ -507,7 +569,7 @@ def model_bench(sim, ratio, corner, folder, with_noise):
     (Path(folder) / "params.json").write_text(json.dumps(inputs, indent=1))
     if inputs["detector"].get("inwin_missing"):
         log("the lock detector's window misses the lock point; the model uses its samples")
-    figures = design.figures(inputs, gain_code=code, jitter=with_noise)
+    figures = design.figures(inputs, gain_code=code, jitter=with_noise, fll=design_inputs)
     if with_noise:
         log(figures["note"])
         log("jitter by source: " + ", ".join(
@@ -536,7 +598,8 @@ def main(argv=None):
             figures = loop_bench(sim, ratio, corner, sim.folder)
         else:
             figures = model_bench(sim, ratio, corner, sim.folder,
-                                  with_noise=corner in noise_corners())
+                                  with_noise=corner in noise_corners(),
+                                  design_inputs=os.environ.get(DESIGN_INPUTS) == "1")
     except (BenchError, blocks.SimulationError, measure.MeasurementError,
             model_params.ModelInputError, noise.NoiseError, ArithmeticError) as error:
         log(f"failed: {error}")

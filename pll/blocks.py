@@ -19,6 +19,7 @@ EDGE = 100e-12
 RING_ENABLE = 1e-9
 RING_TAPS = ("ph0", "ph45", "ph90", "ph135", "ph180", "ph225", "ph270", "ph315")
 NOMINAL_GAIN_CODE = 4
+GM_INPUT_V = 0.6  # the gm pump's input diode voltage, where ring decks hold ibias
 KIT_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 ERROR_WORDS = ("error", "timestep too small", "singular matrix", "could not find",
                "unknown subckt", "no such vector", "aborted", "fatal")
@@ -121,7 +122,11 @@ class Simulator:
         return f"x{name} " + " ".join(renamed.get(port, port) for port in ports) + f" {cell}"
 
     def run(self, name, body, control):
-        """Run one deck in folder/name and return that folder."""
+        """Run one deck in folder/name and return that folder.
+
+        The KLU solver serves every analysis but .noise, which ngspice runs only
+        with its own sparse solver, so a deck with a noise analysis asks for that.
+        """
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         for old in folder.glob("*.txt"):
@@ -132,9 +137,12 @@ class Simulator:
         (folder / ".spiceinit").write_text("\n".join(init) + "\n")
         (folder / "bench_cells.spice").write_text(
             kit_cells([self.netlist_text, body]) or "* no kit cells\n")
+        solver = "sparse" if any(line.lstrip().startswith("noise ") for line in control) \
+            else "klu"
         lines = [f"* {name}", f".include {self.header.resolve()}",
                  f".include {self.netlist.resolve()}", ".include bench_cells.spice", "",
-                 body, "", ".options method=trap", ".control", "set num_threads=1",
+                 body, "", f".options method=trap {solver}", ".control", f"option {solver}",
+                 "set num_threads=1",
                  "set wr_singlescale", "set wr_vecnames", *control, ".endc", ".end"]
         deck = folder / f"{name}.sp"
         deck.write_text("\n".join(lines) + "\n")
@@ -240,18 +248,18 @@ def ring_core(sim, band, enable_at=RING_ENABLE):
 def ring_deck(sim, band, vctrl, enable_at=RING_ENABLE, loaded=True):
     """Ring and bias with vctrl held, loaded by the disabled detector blocks.
 
-    The gm pump's input diode loads ibias, and the pulser, sampler and
-    lock detector load the taps as they do in the detector bench, so the
-    frequency found here is the one that the detector bench sees.
+    The bias block's ibias output is a mirror leg of its own that feeds only
+    the gm pump, so a source at the pump's input voltage stands in for the
+    pump here; the pulser, sampler and lock detector load the taps as they
+    do in the detector bench, so the frequency found here is the one that
+    the detector bench sees.
     """
     vdd = sim.vdd
     lines = [*ring_core(sim, band, enable_at),
              f"vhold vctrl 0 {vctrl:.6f}",
+             f"vibias ibias 0 {GM_INPUT_V}",
              "* detector blocks disabled",
-             "vsspd_en sspd_en 0 0", *bits("gain", 0, vdd),
-             f"vholdp holdp 0 {vdd / 2}", f"vholdn holdn 0 {vdd / 2}",
-             sim.instance("gmpump", "gmpump", vctrl="pumpout", holdp="holdp", pulse="pulse"),
-             f"vpumpout pumpout 0 {vctrl:.6f}"]
+             "vsspd_en sspd_en 0 0"]
     used = []
     if loaded and sim.has("pulser") and sim.has("sampler"):
         lines += ["vref ref 0 0",
@@ -282,7 +290,7 @@ def ring_points(sim, name, points, stop=60e-9, settle=40e-9, top=None, enable_at
     body = "\n".join(ring_deck(sim, points[0][0], points[0][1], enable_at, loaded))
     control = []
     for number, (band, vctrl) in enumerate(points):
-        control += [f"alter vhold dc = {vctrl:.6f}", f"alter vpumpout dc = {vctrl:.6f}"]
+        control += [f"alter vhold dc = {vctrl:.6f}"]
         control += [f"alter vband{bit} dc = {vdd * ((band >> bit) & 1)}" for bit in range(3)]
         control += [tran(step_for(top or 1.0e9, steps), stop),
                     f"wrdata point{number}.txt v(ph0) v(ph180)", "destroy all"]
@@ -570,6 +578,20 @@ def extended(offsets, count):
     return np.concatenate((offsets, more))
 
 
+def probe_zero(sim, lock, ratio, gain_code=NOMINAL_GAIN_CODE, probe=3):
+    """Rough lock lag from a few samples placed at zero lag, with the held sweep that gave it.
+
+    The samples land where the detector's own kick and the ring's drift put
+    them; the sample of least charge is carried to zero along the measured
+    slope (detector.zero_estimate).
+    """
+    period = 1 / (ratio * F_REF)
+    result = sweep(sim, "probe", lock, ratio, np.zeros(probe), gain_code)
+    centre = detector.zero_estimate(result["lags"], result["charges"], period)
+    log(f"probe: lock lag near {centre * 1e12:+.0f} ps")
+    return {"static_s": centre, "sweep": result}
+
+
 def static_error(sim, lock, ratio, gain_code=NOMINAL_GAIN_CODE, lags_ps=(25, -25, 75, -75),
                  probe=3, linear_range=110e-12):
     """Lag of zero net charge a period (the lock point), from a few lags around it.
@@ -581,9 +603,9 @@ def static_error(sim, lock, ratio, gain_code=NOMINAL_GAIN_CODE, lags_ps=(25, -25
     """
     period = 1 / (ratio * F_REF)
     lags = np.array(lags_ps) * 1e-12
-    first = sweep(sim, "probe", lock, ratio, np.zeros(probe), gain_code)
-    offsets = extended(first["offsets"], lags.size + 1)
-    centre = detector.zero_estimate(first["lags"], first["charges"], period)
+    first = probe_zero(sim, lock, ratio, gain_code, probe)
+    offsets = extended(first["sweep"]["offsets"], lags.size + 1)
+    centre = first["static_s"]
     attempts = 3
     for attempt in range(attempts):
         log(f"static: sweeping around {centre * 1e12:+.0f} ps")

@@ -2,6 +2,7 @@
 
 import importlib.util
 import json
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -44,11 +45,37 @@ def test_reference_covers_the_run():
     assert rises[-1] >= 1.5e-6
 
 
-def test_run_length_is_bounded():
-    print("run length")
-    assert loop.run_length(0.1e-6) == pytest.approx(loop.SHORTEST_RUN_S)
-    assert loop.run_length(5e-6) == pytest.approx(loop.LONGEST_RUN_S)
-    assert loop.SHORTEST_RUN_S <= loop.run_length(1.5e-6) <= loop.LONGEST_RUN_S
+def run_settling_control(folder, drift_ppm, decay_s):
+    """A run of the settling control on ideal taps: a lag that decays, or a frequency offset."""
+    f_ring = 400e6 * (1 + drift_ppm * 1e-6)
+    phase = f"{100e-12 * 400e6:.6g}*exp(-time/{decay_s:.6g})"
+    angle = f"2*pi*({f_ring:.12g}*time + {phase})"
+    control = loop.settling_control(1 / 400e6 / 50, 3.0e-6, 1 / 400e6, 0.9, 1.0e-6)
+    deck = ["* settling control on ideal taps",
+            "vref ref 0 pulse(0 1.8 10n 100p 100p 9.9n 20n)",
+            f"bph0 ph0 0 V = 0.9 + 0.9*sin({angle})",
+            f"bph180 ph180 0 V = 0.9 - 0.9*sin({angle})",
+            "bringdiff ringdiff 0 V = v(ph0) - v(ph180)",
+            "rload ringdiff 0 1meg", ".options method=trap", ".control",
+            "set wr_singlescale", *control, "wrdata end.txt v(ringdiff)", ".endc", ".end"]
+    (folder / "deck.sp").write_text("\n".join(deck) + "\n")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
+                            text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return float(np.loadtxt(folder / "end.txt", skiprows=0)[-1, 0])
+
+
+def test_settling_run_ends_once_settled(tmp_path):
+    print("a lag that decays from 100 ps with 200 ns ends the run at the 2 us check")
+    # drift over the last window 0.2 ps at 1.75 us but 0.7 ps a check earlier, so 2.0 us
+    end = run_settling_control(tmp_path, 0.0, 200e-9)
+    assert end == pytest.approx(2.0e-6, abs=0.01e-6)
+
+
+def test_drifting_ring_runs_to_the_end(tmp_path):
+    print("a ring 5 ppm off never ends the run early")
+    end = run_settling_control(tmp_path, 5.0, 200e-9)
+    assert end == pytest.approx(3.0e-6, abs=1e-9)
 
 
 def test_double_crossing_counts_once():

@@ -369,7 +369,7 @@ RELOCK_SPAN_S = 2500 / 50e6
 def figures(params, gain_code=None, relock=True, fll=True, jitter=True, relock_margin=2.0,
             fll_margin=2.0):
     """The model bench's figures at one corner and ratio."""
-    check_params(params, noise=jitter)
+    check_params(params, noise=jitter, fll=fll)
     code = centring_code(params) if gain_code is None else int(gain_code)
     band, v = int(value(params, "ring.band")), value(params, "ring.vctrl_lock_v")
     loop = (band_loop(params, band, v, code) if band in band_tunings(params)

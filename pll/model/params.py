@@ -434,18 +434,20 @@ def curve(params, name, minimum_length=1):
     return rows[:, 0], rows[:, 1]
 
 
-def check_params(params, noise=True):
+def check_params(params, noise=True, fll=True):
     """Every required entry present and usable; raises ModelInputError on the first fault.
 
     Without noise, the noise entries are not needed (corners where no jitter is judged).
+    Without fll, the FLL's dead zone and divider delay are not needed (the sampling
+    loop's figures alone: bandwidth, margin and relock).
     """
     if not isinstance(params, dict):
         raise ModelInputError("model parameters must be a JSON object")
     for name in ("f_ref_hz", "vdd", "ring.f_lock_hz", "ring.kvco_hz_per_v", "detector.pulse_delay_s",
                  "detector.pulse_width_s", "filter.r_ohm", "filter.c1_f", "filter.c2_f",
-                 "fll.icp_a", "fll.dead_zone_s", "fll.nudge_a", "fll.divider_delay_s",
-                 "ring.start_delay_s") + (("noise.temperature_k", "noise.ring_flicker_corner_hz")
-                                          if noise else ()):
+                 "fll.icp_a", "fll.nudge_a", "ring.start_delay_s")\
+            + (("fll.dead_zone_s", "fll.divider_delay_s") if fll else ())\
+            + (("noise.temperature_k", "noise.ring_flicker_corner_hz") if noise else ()):
         positive(params, name)
     for name in ("ring.vctrl_lock_v", "ring.band", "detector.gain_code", "filter.droop_v_per_s"):
         value(params, name)

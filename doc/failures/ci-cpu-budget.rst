@@ -1,0 +1,59 @@
+CI over its CPU budget
+======================
+
+What was seen
+-------------
+
+CI run 1 of the runs record (clean clone of commit d93fcb7, eight cores) took 256 core-minutes of CPU
+against the 150 that CI may use. Read from the run folders' logs and file times: the six loop benches
+took 541 to 873 s each, the detector bench 26 runs (six corners and ratios and twenty mismatch samples)
+of 73 to 221 s, the model bench 316 to 548 s a run and as much again in the gm pump fault's six reruns,
+and the spur bench 125 to 303 s a run. Within those, the same few simulations came back in every bench:
+the band search and tuning on the ring (20 to 40 s), the detector's probe and static sweeps (about 50 s),
+and in the model bench the tuning curves of all eight bands (154 s) and the PFD bench deck (55 s).
+
+Cause
+-----
+
+- Every ring-only deck carried the gm pump (121 devices), only to load the bias block's ibias leg.
+- The model bench measured, at every corner and in every fault rerun, the inputs that only the gain
+  table's generator uses: every band's tuning, the PFD's dead zone and the divider's delay.
+- The spur bench ran the full static search, though its closed run settles on its own from a rough
+  start.
+- The settling run always lasted 3 us, though at most corners the loop settles earlier.
+- ngspice's default sparse solver: in a detector sweep at tt_1v80_27C, ratio 12 (2806 time points,
+  4.4 Newton iterations each) the matrix factor and solve took 6 of its 21 s.
+
+Fix
+---
+
+- The ring decks hold ibias with a source at the gm pump's input voltage. The ibias leg is a mirror
+  output of its own (XMP5 in the bias schematic), so the ring does not see the change: band search
+  9 s and tuning 9 s at tt_1v80_27C, ratio 12, against 20 and 18 s.
+- The model bench measures what its rows need: lock point, detector, filter, nudge and, where jitter is
+  judged, noise. The Kvco that sets the bandwidth is now the lock point's own, from the tuning points
+  30 mV apart, in place of a curve through three points 0.35 V apart. ``make gain-table`` sets
+  ``PLL_MODEL_DESIGN_INPUTS=1`` to measure the rest. The model bench took 158 s at tt_1v80_27C, ratio 12,
+  against 417 s.
+- The spur bench starts its closed run from the probe's estimate of the lock lag: 96 s at tt_1v80_27C,
+  ratio 12, against 168 s, and -42.7 dBc against -41.5 dBc in CI run 1.
+- The settling run pauses every 0.25 us from 1 us on and ends once the lag has moved by less than
+  0.25 ps over the last 0.5 us and by less than 0.5 ps over the window before. At tt_1v80_27C, ratio 8,
+  it ended at 2.75 us with the same lock figures as the 3 us run (final error -57.0 ps both, lags within
+  0.84 ps of the uninterrupted run); at ratio 12 at 2.5 us.
+- Every deck uses the KLU solver, which gave the same net charge to 0.02 % on that sweep in 15.2 s
+  against 20.8 s. ngspice runs .noise only with its sparse solver, so the noise decks ask for it.
+
+Tried and not kept
+------------------
+
+- The settling run at 25 steps a ring cycle instead of 50 (tt_1v80_27C, ratio 8): 26 % less CPU, but the
+  final error moved from -57.0 to -67.6 ps and the last window's spread from 0.007 to 1.5 ps, so the
+  2 ppm test would judge numerical noise.
+- The detector's sweeps at 35 steps a cycle (tt_1v80_27C, ratio 12): 17 % less CPU, but the static error
+  moved from -9.8 to -18.3 ps and the charge gain by 12 %.
+- Device bypass (``bypass=1``): 12 % less CPU on the probe sweep, but its net charge moved by 1.7 fC over
+  four periods.
+
+All of these were development runs of single benches at one corner (``signoff sim``, or ngspice on a
+copy of a bench's deck); CI's own figures are in the runs record.
