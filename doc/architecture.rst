@@ -81,3 +81,20 @@ taps replay the ring's own tap waveforms as seven-harmonic Fourier fits. The tra
 core for ten reference periods from the lock vctrl with the ring a little late, and passes when every period
 holds exactly N ring cycles and each period's vctrl step follows the lag with the sign that corrects it.
 ``locked`` needs both runs.
+
+The settling run lasts as long as settling needs: it pauses every 0.25 us from 1 us after the detector's
+enable and ends once the ring's lag has moved by less than 0.25 ps over the last 0.5 us and by less than
+0.5 ps over the window before, or at 3 us. The lock test then judges the last 0.5 us of what was run.
+
+Model bench
+-----------
+
+The model bench measures only what its rows need: the lock point with its Kvco from tuning points 30 mV
+apart, the detector's static sweep and whole-period characteristic, the filter with its droop, the FLL pump's
+nudge, and at ss_1v71_105C the noise. The FLL's settling, which needs every band's tuning, the PFD's dead
+zone and the divider's delay, sets the logic's band-step timeout and is run only by ``make gain-table``,
+which asks the same bench for those inputs. A fault aimed at a gain row therefore reruns the short bench.
+
+Every ngspice run uses the KLU solver, except the .noise runs, which ngspice supports only with its sparse
+solver.
+

@@ -416,17 +416,26 @@ def lock_point(sim, ratio):
     return lock
 
 
-def tuning_curves(sim, bands=range(8), voltages=(0.5, 0.85, 1.2)):
+def tuning_curves(sim, bands=range(8), voltages=(0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2)):
     """f(vctrl) of every band over the control window, one ngspice run for all.
 
     The ring runs without the detector's loads and for 40 ns a point, so the
-    curves are a few tenths of a percent fast and serve the band search and
-    the FLL, never the lock point.
+    curves are a few tenths of a percent fast and serve the band search, the
+    FLL and the gain table, never the lock point. Points every 0.1 V follow
+    the steep foot and the flat top of each band; a point that does not rise
+    above the one before (the flat top), or where the ring does not run, is
+    left out, since the model's curve must rise.
     """
     points = [(band, vctrl) for band in bands for vctrl in voltages]
     curves = {}
-    for item in ring_points(sim, "tuning", points, stop=40e-9, settle=20e-9, loaded=False):
-        curves.setdefault(str(item["band"]), []).append([item["vctrl"], item["frequency"]])
+    for item in ring_points(sim, "tuning", points, stop=40e-9, settle=20e-9, loaded=False,
+                            stopped_ok=True):
+        rows = curves.setdefault(str(item["band"]), [])
+        if item["frequency"] <= 0 or (rows and item["frequency"] <= rows[-1][1]):
+            log(f"tuning: band {item['band']} does not run or rise at {item['vctrl']:.2f} V "
+                f"({item['frequency'] * 1e-6:.1f} MHz), point left out")
+            continue
+        rows.append([item["vctrl"], item["frequency"]])
     return curves
 
 

@@ -8,7 +8,7 @@ package gain_table;
   localparam logic [23:0] GAIN_RATIO12 = {3'd2, 3'd2, 3'd1, 3'd1, 3'd1, 3'd7, 3'd7, 3'd7};
 
   // Timeouts in reference cycles
-  localparam int FLL_TIMEOUT_CYCLES = 534;
-  localparam int RELOCK_TIMEOUT_CYCLES = 198;
+  localparam int FLL_TIMEOUT_CYCLES = 538;
+  localparam int RELOCK_TIMEOUT_CYCLES = 270;
 
 endpackage

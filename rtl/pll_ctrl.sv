@@ -57,6 +57,8 @@ module pll_ctrl (
   logic       sequence_restart;
 
   logic       quiet;
+  logic       in_zone;
+  logic       settled;
   logic       fll_active;
   logic       monitor_active;
   logic       in_lock;
@@ -120,7 +122,9 @@ module pll_ctrl (
     .active  (fll_active),
     .seen    (seen_sync),
     .clearing(pfd_clear),
-    .quiet   (quiet)
+    .quiet   (quiet),
+    .in_zone (in_zone),
+    .settled (settled)
   );
 
   pll_lock_monitor lock_monitor (
@@ -156,6 +160,8 @@ module pll_ctrl (
     .window_restart(sequence_restart),
     .seen          (seen_sync),
     .quiet         (quiet),
+    .in_zone       (in_zone),
+    .settled       (settled),
     .lock_ready    (lock_ready),
     .slip          (slip),
     .quad_wrong    (quad_wrong),

@@ -8,7 +8,9 @@ module pll_handoff_monitor #(
   input  logic active,
   input  logic seen,
   input  logic clearing,
-  output logic quiet
+  output logic quiet,
+  output logic in_zone,
+  output logic settled
 );
 
   logic [6:0] run;
@@ -16,6 +18,8 @@ module pll_handoff_monitor #(
   logic       blind;
 
   assign quiet = run == 7'(QUIET_CYCLES);
+  assign in_zone = run != '0;
+  assign settled = run >= 7'(QUIET_CYCLES / 2);
 
   // Skip the samples taken while the catcher was held clear, two cycles back
   always_ff @(posedge clk or negedge rst_n) begin

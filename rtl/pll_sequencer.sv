@@ -4,7 +4,9 @@ module pll_sequencer #(
   parameter int PRESET_CYCLES = 64,
   parameter int ACQUIRE_ATTEMPTS = 4,
   parameter int FLL_TIMEOUT = gain_table::FLL_TIMEOUT_CYCLES,
-  parameter int RELOCK_TIMEOUT = gain_table::RELOCK_TIMEOUT_CYCLES
+  parameter int RELOCK_TIMEOUT = gain_table::RELOCK_TIMEOUT_CYCLES,
+  parameter int MAX_GEAR = 5,
+  parameter int SHIFT_WINDOWS = 6
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -31,6 +33,8 @@ module pll_sequencer #(
   // Monitors
   input  logic       seen,
   input  logic       quiet,
+  input  logic       in_zone,
+  input  logic       settled,
   input  logic       lock_ready,
   input  logic       slip,
   input  logic       quad_wrong,
@@ -82,6 +86,10 @@ module pll_sequencer #(
   logic        fll_extended;
   logic [2:0]  attempts;
   logic        count_fresh;
+  logic [2:0]  gear;
+  logic [4:0]  slot;
+  logic        crossed;
+  logic [2:0]  windows;
 
   logic        sampling;
   logic        preset_done;
@@ -96,6 +104,9 @@ module pll_sequencer #(
   logic        cold_start;
   logic [2:0]  band_next;
   logic [2:0]  table_gain;
+  logic [4:0]  gear_mask;
+  logic        shift_down;
+  logic        pump_slot;
 
   // Sequencer conditions
   assign sampling = state == ACQUIRE || state == LOCKED || state == RELOCK || state == WAKE;
@@ -106,6 +117,17 @@ module pll_sequencer #(
   assign count_fast = count > TARGET;
   assign count_error = count_fast ? count - TARGET : TARGET - count;
   assign count_near = count_error <= 6'd1;
+
+  // Gate the FLL pump to one period in 2^gear
+  assign gear_mask = 5'((6'd1 << gear) - 6'd1);
+  assign pump_slot = (slot & gear_mask) == '0;
+
+  // Shift down while the count is on target but the divided edge has never entered the dead zone.
+  // An overdamped FLL (high Kvco/N) creeps up to the edge of the dead zone from outside and parks
+  // there with a pulse just past the zone every period, so it never goes quiet; a gated pump has
+  // less damping, and the edge overshoots into the zone.
+  assign shift_down = state == FLL && count_valid && count_near && !crossed && !in_zone
+                   && windows >= 3'(SHIFT_WINDOWS - 1) && gear != 3'(MAX_GEAR);
 
   // Step towards the count error, once, and only inside the bank
   assign step_possible = !band_override && !band_stepped && !count_near
@@ -233,6 +255,10 @@ module pll_sequencer #(
       fll_extended <= 1'b0;
       attempts <= '0;
       count_fresh <= 1'b0;
+      gear <= '0;
+      slot <= '0;
+      crossed <= 1'b0;
+      windows <= '0;
       calibrated <= 1'b0;
       cal_fail <= 1'b0;
       band <= 3'd4;
@@ -289,6 +315,25 @@ module pll_sequencer #(
         count_fresh <= 1'b1;
       end
 
+      // Pump gear of the frequency loop, full gain at each entry
+      if (window_restart) begin
+        gear <= '0;
+        slot <= '0;
+        crossed <= 1'b0;
+        windows <= '0;
+      end else if (state == FLL) begin
+        if (count_valid && windows != '1) begin
+          windows <= windows + 3'd1;
+        end
+        slot <= shift_down ? '0 : slot + 5'd1;
+        if (shift_down) begin
+          gear <= gear + 3'd1;
+        end
+        if (in_zone) begin
+          crossed <= 1'b1;
+        end
+      end
+
       // Choose where standby returns
       if (state_next == HOLD && state != HOLD) begin
         if (state == FAIL) begin
@@ -339,12 +384,14 @@ module pll_sequencer #(
           preset <= 1'b1;
         end
 
-        // Clear the catcher whenever it reports a pulse
+        // Clear the catcher whenever it reports a pulse. The pump runs every period again once
+        // the edge has stayed inside the dead zone for half the quiet count, so the handoff edge
+        // turns off a running pump as in the ungated sequence.
         FLL: begin
           bias_en <= 1'b1;
           ring_en <= 1'b1;
           div_en <= 1'b1;
-          fll_en <= 1'b1;
+          fll_en <= state != FLL || pump_slot || settled;
           pfd_clear <= state == FLL && seen;
         end
 

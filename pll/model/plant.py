@@ -13,6 +13,8 @@ CONTROLS = ("bias_en", "ring_en", "div_en", "sspd_en", "fll_en", "ratio12", "ban
 TIME_RESOLUTION_S = 1e-18
 
 
+PUMP_HEADROOM_V = 0.2
+
 class RingFrequency:
     """A band's tuning, scaled and offset by the test hooks."""
 
@@ -352,6 +354,10 @@ class Plant:
             self.v1 = mid + (self.v1 - mid) * math.exp(-h / (loop_filter.r * loop_filter.c1))
         else:
             self.v2, self.v1 = (float(x) for x in loop_filter.advance(self.v2, self.v1, current, h))
+            # the pumps' output devices leave saturation near the rails, so vctrl stops there
+            low, high = PUMP_HEADROOM_V, self.vdd - PUMP_HEADROOM_V
+            self.v2 = min(max(self.v2, low), high)
+            self.v1 = min(max(self.v1, low), high)
 
     def state(self):
         return {"vctrl": self.v2, "c1_v": self.v1, "phase_cycles": self.phase,

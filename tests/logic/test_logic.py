@@ -6,6 +6,7 @@ import cocotb
 
 from harness import (BAND, BAND_OVERRIDE, CORNERS, COUNT, CTRL, ENABLE, EXCLUSIVE, GAIN_OVERRIDE,
                      LOST_LOCK, RATIO12, STANDBY, STATUS, Loop, load_parameter_sets, record_case)
+from pll.model.plant import PUMP_HEADROOM_V
 
 PARAMS = load_parameter_sets()
 RELOCK_LIMIT_PERIODS = 100
@@ -155,7 +156,9 @@ async def band_step_run(dut, name, scale):
     loop.write(CTRL, ctrl_word(8))
     await loop.run_until(lambda lp: lp.state == "fll", 400, "search done")
     searched = loop.controls["band"]
-    loop.log(f"band {searched} searched, ring slowed by {scale}")
+    if callable(scale):
+        scale = scale(loop, searched)
+    loop.log(f"band {searched} searched, ring slowed by {scale:.4f}")
     loop.plant.scale_tuning(scale)
     await loop.run_until(lambda lp: lp.locked or lp.cal_fail, cold_limit(dut) + 1000,
                          "lock or cal_fail")
@@ -168,9 +171,27 @@ async def band_step_run(dut, name, scale):
     return loop, trace
 
 
+def short_scale(loop, band):
+    """Tuning scale at which a band falls short of 400 MHz and the next faster band still reaches it.
+
+    Both are read at the pumps' highest vctrl. The window count resolves 1 in 32, so the
+    band is made short by the middle of the span between that resolution and the ratio of
+    the two bands there.
+    """
+    highest = loop.plant.vdd - PUMP_HEADROOM_V
+    top = float(loop.plant.tunings[8][band].frequency(highest))
+    faster = float(loop.plant.tunings[8][band - 1].frequency(highest))
+    resolution = 1 / 32
+    if faster / top - 1 <= resolution:
+        loop.fail(f"bands {band} and {band - 1} differ by {faster / top - 1:.1%} at {highest:.2f} V, "
+                  f"within the count's resolution, so no one-band step can be made")
+    shortfall = (resolution + faster / top - 1) / 2
+    return 400e6 / (top * (1 + shortfall))
+
+
 @cocotb.test()
 async def band_step(dut):
-    loop, trace = await band_step_run(dut, "band_step", 0.70)
+    loop, trace = await band_step_run(dut, "band_step", short_scale)
     await loop.run(100)
     if not loop.locked or not loop.truly_locked() or loop.cal_fail:
         loop.fail("not locked in the stepped band")
