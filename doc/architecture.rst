@@ -69,6 +69,21 @@ picks at each of the three corners, with the lock point and 0.15 V of drift eith
 Kvco/f is not flat, one band can serve two corners with different gains: band 7 at ratio 8 serves both
 tt_1v80_27C and ff_1v89_m40C, and no single code holds both inside 1.5 to 3 MHz.
 
+Logic
+-----
+
+The plan keeps fll_en high through the FLL's acquisition. The sequencer instead gates the FLL pump to one
+reference period in 2^g (g from 0 to 5), while the divider and the PFD run every period. g is 0 on each
+entry to the FLL and rises by one at the end of each count window from the sixth on, while the count is
+32 plus or minus 1 and the PFD has not yet been quiet once; after 32 quiet periods the pump runs every period
+again, so the handoff still turns off a running pump. The reason is in the failure note on the FLL at
+ratio 8: in band 7 the FLL alone is overdamped, its divided edge parks just outside the dead zone and the PFD
+never goes quiet. The gear lets tt_1v80_27C ratio 8 hand off; at ff_1v89_m40C it does not yet, and a pump
+current scaled with Kvco/N would be the circuit's remedy.
+
+The logic bench's plant stops vctrl 0.2 V from either rail, where the pumps' output devices leave
+saturation, so a band that falls short makes the FLL time out and step the band.
+
 Loop bench
 ----------
 

@@ -194,8 +194,11 @@ refer to the runs record.
      - Searches run on the ring and bias alone or on the detector alone. The loop bench uses the
        specification's two-run method: a settling run with a behavioural ring fitted at the corner and
        the transistor detector and filter, and ten periods of the whole transistor core started near
-       lock.
-     - CI's wall and CPU times in the runs record.
+       lock. After CI run 1 (256 core-minutes): the settling run ends once settled, the model bench
+       measures only its rows' inputs (the gain table's generator asks for the rest), the ring decks
+       drop the gm pump, the spur bench starts from the probe, and ngspice uses the KLU solver
+       (failure note on the CPU budget).
+     - CI's wall and CPU times in the runs record (CI run 2).
    * - D8
      - The first pump pulse after enable sampled hold nodes still charging from 0 V and delivered
        -4.2 fC, against a 72 ps lag.

@@ -131,15 +131,35 @@ vctrl -23.8 to 4.1 pA; static error without mismatch -72.9 to 24.4 ps; the spur 
 mismatch at tt_1v80_27C the static error reached -560 to +76 ps and three samples at ratio 12 found no zero;
 the logic bench failed 6 of its cases, flagged cal_fail and left no unknown output after reset.
 
-Gain table run
---------------
+Gain table run 2
+----------------
+
+``PLL_MODEL_DESIGN_INPUTS=1 signoff sim signoff/pll.toml model`` (the first step of ``make gain-table``)
+ran at every corner and ratio on the circuits of commit 6650e4f with the tuning curves taken every 0.1 V
+(commit 866a6db), and ``python3 -m pll.model.table`` wrote ``rtl/gain_table.sv``,
+``pll/model/gain_table.json`` and ``tests/logic/params/``. The codes did not change (ratio 8:
+5, 5, 5, 5, 5, 5, 0, 0; ratio 12: 7, 7, 7, 1, 1, 1, 2, 2); the FLL timeout became 538 cycles (534 before)
+and the relock timeout 270 (198), because tt_1v80_27C ratio 8 now relocks in 2700 ns at worst. The FLL
+never goes quiet in band 7 at ratio 8 at tt_1v80_27C and ff_1v89_m40C in the model, whose FLL has no gear;
+the table's timeout covers the other four cases. Those runs took 338 to 468 s of CPU each. At ss_1v71_105C
+the ring did not start within 40 ns in bands 0 and 1 at vctrl 0.6 V, and those two points were left out of
+the curves.
+
+The phase-noise plot ``doc/plots/phase_noise_ss_600mhz.png`` comes from the ss_1v71_105C ratio 12 parameters
+of that run (``python3 benches/plot_noise.py``): 13.04 ps in all, of which the bias 12.73 ps, the ring
+2.72 ps and the detector 0.83 ps, with the ring alone at -106.0 dBc/Hz at 1 MHz. The figure rose from
+11.85 ps because the loop's Kvco is now read at the lock point (65 MHz/V there against 79 MHz/V from the
+coarser curve), which narrows the loop against the bias's flicker noise.
+
+Gain table run 1
+----------------
 
 ``make gain-table`` ran the model bench at every corner and ratio on the circuits of commit d93fcb7 (the
 ss_1v71_105C ratio 12, tt_1v80_27C ratio 8 and both ff_1v89_m40C runs were repeated by the same command
 script after fixes to the bench's search and to the model's handling of a lock detector window that misses
 the lock point). ``python3 -m pll.model.table`` then wrote ``rtl/gain_table.sv``,
-``pll/model/gain_table.json`` and ``tests/logic/params/``. The phase-noise plot
-``doc/plots/phase_noise_ss_600mhz.png`` comes from the ss_1v71_105C ratio 12 parameters of that run
+``pll/model/gain_table.json`` and ``tests/logic/params/``. The phase-noise plot of that time came from the
+ss_1v71_105C ratio 12 parameters of that run
 (``python3 benches/plot_noise.py``): 11.85 ps in all, of which the bias 11.55 ps, the ring 2.46 ps and the
 detector 0.92 ps, with the ring alone at -106.0 dBc/Hz at 1 MHz against the plan's -98.5 dBc/Hz. The bias's
 noise takes more than the whole ring and bias share, so the model's recomputed ring target has no finite

@@ -63,7 +63,8 @@ devices are silent in transient.
 
 Cold start holds vctrl at mid-supply, searches the band with the helper's counts and sets the gm pump's
 gain code from a table that the model fills for each band and ratio. The frequency-locked helper then
-acquires alone. Once its PFD has stayed quiet for 64 reference cycles with the count at 32 plus or minus 1,
+acquires alone, its pump gated to fewer reference periods while its count is right but its PFD has not
+gone quiet. Once its PFD has stayed quiet for 64 reference cycles with the count at 32 plus or minus 1,
 one retimed reference edge turns the helper off and the sampling loop on. The lock detector samples ph90 and
 ph270 at the detector's instant: its quad output tells the stable crossing from the unstable one, and its
 inwin output says that the held error is inside about 50 ps. Lock is claimed after 64 periods with both
