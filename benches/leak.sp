@@ -26,7 +26,9 @@ Xfilter vdd vss vc_filter hold preset filter
 Xfll vdd vss en up dn nudge vc_fll fllpump
 Xgm vdd vss en ibias gain gain gain holdp holdn pulse vc_gm gmpump
 
-.option method=trap
+* the sparse solver: with KLU the operating point at ss_1v71_105C failed every stepping method and the
+* transient fallback settled at a false point (-54 nA)
+.option method=trap sparse
 .control
 op
 * current into vctrl from each block, positive raises vctrl

@@ -30,8 +30,12 @@ ring current at mid-window at tt_1v80_27C, not 85 %, and the control pair's tail
 the lock region therefore spreads about 5:1 at every corner (0.22 to 1.07 /V at tt_1v80_27C), against the
 plan's 1.3:1. Two reworks failed, for reasons given in the failure notes: no gate-input pair keeps its tail
 saturated over 0.5 to 1.2 V at 1.71 V, and the ring's frequency follows its bias current only as about
-I^0.45 because the starve devices work in triode. The bias is kept as it was, and the gm pump's gain code
-takes the spread instead (below).
+I^0.45 because the starve devices work in triode. A third, a bias whose voltage-to-current gain is trimmed
+by the band code, flattens Kvco/f within each corner (1.30 at worst, at ff) but doubles its level, and is
+kept on a branch until the filter and gain table are redesigned for it. The bias is kept as it was, and
+the gm pump's gain code takes the spread instead (below). At ss_1v71_105C the ring does not start in bands 0
+and 1 near vctrl 0.6 V; a narrower replica pull-up starve removes that gap but moves the ring's start after
+enable, and is not taken yet.
 
 Loop filter and FLL pump
 ------------------------

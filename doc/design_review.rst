@@ -158,7 +158,10 @@ refer to the runs record.
      - Not fixed. Two attempts failed (pfet pair; gate-input stage with resistor degeneration): no
        gate-input pair keeps its tail saturated over 0.5 to 1.2 V at 1.71 V, and the ring's frequency
        follows its current only as about I^0.45. The gm pump's gain code was widened instead, so the
-       table can trim a larger Kvco spread.
+       table can trim a larger Kvco spread. A third attempt, a bias whose gain is trimmed by the band
+       code, reaches 1.13 to 1.27 within tt and ss and 1.30 at ff but doubles Kvco/f, so it waits on
+       the branch bias-trim for a new filter and gain table. Its replica change (MPSR W 4), which
+       removes a start-up gap of the ring at ss, was tried alone and is not taken yet.
      - The ring bench prints Kvco/f per band and kvco_spread. The attempts are in the failure notes
        on the bias. Stands in the pending list.
    * - D3
