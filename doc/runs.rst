@@ -5,6 +5,118 @@ Each run below names its command, the commit it ran on and its corner. Figures c
 with estimated wire loads or from the model fed by block simulations of the same corner, and each says
 which. No layout is drawn yet.
 
+CI run 3: the final run of the acquisition and calibration work
+---------------------------------------------------------------
+
+``.ci/run`` on a clean clone of commit fe0962f with an empty home folder, on this machine (8 cores), with no
+other simulation running. ``signoff run`` ended in SIGNOFF OPEN: every failed item stands in
+``signoff/pending``, and the project's tests passed (152). The run took 1824 s of wall time (30.4 minutes:
+the spec group 1216 s, the faults group 583 s) and 149.1 core-minutes of CPU (146.9 user, 2.1 system),
+within the 150 core-minutes of the budget by less than one core-minute, so a slower machine has no margin
+(failure note on the CPU budget). The benches' own ngspice CPU: loop 3405 s over six runs (at most 680 s),
+detector 1542 s over 24 runs that finished (at most 126 s), model 862 s over six (at most 200 s), spur
+492 s over six, and the gm pump fault's six model reruns 872 s; every run stayed far inside its bench's cap
+(45 minutes for the loop, 15 for the model, 10 for the detector and spur).
+
+.. list-table:: Loop bench, CI run 3 (settling run with the behavioural ring, transistor check)
+   :header-rows: 1
+
+   * - Corner, ratio
+     - Settling run length
+     - Final error
+     - Frequency error
+     - Agreement
+     - CPU
+   * - tt_1v80_27C, 12
+     - 2.50 us
+     - -11.1 ps
+     - 0.04 ppm
+     - 11.1 %
+     - 591 s
+   * - tt_1v80_27C, 8
+     - 2.75 us
+     - -57.2 ps
+     - 0.04 ppm
+     - 13.0 %
+     - 488 s
+   * - ss_1v71_105C, 12
+     - 3.00 us
+     - +22.0 ps
+     - 0.87 ppm
+     - 38.8 %
+     - 680 s
+   * - ss_1v71_105C, 8
+     - 3.00 us
+     - -52.9 ps
+     - -0.54 ppm
+     - 38.7 %
+     - 474 s
+   * - ff_1v89_m40C, 12
+     - 2.25 us
+     - -13.7 ps
+     - 0.02 ppm
+     - 26.3 %
+     - 652 s
+   * - ff_1v89_m40C, 8
+     - 1.75 us
+     - -58.5 ps
+     - 0.28 ppm
+     - 33.4 %
+     - 521 s
+
+Every case read locked, with the transistor check's count and correction sign right.
+
+Model bench, same run: bandwidth 1.21 (tt_1v80_27C, 8), 1.65 (tt, 12), 1.35 (ss_1v71_105C, 8), 1.54 (ss, 12),
+5.62 (ff_1v89_m40C, 8) and 1.64 MHz (ff, 12); phase margin 52.7 to 57.2 degrees; jitter at ss_1v71_105C
+16.2 ps (ratio 8) and 13.0 ps (ratio 12), estimated; relock 2760 ns (tt, 8), 1420 (tt, 12), 1900 (ss, 8), no
+relock within the 50 us span (ss, 12), 900 (ff, 8) and 1600 ns (ff, 12). The bandwidth now uses the Kvco of
+the lock point (tuning points 30 mV apart), which reads 1604 MHz/V at ff_1v89_m40C ratio 8 where the coarse
+curve of CI run 1 read 1042 MHz/V.
+
+Detector, spur and the other rows: static error without mismatch -69.4 to +24.4 ps; under mismatch at
+tt_1v80_27C, ratio 8, the ten samples read -555.6 to +76.5 ps, seven of them within 100 ps and -555.6,
+-167.6 and -121.7 ps outside, and at ratio 12 eight samples read -405.8 to +17.0 ps (-405.8, -153.2 and
+-102.8 ps outside) while two found no zero; spur
+-42.5 dBc at worst (ff_1v89_m40C, 12); power 6.91 mW; bands 213.5 to 1227.7 MHz with at least 62.5 %
+overlap; divider 200 to 1000 MHz; PFD dead zone 0.28 to 0.38 ns; leakage onto vctrl -23.8 to +4.1 pA and
+-23.8 pA at the fast-hot crossing; the logic bench 4 failed cases, cal_fail flagged, no unknown output after
+reset.
+
+Faults: the divider fault was caught by divider_high (0 MHz at every corner); the gm pump fault, now aimed at
+phase_margin, was caught at ff_1v89_m40C ratio 8 (43.3 degrees, bandwidth 9.46 MHz); the logic fault still
+stands pending, because logic_bench fails without it.
+
+Attempts on the open rows
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Best figures are CI run 3's. What was tried on each row that stays open:
+
+- bandwidth (best: met at ratio 12, 1.21 to 5.62 MHz at ratio 8). 1: the gm pump's gain code widened to
+  8:1 and a table from the model that centres each band's bandwidth (gain table run 1). 2: the table's
+  curves taken every 0.1 V and the bench's Kvco read at the lock point (gain table run 2); the codes did not
+  change, because band 7 at ratio 8 serves tt_1v80_27C and ff_1v89_m40C, whose Kvco differs about 4.8:1.
+  3: the band-trimmed bias of the third flat-gain attempt, not merged (failure note on it).
+- jitter (best 13.0 ps at ratio 12). No circuit change yet; the bias's flicker noise takes 12.7 ps.
+- relock (best: four of six cases). 1: the nudge current sized for the unstable crossing (design review
+  H4). ss_1v71_105C ratio 12 does not relock in 50 us and tt_1v80_27C ratio 8 takes 2.76 us.
+- model_agreement (best 11.1 %). 1: the transistor check's count and sign corrected; 2: the settling run
+  lengthened to 3 us; the ss and ff cases stay at 26 to 39 %.
+- static_phase_error under mismatch (best: seven of ten samples within 100 ps at ratio 8). No circuit
+  change yet; the gm pump's and lock detector's offsets set the spread.
+- logic_bench (best 4 failed cases). 1: the parameters generated from the model (6 failures); 2: the FLL's
+  pump gear (tt_1v80_27C ratio 8 and the ratio write pass); 3: the band-step stimulus derived from the
+  tuning tables and pump headroom in the plant (the step now happens; the stepped band does not lock).
+
+CI run 2
+--------
+
+``.ci/run`` on a clean clone of commit 031ea75, the first with the KLU solver, ended in SIGNOFF FAIL after
+2124 s of wall time and 162.7 core-minutes of CPU, while development runs of the third bias attempt and of
+the model bench ran beside it on the same cores (so both times are high). vctrl_leakage read -54157 pA at
+ss_1v71_105C: with KLU the leakage bench's operating point failed every stepping method and ngspice's
+transient fallback settled at a false point. The leakage bench keeps the sparse solver since (it reads
+-23.8 pA again). Every other row read as in CI run 3, and the gm pump fault was caught there too.
+
 CI run 1 of the lock detector and the two-run loop bench
 --------------------------------------------------------
 
@@ -78,12 +190,12 @@ N + 1 when the ring's start drift carries an edge across a reference edge, and i
 pump's start-up pulse and the run's last period could turn over. It now counts between the ring edges
 nearest the reference edges and compares the signs of the mean lag and the mean vctrl step after the first
 two periods. The settling runs at ratio 8 and at ss_1v71_105C still drifted by 2 to 4 ps over the last
-0.5 us after 2.2 us, so the settling run now lasts 3 us. CI has not run on these changes yet. One development run of the corrected bench
+0.5 us after 2.2 us, so the settling run was lengthened to 3 us (CI run 3 ran the corrected bench). One development run of the corrected bench
 (``signoff sim`` of the loop bench at tt_1v80_27C, ratio 8, on the working copy after commit d93fcb7) read
 locked: settling run -57.0 ps and 0.02 ppm after 3 us, 10.8 % agreement, eight ring cycles in each checked
-period and a mean vctrl step of -0.099 mV against a mean lag of -160 ps. Its lock transient is
-``doc/plots/lock_400mhz.png``; ``doc/plots/lock_600mhz.png`` is the tt_1v80_27C ratio 12 settling run of CI
-run 1.
+period and a mean vctrl step of -0.099 mV against a mean lag of -160 ps. The lock transients
+``doc/plots/lock_400mhz.png`` and ``doc/plots/lock_600mhz.png`` are now the tt_1v80_27C settling runs of CI
+run 3 at ratios 8 and 12.
 
 .. list-table:: Model bench, CI run 1 (model, with the gain table's code)
    :header-rows: 1

@@ -55,5 +55,14 @@ Tried and not kept
 - Device bypass (``bypass=1``): 12 % less CPU on the probe sweep, but its net charge moved by 1.7 fC over
   four periods.
 
-All of these were development runs of single benches at one corner (``signoff sim``, or ngspice on a
-copy of a bench's deck); CI's own figures are in the runs record.
+These were development runs of single benches at one corner (``signoff sim``, or ngspice on a copy of a
+bench's deck).
+
+Result
+------
+
+CI run 3 of the runs record (clean clone of commit fe0962f, eight cores, nothing else running) took 30.4
+minutes of wall time and 149.1 core-minutes of CPU, inside the budget by less than one core-minute. The
+loop bench is still the largest part (3405 s over six runs), and the KLU solver gave less in CI, with eight
+runs at once, than on an idle machine. More room would come from sweeping the detector's probe and static
+samples in one run and from a shorter check warm-up, neither tried yet.

@@ -24,10 +24,10 @@ supply is 1.8 V within 5 % and the temperature range is -40 to 105 C.
 
 ## Results
 
-Every figure below comes from CI run 1 of the runs record (`make test` on a clean clone of commit
-d93fcb7), on the schematics with estimated wire loads (schematic) or from the model fed by block
-simulations of the same corner (model). No layout is drawn yet. The rows marked open stand in
-`signoff/pending` with their reasons.
+Every figure below comes from CI run 3 of the run record (`make test` on a clean clone of commit
+fe0962f), on the schematics with estimated wire loads (schematic) or from the model fed by block
+simulations of the same corner in the same run (model). No layout is drawn yet. The rows marked open
+stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Worst over corners and ratios | From | Status |
 |---|---|---|---|---|
@@ -35,29 +35,28 @@ simulations of the same corner (model). No layout is drawn yet. The rows marked 
 | band_high | at least 630 MHz | 716.0 MHz | schematic | met |
 | band_overlap | at least 10 % | 62.5 % | schematic | met |
 | divider_low, divider_high | 380 to 630 MHz | 200 to 1000 MHz, the whole tested span | schematic | met |
-| static_phase_error_corners | within 100 ps | -72.9 ps (ff_1v89_m40C, ratio 8) | schematic | met |
-| static_phase_error | within 100 ps under mismatch | -560 to +76 ps, three samples without a zero | schematic | open |
-| reference_spur | at most -35 dBc | -41.5 dBc (tt_1v80_27C, ratio 12) | schematic | met |
+| static_phase_error_corners | within 100 ps | -69.4 ps (tt_1v80_27C, ratio 8) | schematic | met |
+| static_phase_error | within 100 ps under mismatch | -555.6 to +76.5 ps, two samples without a zero | schematic | open |
+| reference_spur | at most -35 dBc | -42.5 dBc (ff_1v89_m40C, ratio 12) | schematic | met |
 | power | at most 14 mW at typical | 6.91 mW (600 MHz, helper off) | schematic | met |
-| bandwidth | 1.5 to 3 MHz | 1.27 to 4.02 MHz | model | open |
-| phase_margin | at least 50 degrees | 53.3 degrees (ss_1v71_105C, ratio 8) | model | met |
-| jitter | at most 12 ps at the slow corner | 11.6 ps (600 MHz), 17.0 ps (400 MHz), estimated | model | open |
-| relock | at most 2 us | 1.14 to 1.98 us in four cases, 2.52 us and no relock in two | model | open |
-| lock_typical, lock_corners | locked | not locked in that run (see below) | settling run and transistor check | failed |
-| model_agreement | at most 20 % | 8.1 to 38.9 % | settling run against model | open |
-| logic_bench | no failure | 6 failed cases | logic bench on the model | open |
+| bandwidth | 1.5 to 3 MHz | 1.54 to 1.65 MHz at ratio 12; 1.21 to 5.62 MHz at ratio 8 | model | open |
+| phase_margin | at least 50 degrees | 52.7 degrees (tt_1v80_27C, ratio 8) | model | met |
+| jitter | at most 12 ps at the slow corner | 13.0 ps (600 MHz), 16.2 ps (400 MHz), estimated | model | open |
+| relock | at most 2 us | 0.90 to 1.90 us in four cases, 2.76 us and no relock in two | model | open |
+| lock_typical, lock_corners | locked | locked at every corner and ratio, from 0.6 MHz and 250 ps off | settling run and transistor check | met |
+| model_agreement | at most 20 % | 11.1 to 38.8 % | settling run against model | open |
+| logic_bench | no failure | 4 failed cases | logic bench on the model | open |
 | logic_calibration_failure | cal_fail set | set | logic bench on the model | met |
 | logic_reset | no unknown output | 0 | Icarus reset test | met |
 | pfd_dead_zone (own row) | 0.25 to 0.6 ns | 0.28 to 0.38 ns | schematic | met |
 | pfd_start_branch (own row) | short branch | short branch with either edge first | schematic | met |
 | vctrl_leakage (own rows) | within 50 pA | -23.8 pA at 105 C and at the fast-hot crossing | schematic | met |
 
-In that run the lock rows failed under the stricter loop bench. The transistor check counted one period
-twice where the ring's start drift carried an edge across a reference edge, and the settling runs at
-ratio 8 and at ss_1v71_105C had not reached 2 ppm in 2.2 us. The count and the correction sign have been
-corrected and the settling run lengthened to 3 us since, and CI has not run again on them. The jitter
-figure is an estimate from the ring's impulse sensitivity and device noise from `.noise`, because ngspice
-devices are silent in transient.
+The lock figures come from the specification's two-run method: a settling run with a behavioural ring
+fitted at the corner and the transistor detector, lock detector and filter, and ten reference periods of the
+whole transistor core; each is named in the run record. The jitter figure is an estimate from the ring's
+impulse sensitivity and device noise from `.noise`, because ngspice devices are silent in transient. CI run 3
+took 30.4 minutes of wall time and 149.1 core-minutes of CPU on eight cores.
 
 ## How it works
 
@@ -93,7 +92,7 @@ pending list.
 | Command | What it does |
 |---|---|
 | `make lock` | runs the loop bench at the typical corner at both ratios and writes the lock transient plots to `doc/plots/` |
-| `make gain-table` | runs the model bench at every corner and ratio and regenerates `rtl/gain_table.sv`, `pll/model/gain_table.json` and the logic bench's parameters in `tests/logic/params/` |
+| `make gain-table` | runs the model bench at every corner and ratio with its design inputs (every band's tuning, the PFD's dead zone, the divider's delay) and regenerates `rtl/gain_table.sv`, `pll/model/gain_table.json` and the logic bench's parameters in `tests/logic/params/` |
 | `make binned` | runs the ring bench on the kit's binned ngspice library at typical, as a user's xschem set-up loads it |
 | `make plots` | runs the ring bench at the three corners and writes the tuning curves to `doc/plots/ring_bands.png` |
 | `make test` | runs what CI runs: builds the netlists from the schematics, runs `signoff run signoff/pll.toml`, prints the pending list and runs the project's own tests |
