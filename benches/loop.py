@@ -557,9 +557,7 @@ def model_bench(sim, ratio, corner, folder, with_noise, design_inputs=False):
     else:
         inputs["ring"]["tuning"] = {str(lock["band"]): [
             [v, f] for v, f in zip(lock["tune_v"], lock["tune_hz"])]}
-        currents = blocks.fll_pump_currents(sim, lock["vctrl"])
-        inputs["fll"] = {"icp_a": (currents["up_a"] + currents["dn_a"]) / 2,
-                         "nudge_a": currents["nudge_a"]}
+        inputs["fll"] = blocks.fll_pump_inputs(sim, lock["vctrl"])
     if with_noise:
         inputs["noise"] = noise.measure_noise(
             Path(folder) / "noise", sim.header, sim.netlist, sim.vdd, lock["band"],

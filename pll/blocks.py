@@ -871,12 +871,19 @@ def divider_delay(sim, lock, ratio, periods=3):
     return float(np.mean(delays))
 
 
+def fll_pump_inputs(sim, vctrl):
+    """The helper pump's mean up and down current and its nudge, as the model takes them."""
+    currents = fll_pump_currents(sim, vctrl)
+    return {"icp_a": (currents["up_a"] + currents["dn_a"]) / 2, "nudge_a": currents["nudge_a"]}
+
+
 def fll_inputs(sim, lock, ratio, pfd_deck):
     """The helper loop's pump currents, dead zone and divider delay for the model."""
-    currents = fll_pump_currents(sim, lock["vctrl"])
-    zone = deck_figures(sim, "pfd", pfd_deck, ["dead_zone_ns"])["dead_zone_ns"] * 1e-9
-    return {"icp_a": (currents["up_a"] + currents["dn_a"]) / 2, "dead_zone_s": zone,
-            "nudge_a": currents["nudge_a"], "divider_delay_s": divider_delay(sim, lock, ratio)}
+    inputs = fll_pump_inputs(sim, lock["vctrl"])
+    zone_ns = deck_figures(sim, "pfd", pfd_deck, ["dead_zone_ns"])["dead_zone_ns"]
+    inputs["dead_zone_s"] = zone_ns * 1e-9
+    inputs["divider_delay_s"] = divider_delay(sim, lock, ratio)
+    return inputs
 
 
 def gm_code_charges(sim, vctrl, step=0.03):

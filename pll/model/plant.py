@@ -11,9 +11,8 @@ from .sampled import Filter, ring_advance
 CONTROLS = ("bias_en", "ring_en", "div_en", "sspd_en", "fll_en", "ratio12", "band", "gain",
             "preset", "c1_hold", "pfd_clear", "nudge")
 TIME_RESOLUTION_S = 1e-18
-
-
 PUMP_HEADROOM_V = 0.2
+
 
 class RingFrequency:
     """A band's tuning, scaled and offset by the test hooks."""
