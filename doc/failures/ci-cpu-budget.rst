@@ -42,7 +42,10 @@ Fix
   it ended at 2.75 us with the same lock figures as the 3 us run (final error -57.0 ps both, lags within
   0.84 ps of the uninterrupted run); at ratio 12 at 2.5 us.
 - Every deck uses the KLU solver, which gave the same net charge to 0.02 % on that sweep in 15.2 s
-  against 20.8 s. ngspice runs .noise only with its sparse solver, so the noise decks ask for it.
+  against 20.8 s. ngspice runs .noise only with its sparse solver, so the noise decks ask for it. In CI
+  run 2 the leakage bench's operating point at ss_1v71_105C failed every stepping method under KLU and the
+  transient fallback read -54157 pA; with the sparse solver the same deck reads -23.8 pA, so that bench
+  keeps the sparse solver.
 
 Tried and not kept
 ------------------
