@@ -5,9 +5,19 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BLOCKS := ring bias pulser sampler gmpump filter divider pfd lockdet fllpump outbuf
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(BLOCKS)))
 
-.PHONY: all netlists lock plots binned gain-table test clean
+.PHONY: all netlists layout lock plots binned gain-table test clean
 
-all: netlists
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+all: netlists layout
+
+# Ring layout from its Magic script
+layout: build/layout/ring.gds
+
+build/layout/ring.gds: layout/ring.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ring.tcl < /dev/null > build/layout/ring.log 2>&1
+	@test -s $@
 
 netlists: $(NETLISTS)
 

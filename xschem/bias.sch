@@ -236,10 +236,10 @@ C {lab_pin.sym} 1500 900 0 1 {name=l73 lab=vss}
 C {lab_pin.sym} 1500 930 0 1 {name=l74 lab=vss}
 T {opens the divider while disabled} 1420 890 0 1 0.2 0.2 {}
 T {ring bias outputs} 1780 560 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 700 0 0 {name=MPSR L=0.5 W=5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 700 0 0 {name=MPSR L=0.5 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1920 670 0 1 {name=l75 lab=vdd}
 C {lab_pin.sym} 1920 700 0 1 {name=l76 lab=vdd}
-T {replica pull-up starve, 1/26 of a ring half-stage (2 x 64 um), so the ring pull-up slightly leads} 1960 690 0 0 0.2 0.2 {}
+T {replica pull-up starve, 1/40 of a ring half-stage (2 x 80 um), so the ring pull-up leads enough that the common-mode state cannot hold at start} 1960 690 0 0 0.2 0.2 {}
 N 1920 730 1920 750 {lab=r1}
 N 1920 750 1920 770 {lab=r1}
 C {lab_pin.sym} 1920 750 0 0 {name=l77 lab=r1}
