@@ -3,8 +3,8 @@ Architecture as built
 
 The clock source follows the blocks, ports and budgets of the project's architecture document, with the
 helper loop handing over to the sampling loop in sequence and switched off in lock. This page records where
-the built design departs from that plan and why. Figures come from the schematics with estimated wire loads,
-and the runs record names the run that made each one.
+the built design departs from that plan and why. Figures come from the extracted ring and the other blocks'
+schematics with estimated wire loads, and the runs record names the run that made each one.
 
 Core
 ----
@@ -20,10 +20,12 @@ Ring and bias
 -------------
 
 Every ring pfet is ``pfet_01v8_lvt`` at L 0.35 um, the shortest length that device takes in the kit's
-binned library. The starve pfets are split into two devices of W 64 um each so that no device leaves the
+binned library. The starve pfets are split into two devices of W 80 um each so that no device leaves the
 binned library's range, and ``make binned`` runs the ring bench on that library at typical. An off band
 switch node follows its ring node through a weak pfet (L 1 um) gated by the band bit, so it no longer swings
-below ground.
+below ground. The starves, the pair and the kick capacitors are 1.2 to 1.25 times their first sizes,
+because the extracted ring ran at 0.69 of its bare schematic and missed 630 MHz at ss_1v71_105C (failure
+note on the extracted ring).
 
 The voltage-to-current stage does not meet the plan. The constant-gm reference carries about 26 % of the
 ring current at mid-window at tt_1v80_27C, not 85 %, and the control pair's tails sit in triode. Kvco/f over
@@ -33,9 +35,26 @@ saturated over 0.5 to 1.2 V at 1.71 V, and the ring's frequency follows its bias
 I^0.45 because the starve devices work in triode. A third, a bias whose voltage-to-current gain is trimmed
 by the band code, flattens Kvco/f within each corner (1.30 at worst, at ff) but doubles its level, and is
 kept on a branch until the filter and gain table are redesigned for it. The bias is kept as it was, and
-the gm pump's gain code takes the spread instead (below). At ss_1v71_105C the ring does not start in bands 0
-and 1 near vctrl 0.6 V; a narrower replica pull-up starve removes that gap but moves the ring's start after
-enable, and is not taken yet.
+the gm pump's gain code takes the spread instead (below). The replica's pull-up starve is W 4 um, 1/40 of a
+half-stage's pull-up starve, so that the ring's common-mode state cannot hold at start. At W 5 um the ring
+did not start at ss_1v71_105C near vctrl 0.6 V in the fastest bands.
+
+Ring layout
+-----------
+
+The ring is the one drawn block. ``layout/ring.tcl`` draws it in Magic from the kit's layers (``make
+layout`` writes ``build/layout/ring.gds``), and ``signoff/ring.toml`` signs it off alone, with the top of
+band 0 as its row. Every bench of ``signoff/pll.toml`` simulates its extracted netlist, which Magic
+extracts with capacitance only.
+
+The ring is a row of eight alike half-stage slices, 9 um apart, in the order A0 B0 A1 B1 A2 B2 A3 B3. Each
+slice holds, from the bottom, its node's band bank, the NMOS starve and pair, a wiring channel, the PMOS
+pair and the PMOS starve. Every node has its own metal3 track in the channel, between grounded shields and
+as long as the row, and reaches its slices through three metal2 drops across the whole channel and one
+metal4 feed to its bank. Each node therefore carries the same wiring wherever its driver and loads sit,
+and the extracted node capacitances differ by under 2 %. The enable gates, the stage 0 bias switches and
+the two kick capacitors sit in a block at the left end, and the well taps sit within 15 um of every
+device.
 
 Loop filter and FLL pump
 ------------------------

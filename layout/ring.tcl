@@ -150,7 +150,8 @@ set YC0 [expr {$Y_OUTN + 0.7}]
 set PT 2.0
 set YC1 [expr {$YC0 + 8*$PT + 0.3}]
 set Y_OUTP [expr {$YC1 + 0.7}]
-set Y_MP0 [expr {$YC1 + 1.75}]
+set Y_NTAP [expr {$YC1 + 1.35}]
+set Y_MP0 [expr {$YC1 + 2.75}]
 set Y_VT [expr {$Y_MP0 + 10.15}]
 set Y_S2 [expr {$Y_VT + 1.05}]
 set Y_VDD [expr {$Y_S2 + $WPS + 1.0}]
@@ -215,7 +216,7 @@ hline m3 $Y_BAND2 0 $XR
 
 # Wells: the PMOS row with the enable block's island, and the bank's holder strip
 rect nwell -11.8 [expr {$YC0 + 5.8}] -0.4 [expr {$Y_VTT + 0.8}]
-rect nwell -0.4 [expr {$Y_OUTP + 0.4}] [expr {$XR + 0.4}] [expr {$Y_VTT + 0.8}]
+rect nwell -0.4 [expr {$YC1 + 0.95}] [expr {$XR + 0.4}] [expr {$Y_VTT + 0.8}]
 rect nwell -2.8 -8.4 [expr {$XR + 0.4}] -5.35
 
 set index 0
@@ -335,6 +336,14 @@ foreach {name out in cross bias reset} $slices {
     incr index
 }
 
+# Well tap under the PMOS pair, within 15 um of every pair device. Its local interconnect runs under
+# the pair's drain columns and meets metal only at the supply tie on the left.
+rect nsd -2.0 [expr {$Y_NTAP - 0.2}] $XR [expr {$Y_NTAP + 0.2}]
+rect nsc -1.8 [expr {$Y_NTAP - 0.085}] [expr {$XR - 0.2}] [expr {$Y_NTAP + 0.085}]
+rect li -2.4 [expr {$Y_NTAP - 0.085}] [expr {$XR - 0.12}] [expr {$Y_NTAP + 0.085}]
+rect viali -2.285 [expr {$Y_NTAP - 0.085}] -2.115 [expr {$Y_NTAP + 0.085}]
+via1 -2.2 $Y_NTAP
+
 # Enable block: ground and supply ties
 via1 -1.2 0.3
 via1 -1.2 $Y_PTAP2
@@ -449,12 +458,12 @@ via2 -21.2 -13.55
 vwire m2 -21.2 -13.55 $Y_VBP
 via2 -21.2 $Y_VBP
 
-rect m3 -7.4 -12.14 -2.62 -7.36
-rect mimcap -7.26 -12.0 -2.76 -7.5
-rect mimcc -5.18 -11.7 -4.84 -7.8
-rect m4 -5.21 -11.8 -4.81 $Y_EN
-via3 -5.01 $Y_EN
-vwire m3 -3.3 -7.36 $Y_VBN
+rect m3 -7.1 -12.14 -2.32 -7.36
+rect mimcap -6.96 -12.0 -2.46 -7.5
+rect mimcc -4.88 -11.7 -4.54 -7.8
+rect m4 -4.91 -11.8 -4.51 $Y_EN
+via3 -4.71 $Y_EN
+vwire m3 -3.0 -7.36 $Y_VBN
 
 # Ports
 set ports {vdd vss vbn vbp en band0 band1 band2 ph0 ph45 ph90 ph135 ph180 ph225 ph270 ph315}

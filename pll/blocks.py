@@ -737,7 +737,9 @@ def filter_droop(sim, lock, length=1e-6, settle=50e-9):
         *tap_loads(),
         f".ic v(vctrl)={lock['vctrl']:.6f} " + " ".join(
             f"v(xfilter.{node})={lock['vctrl']:.6f}" for node in values)])
-    control = ["option reltol=1e-6 abstol=1e-15 chgtol=1e-18",
+    # A current tolerance of 10 fA still resolves picoampere leakage. At 1 fA the first step at
+    # ff_1v89_m40C, ratio 8, with the extracted ring, stopped with a time step too small.
+    control = ["option reltol=1e-6 abstol=1e-14 chgtol=1e-17",
                tran(1e-9, stop), "wrdata droop.txt " + " ".join(
                    f"v(xfilter.{node})" for node in values)]
     folder = sim.run("droop", body, control)

@@ -350,7 +350,9 @@ def kick_run(sim, band, vctrl, frequency, charge=KICK_CHARGE):
     check_start = times[-1] + CYCLES_A_KICK * period
     check = [check_start + n * CYCLES_A_KICK * period + (k + 0.5) / KICKS * period
              for n, k in enumerate(CHECK_KICKS)]
-    stop = check[-1] + CYCLES_A_KICK * period
+    # two periods of margin after the last kick, so a ring a little slower than frequency still
+    # leaves undisturbed periods after it
+    stop = check[-1] + (CYCLES_A_KICK + 2) * period
     step = period / 200
     body = "\n".join(ring_body(sim.vdd, band, vctrl,
                                kicks=(("small", kick_pulses(times, charge, width)),
