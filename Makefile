@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BLOCKS := ring bias pulser sampler gmpump filter divider pfd lockdet fllpump outbuf
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(BLOCKS)))
 
-.PHONY: all netlists layout lock plots binned gain-table test clean
+.PHONY: all netlists layout lock plots binned crossings gain-table test clean
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -66,6 +66,14 @@ binned: netlists
 	cd $(BINNED) && ngspice -b ring.sp > ring.log 2>&1
 	@! grep -i -E "could not find|error" $(BINNED)/ring.log
 	@grep -E "^(f_low_mhz|f_high_mhz|overlap_pct)" $(BINNED)/ring.log
+
+# Ring, divider, PFD and leakage benches at the crossings of process, supply and temperature that the
+# three sign-off corners leave out: slow process cold at both supplies, fast process hot at low supply
+CROSSINGS := build/signoff/crossings
+crossings: netlists layout
+	-signoff sim signoff/pll.toml ring divider pfd leak --corner ss_1v71_105C --at temp=-40 --out $(CROSSINGS)/ss_1v71_m40C
+	-signoff sim signoff/pll.toml ring divider pfd leak --corner ss_1v71_105C --at vdd=1.89 --at temp=-40 --out $(CROSSINGS)/ss_1v89_m40C
+	-signoff sim signoff/pll.toml ring divider pfd leak --corner ff_1v89_m40C --at vdd=1.71 --at temp=105 --out $(CROSSINGS)/ff_1v71_105C
 
 # Gain table, timeouts and the logic bench's parameters from the model bench at every corner,
 # which measures every band's tuning, the dead zone and the divider delay only when asked

@@ -4,11 +4,11 @@
 package gain_table;
 
   // Gain code by band, band 7 in the top bits
-  localparam logic [23:0] GAIN_RATIO8 = {3'd0, 3'd0, 3'd5, 3'd5, 3'd5, 3'd5, 3'd5, 3'd5};
-  localparam logic [23:0] GAIN_RATIO12 = {3'd2, 3'd2, 3'd1, 3'd1, 3'd1, 3'd7, 3'd7, 3'd7};
+  localparam logic [23:0] GAIN_RATIO8 = {3'd0, 3'd0, 3'd3, 3'd3, 3'd3, 3'd3, 3'd3, 3'd3};
+  localparam logic [23:0] GAIN_RATIO12 = {3'd0, 3'd0, 3'd1, 3'd1, 3'd1, 3'd1, 3'd2, 3'd2};
 
   // Timeouts in reference cycles
-  localparam int FLL_TIMEOUT_CYCLES = 538;
-  localparam int RELOCK_TIMEOUT_CYCLES = 270;
+  localparam int FLL_TIMEOUT_CYCLES = 178;
+  localparam int RELOCK_TIMEOUT_CYCLES = 382;
 
 endpackage
