@@ -11,8 +11,13 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 all: netlists layout
 
-# Ring layout from its Magic script
-layout: build/layout/ring.gds
+# Ring layout from its Magic script, and its extraction with each device's parallel fingers merged
+# into one instance, which the clock source's benches simulate
+layout: build/layout/ring.gds build/layout/ring_merged.spice
+
+build/layout/ring_merged.spice: build/layout/ring.gds build/xschem/ring.spice layout/merge_fingers.py
+	signoff extract signoff/ring.toml ring > build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
+	$(PYTHON) layout/merge_fingers.py build/extracted/ring.spice --output $@
 
 build/layout/ring.gds: layout/ring.tcl
 	@mkdir -p build/layout
@@ -31,8 +36,9 @@ build/xschem/%.spice: xschem/%.sch
 clean:
 	rm -rf build
 
-# Sign-off of every configuration, then the project's own tests
-test: netlists
+# Sign-off of every configuration, the drawn ring first, then the project's own tests
+test: netlists layout
+	signoff run signoff/ring.toml
 	signoff run signoff/pll.toml
 	@echo "Open items (signoff/pending):"
 	@grep -vE '^\s*(#|$$)' signoff/pending

@@ -1,9 +1,67 @@
 Run record
 ==========
 
-Each run below names its command, the commit it ran on and its corner. Figures come from the schematics
-with estimated wire loads or from the model fed by block simulations of the same corner, and each says
-which. No layout is drawn yet.
+Each run below names its command, the commit it ran on and its corner. Figures come from the extracted ring
+and the other blocks' schematics with estimated wire loads, from the bare schematics where a run says so, or
+from the model fed by block simulations of the same corner, and each says which. Runs before the drawn ring
+(CI run 3 and earlier) used the ring's schematic with its estimated wire loads.
+
+The drawn ring
+--------------
+
+``signoff run signoff/ring.toml`` on commit 7a49f29 (development run, 16.7 s of wall time) ended in SIGNOFF
+PASS. DRC found no violation in Magic's full rules or the kit's KLayout deck, LVS matched 146 devices and 16
+ports, ring_band_high read 870.7 MHz at tt_1v80_27C, 652.1 MHz at ss_1v71_105C and 1141.5 MHz at
+ff_1v89_m40C on the extracted netlist, the planted layout fault (bank switch of bit 1 in the fourth slice on
+the band0 line) was caught by LVS, and the ring's area is 10003.8 um2.
+
+The ratio of the extracted ring to its bare schematic (the same sizes, no wire loads) came from ``signoff
+sim signoff/pll.toml ring`` at each corner, once on the extracted ring of commit c2c631a and once with
+``--schematic``. Band 0 carries only the node's wiring and devices, band 7 the bank's capacitors as well, so
+the ratio is lowest in band 0.
+
+.. list-table:: Ring bench, extracted against bare schematic
+   :header-rows: 1
+
+   * - Corner
+     - Band 0 at 1.2 V, extracted / schematic
+     - Band 7 at 0.5 V, extracted / schematic
+     - Kvco band 0, extracted / schematic
+     - Kvco band 7, extracted / schematic
+   * - tt_1v80_27C
+     - 873.9 / 1205.1 MHz (0.725)
+     - 268.4 / 314.7 MHz (0.853)
+     - 422 / 522 MHz/V (0.81)
+     - 252 / 270 MHz/V (0.93)
+   * - ss_1v71_105C
+     - 654.1 / 909.8 MHz (0.719)
+     - 239.6 / 276.6 MHz (0.866)
+     - 209 / 263 MHz/V (0.79)
+     - 117 / 127 MHz/V (0.92)
+   * - ff_1v89_m40C
+     - 1146.5 / 1562.6 MHz (0.734)
+     - 285.5 / 338.1 MHz (0.844)
+     - 846 / 1035 MHz/V (0.82)
+     - 538 / 577 MHz/V (0.93)
+
+Kvco is the slope between 0.65 and 1.05 V. The first drawn ring ran at 0.69 of its schematic in band 0 at
+tt_1v80_27C and reached only 592.0 MHz at ss_1v71_105C; the starves, the pair and the replica were resized
+from that measurement (failure note on the extracted ring). The extracted node capacitance to everything
+else is 43.8 to 44.5 fF on the eight nodes (the extraction of that sign-off run).
+
+A larger bank was tried next, to move the fast corner's 400 MHz lock point up the control window, where
+Kvco is lower (phase_margin at ff_1v89_m40C ratio 8, below). With the bank 2.2 times larger (capacitors
+5.05, 7.2 and 6.9 by 15.2 um) the fast corner's band 7 read 406 MHz at 0.85 V in scaled scratch runs, but
+the drawn and extracted ring then reached only 637.1 MHz at ss_1v71_105C and did not start at 0.5 V in
+bands 1, 3 and 4 there. It was not taken.
+
+Crossings (``make crossings``, commit 4deb215, extracted ring): at the slow and cold crossing (ss, 1.71 V,
+-40 C) band 0 did not start at 0.5 V, so the ring bench printed failing band figures there; the divider
+(200 to 1000 MHz), the PFD (dead zone 0.26 ns, right branch) and the leakage (2.5 pA) passed. CROSSINGS_MORE
+
+Quadrature (``benches/quadrature.sp``): 2.27 ps at tt_1v80_27C on the extracted ring of commit 7a49f29
+(development run, 43.6 s of CPU). QUADRATURE_MORE
+
 
 CI run 3: the final run of the acquisition and calibration work
 ---------------------------------------------------------------

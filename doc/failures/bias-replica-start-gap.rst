@@ -35,3 +35,12 @@ tt_1v80_27C ratio 8 the ring's start delay plus its spread came out longer than 
 ring's start after enable therefore changes with the replica, and the benches that time the reference
 against it need a look before the change can stand. The bias keeps W 5 um, and the start-up gap stays
 open in the pending list.
+
+Taken with the drawn ring
+-------------------------
+
+The extracted ring latched at ss_1v71_105C in bands 0 to 2 near 0.65 V with W 5 um, and W 4 um with the
+pair 1.2 times wider removed that (failure note on the extracted ring), so the replica is now W 4 um. The
+model bench's kick transient failed again at ss_1v71_105C ratio 12 in gain table run 3, because its last
+kick left too few undisturbed periods before the end of the run; the run now ends two periods later. The
+latches that remain are listed in the failure note on the ring's common-mode state.

@@ -26,3 +26,17 @@ and the stage 0 bias switches are lvt devices 4 um wide. The ring now starts at
 every corner and at both crossings, and stays oscillating at ff_1v89_m40C with
 vctrl up to 1.8 V. A latch of 0.35 or more slows the ring below 700 MHz at
 ss_1v71_105C.
+
+Seen again on the extracted ring
+--------------------------------
+The drawn ring, with 1.25 times the starves, latched in the same state at
+ss_1v71_105C in bands 0 to 2 at vctrl 0.65 V. With the pair 1.2 times wider and
+the bias replica's pull-up starve at W 4 um (failure notes on the extracted
+ring and on the ring that did not start at the slow corner), the extracted ring
+started at every point from 0.5 to 0.7 V in 25 mV steps in bands 0 and 1 at
+ss_1v71_105C, and the ring bench started every point at the three corners.
+Three cases still latch, so the start margin is small and stays open in the
+pending list: the bare schematic in band 0 at 0.55 to 0.60 V at ss_1v71_105C
+(quadrature bench development runs), the extracted ring in band 0 at 0.5 V at
+the slow and cold crossing (ss, 1.71 V, -40 C; ``make crossings``), and any
+mismatch sample, which was not simulated for start-up.
