@@ -52,11 +52,12 @@ lock: netlists
 	cp $(LOOP_RUNS)/tt_1v80_27C_ratio_12.0/lock.png doc/plots/lock_600mhz.png
 	cp $(LOOP_RUNS)/tt_1v80_27C_ratio_8.0/lock.png doc/plots/lock_400mhz.png
 
-# Ring tuning curves at the three corners
-plots: netlists
+# Ring tuning curves at the three corners, and the ring's layout (KLayout's Python)
+plots: netlists layout
 	signoff sim signoff/pll.toml ring
 	@mkdir -p doc/plots
 	$(PYTHON) benches/plot_ring.py build/signoff/pll.sim.ring/spec/ring/*/run.log --output doc/plots/ring_bands.png
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/ring.gds --output doc/plots/ring_layout.png
 
 # Ring bench on the kit's binned library at typical, as a user's xschem set-up loads it
 BINNED := build/binned

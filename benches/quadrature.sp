@@ -63,7 +63,9 @@ cw_out out vss 2f
 .control
 * target, control window and run lengths
 let ftarget = 600
-let ftolerance = 0.5
+* within 2 MHz of the target, where the quarter period moves by 1.4 ps and the spacing error, taken
+* against the measured period, hardly at all
+let ftolerance = 2
 let vlow = 0.5
 let vmid = 0.85
 let vhigh = 1.2

@@ -76,7 +76,8 @@ case yet, the row says so and names the part that will.
      - moderate
      - Each band spans at least 1.3:1, adjacent codes step by at most 1.2, and the bank ratio is at
        least 2.
-     - The ring bench's band_overlap row at every corner, on the schematic until the ring is drawn.
+     - The ring bench's band_overlap row at every corner, on the extracted ring (69.2 % at worst, at
+       ss_1v71_105C; step between adjacent codes at most 1.12 there).
    * - R10
      - The loop run was estimated too short, and 50 steps a cycle may be optimistic.
      - moderate
@@ -218,7 +219,7 @@ refer to the runs record.
    * - D10
      - The ring's lvt pfet (L 0.5 um, W 128 um) stopped ngspice on the kit's binned library.
      - moderate
-     - Every device lies inside the binned library's ranges (starve pfets split into two W 64 um).
+     - Every device lies inside the binned library's ranges (starve pfets split into two W 80 um).
      - ``make binned`` runs the ring bench on the binned library at typical.
    * - H1
      - The FLL alone was underdamped (0.09 to 0.24) on the filter sized for the sampling loop.

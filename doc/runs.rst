@@ -301,6 +301,21 @@ vctrl -23.8 to 4.1 pA; static error without mismatch -72.9 to 24.4 ps; the spur 
 mismatch at tt_1v80_27C the static error reached -560 to +76 ps and three samples at ratio 12 found no zero;
 the logic bench failed 6 of its cases, flagged cal_fail and left no unknown output after reset.
 
+Gain table run 3
+----------------
+
+``make gain-table`` on commit c2c631a (the first resized drawn ring, before the well tap under the PMOS
+pair) ran the model bench with its design inputs at every corner and ratio on the extracted ring. Two cases
+failed and were rerun, with the same command narrowed to their corner and ratio, after two bench fixes
+(commit 7a49f29): at ss_1v71_105C ratio 12 the kick transient ended too soon after its last kick, and at
+ff_1v89_m40C ratio 8 the droop run stopped with a time step too small at a current tolerance of 1 fA
+(now 10 fA). ``python3 -m pll.model.table`` then read the six cases and wrote the table of commit
+4deb215: ratio 8 codes 3, 3, 3, 3, 3, 3, 0, 0 and ratio 12 codes 2, 2, 1, 1, 1, 1, 0, 0. The faster ring
+puts 400 MHz at ff_1v89_m40C low in band 7 (lock near 0.61 V, where Kvco/f is about 2.7 /V), so code 0
+gives 9.33 MHz and 43.8 degrees there, and the FLL never goes quiet in band 7 at tt_1v80_27C and
+ff_1v89_m40C ratio 8 and at ff_1v89_m40C ratio 12 in the model. The model runs took 483 to 766 s of CPU
+each, on the extracted ring before its fingers were merged.
+
 Gain table run 2
 ----------------
 

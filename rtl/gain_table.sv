@@ -8,7 +8,7 @@ package gain_table;
   localparam logic [23:0] GAIN_RATIO12 = {3'd0, 3'd0, 3'd1, 3'd1, 3'd1, 3'd1, 3'd2, 3'd2};
 
   // Timeouts in reference cycles
-  localparam int FLL_TIMEOUT_CYCLES = 178;
+  localparam int FLL_TIMEOUT_CYCLES = 384;
   localparam int RELOCK_TIMEOUT_CYCLES = 382;
 
 endpackage

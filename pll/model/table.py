@@ -52,11 +52,20 @@ def load(paths):
     return sets
 
 
+# The sequencer's pump gear (SHIFT_WINDOWS and MAX_GEAR in rtl/pll_sequencer.sv) over count windows
+# of 32 reference cycles
+COUNT_WINDOW_CYCLES = 32
+SHIFT_WINDOWS = 6
+MAX_GEAR = 5
+
+
 def timeouts(sets, table):
     """The worst FLL settling and relock over every corner and ratio, in reference cycles.
 
     A corner where the FLL never goes quiet or the loop never relocks is named and left out
-    of the worst case, so the logic's timeout covers the corners that work.
+    of the worst case, so the logic's timeout covers the corners that work. The model's FLL
+    runs without the logic's pump gear, which can hold a slow FLL until the gear has stepped
+    to its top, so the FLL timeout is never shorter than that schedule plus one window.
     """
     fll, relock = [], []
     for corner, by_ratio in sorted(sets.items()):
@@ -75,7 +84,10 @@ def timeouts(sets, table):
                 relock.append(found["relock_timeout_cycles"])
     if not fll or not relock:
         raise ModelInputError("no corner gives a finite FLL settling or relock time")
-    return max(fll), max(relock)
+    gear_cycles = (SHIFT_WINDOWS + MAX_GEAR + 1) * COUNT_WINDOW_CYCLES
+    if max(fll) < gear_cycles:
+        log(f"FLL timeout {max(fll)} cycles from the model, raised to the gear's {gear_cycles}")
+    return max(max(fll), gear_cycles), max(relock)
 
 
 def package_text(table, fll_cycles, relock_cycles, sources):

@@ -84,7 +84,7 @@ an override value that is in use.
 
 ## Set-up
 
-The project needs the sky130A PDK under `$PDK_ROOT`, ngspice 45, xschem, Python 3.11 with the packages of
+The project needs the sky130A PDK under `$PDK_ROOT`, ngspice 45, xschem, Magic, Python 3.11 with the packages of
 `requirements.txt`, and `signoff`, the project's sign-off tool. The last line that `signoff` prints is its
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
 pending list.
@@ -94,8 +94,10 @@ pending list.
 | `make lock` | runs the loop bench at the typical corner at both ratios and writes the lock transient plots to `doc/plots/` |
 | `make gain-table` | runs the model bench at every corner and ratio with its design inputs (every band's tuning, the PFD's dead zone, the divider's delay) and regenerates `rtl/gain_table.sv`, `pll/model/gain_table.json` and the logic bench's parameters in `tests/logic/params/` |
 | `make binned` | runs the ring bench on the kit's binned ngspice library at typical, as a user's xschem set-up loads it |
-| `make plots` | runs the ring bench at the three corners and writes the tuning curves to `doc/plots/ring_bands.png` |
-| `make test` | runs what CI runs: builds the netlists from the schematics, runs `signoff run signoff/pll.toml`, prints the pending list and runs the project's own tests |
+| `make plots` | runs the ring bench at the three corners and writes the tuning curves to `doc/plots/ring_bands.png` and the ring's layout to `doc/plots/ring_layout.png` |
+| `make layout` | draws the ring with Magic from `layout/ring.tcl` into `build/layout/ring.gds`, and writes the extraction that the clock source's benches simulate (parallel fingers merged) |
+| `make crossings` | runs the ring, divider, PFD and leakage benches at the slow-cold and fast-hot crossings of process, supply and temperature |
+| `make test` | runs what CI runs: builds the netlists and the ring's layout, runs `signoff run` on `signoff/ring.toml` (the drawn ring alone) and `signoff/pll.toml` (the clock source), prints the pending list and runs the project's own tests |
 
 ## Layout of the project
 
@@ -103,6 +105,7 @@ pending list.
 |---|---|
 | `xschem/` | leaf schematics, one block a file |
 | `spice/` | hand-written core above the leaves |
+| `layout/` | the ring's Magic script, the finger merge of its extraction and the layout plot |
 | `benches/` | ngspice decks and the bench scripts that `signoff` runs (detector and spur, model and loop, logic) |
 | `pll/` | measurement code of the benches, and the phase-domain model in `pll/model/` |
 | `rtl/` | the control logic in SystemVerilog (top `pll_ctrl`) |
