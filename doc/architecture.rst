@@ -59,9 +59,10 @@ device.
 Loop filter and FLL pump
 ------------------------
 
-The filter keeps R 3.5 kOhm, C1 100 pF and C2 4 pF. The gain code, filled from the model, centres the
-bandwidth instead of new filter values, because the Kvco spread is larger than any one set of values can
-hold. With preset low no node of the preset path floats: a resistor keeper holds the divider's midpoint near
+The filter keeps R 3.5 kOhm, C1 100 pF and C2 4 pF, and the FLL pump its currents, after the model was
+rerun on the extracted ring (gain table run 3 of the runs record). The gain code, filled from the model,
+centres the bandwidth instead of new filter values, because the Kvco spread is larger than any one set of
+values can hold. With preset low no node of the preset path floats: a resistor keeper holds the divider's midpoint near
 mid-supply and a tie switch joins vctrl to it in preset and hold.
 
 The FLL pump delivers about 95 uA at typical (85 uA at ss_1v71_105C, 110 uA at ff_1v89_m40C), not the
@@ -89,8 +90,12 @@ Gain table
 
 The logic's table gives one code for each band and ratio. The model fills it from the band that the search
 picks at each of the three corners, with the lock point and 0.15 V of drift either side. Because the ring's
-Kvco/f is not flat, one band can serve two corners with different gains: band 7 at ratio 8 serves both
-tt_1v80_27C and ff_1v89_m40C, and no single code holds both inside 1.5 to 3 MHz.
+Kvco/f is not flat, one band can serve two corners with different gains. On the extracted ring band 7
+serves tt_1v80_27C and ff_1v89_m40C at ratio 8 and ff_1v89_m40C at ratio 12, and at ff_1v89_m40C ratio 8
+400 MHz sits so low in band 7 that even code 0 gives 9.3 MHz and 44 degrees (failure note on the fast
+corner's band 7). The FLL timeout is the model's worst FLL settling with margin, but never shorter than the
+logic's pump gear schedule plus one count window (384 reference cycles), because the model's FLL runs
+without the gear.
 
 Logic
 -----

@@ -69,3 +69,16 @@ minutes of wall time and 149.1 core-minutes of CPU, inside the budget by less th
 loop bench is still the largest part (3405 s over six runs), and the KLU solver gave less in CI, with eight
 runs at once, than on an idle machine. More room would come from sweeping the detector's probe and static
 samples in one run and from a shorter check warm-up, neither tried yet.
+
+The drawn ring
+--------------
+
+The extracted ring put the budget out of reach again. Magic writes each finger of a device as its own
+instance (306 devices against the schematic's 146), and every ring node carries about 44 fF of wiring with
+coupling to its neighbours. Simulating Magic's netlist with each device's parallel fingers merged into one
+instance (``layout/merge_fingers.py``, given to ``signoff`` as the project's extraction) ran the ring bench
+39 % faster at the same frequency within 0.05 %. A development run of ``signoff run signoff/pll.toml`` on
+commit 5a81b13, with other runs sharing the cores for part of it, still took 182.9 core-minutes (36.0
+minutes of wall time): loop 4104 s, detector 2242 s, model 1019 s and spur 614 s of ngspice CPU. The
+quadrature bench's search now stops within 2 MHz of 600 MHz, which saves about one final run a sample. The
+budget stays open in the pending list with the final run's figure.
