@@ -6,6 +6,107 @@ and the other blocks' schematics with estimated wire loads, from the bare schema
 from the model fed by block simulations of the same corner, and each says which. Runs before the drawn ring
 (CI run 3 and earlier) used the ring's schematic with its estimated wire loads.
 
+CI run 4: the drawn ring in the loop
+------------------------------------
+
+``.ci/run`` on a clean clone of commit e3d46ef with an empty home folder, on this machine (8 cores), with no
+other simulation running. ``signoff run signoff/ring.toml`` ended in SIGNOFF PASS (16.8 s) and ``signoff run
+signoff/pll.toml`` in SIGNOFF OPEN: every failed item stands in ``signoff/pending``, and the project's tests
+passed (154). The run took 2237 s of wall time (37.3 minutes: the clock source's spec group 1545 s, its
+faults group 648 s) and 187.5 core-minutes of CPU (184.8 user, 2.7 system), 37.5 core-minutes over the
+150 of the budget (failure note on the CPU budget). The benches' own ngspice CPU: loop 3841 s over six runs
+(at most 837 s), detector 2494 s over 25 runs that finished (at most 186 s), model 1077 s over six (at most
+212 s), spur 649 s over six, and the gm pump fault's six model reruns 1036 s; every run stayed far inside
+its bench's cap (45 minutes for the loop, 15 for the model, 10 for the detector and spur). Every bench of
+the clock source simulated the extracted ring, with its parallel fingers merged; the other blocks are
+schematics with estimated wire loads.
+
+.. list-table:: Loop bench, CI run 4 (settling run with the behavioural ring, transistor check)
+   :header-rows: 1
+
+   * - Corner, ratio
+     - Settling run length
+     - Final error
+     - Agreement
+     - CPU
+   * - tt_1v80_27C, 12
+     - 3.00 us
+     - -11.5 ps
+     - 20.8 %
+     - 742 s
+   * - tt_1v80_27C, 8
+     - 1.75 us
+     - -53.6 ps
+     - 21.6 %
+     - 475 s
+   * - ss_1v71_105C, 12
+     - 3.00 us
+     - +20.3 ps
+     - 23.7 %
+     - 738 s
+   * - ss_1v71_105C, 8
+     - 2.50 us
+     - -51.0 ps
+     - 26.3 %
+     - 456 s
+   * - ff_1v89_m40C, 12
+     - 3.00 us
+     - -13.1 ps
+     - 17.5 %
+     - 837 s
+   * - ff_1v89_m40C, 8
+     - 1.75 us
+     - -52.1 ps
+     - 31.3 %
+     - 594 s
+
+Every case read locked, with the transistor check's count and correction sign right.
+
+Model bench, same run (gain codes of gain table run 3): bandwidth 1.84 (tt_1v80_27C, 12), 1.87 (tt, 8),
+2.92 (ss_1v71_105C, 12), 2.31 (ss, 8), 1.18 (ff_1v89_m40C, 12) and 9.25 MHz (ff, 8); phase margin 58.0,
+58.2, 59.0, 58.9, 52.4 and 44.2 degrees; jitter at ss_1v71_105C 11.7 ps (ratio 12) and 13.5 ps (ratio 8),
+estimated; relock 1480, 1520, no relock within the 50 us span, 1120, 2340 and 780 ns.
+
+Extracted ring and the other rows: bands 239.9 to 1143.6 MHz with at least 69.0 % overlap (band 0 at 1.2 V
+653.0 MHz at ss_1v71_105C, 872.0 at tt_1v80_27C; band 7 at 0.5 V 283.7 MHz at ff_1v89_m40C), and
+ring_band_high of the drawn ring alone (Magic's netlist, fingers not merged) 652.1 MHz at worst; divider 200 to 1000 MHz; static error without
+mismatch -68.5 to +19.0 ps; under mismatch at tt_1v80_27C ratio 8 -112.0 to +15.6 ps (one of ten outside
+100 ps) and ratio 12 -109.6 to +52.2 ps (two outside) with one sample finding no zero; spur -41.0 dBc at
+worst (ss_1v71_105C, 12); power 8.00 mW; PFD dead zone 0.28 to 0.38 ns; leakage onto vctrl -23.8 to +4.1 pA;
+quadrature spacing 1.16 to 8.65 ps over ten mismatch samples at tt_1v80_27C and 1.73 to 3.04 ps at the three
+corners; the logic bench 4 failed cases, cal_fail flagged, no unknown output after reset.
+
+The plots in ``doc/plots`` come from this run: the lock transients of tt_1v80_27C (``lock_600mhz.png``,
+``lock_400mhz.png``), the tuning curves of the extracted ring (``ring_bands.png``, ``benches/plot_ring.py``)
+and the phase noise at ss_1v71_105C ratio 12 (``phase_noise_ss_600mhz.png``, ``benches/plot_noise.py``):
+11.66 ps in all, of which the bias 11.48 ps, the ring 1.57 ps and the filter resistor 0.71 ps, with the ring
+alone at -107.4 dBc/Hz at 1 MHz. The layout picture (``ring_layout.png``) is of the same layout.
+
+Faults: the layout fault was caught by the drawn ring's LVS (port band0 with one gate too many, band1 one
+too few); the divider fault by divider_high; the gm pump and logic faults stand pending, because
+phase_margin and logic_bench fail without them.
+
+Attempts on the open rows
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Best figures are CI run 4's unless said. What was tried on each row that stays open, beyond the attempts
+listed under CI run 3:
+
+- phase_margin (met in CI run 3 at 52.7 degrees, 44.2 now at ff_1v89_m40C ratio 8). 1: the gain table
+  regenerated on the extracted ring (code 0 there already); 2: a bank 2.2 times larger to move the lock
+  point up the window, not taken (failure note on the fast corner's band 7).
+- bandwidth (best: met at tt and ss, both ratios). The same two attempts; ff_1v89_m40C stays outside at
+  both ratios.
+- jitter (best 11.7 ps at ratio 12, met; 13.5 ps at ratio 8). The resized ring and replica moved it from
+  13.0 and 16.2 ps; no noise work yet.
+- relock (best: four of six cases). tt_1v80_27C ratio 8 now relocks in 1520 ns; ss_1v71_105C ratio 12
+  still does not, and ff_1v89_m40C ratio 12 takes 2340 ns.
+- logic_bench (best 4 failed cases). 4: the FLL timeout kept above the logic's gear schedule (384 cycles)
+  when the model's FLL settled faster than the gear allows; the ratio 8 cold starts at ss and ff still
+  time out.
+- CPU budget. 1: the extracted ring's parallel fingers merged (39 % less CPU on the ring decks); 2: the
+  quadrature search stopped within 2 MHz.
+
 The drawn ring
 --------------
 
@@ -57,10 +158,16 @@ bands 1, 3 and 4 there. It was not taken.
 
 Crossings (``make crossings``, commit 4deb215, extracted ring): at the slow and cold crossing (ss, 1.71 V,
 -40 C) band 0 did not start at 0.5 V, so the ring bench printed failing band figures there; the divider
-(200 to 1000 MHz), the PFD (dead zone 0.26 ns, right branch) and the leakage (2.5 pA) passed. CROSSINGS_MORE
+(200 to 1000 MHz), the PFD (dead zone 0.26 ns, right branch) and the leakage (2.5 pA) passed. The other two
+crossings (ss at 1.89 V and -40 C, ff at 1.71 V and 105 C) were started and stopped before they finished, to
+free the cores for the sign-off runs, so they have no figures yet.
 
 Quadrature (``benches/quadrature.sp``): 2.27 ps at tt_1v80_27C on the extracted ring of commit 7a49f29
-(development run, 43.6 s of CPU). QUADRATURE_MORE
+(development run, 43.6 s of CPU). On the bare schematic its development runs read 2.1 ps (tt_1v80_27C), 2.1 ps
+(ss_1v71_105C) and 4.9 ps (ff_1v89_m40C), and 0.85 to 4.80 ps over ten mismatch samples at tt_1v80_27C; at
+the ring's taps the spacing error is only 0.07 to 0.24 ps, and the rest comes from the two output buffers.
+While the bench measures, the ring's period still shrinks by about 7 ps over its eight cycles at
+tt_1v80_27C (vbp recovering from the enable), which reads about 0.9 ps high against the mean period.
 
 
 CI run 3: the final run of the acquisition and calibration work

@@ -82,3 +82,6 @@ commit 5a81b13, with other runs sharing the cores for part of it, still took 182
 minutes of wall time): loop 4104 s, detector 2242 s, model 1019 s and spur 614 s of ngspice CPU. The
 quadrature bench's search now stops within 2 MHz of 600 MHz, which saves about one final run a sample. The
 budget stays open in the pending list with the final run's figure.
+
+CI run 4 of the runs record then took 187.5 core-minutes of CPU and 37.3 minutes of wall time, with nothing
+else running.

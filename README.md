@@ -6,7 +6,8 @@ clock (0 degrees) and a quadrature strobe clock (90 degrees). The reference samp
 through a slope buffer, hold capacitors and a transconductance pump, so no divider sits in the locked
 path. A frequency-locked loop (FLL: TSPC divider, dead-zone PFD, small pump) brings the ring to the right
 harmonic and is switched off in lock, and a lock detector at the sampler tells lock and slips. The
-supply is 1.8 V within 5 % and the temperature range is -40 to 105 C.
+supply is 1.8 V within 5 % and the temperature range is -40 to 105 C. The ring and its band bank are drawn
+in Magic, and every bench simulates the extracted ring.
 
 ```
  ref ──► pulser ──samp──► sampler ◄── slope buffer ◄── ring ph0/ph180
@@ -24,39 +25,45 @@ supply is 1.8 V within 5 % and the temperature range is -40 to 105 C.
 
 ## Results
 
-Every figure below comes from CI run 3 of the run record (`make test` on a clean clone of commit
-fe0962f), on the schematics with estimated wire loads (schematic) or from the model fed by block
-simulations of the same corner in the same run (model). No layout is drawn yet. The rows marked open
-stand in `signoff/pending` with their reasons.
+Every figure below comes from CI run 4 of the run record (`make test` on a clean clone of commit
+e3d46ef). The ring is drawn: its rows and every bench of the loop simulate the extracted ring
+(extracted), the other blocks are schematics with estimated wire loads (schematic), and the model is fed by
+block simulations of the same corner in the same run (model). The rows marked open stand in
+`signoff/pending` with their reasons.
 
 | Row | Limit | Worst over corners and ratios | From | Status |
 |---|---|---|---|---|
-| band_low | at most 380 MHz | 243.0 MHz | schematic | met |
-| band_high | at least 630 MHz | 716.0 MHz | schematic | met |
-| band_overlap | at least 10 % | 62.5 % | schematic | met |
+| band_low | at most 380 MHz | 283.7 MHz (ff_1v89_m40C) | extracted | met |
+| band_high | at least 630 MHz | 653.0 MHz (ss_1v71_105C) | extracted | met |
+| band_overlap | at least 10 % | 69.0 % (ss_1v71_105C) | extracted | met |
+| ring_band_high (drawn ring alone) | at least 630 MHz | 652.1 MHz (ss_1v71_105C), DRC clean, LVS match | extracted | met |
 | divider_low, divider_high | 380 to 630 MHz | 200 to 1000 MHz, the whole tested span | schematic | met |
-| static_phase_error_corners | within 100 ps | -69.4 ps (tt_1v80_27C, ratio 8) | schematic | met |
-| static_phase_error | within 100 ps under mismatch | -555.6 to +76.5 ps, two samples without a zero | schematic | open |
-| reference_spur | at most -35 dBc | -42.5 dBc (ff_1v89_m40C, ratio 12) | schematic | met |
-| power | at most 14 mW at typical | 6.91 mW (600 MHz, helper off) | schematic | met |
-| bandwidth | 1.5 to 3 MHz | 1.54 to 1.65 MHz at ratio 12; 1.21 to 5.62 MHz at ratio 8 | model | open |
-| phase_margin | at least 50 degrees | 52.7 degrees (tt_1v80_27C, ratio 8) | model | met |
-| jitter | at most 12 ps at the slow corner | 13.0 ps (600 MHz), 16.2 ps (400 MHz), estimated | model | open |
-| relock | at most 2 us | 0.90 to 1.90 us in four cases, 2.76 us and no relock in two | model | open |
+| static_phase_error_corners | within 100 ps | -68.5 ps (tt_1v80_27C, ratio 8) | extracted ring, schematic detector | met |
+| static_phase_error | within 100 ps under mismatch | -112.0 to +52.2 ps, three samples outside, one without a zero | extracted ring, schematic detector | open |
+| reference_spur | at most -35 dBc | -41.0 dBc (ss_1v71_105C, ratio 12) | extracted ring, schematic detector | met |
+| power | at most 14 mW at typical | 8.00 mW (600 MHz, helper off) | extracted ring, schematics | met |
+| bandwidth | 1.5 to 3 MHz | 1.84 to 2.92 MHz at tt and ss; 1.18 and 9.25 MHz at ff | model | open |
+| phase_margin | at least 50 degrees | 44.2 degrees (ff_1v89_m40C, ratio 8); 52.4 to 59.0 elsewhere | model | open |
+| jitter | at most 12 ps at the slow corner | 11.7 ps (600 MHz), 13.5 ps (400 MHz), estimated | model | open |
+| relock | at most 2 us | 0.78 to 1.52 us in four cases, 2.34 us and no relock in two | model | open |
 | lock_typical, lock_corners | locked | locked at every corner and ratio, from 0.6 MHz and 250 ps off | settling run and transistor check | met |
-| model_agreement | at most 20 % | 11.1 to 38.8 % | settling run against model | open |
+| model_agreement | at most 20 % | 17.5 to 31.3 % | settling run against model | open |
 | logic_bench | no failure | 4 failed cases | logic bench on the model | open |
 | logic_calibration_failure | cal_fail set | set | logic bench on the model | met |
 | logic_reset | no unknown output | 0 | Icarus reset test | met |
+| quadrature_spacing (stretch) | at most 15 ps under mismatch | 8.65 ps (1.16 to 8.65 over ten samples) | extracted | met |
 | pfd_dead_zone (own row) | 0.25 to 0.6 ns | 0.28 to 0.38 ns | schematic | met |
 | pfd_start_branch (own row) | short branch | short branch with either edge first | schematic | met |
 | vctrl_leakage (own rows) | within 50 pA | -23.8 pA at 105 C and at the fast-hot crossing | schematic | met |
 
-The lock figures come from the specification's two-run method: a settling run with a behavioural ring
-fitted at the corner and the transistor detector, lock detector and filter, and ten reference periods of the
-whole transistor core; each is named in the run record. The jitter figure is an estimate from the ring's
-impulse sensitivity and device noise from `.noise`, because ngspice devices are silent in transient. CI run 3
-took 30.4 minutes of wall time and 149.1 core-minutes of CPU on eight cores.
+The ring and its band bank take 10004 um2 (LVS of the drawn ring). The lock figures come from the
+specification's two-run method: a settling run with a behavioural ring fitted at the corner and the
+transistor detector, lock detector and filter, and ten reference periods of the whole transistor core; each
+is named in the run record. The jitter figure is an estimate from the ring's impulse sensitivity and device
+noise from `.noise`, because ngspice devices are silent in transient. CI run 4 took 37.3 minutes of wall
+time and 187.5 core-minutes of CPU on eight cores, over the project's budget of 150.
+
+![Ring layout](doc/plots/ring_layout.png)
 
 ## How it works
 
