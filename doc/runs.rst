@@ -156,11 +156,40 @@ Kvco is lower (phase_margin at ff_1v89_m40C ratio 8, below). With the bank 2.2 t
 the drawn and extracted ring then reached only 637.1 MHz at ss_1v71_105C and did not start at 0.5 V in
 bands 1, 3 and 4 there. It was not taken.
 
-Crossings (``make crossings``, commit 4deb215, extracted ring): at the slow and cold crossing (ss, 1.71 V,
--40 C) band 0 did not start at 0.5 V, so the ring bench printed failing band figures there; the divider
-(200 to 1000 MHz), the PFD (dead zone 0.26 ns, right branch) and the leakage (2.5 pA) passed. The other two
-crossings (ss at 1.89 V and -40 C, ff at 1.71 V and 105 C) were started and stopped before they finished, to
-free the cores for the sign-off runs, so they have no figures yet.
+Crossings (``make crossings`` on commit 9e915f0, extracted ring, the other blocks' schematics):
+
+.. list-table:: Crossings of process, supply and temperature
+   :header-rows: 1
+
+   * - Crossing
+     - Bands
+     - Divider
+     - PFD dead zone
+     - Leakage onto vctrl
+   * - ss, 1.71 V, -40 C
+     - band 0 does not start at 0.5 V, so the bench prints failing band figures
+     - 200 to 1000 MHz
+     - 0.26 ns
+     - 2.5 pA
+   * - ss, 1.89 V, -40 C
+     - 212.6 to 970.7 MHz, overlap 86.1 %
+     - 200 to 1000 MHz
+     - 0.22 ns, under the 0.25 ns of the own row
+     - 4.1 pA
+   * - ff, 1.71 V, 105 C
+     - 353.6 to 756.5 MHz, overlap 69.1 %
+     - 200 to 1000 MHz
+     - 0.38 ns
+     - -23.8 pA
+
+The slow and cold crossing is the one where design review R5 expected the ring to stop near 0.5 V; the
+extracted ring latches there in band 0 (failure note on the ring's common-mode state). The PFD's dead zone
+at the slow process with high supply and cold is 0.03 ns under its own row's floor, and stands in the
+pending list.
+
+``make binned`` (commit 9e915f0) ran the ring bench on the kit's binned library at typical with the
+resized ring's bare schematic: 370.6 to 1326.4 MHz with 68.7 % overlap, with no device outside the
+library's bins.
 
 Quadrature (``benches/quadrature.sp``): 2.27 ps at tt_1v80_27C on the extracted ring of commit 7a49f29
 (development run, 43.6 s of CPU). On the bare schematic its development runs read 2.1 ps (tt_1v80_27C), 2.1 ps
