@@ -48,6 +48,13 @@ proc via3 {x y} {
     rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
 }
 
+# Metal1 point taken down or up on metal2 to a metal3 line
+proc drop {x y line} {
+    via1 $x $y
+    vwire m2 $x $y $line
+    via2 $x $line
+}
+
 # Vertical wire as wide as its via pads, so that no notch forms between two pads
 proc vwire {layer x y1 y2} {
     rect $layer [expr {$x-0.21}] $y1 [expr {$x+0.21}] $y2
@@ -226,9 +233,7 @@ foreach {name out in cross bias reset} $slices {
     # NMOS starve, 6 x 10/0.5: long channel for low flicker noise, on the stage's tail
     set p [mos nfet ndiff ndc [expr {$xs+0.3}] 1.0 $WNS 0.5 6 top [expr {$xs+6.49}] 0.3 $Y_VB]
     set ybias [expr {$bias eq "g" ? $Y_VBNG : $Y_VBN}]
-    via1 [lindex $p 0] [lindex $p 1]
-    vwire m2 [lindex $p 0] $ybias [lindex $p 1]
-    via2 [lindex $p 0] $ybias
+    drop {*}$p $ybias
     hline m1 $Y_VB [expr {$xs+0.9}] [expr {$xs+5.35}]
 
     # NMOS pair 7.2/0.3 and cross-coupled 2.16/0.3, drains on the out bus
@@ -361,92 +366,52 @@ tap nsd nsc -11.2 -2.6 $Y_ETAP
 # Enable inverter and off pulls, 0.5 to 1 um at minimum length
 set p [mos nfet ndiff ndc -21.0 [expr {$YC0+1.3}] 0.5 0.15 1 top -19.76 $Y_PTAP2 ""]
 set x [col -21.0 0.15 1]
-via1 $x [expr {$YC0+1.55}]
-vwire m2 $x $Y_ENB [expr {$YC0+1.55}]
-via2 $x $Y_ENB
-via1 {*}$p
-vwire m2 [lindex $p 0] [lindex $p 1] $Y_EN
-via2 [lindex $p 0] $Y_EN
+drop $x [expr {$YC0+1.55}] $Y_ENB
+drop {*}$p $Y_EN
 
 set p [mos nfet ndiff ndc -18.5 [expr {$YC0+1.3}] 0.5 0.15 1 top -17.26 $Y_PTAP2 ""]
 set x [col -18.5 0.15 1]
-via1 $x [expr {$YC0+1.55}]
-vwire m2 $x $Y_VBNG [expr {$YC0+1.55}]
-via2 $x $Y_VBNG
-via1 {*}$p
-vwire m2 [lindex $p 0] $Y_ENB [lindex $p 1]
-via2 [lindex $p 0] $Y_ENB
+drop $x [expr {$YC0+1.55}] $Y_VBNG
+drop {*}$p $Y_ENB
 
 set p [mos pfet pdiff pdc -11.0 [expr {$YC0+6.8}] 1 0.15 1 bottom -9.76 $Y_ETAP ""]
 set x [col -11.0 0.15 1]
-via1 $x [expr {$YC0+7.3}]
-vwire m2 $x $Y_ENB [expr {$YC0+7.3}]
-via2 $x $Y_ENB
-via1 {*}$p
-vwire m2 [lindex $p 0] [lindex $p 1] $Y_EN
-via2 [lindex $p 0] $Y_EN
+drop $x [expr {$YC0+7.3}] $Y_ENB
+drop {*}$p $Y_EN
 
 set p [mos pfet pdiff pdc -9.0 [expr {$YC0+6.8}] 0.5 0.15 1 bottom -7.76 $Y_ETAP ""]
 set x [col -9.0 0.15 1]
-via1 $x [expr {$YC0+7.05}]
-vwire m2 $x [expr {$YC0+7.05}] $Y_VBPG
-via2 $x $Y_VBPG
-via1 {*}$p
-vwire m2 [lindex $p 0] [lindex $p 1] $Y_EN
-via2 [lindex $p 0] $Y_EN
+drop $x [expr {$YC0+7.05}] $Y_VBPG
+drop {*}$p $Y_EN
 
 # Bias transmission gates, 4/0.35 lvt so that they pass the bias with little drop
 set p [mos nfetlvt ndiff ndc -16.0 [expr {$YC0+1.3}] 4 0.35 1 top -14.56 "" ""]
 set xs0 [col -16.0 0.35 0]
 set xd0 [col -16.0 0.35 1]
-via1 $xs0 [expr {$YC0+3.3}]
-vwire m2 $xs0 $Y_VBNG [expr {$YC0+3.3}]
-via2 $xs0 $Y_VBNG
-via1 $xd0 [expr {$YC0+3.3}]
-vwire m2 $xd0 $Y_VBN [expr {$YC0+3.3}]
-via2 $xd0 $Y_VBN
-via1 {*}$p
-vwire m2 [lindex $p 0] [lindex $p 1] $Y_EN
-via2 [lindex $p 0] $Y_EN
+drop $xs0 [expr {$YC0+3.3}] $Y_VBNG
+drop $xd0 [expr {$YC0+3.3}] $Y_VBN
+drop {*}$p $Y_EN
 
 set p [mos nfetlvt ndiff ndc -13.0 [expr {$YC0+1.3}] 4 0.35 1 top -11.56 "" ""]
 set xs0 [col -13.0 0.35 0]
 set xd0 [col -13.0 0.35 1]
-via1 $xs0 [expr {$YC0+3.3}]
-vwire m2 $xs0 [expr {$YC0+3.3}] $Y_VBPG
-via2 $xs0 $Y_VBPG
-via1 $xd0 [expr {$YC0+3.3}]
-vwire m2 $xd0 [expr {$YC0+3.3}] $Y_VBP
-via2 $xd0 $Y_VBP
-via1 {*}$p
-vwire m2 [lindex $p 0] [lindex $p 1] $Y_EN
-via2 [lindex $p 0] $Y_EN
+drop $xs0 [expr {$YC0+3.3}] $Y_VBPG
+drop $xd0 [expr {$YC0+3.3}] $Y_VBP
+drop {*}$p $Y_EN
 
 set p [mos pfetlvt pdiff pdc -7.0 [expr {$YC0+6.8}] 4 0.35 1 bottom -5.56 "" ""]
 set xs0 [col -7.0 0.35 0]
 set xd0 [col -7.0 0.35 1]
-via1 $xs0 [expr {$YC0+8.8}]
-vwire m2 $xs0 $Y_VBN [expr {$YC0+8.8}]
-via2 $xs0 $Y_VBN
-via1 $xd0 [expr {$YC0+8.8}]
-vwire m2 $xd0 $Y_VBNG [expr {$YC0+8.8}]
-via2 $xd0 $Y_VBNG
-via1 {*}$p
-vwire m2 [lindex $p 0] $Y_ENB [lindex $p 1]
-via2 [lindex $p 0] $Y_ENB
+drop $xs0 [expr {$YC0+8.8}] $Y_VBN
+drop $xd0 [expr {$YC0+8.8}] $Y_VBNG
+drop {*}$p $Y_ENB
 
 set p [mos pfetlvt pdiff pdc -4.5 [expr {$YC0+6.8}] 4 0.35 1 bottom -3.06 "" ""]
 set xs0 [col -4.5 0.35 0]
 set xd0 [col -4.5 0.35 1]
-via1 $xs0 [expr {$YC0+8.8}]
-vwire m2 $xs0 [expr {$YC0+8.8}] $Y_VBP
-via2 $xs0 $Y_VBP
-via1 $xd0 [expr {$YC0+8.8}]
-vwire m2 $xd0 [expr {$YC0+8.8}] $Y_VBPG
-via2 $xd0 $Y_VBPG
-via1 {*}$p
-vwire m2 [lindex $p 0] $Y_ENB [lindex $p 1]
-via2 [lindex $p 0] $Y_ENB
+drop $xs0 [expr {$YC0+8.8}] $Y_VBP
+drop $xd0 [expr {$YC0+8.8}] $Y_VBPG
+drop {*}$p $Y_ENB
 
 # Kick capacitors: enb onto vbp (13.4 x 13.4) and en onto vbn (4.5 x 4.5)
 rect m3 -21.5 -27.64 -7.82 -13.2
