@@ -1,5 +1,7 @@
 * Quadrature spacing of the clock outputs
 
+.include $ROOT/spice/pll_core.sp
+
 * supplies
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -50,14 +52,6 @@ xrx315a vdd vss ph315 rx315a tap_receiver
 xrx315b vdd vss ph315 rx315b tap_receiver
 xrx315c vdd vss ph315 rx315c tap_receiver
 
-* tap receiver, the size of every block's tap input
-.subckt tap_receiver vdd vss in out
-xmn out in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-+ nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-xmp out in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-+ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-cw_out out vss 2f
-.ends tap_receiver
 
 .option method=trap
 .control
