@@ -52,7 +52,8 @@ slice holds, from the bottom, its node's band bank, the NMOS starve and pair, a 
 pair and the PMOS starve. Every node has its own metal3 track in the channel, between grounded shields and
 as long as the row, and reaches its slices through three metal2 drops across the whole channel and one
 metal4 feed to its bank. Each node therefore carries the same wiring wherever its driver and loads sit,
-and the extracted node capacitances differ by under 2 %. The enable gates, the stage 0 bias switches and
+and the extracted node capacitances (43.8 to 44.5 fF in the drawn ring's sign-off of CI run 4) differ by
+under 2 %. The enable gates, the stage 0 bias switches and
 the two kick capacitors sit in a block at the left end, and the well taps sit within 15 um of every
 device.
 
@@ -92,7 +93,7 @@ The logic's table gives one code for each band and ratio. The model fills it fro
 picks at each of the three corners, with the lock point and 0.15 V of drift either side. Because the ring's
 Kvco/f is not flat, one band can serve two corners with different gains. On the extracted ring band 7
 serves tt_1v80_27C and ff_1v89_m40C at ratio 8 and ff_1v89_m40C at ratio 12, and at ff_1v89_m40C ratio 8
-400 MHz sits so low in band 7 that even code 0 gives 9.3 MHz and 44 degrees (failure note on the fast
+400 MHz sits so low in band 7 that even code 0 gives 9.3 MHz and 44 degrees in the model (CI run 4; failure note on the fast
 corner's band 7). The FLL timeout is the model's worst FLL settling with margin, but never shorter than the
 logic's pump gear schedule plus one count window (384 reference cycles), because the model's FLL runs
 without the gear.

@@ -76,8 +76,8 @@ case yet, the row says so and names the part that will.
      - moderate
      - Each band spans at least 1.3:1, adjacent codes step by at most 1.2, and the bank ratio is at
        least 2.
-     - The ring bench's band_overlap row at every corner, on the extracted ring (69.2 % at worst, at
-       ss_1v71_105C; step between adjacent codes at most 1.12 there).
+     - The ring bench's band_overlap row at every corner, on the extracted ring (69.0 % at worst, at
+       ss_1v71_105C, in CI run 4; step between adjacent codes at most 1.12 there).
    * - R10
      - The loop run was estimated too short, and 50 steps a cycle may be optimistic.
      - moderate

@@ -19,7 +19,9 @@ faults group 648 s) and 187.5 core-minutes of CPU (184.8 user, 2.7 system), 37.5
 212 s), spur 649 s over six, and the gm pump fault's six model reruns 1036 s; every run stayed far inside
 its bench's cap (45 minutes for the loop, 15 for the model, 10 for the detector and spur). Every bench of
 the clock source simulated the extracted ring, with its parallel fingers merged; the other blocks are
-schematics with estimated wire loads.
+schematics with estimated wire loads. A first attempt on commit 85678b7 failed in the drawn ring's
+fault check: the fault's build remade the merged extraction, whose ``signoff extract`` refused the
+faulty layout, so the build failed instead of LVS; the fault now rebuilds only the GDS (commit e3d46ef).
 
 .. list-table:: Loop bench, CI run 4 (settling run with the behavioural ring, transistor check)
    :header-rows: 1
