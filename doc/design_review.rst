@@ -203,7 +203,8 @@ refer to the runs record.
        drop the gm pump, the spur bench starts from the probe, and ngspice uses the KLU solver
        (failure note on the CPU budget).
      - CI's wall and CPU times in the runs record: CI run 3, 30.4 minutes and 149.1 core-minutes; CI run
-       4, with the extracted ring, 37.3 minutes and 187.5 core-minutes, over the budget and open.
+       4, with the extracted ring, 37.3 minutes and 187.5 core-minutes, and CI run 5 39.6 minutes and 196.2,
+       over the budget and open.
    * - D8
      - The first pump pulse after enable sampled hold nodes still charging from 0 V and delivered
        -4.2 fC, against a 72 ps lag.

@@ -6,6 +6,21 @@ and the other blocks' schematics with estimated wire loads, from the bare schema
 from the model fed by block simulations of the same corner, and each says which. Runs before the drawn ring
 (CI run 3 and earlier) used the ring's schematic with its estimated wire loads.
 
+CI run 5: the final run on the drawn ring
+-----------------------------------------
+
+``.ci/run`` on a clean clone of commit f412eba with an empty home folder, on this machine (8 cores), with no
+other simulation running. The commits since CI run 4 drew the ring's metal drops with one procedure (the
+GDS is the same on every layer), took the quadrature bench's tap receiver from the core file, and changed
+documents. ``signoff run signoff/ring.toml`` ended in SIGNOFF PASS and ``signoff run signoff/pll.toml`` in
+SIGNOFF OPEN, with all 27 row results reading as in CI run 4, and the project's tests passed (154). The run
+took 2375 s of wall time (39.6 minutes: the clock source's spec group 1637 s, its faults group 690 s) and
+196.2 core-minutes of CPU (193.3 user, 2.9 system), 46.2 over the budget. The benches' own ngspice CPU:
+loop 4127 s over six runs (at most 922 s), detector 2759 s over 25 (at most 191 s), model 1024 s (at most
+202 s), spur 598 s, and the gm pump fault's model reruns 1074 s; every run stayed inside its bench's cap.
+The same figures on the same code took 8.7 core-minutes more than in CI run 4, so the CPU figure varies by
+about 5 % between runs on this machine.
+
 CI run 4: the drawn ring in the loop
 ------------------------------------
 

@@ -84,4 +84,5 @@ quadrature bench's search now stops within 2 MHz of 600 MHz, which saves about o
 budget stays open in the pending list with the final run's figure.
 
 CI run 4 of the runs record then took 187.5 core-minutes of CPU and 37.3 minutes of wall time, with nothing
-else running.
+else running. CI run 5, on the same figures, took 196.2
+core-minutes and 39.6 minutes.

@@ -61,7 +61,8 @@ specification's two-run method: a settling run with a behavioural ring fitted at
 transistor detector, lock detector and filter, and ten reference periods of the whole transistor core; each
 is named in the run record. The jitter figure is an estimate from the ring's impulse sensitivity and device
 noise from `.noise`, because ngspice devices are silent in transient. CI run 4 took 37.3 minutes of wall
-time and 187.5 core-minutes of CPU on eight cores, over the project's budget of 150.
+time and 187.5 core-minutes of CPU on eight cores, over the project's budget of 150; CI run 5, the final run
+on the same figures, took 39.6 minutes and 196.2 core-minutes.
 
 ![Ring layout](doc/plots/ring_layout.png)
 
