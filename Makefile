@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BLOCKS := ring bias pulser sampler gmpump filter divider pfd lockdet fllpump outbuf
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(BLOCKS)))
 
-.PHONY: all netlists layout lock plots binned crossings gain-table test clean
+.PHONY: all netlists layout lock plots binned crossings gain-table flow standby power-blocks test clean
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -52,6 +52,21 @@ lock: netlists
 	cp $(LOOP_RUNS)/tt_1v80_27C_ratio_12.0/lock.png doc/plots/lock_600mhz.png
 	cp $(LOOP_RUNS)/tt_1v80_27C_ratio_8.0/lock.png doc/plots/lock_400mhz.png
 
+# Standby exit on the whole transistor core at typical and 600 MHz (long, so no row uses it), then the
+# study's model runs over restart phase from the model bench's parameters and the relock plot
+STANDBY_RUN := build/signoff/standby_dev/spec/standby/tt_1v80_27C_ratio_12.0
+STANDBY_MODEL := build/signoff/standby_model/spec/model
+standby: netlists layout
+	signoff sim signoff/pll.toml standby --corner tt_1v80_27C --at ratio=12 --out build/signoff/standby_dev
+	test -d $(STANDBY_MODEL) || signoff sim signoff/pll.toml model -j 3 --out build/signoff/standby_model
+	@mkdir -p doc/plots
+	$(PYTHON) benches/standby_study.py $(STANDBY_MODEL) --transistor $(STANDBY_RUN)/standby.json \
+	  --plot doc/plots/standby_relock.png --output build/standby_study/study.json
+
+# Supply power of each block in lock at 600 MHz at typical, for the datasheet
+power-blocks: netlists layout
+	signoff sim signoff/pll.toml power_blocks --corner tt_1v80_27C -j 1 --out build/signoff/power_blocks
+
 # Ring tuning curves at the three corners, and the ring's layout (KLayout's Python)
 plots: netlists layout
 	signoff sim signoff/pll.toml ring
@@ -74,13 +89,39 @@ binned: netlists
 	@! grep -i -E "could not find|error" $(BINNED)/ring.log
 	@grep -E "^(f_low_mhz|f_high_mhz|overlap_pct)" $(BINNED)/ring.log
 
-# Ring, divider, PFD and leakage benches at the crossings of process, supply and temperature that the
-# three sign-off corners leave out: slow process cold at both supplies, fast process hot at low supply
+# Every block's shortest bench at the crossings that the sign-off corners leave out
 CROSSINGS := build/signoff/crossings
+CROSS_DECKS := ring divider pfd leak quadrature --samples 0
+CROSS_DETECTOR := detector --at ratio=12 --samples 0
+CROSS_PASSIVES := $(CROSSINGS)/passives.toml
 crossings: netlists layout
-	-signoff sim signoff/pll.toml ring divider pfd leak --corner ss_1v71_105C --at temp=-40 --out $(CROSSINGS)/ss_1v71_m40C
-	-signoff sim signoff/pll.toml ring divider pfd leak --corner ss_1v71_105C --at vdd=1.89 --at temp=-40 --out $(CROSSINGS)/ss_1v89_m40C
-	-signoff sim signoff/pll.toml ring divider pfd leak --corner ff_1v89_m40C --at vdd=1.71 --at temp=105 --out $(CROSSINGS)/ff_1v71_105C
+	@mkdir -p $(CROSSINGS)
+	# passive corners
+	printf '%s\n' '# Sign-off corners with the other passive corner, for make crossings' \
+	  'include = "signoff/pll.toml"' '' \
+	  '[[corner]]' 'name = "ss_1v71_105C_rclow"' 'process = "ss"' 'vdd = 1.71' 'temp = 105' 'res = "low"' 'cap = "low"' '' \
+	  '[[corner]]' 'name = "ff_1v89_m40C_rchigh"' 'process = "ff"' 'vdd = 1.89' 'temp = -40' 'res = "high"' 'cap = "high"' \
+	  > $(CROSS_PASSIVES)
+	# ss, 1.71 V, -40 C
+	-signoff sim signoff/pll.toml $(CROSS_DECKS) -j 3 --corner ss_1v71_105C --at temp=-40 --out $(CROSSINGS)/ss_1v71_m40C
+	-signoff sim signoff/pll.toml $(CROSS_DETECTOR) -j 3 --corner ss_1v71_105C --at temp=-40 --out $(CROSSINGS)/ss_1v71_m40C_detector
+	# ss, 1.89 V, -40 C
+	-signoff sim signoff/pll.toml $(CROSS_DECKS) -j 3 --corner ss_1v71_105C --at vdd=1.89 --at temp=-40 --out $(CROSSINGS)/ss_1v89_m40C
+	-signoff sim signoff/pll.toml $(CROSS_DETECTOR) -j 3 --corner ss_1v71_105C --at vdd=1.89 --at temp=-40 --out $(CROSSINGS)/ss_1v89_m40C_detector
+	# ff, 1.71 V, 105 C
+	-signoff sim signoff/pll.toml $(CROSS_DECKS) -j 3 --corner ff_1v89_m40C --at vdd=1.71 --at temp=105 --out $(CROSSINGS)/ff_1v71_105C
+	-signoff sim signoff/pll.toml $(CROSS_DETECTOR) -j 3 --corner ff_1v89_m40C --at vdd=1.71 --at temp=105 --out $(CROSSINGS)/ff_1v71_105C_detector
+	# ss with low res and cap, 1.71 V, 105 C
+	-signoff sim $(CROSS_PASSIVES) $(CROSS_DECKS) -j 3 --corner ss_1v71_105C_rclow --at vdd=1.71 --at temp=105 --out $(CROSSINGS)/ss_rclow_1v71_105C
+	-signoff sim $(CROSS_PASSIVES) $(CROSS_DETECTOR) -j 3 --corner ss_1v71_105C_rclow --at vdd=1.71 --at temp=105 --out $(CROSSINGS)/ss_rclow_1v71_105C_detector
+	# ff with high res and cap, 1.89 V, -40 C
+	-signoff sim $(CROSS_PASSIVES) $(CROSS_DECKS) -j 3 --corner ff_1v89_m40C_rchigh --at vdd=1.89 --at temp=-40 --out $(CROSSINGS)/ff_rchigh_1v89_m40C
+	-signoff sim $(CROSS_PASSIVES) $(CROSS_DETECTOR) -j 3 --corner ff_1v89_m40C_rchigh --at vdd=1.89 --at temp=-40 --out $(CROSSINGS)/ff_rchigh_1v89_m40C_detector
+
+# Control logic through the stock OpenROAD flow to a routed block, and its figures
+flow:
+	bash flow/run.sh
+	$(PYTHON) flow/report.py
 
 # Gain table, timeouts and the logic bench's parameters from the model bench at every corner,
 # which measures every band's tuning, the dead zone and the divider delay only when asked

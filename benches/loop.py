@@ -143,18 +143,22 @@ def core_deck(sim, band, code, ratio, rises, stop, start_v, sspd_at=SSPD_AT):
              f"vratio12 ratio12 0 {vdd if ratio == 12 else 0}",
              *blocks.bits("band", band, vdd), *blocks.bits("gain", code, vdd),
              "vpreset preset 0 0", "vc1_hold c1_hold 0 0", "vpfd_clear pfd_clear 0 0",
-             f"x1 {CORE_PORTS} pll_core", "",
-             "* output loads",
-             "ccmd clk_cmd 0 100f",
-             "xcmdload clk_cmd vss vss vdd vdd cmd_load sky130_fd_sc_hd__clkbuf_4",
-             "cdqs clk_dqs 0 100f",
-             "xdqsload clk_dqs vss vss vdd vdd dqs_load sky130_fd_sc_hd__clkbuf_4",
-             "xdivload div_clk vss vss vdd vdd div_load sky130_fd_sc_hd__buf_1",
-             "xseenload seen vss vss vdd vdd seen_load sky130_fd_sc_hd__buf_1",
-             "xquadload quad vss vss vdd vdd quad_load sky130_fd_sc_hd__buf_1",
-             "xinwinload inwin vss vss vdd vdd inwin_load sky130_fd_sc_hd__buf_1", "",
+             f"x1 {CORE_PORTS} pll_core", "", *core_loads(), "",
              f".ic v(vctrl)={start_v:.6f}"]
     return "\n".join(lines)
+
+
+def core_loads():
+    """Loads on the core's outputs: clock receivers and the logic's input gates."""
+    return ["* output loads",
+            "ccmd clk_cmd 0 100f",
+            "xcmdload clk_cmd vss vss vdd vdd cmd_load sky130_fd_sc_hd__clkbuf_4",
+            "cdqs clk_dqs 0 100f",
+            "xdqsload clk_dqs vss vss vdd vdd dqs_load sky130_fd_sc_hd__clkbuf_4",
+            "xdivload div_clk vss vss vdd vdd div_load sky130_fd_sc_hd__buf_1",
+            "xseenload seen vss vss vdd vdd seen_load sky130_fd_sc_hd__buf_1",
+            "xquadload quad vss vss vdd vdd quad_load sky130_fd_sc_hd__buf_1",
+            "xinwinload inwin vss vss vdd vdd inwin_load sky130_fd_sc_hd__buf_1"]
 
 
 # Model inputs
@@ -503,19 +507,19 @@ def transistor_check(sim, lock, code, ratio, static):
     return result
 
 
-def plot(path, time_s, transistor_s, model_s, ratio, corner):
+def plot(path, time_s, settling_s, model_s, ratio, corner):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
-    axes.plot(time_s * 1e9, transistor_s * 1e12, ".", markersize=3, label="transistors")
+    axes.plot(time_s * 1e9, settling_s * 1e12, ".", markersize=3, label="settling run")
     axes.plot(time_s * 1e9, model_s * 1e12, "-", linewidth=1, label="model")
     axes.axhline(0, color="grey", linewidth=0.6)
     axes.set_xlabel("time from the first sample (ns)")
     axes.set_ylabel("lag from the lock point (ps)")
-    axes.set_title(f"Schematic loop at {ratio * 50} MHz from {START_OFFSET_HZ * 1e-6:.1f} MHz off, "
-                   f"{corner}", fontsize=9)
+    axes.set_title(f"Settling run at {ratio * 50} MHz from {START_OFFSET_HZ * 1e-6:.1f} MHz off, "
+                   f"{corner}, against the model", fontsize=9)
     axes.legend(fontsize=8)
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()

@@ -46,7 +46,7 @@ def main(argv=None):
     axes.axhspan(380, 630, color="grey", alpha=0.12)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("ring frequency (MHz)")
-    axes.set_title("Ring bands, schematic with estimated wire loads")
+    axes.set_title("Ring bands of the extracted ring at the three corners")
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=6, ncol=2, loc="upper left")
     figure.tight_layout()

@@ -111,6 +111,26 @@ while ic < length(clist)
     meas tran t7_$n when vd=0 rise=7 from=$&tskip
     let ta = t1_$n
     let tb = t7_$n
+
+    * rerun a started ring that missed its seventh edge with twice the window
+    * A slow corner's band 0 at 0.5 V runs below the 500 MHz that the window assumes.
+    if ta > 0 and tb < ta
+      let tstop = tskip + 15*(1 + 0.25*code)/500e6
+      reset
+      tran $&tstep $&tstop 0 $&tstep
+      let vd = v(ph0) - v(ph180)
+      let t1r_$n = -1
+      let t7r_$n = -1
+      meas tran t1r_$n when vd=0 rise=1 from=$&tskip
+      meas tran t7r_$n when vd=0 rise=7 from=$&tskip
+      let ta = t1r_$n
+      let tb = t7r_$n
+
+      * the new plot hides the run's own vectors
+      let k = nrun
+      let code = clist[ic]
+      let vc = vlist[iv]
+    end
     let fres[k] = 0
     let ires[k] = 0
     if ta > 0 and tb > ta + 1n

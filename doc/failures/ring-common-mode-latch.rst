@@ -40,3 +40,15 @@ pending list: the bare schematic in band 0 at 0.55 to 0.60 V at ss_1v71_105C
 (quadrature bench development runs), the extracted ring in band 0 at 0.5 V at
 the slow and cold crossing (ss, 1.71 V, -40 C; ``make crossings``), and any
 mismatch sample, which was not simulated for start-up.
+
+The slow and cold crossing was a bench window
+---------------------------------------------
+The extracted ring at the slow and cold crossing did not latch. Its ring bench
+point for band 0 at 0.5 V timed seven rising crossings inside a window sized for
+a ring of at least 500 MHz, and the ring ran there at 409.5 MHz, so the seventh
+crossing fell 0.21 ns after the window ended and the bench printed a failing
+value. An 80 ns transient of the same deck showed full swing. The ring bench now
+reruns a point that started but missed its seventh crossing with twice the
+window, and a development run of ``signoff sim signoff/pll.toml ring`` at
+ss_1v71_105C with -40 C read 186.6 to 864.4 MHz with 86.3 % overlap. The bare
+schematic's latch at ss_1v71_105C and start-up under mismatch stay open.
