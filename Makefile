@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BLOCKS := ring bias pulser sampler gmpump filter divider pfd lockdet fllpump outbuf
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(BLOCKS)))
 
-.PHONY: all netlists layout lock plots binned crossings gain-table flow standby power-blocks test clean
+.PHONY: all netlists layout lock plots binned crossings drift gain-table flow standby power-blocks test clean
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -52,13 +52,17 @@ lock: netlists
 	cp $(LOOP_RUNS)/tt_1v80_27C_ratio_12.0/lock.png doc/plots/lock_600mhz.png
 	cp $(LOOP_RUNS)/tt_1v80_27C_ratio_8.0/lock.png doc/plots/lock_400mhz.png
 
-# Standby exit on the whole transistor core at typical and 600 MHz (long, so no row uses it), then the
-# study's model runs over restart phase from the model bench's parameters and the relock plot
+# Standby exit on the whole transistor core at typical and 600 MHz (long, so no row uses it), the
+# detector's first pumped sample after enable, then the study's model runs over restart phase from the
+# model bench's parameters at every corner and the relock plot. The model bench misses rows at some
+# corners, so its status is ignored here and the study fails on any missing parameter file.
 STANDBY_RUN := build/signoff/standby_dev/spec/standby/tt_1v80_27C_ratio_12.0
 STANDBY_MODEL := build/signoff/standby_model/spec/model
 standby: netlists layout
 	signoff sim signoff/pll.toml standby --corner tt_1v80_27C --at ratio=12 --out build/signoff/standby_dev
-	test -d $(STANDBY_MODEL) || signoff sim signoff/pll.toml model -j 3 --out build/signoff/standby_model
+	signoff sim signoff/pll.toml standby_enable --corner tt_1v80_27C,ss_1v71_105C --at ratio=12 -j 2 \
+	  --out build/standby_enable
+	-signoff sim signoff/pll.toml model -j 3 --out build/signoff/standby_model
 	@mkdir -p doc/plots
 	$(PYTHON) benches/standby_study.py $(STANDBY_MODEL) --transistor $(STANDBY_RUN)/standby.json \
 	  --plot doc/plots/standby_relock.png --output build/standby_study/study.json
@@ -117,6 +121,18 @@ crossings: netlists layout
 	# ff with high res and cap, 1.89 V, -40 C
 	-signoff sim $(CROSS_PASSIVES) $(CROSS_DECKS) -j 3 --corner ff_1v89_m40C_rchigh --at vdd=1.89 --at temp=-40 --out $(CROSSINGS)/ff_rchigh_1v89_m40C
 	-signoff sim $(CROSS_PASSIVES) $(CROSS_DETECTOR) -j 3 --corner ff_1v89_m40C_rchigh --at vdd=1.89 --at temp=-40 --out $(CROSSINGS)/ff_rchigh_1v89_m40C_detector
+
+# Ring drift at a fixed band and vctrl over temperature and supply at each process corner, and the
+# temperature span that a band chosen at either end of the range keeps vctrl in its window
+DRIFT := build/signoff/drift
+DRIFT_SWEEP := --at temp=-40,-5,30,65,105 --at vdd=1.71,1.89 -j 3
+drift: netlists layout
+	signoff sim signoff/pll.toml drift --corner tt_1v80_27C $(DRIFT_SWEEP) --out $(DRIFT)_tt
+	signoff sim signoff/pll.toml drift --corner ss_1v71_105C $(DRIFT_SWEEP) --out $(DRIFT)_ss
+	signoff sim signoff/pll.toml drift --corner ff_1v89_m40C $(DRIFT_SWEEP) --out $(DRIFT)_ff
+	@mkdir -p build/drift
+	$(PYTHON) benches/drift_report.py $(DRIFT)_tt $(DRIFT)_ss $(DRIFT)_ff \
+	  --output build/drift/drift_report.md --rst build/drift/datasheet_drift.rst
 
 # Control logic through the stock OpenROAD flow to a routed block, and its figures
 flow:

@@ -19,6 +19,6 @@ Fix
 ---
 
 A point whose ring started but missed its seventh crossing is run once more with twice the window. Points
-that pass the first time are not rerun, so the three sign-off corners read as before. Development runs of
-``signoff sim signoff/pll.toml ring`` at the two crossings read 186.6 to 864.4 MHz with 86.3 % overlap and
+that pass the first time are not rerun, so the three sign-off corners read as before. Runs of ``signoff sim``
+with the ring bench at the two crossings on commit 01e875f read 186.6 to 864.4 MHz with 86.3 % overlap and
 199.8 to 1106.8 MHz with 90.0 % overlap.
