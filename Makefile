@@ -53,9 +53,9 @@ lock: netlists
 	cp $(LOOP_RUNS)/tt_1v80_27C_ratio_8.0/lock.png doc/plots/lock_400mhz.png
 
 # Standby exit on the whole transistor core at typical and 600 MHz (long, so no row uses it), the
-# detector's first pumped sample after enable, then the study's model runs over restart phase from the
-# model bench's parameters at every corner and the relock plot. The model bench misses rows at some
-# corners, so its status is ignored here and the study fails on any missing parameter file.
+# detector's enable transient, and the study over restart phase from the model bench at every corner.
+# The model bench misses rows at some corners, so its exit status is ignored, and the study fails on
+# any missing parameter file.
 STANDBY_RUN := build/signoff/standby_dev/spec/standby/tt_1v80_27C_ratio_12.0
 STANDBY_MODEL := build/signoff/standby_model/spec/model
 standby: netlists layout

@@ -58,7 +58,9 @@ case yet, the row says so and names the part that will.
      - Bias stays on in standby, the hold switch isolates C1 and C2 together, the FLL runs with the
        sampling loop after exit, and the exit controls change on one retimed edge.
      - Partly covered. The filter schematic holds the hold switch, and the ring holds a known state
-       while disabled. The relock row and the transistor standby-exit run are not built yet.
+       while disabled. The transistor standby-exit run at tt_1v80_27C ratio 12 relocks in 980 ns, and the
+       model's relock row and the standby study's 128 restart phases fail at ss_1v71_105C and
+       ff_1v89_m40C ratio 12 (standby study; pending relock row).
    * - R7
      - Relock from the unstable crossing had no bound.
      - moderate
@@ -98,7 +100,11 @@ case yet, the row says so and names the part that will.
      - serious
      - A limit on ring drift at a fixed band over temperature and supply, band span and steps sized to
        keep vctrl inside the window after that drift, and a band search that centres vctrl.
-     - Not yet covered. A drift figure of the ring bench and its row will cover it.
+     - Partly covered. The drift bench (``make drift``, run record) measures the extracted ring at a
+       fixed band and vctrl over -40 to 105 C and 1.71 to 1.89 V, and confirms the fault: a band chosen
+       at -40 C keeps vctrl inside its window for only 11 to 41 C of warming at tt and ss, and a band
+       chosen at 105 C and 1.89 V for 600 MHz already locks beyond 1.2 V. The band search that centres
+       vctrl, the bands sized for the drift and the row are not built (pending ``band-drift``).
    * - S3
      - A good lock 1.35 ns from the reference, inside a 1.4 ns dead zone, is reported lost when the
        divider delay grows by 100 ps with temperature, and the FLL then disturbs a good clock.

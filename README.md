@@ -104,7 +104,11 @@ pending list.
 | `make binned` | runs the ring bench on the kit's binned ngspice library at typical, as a user's xschem set-up loads it |
 | `make plots` | runs the ring bench at the three corners and writes the tuning curves to `doc/plots/ring_bands.png` and the ring's layout to `doc/plots/ring_layout.png` |
 | `make layout` | draws the ring with Magic from `layout/ring.tcl` into `build/layout/ring.gds`, and writes the extraction that the clock source's benches simulate (parallel fingers merged) |
-| `make crossings` | runs the ring, divider, PFD and leakage benches at the slow-cold and fast-hot crossings of process, supply and temperature |
+| `make crossings` | runs the ring, divider, PFD, leakage, quadrature and detector benches at the crossings of process, supply, temperature and passives that the sign-off corners leave out |
+| `make flow` | takes the logic through the stock OpenROAD flow for sky130hd to a routed block (`flow/run.sh`) and prints its slack at the slow and fast corners, routing violations, derate, area and power (`flow/report.py`) |
+| `make power-blocks` | splits the core's supply power in lock at 600 MHz at typical by block, for the datasheet |
+| `make standby` | runs standby exit on the whole transistor core at typical and 600 MHz, the model over restart phase at the three corners, and the study's plot |
+| `make drift` | measures the ring's drift at a fixed band and vctrl over temperature and supply, and how far the temperature may move after calibration |
 | `make test` | runs what CI runs: builds the netlists and the ring's layout, runs `signoff run` on `signoff/ring.toml` (the drawn ring alone) and `signoff/pll.toml` (the clock source), prints the pending list and runs the project's own tests |
 
 ## Layout of the project
@@ -117,7 +121,8 @@ pending list.
 | `benches/` | ngspice decks and the bench scripts that `signoff` runs (detector and spur, model and loop, logic) |
 | `pll/` | measurement code of the benches, and the phase-domain model in `pll/model/` |
 | `rtl/` | the control logic in SystemVerilog (top `pll_ctrl`) |
+| `flow/` | the logic's OpenROAD flow script, configuration, constraints and report |
 | `behavioural/` | behavioural development models, never part of the IP or of sign-off |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | the project's own tests, the inputs they use (`tests/cases/`) and planted faults (`tests/faults/`) |
-| `doc/` | architecture, design review, run records and design failure notes |
+| `doc/` | datasheet, architecture, design review, standby study, run records and design failure notes |
