@@ -187,14 +187,14 @@ are kept. Clear standby to leave it: the sampling loop restarts alone from the h
 voltage, and the logic claims lock again as at cold start. Standby entered before calibration has finished
 returns to the FLL.
 
-Standby exit was run on the whole transistor core at tt_1v80_27C and 600 MHz, with the pins in the
-logic's order and on its edges, after 10 us of standby (``make standby``, see the standby study): the loop
-relocked in 980 ns, the held filter moved by -0.015 mV over the hold and vctrl stepped by +0.59 mV at exit.
-The model, from 128 restart phases over the ring's period, relocks in at most 1540 ns (tt_1v80_27C, 600
-MHz), 1820 ns (tt_1v80_27C, 400 MHz), 1200 ns (ss_1v71_105C, 400 MHz) and 900 ns (ff_1v89_m40C, 400 MHz),
-but in 2640 ns at ff_1v89_m40C and 600 MHz, over the 2 us of the specification, and at ss_1v71_105C and
-600 MHz it does not relock from 59 of the 128 phases, on a false lock point of the measured detector
-characteristic. The relock row stands in the pending list; the study gives the causes.
+Standby exit was run on the whole transistor core at tt_1v80_27C and 600 MHz, with the pins in the logic's
+order and on its edges, after 10 us of standby (``make standby`` on commit 00983f4; the standby study and
+the run record): the loop relocked in 980 ns, the held filter moved by -0.015 mV over the hold and vctrl
+stepped by +0.59 mV at exit. The model, from 128 restart phases over the ring's period, relocks in at most
+1540 ns (tt_1v80_27C, 600 MHz), 1820 ns (tt_1v80_27C, 400 MHz), 1200 ns (ss_1v71_105C, 400 MHz) and 900 ns
+(ff_1v89_m40C, 400 MHz), but in 2640 ns at ff_1v89_m40C and 600 MHz, over the 2 us of the specification, and
+at ss_1v71_105C and 600 MHz it does not relock from 59 of the 128 phases, on a false lock point of the
+measured detector characteristic. The relock row stands in the pending list; the study gives the causes.
 
 Recovery
 ~~~~~~~~
@@ -218,8 +218,8 @@ V. The supply is held at its value at calibration, or free anywhere from 1.71 to
 lock lies beyond the window already at calibration. The search takes the band whose count at mid-supply is
 nearest 32, so a band one count slow can leave the lock at or beyond 1.2 V, and a band chosen cold then has
 little room to warm. With the supply held, a band chosen hot that starts inside the window stays inside as
-the part cools. The figures are from the extracted ring (``make drift``, DRIFT_RUN) at each process corner, with the window edges linear
-in temperature between runs 35 to 40 C apart.
+the part cools. The figures are from the extracted ring (``make drift`` on commit 83fa436) at each process
+corner, with the window edges linear in temperature between runs 35 to 40 C apart.
 
 .. list-table:: Temperature span before vctrl leaves its window
    :header-rows: 1
@@ -314,7 +314,143 @@ and set it again. The clocks are not locked until lock is claimed again.
 Performance
 -----------
 
-RESULTS_TABLE
+Every figure below comes from CI run 6 of the run record (``make test`` on a clean clone of commit
+00983f4), except where a cell names another run. Extracted ring means the drawn ring's extraction with the
+other blocks' schematics with estimated wire loads; the model is fed by block simulations of the same corner
+in the same run. The rows that are open stand in ``signoff/pending`` with their reasons and attempts.
+
+.. list-table:: Rows of the specification
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst over corners and ratios
+     - From
+     - Status
+   * - band_low
+     - at most 380 MHz
+     - 283.7 MHz (ff_1v89_m40C)
+     - extracted ring
+     - met
+   * - band_high
+     - at least 630 MHz
+     - 653.0 MHz (ss_1v71_105C)
+     - extracted ring
+     - met
+   * - band_overlap
+     - at least 10 %
+     - 69.0 % (ss_1v71_105C)
+     - extracted ring
+     - met
+   * - ring_band_high, the drawn ring alone
+     - at least 630 MHz
+     - 652.1 MHz (ss_1v71_105C), DRC clean, LVS match
+     - extracted ring (sign-off of the drawn ring)
+     - met
+   * - divider_low, divider_high
+     - 380 to 630 MHz
+     - 200 to 1000 MHz, the whole tested span
+     - schematic
+     - met
+   * - static_phase_error_corners
+     - within 100 ps
+     - -68.5 ps (tt_1v80_27C, ratio 8)
+     - extracted ring, schematic detector
+     - met
+   * - static_phase_error
+     - within 100 ps under mismatch
+     - -112.0 to +52.2 ps over 20 samples at tt_1v80_27C, three outside, one with no zero found
+     - extracted ring, schematic detector
+     - open
+   * - reference_spur
+     - at most -35 dBc
+     - -41.0 dBc (ss_1v71_105C, ratio 12)
+     - extracted ring, schematic detector
+     - met
+   * - power
+     - at most 14 mW at typical
+     - 8.00 mW (600 MHz, helper off)
+     - extracted ring, schematics
+     - met
+   * - bandwidth
+     - 1.5 to 3 MHz
+     - 1.18 MHz (ff_1v89_m40C, 12) and 9.25 MHz (ff_1v89_m40C, 8); 1.84 to 2.92 MHz at tt and ss
+     - model
+     - open
+   * - phase_margin
+     - at least 50 degrees
+     - 44.2 degrees (ff_1v89_m40C, 8); 52.4 to 59.0 elsewhere
+     - model
+     - open
+   * - jitter
+     - at most 12 ps at the slow corner
+     - 13.5 ps (400 MHz), 11.7 ps (600 MHz), estimated
+     - model
+     - open
+   * - relock
+     - at most 2 us after 10 us of standby
+     - no relock (ss_1v71_105C, 12) and 2.34 us (ff_1v89_m40C, 12); 0.78 to 1.52 us elsewhere; 0.98 us on transistors at tt_1v80_27C, 12 (standby study)
+     - model
+     - open
+   * - lock_typical, lock_corners
+     - locked
+     - locked at every corner and ratio
+     - settling run and transistor check
+     - met
+   * - model_agreement
+     - at most 20 %
+     - 31.3 % (ff_1v89_m40C, 8); 17.5 % at best, five of six over
+     - settling run against model
+     - open
+   * - logic_bench
+     - no failed case
+     - 4 failed cases
+     - logic bench on the model
+     - open
+   * - logic_calibration_failure
+     - cal_fail set
+     - set
+     - logic bench on the model
+     - met
+   * - logic_reset
+     - no unknown output
+     - 0 unknown bits
+     - Icarus reset test
+     - met
+   * - flow_setup
+     - no negative slack, 5 % derate
+     - 1.898 ns (slow corner)
+     - OpenROAD flow
+     - met
+   * - flow_hold
+     - no negative slack, 5 % derate
+     - 0.078 ns (fast corner)
+     - OpenROAD flow
+     - met
+   * - flow_routing
+     - no violation
+     - 0
+     - OpenROAD flow
+     - met
+   * - flow_derate
+     - at least 5 %
+     - 5 %
+     - OpenROAD flow
+     - met
+   * - jitter_stretch (stretch)
+     - at most 10 ps
+     - 13.5 ps (ss_1v71_105C, 400 MHz), estimated
+     - model
+     - open
+   * - quadrature_spacing (stretch)
+     - at most 15 ps under mismatch
+     - 8.65 ps over ten samples at tt_1v80_27C
+     - extracted ring, schematic buffers
+     - met
+
+The project's own rows (PFD dead zone 0.28 to 0.38 ns, its start branch, leakage onto vctrl within
+-23.8 to +4.1 pA, quadrature spacing at the corners 1.73 to 3.04 ps) are met in the same run; the crossings
+outside the sign-off corners are in the run record.
 
 Supply power
 ------------
@@ -368,19 +504,19 @@ specification's row is the whole core's figure from the power bench of the final
      - 100 %
 
 The flow's estimate of the logic at the slow corner, with its default switching activity, is 0.99 mW
-(FLOW_RUN); it is not part of the figures above.
+(flow bench of CI run 6); it is not part of the figures above.
 
 Area
 ----
 
 The ring's area comes from its drawn layout (sign-off of the drawn ring, ``signoff run signoff/ring.toml``,
-RING_RUN) and the logic's from the routed block of the flow (FLOW_RUN). Every other block is not drawn, and
-its figure is an estimate from its devices, not a layout: ``python3 pll/area.py`` sums each device's drawn
-area from the schematic netlist by kind and multiplies it by a factor for wells, spacing and routing (2.5
-for transistors and res_high_po, 1.2 for MIM capacitors, whose spacing is in the device area already, 1.5 for
-kit cells). The same estimate gives 5892 um2 for the ring, whose drawn area is 10004 um2, so the estimates
-may read low by a factor of about 1.7 for small transistor blocks; the filter, whose MIM capacitors are
-most of the total, is the least uncertain.
+CI run 6) and the logic's from the routed block of the flow (flow bench of CI run 6). Every other block is
+not drawn, and its figure is an estimate from its devices, not a layout: ``python3 pll/area.py`` sums each
+device's drawn area from the schematic netlist by kind and multiplies it by a factor for wells, spacing and
+routing (2.5 for transistors and res_high_po, 1.2 for MIM capacitors, whose spacing is in the device area
+already, 1.5 for kit cells). The same estimate gives 5892 um2 for the ring, whose drawn area is 10004 um2,
+so the estimates may read low by a factor of about 1.7 for small transistor blocks; the filter, whose MIM
+capacitors are most of the total, is the least uncertain.
 
 .. list-table:: Area
    :header-rows: 1

@@ -6,6 +6,147 @@ and the other blocks' schematics with estimated wire loads, from the bare schema
 from the model fed by block simulations of the same corner, and each says which. Runs before the drawn ring
 (CI run 3 and earlier) used the ring's schematic with its estimated wire loads.
 
+CI run 6: the logic's flow, the standby study and the datasheet
+---------------------------------------------------------------
+
+``.ci/run`` on a clean clone of commit 00983f4 with an empty home folder, on this machine (8 cores), with no
+other simulation running. ``signoff run signoff/ring.toml`` ended in SIGNOFF PASS (ring area 10004 um2, its
+layout fault caught by LVS) and ``signoff run signoff/pll.toml`` in SIGNOFF OPEN, and the project's tests
+passed (228). The run took 5188 s of wall time (86.5 minutes: the clock source's spec group 4053 s, its
+faults group 1049 s) and 470.5 core-minutes of CPU (466.3 user, 4.2 system). Every row figure reads as in
+CI runs 4 and 5, but every bench took about 2.4 to 2.7 times the CPU of CI run 5 on the same code (loop
+10969 s over six runs against 4127 s, at most 2336 s against 922 s; detector 5956 s over 25, at most 412 s;
+model 2807 s, at most 531 s; spur 1536 s), so this machine ran that much slower than the one of CI run 5.
+The longest loop run used 39 of its bench's 45 minutes, which is not well inside the cap; the CPU and the
+wall time stand in the pending list (``ci-cpu-budget``).
+
+New in this run: the flow bench took the logic through the stock OpenROAD flow for sky130hd (701 s of CPU,
+of which detailed routing 406 s and global routing with timing repair 198 s): setup slack 1.898 ns at the
+slow corner (3.232 ns fast), hold slack 0.078 ns at the fast corner (0.253 ns slow), no routing, antenna or
+DRC violation, 5 % derate early and late on cells and nets, core 22094 um2 (die 25144 um2, 1218 cells of
+10426 um2), and 0.99 mW at the slow corner with the flow's default switching activity; the four flow rows
+are met. The benches without a row (power_blocks, drift, standby, standby_enable) were not run, as the
+report says. Faults: the divider's (divider_high 0 MHz), the logic's reset fault (logic_reset 175 unknown
+bits) and the drawn ring's layout fault were caught; the gm pump fault moved phase_margin at ff_1v89_m40C
+ratio 8 from 44.2 to 40.0 degrees, but the row fails without it, and logic_lock_without_inwin's row fails
+without it too, so both stay pending.
+
+The plots in ``doc/plots`` were redrawn from this run: the lock transients of tt_1v80_27C, the extracted
+ring's tuning curves at the three corners (``benches/plot_ring.py``), the phase noise by source at
+ss_1v71_105C ratio 12 (``benches/plot_noise.py``: 11.66 ps, of which the bias 11.48 ps) and the layout.
+
+Crossings on the drawn ring
+---------------------------
+
+``make crossings`` on commit 0ad942e ran each block's shortest bench once more at the five crossings that
+the sign-off corners leave out: the ring, divider, PFD, leakage and quadrature benches (no mismatch
+samples) and the detector bench at ratio 12, on the extracted ring with its fingers merged and the other
+blocks' schematics with estimated wire loads. The passive crossings take the slow transistors with the low
+resistor and capacitor corner at 1.71 V and 105 C, and the fast transistors with the high passive corner
+at 1.89 V and -40 C, from a configuration that the target writes into ``build/signoff/crossings``. The run
+took 1117.5 s of wall time and 30.0 core-minutes of CPU, three benches at a time.
+
+.. list-table:: Crossings of process, supply, temperature and passives
+   :header-rows: 1
+
+   * - Crossing
+     - Bands
+     - Divider
+     - PFD dead zone
+     - Leakage onto vctrl
+     - Static error, ratio 12
+     - Quadrature
+   * - ss, 1.71 V, -40 C
+     - 186.6 to 864.4 MHz, overlap 86.3 % (second run, see below)
+     - 200 to 1000 MHz
+     - 0.26 ns
+     - 2.5 pA
+     - 56.2 ps
+     - 2.67 ps
+   * - ss, 1.89 V, -40 C
+     - 212.6 to 970.7 MHz, overlap 86.1 %
+     - 200 to 1000 MHz
+     - 0.22 ns, under the 0.25 ns of the own row
+     - 4.1 pA
+     - 6.2 ps
+     - 2.97 ps
+   * - ff, 1.71 V, 105 C
+     - 353.6 to 756.5 MHz, overlap 69.1 %
+     - 200 to 1000 MHz
+     - 0.38 ns
+     - -23.8 pA
+     - -329.9 ps, outside the 100 ps of static_phase_error_corners
+     - 1.99 ps
+   * - ss, low R and C, 1.71 V, 105 C
+     - 317.4 to 662.8 MHz, overlap 62.0 %
+     - 200 to 1000 MHz
+     - 0.30 ns
+     - -23.8 pA
+     - 22.4 ps
+     - 1.09 ps
+   * - ff, high R and C, 1.89 V, -40 C
+     - 199.8 to 1106.8 MHz, overlap 90.0 % (second run, see below)
+     - 200 to 1000 MHz
+     - 0.28 ns
+     - 4.1 pA
+     - -31.0 ps
+     - 2.25 ps
+
+Two failures came out of the run. In its first pass the ring bench printed no band figures at the slow
+process, 1.71 V and -40 C, and at the fast process with high passives: band 0 at 0.5 V started there, but
+too slowly for the bench's window to hold its seventh edge (409.5 and 438.2 MHz once measured). The bench
+now runs a ring that has started but not reached its seventh edge once more with twice the window (failure
+note on the ring bench's window); the band figures of those two rows come from reruns of the mended
+bench alone at the same crossings on commit 01e875f (``signoff sim`` of the ring bench with the same
+corner and overrides, into ``build/signoff/crossings/*_ring``). At the fast process with 1.71 V and 105 C the detector's charge gain
+falls to 0.020 fC/ps, against 0.071 to 0.139 fC/ps at the other crossings, with about +1 fC left at zero
+lag, so its static error reads -329.9 ps; the stage that loses the gain is not found yet, and the case
+stands in the pending list as ``detector-fast-hot-crossing``. The PFD's dead zone at the slow process,
+1.89 V and -40 C stays 0.03 ns under its own row's floor (``pfd-dead-zone-crossing``). Everything else
+held at every crossing.
+
+Ring drift in lock
+------------------
+
+``make drift`` on commit 83fa436 ran the drift bench (``benches/drift.sp``) on the extracted ring at each
+process corner's own passives, at -40, -5, 30, 65 and 105 C and at 1.71 and 1.89 V: ten runs a corner, each
+reading every band at vctrl 0.5 V, mid-supply and 1.2 V with the ring already running and three tap
+receivers on every tap, as in the core. It took 10.3 minutes of wall time, three runs at a time, so at most
+31 core-minutes. ``benches/drift_report.py`` then repeats the logic's band search on the readings and finds
+how far the temperature can move from calibration before the lock vctrl leaves 0.5 to 1.2 V. With band and
+vctrl held, the top of a band moves -2191 to -1588 ppm/C and its bottom +511 to +2148 ppm/C; the top moves
++54 to +74 % per volt of supply. With the supply held, a band chosen at -40 C keeps vctrl in its window only
+up to -29 C (tt, 600 MHz), -24 C (ss, 600 MHz), 1 C (ss, 400 MHz) and -8 C (ff, 600 MHz), and the search at
+105 C and 1.89 V for 600 MHz already leaves the lock beyond 1.2 V at tt and ss. The range is narrower than
+the specification's -40 to 105 C; the table is in the datasheet, and the case stands in the pending list
+as ``band-drift``. A first pass of the sweep read no frequency at one slow point of the ss corner, because
+the deck's read wanted two cycles of a slow band 7 inside its window; it now takes one.
+
+Supply power by block
+---------------------
+
+``make power-blocks`` on commit 01e875f (tt_1v80_27C, 600 MHz in lock, helper off; 300 s of CPU) split the
+core's supply by block in a copy of the core that ``benches/power_blocks.py`` writes at run time: ring 4.938
+mW, bias 0.942, sampler 0.784, output buffers 0.397 (clk_cmd) and 0.401 (clk_dqs), gm pump 0.188, tap
+receivers 0.128, lock detector 0.117, pulser 0.074, divider 0.025 (disabled), filter, PFD and FLL pump
+0.006 together; 8.000 mW in all, equal to the whole core's figure within 2 nW.
+
+Standby exit
+------------
+
+``make standby`` on the working tree that became commit 00983f4 (the bench's later edits renamed names
+and docstrings only): the standby bench on the whole transistor core at tt_1v80_27C, ratio 12
+(``build/signoff/standby_dev``, 2423 s of CPU: hold 555 s, exit and relock 1412 s), the detector's enable
+transient at tt_1v80_27C and ss_1v71_105C (``build/standby_enable``), the model bench at the three corners
+(``build/signoff/standby_model``, whose relock figures read as in CI run 4: 1480, 1520, none, 1120, 2340
+and 780 ns) and the study over 128 restart phases. On transistors the loop relocked in 980 ns from a
+restart lag of +534.4 ps, with -0.015 mV of droop over the hold and every one of 2320 pin levels on the
+logic's timeline. In the model the worst over 128 restart phases is 1540, 1820, no relock (59 of 128),
+1200, 2640 and 900 ns in the same order; the study in the standby page gives the causes. Two earlier
+attempts of the transistor run failed in the bench's own lock check before standby: the core's ring runs
+1.87 MHz faster while the detector samples than the ring bench's lock point gives, so the bench now
+measures the drift with a probe run and starts the lock run 6.1 mV lower.
+
 CI run 5: the final run on the drawn ring
 -----------------------------------------
 

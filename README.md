@@ -25,8 +25,9 @@ in Magic, and every bench simulates the extracted ring.
 
 ## Results
 
-Every figure below comes from CI run 4 of the run record (`make test` on a clean clone of commit
-e3d46ef). The ring is drawn: its rows and every bench of the loop simulate the extracted ring
+The [datasheet](doc/datasheet.rst) gives the IP's pins, registers, modes, power by block and area. Every
+figure below comes from CI run 6 of the run record (`make test` on a clean clone of commit 00983f4), and
+reads as in CI run 4. The ring is drawn: its rows and every bench of the loop simulate the extracted ring
 (extracted), the other blocks are schematics with estimated wire loads (schematic), and the model is fed by
 block simulations of the same corner in the same run (model). The rows marked open stand in
 `signoff/pending` with their reasons.
@@ -51,6 +52,11 @@ block simulations of the same corner in the same run (model). The rows marked op
 | logic_bench | no failure | 4 failed cases | logic bench on the model | open |
 | logic_calibration_failure | cal_fail set | set | logic bench on the model | met |
 | logic_reset | no unknown output | 0 | Icarus reset test | met |
+| flow_setup | no negative slack, 5 % derate | 1.898 ns (slow corner; fast 3.232 ns) | OpenROAD flow | met |
+| flow_hold | no negative slack, 5 % derate | 0.078 ns (fast corner; slow 0.253 ns) | OpenROAD flow | met |
+| flow_routing | no violation | 0 (detailed router, antenna and the flow's DRC) | OpenROAD flow | met |
+| flow_derate | at least 5 % | 5 % early and late on cells and nets | OpenROAD flow | met |
+| jitter_stretch (stretch) | at most 10 ps | 13.5 ps (ss_1v71_105C, 400 MHz), estimated | model | open |
 | quadrature_spacing (stretch) | at most 15 ps under mismatch | 8.65 ps (1.16 to 8.65 over ten samples) | extracted | met |
 | pfd_dead_zone (own row) | 0.25 to 0.6 ns | 0.28 to 0.38 ns | schematic | met |
 | pfd_start_branch (own row) | short branch | short branch with either edge first | schematic | met |
@@ -60,9 +66,13 @@ The ring and its band bank take 10004 um2 (LVS of the drawn ring). The lock figu
 specification's two-run method: a settling run with a behavioural ring fitted at the corner and the
 transistor detector, lock detector and filter, and ten reference periods of the whole transistor core; each
 is named in the run record. The jitter figure is an estimate from the ring's impulse sensitivity and device
-noise from `.noise`, because ngspice devices are silent in transient. CI run 4 took 37.3 minutes of wall
-time and 187.5 core-minutes of CPU on eight cores, over the project's budget of 150; CI run 5, the final run
-on the same figures, took 39.6 minutes and 196.2 core-minutes.
+noise from `.noise`, because ngspice devices are silent in transient. The relock row's transistor
+counterpart, standby exit on the whole core at tt_1v80_27C and 600 MHz, relocks in 980 ns (standby study,
+`doc/standby.rst`). The whole IP takes about 0.11 mm2, of which the filter's capacitors most (datasheet).
+CI run 6 took 86.5 minutes of wall time and 470.5 core-minutes of CPU on eight cores, on a machine that ran
+every bench about 2.4 to 2.7 times slower than CI run 5's (39.6 minutes and 196.2 core-minutes on the same
+figures); both are over the specification's aim of 30 minutes and the project's budget of 150, and stand in
+the pending list.
 
 ![Ring layout](doc/plots/ring_layout.png)
 
