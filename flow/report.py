@@ -125,7 +125,7 @@ def route_violations(route_metrics_path, drc_report_path, layout_count_path):
 # derate
 
 def sdc_read_last(log_path):
-    """Name of the last SDC that the final report's session read."""
+    """Name of the last SDC that the final report's OpenROAD run read."""
     names = re.findall(r"^read_sdc (\S+)\s*$", read_text(log_path), flags=re.MULTILINE)
     if not names:
         raise ReportError(f"{log_path}: no read_sdc line")
