@@ -17,6 +17,19 @@ DIRECTIONS = ("rising", "falling")
 
 # Waveform files
 
+def finite_values(name, values, least=1, error=MeasurementError):
+    """A flat array of at least least finite numbers, or error with the reason."""
+    try:
+        values = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise error(f"{name} is not a list of numbers") from None
+    if values.ndim != 1 or values.size < least:
+        raise error(f"{name} needs at least {least} values, has {values.size}")
+    if not np.all(np.isfinite(values)):
+        raise error(f"{name} holds a value that is not finite")
+    return values
+
+
 def _column_name(token):
     name = token.strip().lower()
     if name.startswith("v(") and name.endswith(")"):

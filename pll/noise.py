@@ -37,15 +37,7 @@ def log(text):
 
 
 def finite_array(values, name, minimum_length=1):
-    try:
-        values = np.asarray(values, dtype=float)
-    except (TypeError, ValueError):
-        raise NoiseError(f"{name} is not a list of numbers") from None
-    if values.ndim != 1 or values.size < minimum_length:
-        raise NoiseError(f"{name} needs at least {minimum_length} values, has {values.size}")
-    if not np.all(np.isfinite(values)):
-        raise NoiseError(f"{name} holds a value that is not finite")
-    return values
+    return measure.finite_values(name, values, minimum_length, NoiseError)
 
 
 # Impulse sensitivity

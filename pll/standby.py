@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from pll.measure import MeasurementError
+from pll.measure import MeasurementError, finite_values
 
 
 # Pin timeline of the logic
@@ -91,21 +91,9 @@ def nudge_periods(hold_periods, quads):
 
 # Relock figures
 
-def _numbers(name, values, least=1):
-    try:
-        values = np.asarray(values, dtype=float)
-    except (TypeError, ValueError):
-        raise MeasurementError(f"{name} is not a list of numbers") from None
-    if values.ndim != 1 or values.size < least:
-        raise MeasurementError(f"{name} needs at least {least} values, it has {values.size}")
-    if not np.all(np.isfinite(values)):
-        raise MeasurementError(f"{name} holds a value that is not finite")
-    return values
-
-
 def settled_lag(lags, count, spread_s):
     """Mean of the last count lags, which must lie within spread_s of each other."""
-    lags = _numbers("lags", lags, count)
+    lags = finite_values("lags", lags, count)
     tail = lags[-count:]
     if np.ptp(tail) > spread_s:
         raise MeasurementError(f"the last {count} lags spread over {np.ptp(tail) * 1e12:.1f} ps, "
@@ -119,8 +107,8 @@ def relock_time(sample_times, lags, exit_time, settled, within_s):
     The samples are those after exit, in order. The last one must be within
     the bound, or the loop has not relocked in the record.
     """
-    times = _numbers("sample times", sample_times)
-    lags = _numbers("lags", lags)
+    times = finite_values("sample times", sample_times)
+    lags = finite_values("lags", lags)
     if times.size != lags.size:
         raise MeasurementError(f"{times.size} sample times against {lags.size} lags")
     if np.any(np.diff(times) <= 0) or times[0] <= exit_time:
@@ -153,7 +141,7 @@ def relock(sample_times, lags, exit_time, lock_lag, period, within_s=50e-12, cou
     it restarted, so it fails one of the two. The relock time is counted to the
     first sample from which every lag stays within within_s of the settled lag.
     """
-    lags = _numbers("lags", lags)
+    lags = finite_values("lags", lags)
     if not math.isfinite(lock_lag) or not math.isfinite(period) or period <= 0:
         raise MeasurementError("the lock lag and the ring period must be finite, the period positive")
 
@@ -173,8 +161,8 @@ def relock(sample_times, lags, exit_time, lock_lag, period, within_s=50e-12, cou
 
 def held_change(time, voltage, start, stop):
     """Change of a held node between two times, read by interpolation."""
-    time = _numbers("time", time, 2)
-    voltage = _numbers("voltage", voltage, 2)
+    time = finite_values("time", time, 2)
+    voltage = finite_values("voltage", voltage, 2)
     if time.size != voltage.size:
         raise MeasurementError(f"{time.size} times against {voltage.size} voltages")
     if np.any(np.diff(time) <= 0):
