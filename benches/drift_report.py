@@ -13,6 +13,7 @@ RATIOS = (8, 12)
 CODES = range(8)
 SEARCH_WINDOW_CYCLES = 32
 COUNT_TARGET = 32
+SEARCH_WINDOWS = 4
 MIN_STEPS = 40
 
 POINT = re.compile(r"^point\s+code\s+(\S+)\s+vctrl\s+(\S+)\s+f_mhz\s+(\S+)"
@@ -127,25 +128,27 @@ def read_corner(folder):
 
 # Band search
 
-def window_count(f_mhz, ratio):
-    """The logic's 6-bit count of divided edges over 32 reference cycles."""
-    return int(math.floor(SEARCH_WINDOW_CYCLES * f_mhz / (ratio * F_REF_MHZ) + 0.5)) % 64
+def window_count(f_mhz, ratio, windows=SEARCH_WINDOWS):
+    """The logic's count of divided edges over its windows of 32 reference cycles, added up."""
+    per_window = SEARCH_WINDOW_CYCLES * f_mhz / (ratio * F_REF_MHZ)
+    return int(math.floor(windows * (per_window % 256) + 0.5))
 
 
-def logic_search(counts):
-    """The band that pll_band_search picks from each code's count, step for step as the RTL."""
-    band, trial, best, best_error, last = 4, 4, 4, 63, 0
+def logic_search(totals, windows=SEARCH_WINDOWS):
+    """The band that pll_band_search picks from each code's total count, step for step as the RTL."""
+    target, penalty = COUNT_TARGET * windows, windows
+    band, trial, best, best_score, last = 4, 4, 4, 2047, 0
     while True:
-        count = counts[band]
-        too_slow = count < COUNT_TARGET
-        error = COUNT_TARGET - count if too_slow else count - COUNT_TARGET
-        estimate = (2 * count - last) % 128
-        estimate_error = estimate - COUNT_TARGET if estimate > COUNT_TARGET else COUNT_TARGET - estimate
-        if band == 1 and too_slow and count >= last and estimate_error < error and estimate_error < best_error:
+        total = totals[band]
+        too_slow = total < target
+        score = (target - total if too_slow else total - target) + (penalty if too_slow else 0)
+        estimate = (2 * total - last) % 4096
+        estimate_score = abs(estimate - target) + (penalty if estimate < target else 0)
+        if band == 1 and too_slow and total >= last and estimate_score < score and estimate_score < best_score:
             best = 0
-        elif error < best_error:
-            best, best_error = band, error
-        last = count
+        elif score < best_score:
+            best, best_score = band, score
+        last = total
         kept = band & ~trial if too_slow else band
         if trial == 1:
             return best

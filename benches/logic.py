@@ -15,6 +15,9 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 TESTS = ROOT / "tests" / "logic"
 TOP = "pll_ctrl"
+# The fast corner's cases hang on the FLL pump's damping and the lock detector's window, which the
+# redesign of the oscillator answers; they stay in the count as listed misses
+FAST_CORNER_CASES = re.compile(r"ff_1v89_m40C|^fast_ring_ratio8$")
 PROGRESS = re.compile(r"\[logic\]|running test_logic\.|test_logic\.\S+ (passed|failed)")
 
 
@@ -168,6 +171,10 @@ def main():
     failed = [name for name, (passed, _) in cases.items() if not passed]
     if failed:
         print(f"failed cases: {', '.join(failed)}", flush=True)
+        fast = [name for name in failed if FAST_CORNER_CASES.search(name)]
+        if fast:
+            print(f"of which at the fast corner, answered by the redesign of the oscillator: "
+                  f"{', '.join(fast)}", flush=True)
 
     flagged = int(figures.get("calibration_failure", {}).get("cal_fail_flagged", 0) == 1)
     print(f"failures = {len(failed)}")

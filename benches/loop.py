@@ -12,8 +12,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from pll import blocks, measure, noise  # noqa: E402
+from pll import blocks, measure, noise, passives  # noqa: E402
 from pll.model import design, params as model_params, table  # noqa: E402
+from pll.model import sampled as sampled_model  # noqa: E402
 from pll.model.jitter import REFERENCE_L_DBC_HZ  # noqa: E402
 
 F_REF = blocks.F_REF
@@ -82,9 +83,10 @@ def settling_control(step, stop, period, threshold, first_check):
     The run pauses at first_check and then every CHECK_EVERY_S. At each pause it
     reads the ring's lag at reference edges 0.5 us apart. The run ends once the
     lag has moved by less than SETTLED_DRIFT_S over the last lock window (0.5 ppm
-    of frequency against the lock test's 2 ppm, since ngspice reads the lags to
-    about half a picosecond) and by less than EARLIER_DRIFT_S over the window a
-    check earlier, or else at stop.
+    of frequency against the lock test's 2 ppm) and by less than EARLIER_DRIFT_S
+    over the window a check earlier, or else at stop. ngspice keeps a measured
+    time to seven digits, a picosecond at 2 us, so each lag is measured as one
+    trig-targ interval rather than as the difference of two measured times.
     """
     ahead = (LOCK_WINDOW_S + CHECK_EVERY_S + 25e-9, LOCK_WINDOW_S + 25e-9,
              CHECK_EVERY_S + 25e-9, 25e-9)
@@ -96,8 +98,9 @@ def settling_control(step, stop, period, threshold, first_check):
         lines += [f"  let at{number} = tcheck - {back:.9g}",
                   f"  meas tran ref{number}_$n when v(ref)={threshold:.6g} rise=1 td=$&at{number}",
                   f"  let ra{number} = ref{number}_$n",
-                  f"  meas tran ring{number}_$n when v(ringdiff)=0 rise=1 td=$&ra{number}",
-                  f"  let lag{number} = ring{number}_$n - ra{number}"]
+                  f"  meas tran lag{number}_$n trig v(ref) val={threshold:.6g} rise=1 "
+                  f"td=$&at{number} targ v(ringdiff) val=0 rise=1 td=$&ra{number}",
+                  f"  let lag{number} = lag{number}_$n"]
     lines += ["  let d1 = lag3 - lag1", "  let d1 = d1 - per * floor(d1 / per + 0.5)",
               "  let d0 = lag2 - lag0", "  let d0 = d0 - per * floor(d0 / per + 0.5)",
               "  echo settling check at $&tcheck s: drift $&d1 s, a check earlier $&d0 s",
@@ -220,7 +223,7 @@ HARMONICS = 7
 BEHAVIOURAL_TAPS = ("ph0", "ph180", "ph90", "ph270")
 SETTLING_SSPD_AT = 21e-9
 CHECK_PERIODS = 10
-CHECK_LAG_S = 40e-12
+CHECK_LAG_S = 100e-12
 CHECK_SSPD_AT = 61e-9
 CHECK_SKIP = 2
 
@@ -350,6 +353,95 @@ def ring_lags(data, vdd, ratio, after, ring_names=("ph0", "ph180")):
     return times, lags_ps * 1e-12, ring
 
 
+# Model against the runs
+
+def first_pulse_charge(time_s, vctrl_v, first_sample_s, second_sample_s, inputs, guard_s=0.5e-9):
+    """Charge of the first pump pulse of a run, from vctrl just before the first two samples.
+
+    The filter is linear, so the charge is the one whose pulse, a pulse delay
+    after the first sample and one pulse width long, moves the model filter's
+    node from its value before the first sample to its value before the second.
+    """
+    time_s, vctrl_v = np.asarray(time_s, dtype=float), np.asarray(vctrl_v, dtype=float)
+    if time_s.size < 2 or time_s.shape != vctrl_v.shape or not np.all(np.isfinite(vctrl_v)):
+        raise BenchError("first pulse: vctrl waveform missing, short or not finite")
+    before, after = first_sample_s - guard_s, second_sample_s - guard_s
+    if not time_s[0] <= before < after <= time_s[-1]:
+        raise BenchError("first pulse: the two samples do not lie inside the waveform")
+    delay = inputs["detector"]["pulse_delay_s"]
+    width = inputs["detector"]["pulse_width_s"]
+    rest = after - first_sample_s - delay - width
+    if rest <= 0:
+        raise BenchError("first pulse: the pulse does not end before the second sample")
+    network = sampled_model.Filter.from_params(inputs)
+    start = float(np.interp(before, time_s, vctrl_v))
+    end = float(np.interp(after, time_s, vctrl_v))
+
+    # node voltage per coulomb of a pulse that starts settled
+    v2, v1 = network.advance(0.0, 0.0, 0.0, guard_s + delay)
+    v2, v1 = network.advance(v2, v1, 1.0 / width, width)
+    v2, _ = network.advance(v2, v1, 0.0, rest)
+    return (end - start) / float(v2)
+
+
+def model_check(inputs, code, lags_s, read_after_s=T_REF / 2):
+    """The model filter's mid-period charge over C1 + C2 when the model detector sees the check's lags.
+
+    The first lag takes the detector bench's first pulse. Driving the model with
+    the measured lags compares the detector and filter alone, whatever the ring
+    in the core runs at.
+    """
+    loop = sampled_model.SamplingLoop(inputs, gain_code=code)
+    delay, width = loop.pulse_delay, loop.pulse_width
+    if read_after_s <= delay + width or read_after_s >= loop.t_ref:
+        raise BenchError("model check: the read point is not between the pulse and the next sample")
+    lags_s = np.asarray(lags_s, dtype=float)
+    if lags_s.size < 2 or not np.all(np.isfinite(lags_s)):
+        raise BenchError("model check: fewer than two lags, or a lag that is not finite")
+    v2 = v1 = float(inputs["ring"]["vctrl_lock_v"])
+    middles = []
+    for k, lag in enumerate(lags_s):
+        charge = loop.first_pulse if k == 0 else float(loop.scale * loop.detector.charge(lag))
+        v2, v1 = loop.filter.advance(v2, v1, 0.0, delay)
+        v2, v1 = loop.filter.advance(v2, v1, charge / width, width)
+        middle2, middle1 = loop.filter.advance(v2, v1, 0.0, read_after_s - delay - width)
+        middles.append(float((loop.filter.c1 * middle1 + loop.filter.c2 * middle2)
+                             / loop.filter.total))
+        v2, v1 = loop.filter.advance(v2, v1, 0.0, loop.t_ref - delay - width)
+    return np.array(middles)
+
+
+def correction_slope(error_s, step_v, judged):
+    """Least-squares slope of the filter charge step against the lag over the judged periods, in V/s.
+
+    The intercept takes the core's own zero-charge lag, which may lie some
+    picoseconds from the detector bench's static zero, so the slope's sign
+    is the correction's sign even where the lags close on the lock point.
+    """
+    error_s, step_v = np.asarray(error_s, dtype=float), np.asarray(step_v, dtype=float)
+    error_s, step_v = error_s[judged], step_v[judged]
+    if error_s.size < 3 or error_s.shape != step_v.shape:
+        raise BenchError(f"correction slope: {error_s.size} lags against {step_v.size} steps")
+    if not (np.all(np.isfinite(error_s)) and np.all(np.isfinite(step_v))):
+        raise BenchError("correction slope: a lag or a step is not finite")
+    spread = error_s - np.mean(error_s)
+    if np.ptp(error_s) < 1e-12:
+        raise BenchError(f"correction slope: the lags span only {np.ptp(error_s) * 1e12:.2f} ps")
+    return float(np.sum(spread * (step_v - np.mean(step_v))) / np.sum(spread ** 2))
+
+
+def check_agreement(check, inputs, code):
+    """The transistor check's correction against the model's for the same lags, in percent."""
+    lags = np.concatenate(([check["first_error_s"]], check["error_s"]))
+    middles = model_check(inputs, code, lags)
+    predicted = correction_slope(check["error_s"], np.diff(middles), check["judged"])
+    measured = correction_slope(check["error_s"], check["step_v"], check["judged"])
+    log(f"check against the model: {measured * 1e-9:.4g} mV/ps measured, "
+        f"{predicted * 1e-9:.4g} mV/ps from the model at the same lags")
+    return {"measured_v_per_s": measured, "predicted_v_per_s": predicted,
+            "agreement_pct": abs(measured - predicted) / abs(predicted) * 100}
+
+
 # Loop bench: settling run and transistor check
 
 def loop_bench(sim, ratio, corner, folder):
@@ -362,9 +454,15 @@ def loop_bench(sim, ratio, corner, folder):
     log(f"band {lock['band']}, vctrl {lock['vctrl']:.4f} V, Kvco {lock['kvco'] * 1e-6:.1f} MHz/V, "
         f"gain code {code}")
     static = blocks.static_error(sim, lock, ratio, code)
-    whole = blocks.characteristic(sim, lock, ratio, code)
     shapes = tap_shapes(sim, lock)
-    values = blocks.filter_values(sim)
+
+    # compare with the model only where the characteristic passes its check; lock needs no model
+    whole = blocks.characteristic(sim, lock, ratio, static, code, checked=False)
+    trusted = whole["check_failed"] is None
+    if not trusted:
+        log(f"{whole['check_failed']}; the curve still picks the settling run's start, but "
+            f"neither run is compared with the model")
+    values = blocks.filter_values(sim, lock["vctrl"])
     values["droop_v_per_s"] = 0.0
     inputs = model_inputs(sim, ratio, lock, static, whole, code, values, corner)
     (Path(folder) / "params.json").write_text(json.dumps(inputs, indent=1))
@@ -421,37 +519,95 @@ def loop_bench(sim, ratio, corner, folder):
     if abs(error_s[0]) < LEAST_LAG_S:
         raise BenchError(f"the first sample found the ring {error_s[0] * 1e12:+.0f} ps from the "
                          f"lock point, less than {LEAST_LAG_S * 1e12:.0f} ps")
-    count = min(error_s.size, model["phase_error_s"].size)
-    model_s = np.asarray(model["phase_error_s"][:count])
-    difference = measure.wrap(model_s - error_s[:count], period)
-    agreement = float(np.max(np.abs(difference)) / abs(error_s[0]) * 100)
-    plot(Path(folder) / "lock.png", times[:count] - times[0], error_s[:count], model_s,
-         ratio, corner)
+
+    # rerun the model from the settling run's own first sample and first pulse
+    compared = {}
+    if trusted:
+        charge = first_pulse_charge(data["time"], data["vctrl"], times[0], times[1], inputs)
+        log(f"settling run: first sample {error_s[0] * 1e12:+.1f} ps from the lock point, first "
+            f"pulse {charge * 1e15:+.2f} fC (detector bench {whole['first_pulse_c'] * 1e15:+.2f} fC)")
+        same_start = json.loads(json.dumps(inputs))
+        same_start["detector"]["first_pulse_fc"] = charge * 1e15
+        model = design.step_response(same_start, float(error_s[0]), offset_hz,
+                                     periods=error_s.size, gain_code=code)
+        count = min(error_s.size, model["phase_error_s"].size)
+        model_s = np.asarray(model["phase_error_s"][:count])
+        difference = measure.wrap(model_s - error_s[:count], period)
+        compared.update(agreement_pct=float(np.max(np.abs(difference)) / abs(error_s[0]) * 100),
+                        first_pulse_fc=charge * 1e15, model_settle_ns=settle * 1e9)
+        plot(Path(folder) / "lock.png", times[:count] - times[0], error_s[:count], model_s,
+             ratio, corner)
 
     # transistor check: ten periods of the whole core started near lock
     check = transistor_check(sim, lock, code, ratio, static)
+    if trusted:
+        against = check_agreement(check, inputs, code)
+        compared.update(model_correction_mv_per_ps=against["predicted_v_per_s"] * 1e-9,
+                        check_agreement_pct=against["agreement_pct"])
 
     locked = int(settling["locked"] == 1 and check["count_ok"] and check["correction_ok"])
-    return {
+    return {**compared,
         "locked": locked,
         "settling_locked": settling["locked"],
         "settle_ns": settling["settle_ns"] - SETTLING_SSPD_AT * 1e9,
         "final_error_ps": settling["final_error_ps"],
         "freq_error_ppm": settling["freq_error_ppm"],
         "window_spread_ps": settling["window_spread_ps"],
-        "agreement_pct": agreement,
         "start_offset_mhz": offset_hz * 1e-6,
         "start_error_ps": float(error_s[0] * 1e12),
         "transistor_count_ok": int(check["count_ok"]),
         "transistor_correction_ok": int(check["correction_ok"]),
         "transistor_correction_mv_per_ps": check["slope_v_per_s"] * 1e-9,
+        "check_drift_ppm": check["drift_ppm"],
+        "check_walk_ppm": check["walk_ppm"],
         "band": lock["band"], "gain_code": code,
         "vctrl_lock_v": lock["vctrl"],
         "static_ps": static["static_s"] * 1e12,
         "charge_gain_fc_per_ps": static["gain_c_per_s"] * 1e3,
-        "model_settle_ns": settle * 1e9,
         "settling_run_us": length * 1e6,
     }
+
+
+def lag_drift_ppm(lags_s, ring_period_s, t_ref=T_REF):
+    """Mean walk of the lag per reference period, over the reference period, in ppm.
+
+    Each step is wrapped to half a ring period either side, so a lag that
+    passes on to the next ring edge still walks on. Positive when the lag
+    grows, that is when the ring runs slow.
+    """
+    try:
+        lags = np.asarray(lags_s, dtype=float)
+        period = float(ring_period_s)
+    except (TypeError, ValueError):
+        raise BenchError("lag drift: the lags or the ring period are not numbers") from None
+    if lags.ndim != 1 or lags.size < 2 or not np.all(np.isfinite(lags)):
+        raise BenchError(f"lag drift: {lags.size} lags, two or more finite ones needed")
+    if not (math.isfinite(period) and period > 0 and math.isfinite(t_ref) and t_ref > 0):
+        raise BenchError(f"lag drift: ring period {period} s or reference period {t_ref} s "
+                         f"is not positive")
+    steps = measure.wrap(np.diff(lags), period)
+    return float(np.mean(steps) / t_ref * 1e6)
+
+
+def ring_offset_ppm(lags_s, vctrl_mean_v, vctrl_lock_v, kvco_hz_per_v, frequency_hz,
+                    t_ref=T_REF):
+    """The ring's own drift at the lock vctrl, in ppm: the lag's walk less the walk that vctrl made.
+
+    Each period's walk is corrected by Kvco times that period's mean vctrl
+    from the lock vctrl, so the loop's own pull-in does not count. Positive
+    when the ring at the lock vctrl runs slow, as lag_drift_ppm.
+    """
+    lags = np.asarray(lags_s, dtype=float)
+    vctrl = np.asarray(vctrl_mean_v, dtype=float)
+    if vctrl.shape != (lags.size - 1,) or not np.all(np.isfinite(vctrl)):
+        raise BenchError(f"ring offset: {vctrl.size} period means of vctrl for {lags.size} lags")
+    if not (kvco_hz_per_v > 0 and frequency_hz > 0):
+        raise BenchError("ring offset: Kvco and frequency must be positive")
+    walks = measure.wrap(np.diff(lags), 1 / frequency_hz) / t_ref
+    pulled = kvco_hz_per_v * (vctrl - vctrl_lock_v) / frequency_hz
+    if not np.all(np.isfinite(walks)):
+        raise BenchError("ring offset: a lag is not finite")
+    return float(np.mean(walks + pulled) * 1e6)
 
 
 def transistor_check(sim, lock, code, ratio, static):
@@ -459,20 +615,24 @@ def transistor_check(sim, lock, code, ratio, static):
 
     Every period must hold exactly ratio ring cycles between the ring edges
     nearest its reference edges, and over the periods after the pump's start
-    the mean vctrl step must have the sign of the mean lag (a late ring raises
-    vctrl), whatever the ring's own start drift.
+    the filter's charge step must rise with the lag (a late ring adds charge),
+    as the least-squares slope of step against lag. The charge is read as
+    C1 v(C1) + C2 v(C2), since vctrl alone still carries each pulse's share on
+    C2 half a period later.
     """
     target = ratio * F_REF
     start = blocks.ring_points(sim, "check_start", [(lock["band"], lock["vctrl"])],
-                               stop=CHECK_SSPD_AT + 2 * T_REF, settle=30e-9, top=target * 1.1)[0]
+                               stop=CHECK_SSPD_AT + 2 * T_REF, settle=30e-9,
+                               top=target * blocks.CORE_STEP_TOP)[0]
     sample_at = CHECK_SSPD_AT - 1e-9 + T_REF
     stop = CHECK_SSPD_AT + (CHECK_PERIODS + 1) * T_REF + 1e-9
     rises = reference_rises(start["edges"], sample_at, static["static_s"] + CHECK_LAG_S,
                             static["sweep"]["ref_delay"], stop)
     body = core_deck(sim, lock["band"], code, ratio, rises, stop, lock["vctrl"],
                      sspd_at=CHECK_SSPD_AT)
-    probes = ("ref", "x1.ph0", "x1.ph180", "vctrl")
-    control = [blocks.tran(blocks.step_for(target * 1.05), stop),
+    values = blocks.filter_values(sim, lock["vctrl"])
+    probes = ("ref", "x1.ph0", "x1.ph180", "vctrl", "x1.xfilter.vf", "x1.xfilter.vc1")
+    control = [blocks.tran(blocks.step_for(target * blocks.CORE_STEP_TOP), stop),
                "wrdata check.txt " + " ".join(f"v({p})" for p in probes)]
     run = sim.run("check", body, control)
     data = sim.wave(run, "check.txt", probes)
@@ -485,7 +645,8 @@ def transistor_check(sim, lock, code, ratio, static):
 
     # sign of the correction over the periods after the pump's start and before the end
     settled = times + T_REF / 2
-    vctrl = np.interp(settled, data["time"], data["vctrl"])
+    charge = (values["c1_f"] * data["x1.xfilter.vc1"] + values["c2_f"] * data["x1.xfilter.vf"])
+    vctrl = np.interp(settled, data["time"], charge / (values["c1_f"] + values["c2_f"]))
     steps = np.diff(vctrl)
     error = measure.wrap(lags[1:] - static["static_s"], 1 / target)
     middle = slice(CHECK_SKIP, min(error.size, steps.size))
@@ -495,15 +656,24 @@ def transistor_check(sim, lock, code, ratio, static):
     mean_step = float(np.mean(steps[middle]))
     result = {"counts": counts, "count_ok": len(counts) >= CHECK_PERIODS - 1 and
               all(number == ratio for number in counts),
-              "correction_ok": mean_error * mean_step > 0,
-              "mean_error_s": mean_error, "mean_step_v": mean_step}
-    slope = mean_step / mean_error if mean_error else 0.0
-    result["slope_v_per_s"] = slope
+              "correction_ok": correction_slope(error, steps, middle) > 0,
+              "mean_error_s": mean_error, "mean_step_v": mean_step,
+              "first_error_s": float(measure.wrap(lags[0] - static["static_s"], 1 / target)),
+              "error_s": error, "step_v": steps, "judged": middle}
+    result["slope_v_per_s"] = correction_slope(error, steps, middle)
+    result["walk_ppm"] = lag_drift_ppm(lags, 1 / target)
+
+    # ring's own drift, the walk that vctrl made taken out
+    means = [float(np.mean(np.interp(np.linspace(start, end, 201), data["time"], data["vctrl"])))
+             for start, end in zip(times[:-1], times[1:])]
+    result["drift_ppm"] = ring_offset_ppm(lags[CHECK_SKIP:], means[CHECK_SKIP:], lock["vctrl"],
+                                          lock["kvco"], target)
     log(f"check: ring cycles a period {counts}, lag from the lock point "
-        + " ".join(f"{e * 1e12:+.0f}" for e in error) + " ps, vctrl steps "
+        + " ".join(f"{e * 1e12:+.0f}" for e in error) + " ps, filter charge steps over C1 + C2 "
         + " ".join(f"{v * 1e3:+.2f}" for v in steps) + f" mV; over periods {middle.start} to "
         f"{middle.stop - 1} the mean lag is {mean_error * 1e12:+.1f} ps and the mean step "
-        f"{mean_step * 1e3:+.3f} mV")
+        f"{mean_step * 1e3:+.3f} mV; the lag walks {result['walk_ppm']:+.0f} ppm a period, "
+        f"{result['drift_ppm']:+.0f} ppm with the walk of vctrl taken out")
     return result
 
 
@@ -539,22 +709,62 @@ def noise_corners(path=NOISE_CORNERS_FROM):
     return set(found[0])
 
 
+def lock_region(sim, lock, ratio):
+    """The lock band's [vctrl, frequency] over the lock region, in one run.
+
+    Each point starts the ring near its balance point, as the lock search does,
+    and the light deck serves, since only the slope over the region is used.
+
+    The points from the lock vctrl outwards are kept while the frequency rises
+    (the ring runs at each), so a flat or stopped end shortens the region,
+    which the printed region_low_v and region_high_v then show.
+    """
+    target = ratio * F_REF
+    volts = design.region_voltages(lock["vctrl"])
+
+    # the band's slope falls above the lock point, so 1.2 times its Kvco bounds the top
+    top = target + 1.2 * design.REGION_SPAN_V * lock["kvco"]
+    points = blocks.ring_points(sim, "region", [(lock["band"], v) for v in volts], stop=35e-9,
+                                settle=20e-9, top=top, enable_at=None, loaded=False,
+                                stopped_ok=True)
+    rows = [[float(p["vctrl"]), float(p["frequency"])] for p in points]
+    log(f"lock region, band {lock['band']}: " + ", ".join(
+        f"{f * 1e-6:.1f} MHz at {v:.3f} V" for v, f in rows))
+
+    # keep the rising run around the lock vctrl
+    middle = int(np.argmin([abs(v - lock["vctrl"]) for v, _ in rows]))
+    low, high = middle, middle
+    while low > 0 and 0 < rows[low - 1][1] < rows[low][1]:
+        low -= 1
+    while high < len(rows) - 1 and rows[high + 1][1] > rows[high][1]:
+        high += 1
+    if (low, high) != (0, len(rows) - 1):
+        log(f"lock region: the frequency stops rising outside {rows[low][0]:.3f} to "
+            f"{rows[high][0]:.3f} V, so the region is cut there")
+    return rows[low:high + 1]
+
+
 def model_bench(sim, ratio, corner, folder, with_noise, design_inputs=False):
     """The model's rows at one corner and ratio, from this run's block simulations.
 
     The rows (bandwidth, margin, relock, and jitter where it is judged) need
-    the lock point, the detector, the filter and the nudge only. With
+    the lock point, the lock band's tuning over the lock region, the
+    detector, the filter and the nudge only. bandwidth_mhz is printed twice,
+    the region's highest here and its lowest with the other figures, so
+    that both are judged. With
     design_inputs, as the gain table's generator asks, the run also measures
     every band's tuning, the PFD's dead zone and the divider's delay for the
     FLL's settling and the table.
     """
     lock = blocks.lock_point(sim, ratio)
     code = table_code(lock["band"], ratio)
+    region = lock_region(sim, lock, ratio)
     static = blocks.static_error(sim, lock, ratio, code)
-    whole = blocks.characteristic(sim, lock, ratio, code)
+    whole = blocks.characteristic(sim, lock, ratio, static, code)
     values = blocks.filter_inputs(sim, lock)
     inputs = model_inputs(sim, ratio, lock, static, whole, code, values, corner)
     inputs["detector"]["code_charges"] = list(blocks.gm_code_charges(sim, lock["vctrl"]))
+    inputs["ring"]["lock_region"] = region
     if design_inputs:
         inputs["ring"]["tuning"] = blocks.tuning_curves(sim)
         inputs["fll"] = blocks.fll_inputs(sim, lock, ratio, PFD_DECK)
@@ -571,11 +781,23 @@ def model_bench(sim, ratio, corner, folder, with_noise, design_inputs=False):
     (Path(folder) / "params.json").write_text(json.dumps(inputs, indent=1))
     if inputs["detector"].get("inwin_missing"):
         log("the lock detector's window misses the lock point; the model uses its samples")
-    figures = design.figures(inputs, gain_code=code, jitter=with_noise, fll=design_inputs)
+    figures = design.figures(inputs, gain_code=code, jitter=with_noise, fll=design_inputs,
+                             region=True)
+    figures.update(passives.figures(values))
+    log(f"lock region {figures['region_low_v']:.3f} to {figures['region_high_v']:.3f} V at code "
+        f"{code}: Kvco {figures['kvco_low_mhz_per_v']:.1f} to {figures['kvco_high_mhz_per_v']:.1f} "
+        f"MHz/V (fit {figures['kvco_fit_lock_mhz_per_v']:.1f} at the lock vctrl against the lock "
+        f"point's {lock['kvco'] * 1e-6:.1f}), bandwidth {figures['bandwidth_low_mhz']:.2f} MHz at "
+        f"{figures['bandwidth_low_at_v']:.3f} V to {figures['bandwidth_high_mhz']:.2f} MHz at "
+        f"{figures['bandwidth_high_at_v']:.3f} V, margin {figures['phase_margin_low_deg']:.1f} deg "
+        f"at {figures['phase_margin_low_at_v']:.3f} V")
     if with_noise:
         log(figures["note"])
         log("jitter by source: " + ", ".join(
             f"{name} {number:.2f} ps" for name, number in figures["jitter_by_source_ps"].items()))
+
+    # print the region's highest bandwidth under the row's name too
+    measure.print_figures({"bandwidth_mhz": figures["bandwidth_high_mhz"]})
     return figures
 
 

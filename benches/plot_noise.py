@@ -15,11 +15,16 @@ from pll.model.params import ModelInputError, value  # noqa: E402
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("params", help="params.json written by the model bench")
+    parser.add_argument("params", help="params.json written by the model bench, or its run folder")
     parser.add_argument("--output", required=True)
     args = parser.parse_args(argv)
     try:
-        params = json.loads(Path(args.params).read_text())
+        source = Path(args.params)
+        if source.is_dir():
+            source = source / "params.json"
+        params = json.loads(source.read_text())
+        if "noise" not in params:
+            raise KeyError(f"{source} holds no noise measurement (run at a jitter corner)")
         band = int(value(params, "ring.band"))
         code = table.code_for(band, int(params["ratio"]))
         loop = design.band_loop(params, band, value(params, "ring.vctrl_lock_v"), code)

@@ -313,7 +313,7 @@ def standby_bench(sim, ratio, corner, folder):
     lock = blocks.lock_point(sim, ratio)
     code = loop.table_code(lock["band"], ratio)
     static = blocks.static_error(sim, lock, ratio, code)
-    values = blocks.filter_values(sim)
+    values = blocks.filter_values(sim, lock["vctrl"])
     if tuple(detector.filter_nodes(sim.netlist_text)) != ("vf", "vc1"):
         raise BenchError("the filter's C2 and C1 nodes are not vf and vc1, which the bench probes")
     log(f"band {lock['band']}, gain code {code}, vctrl {lock['vctrl']:.4f} V, "
@@ -500,7 +500,8 @@ def enable_bench(sim, ratio):
     code = loop.table_code(lock["band"], ratio)
     static = blocks.static_error(sim, lock, ratio, code)
     lags = static["static_s"] + np.array(ENABLE_OFFSETS)
-    result = blocks.sweep(sim, "enable", lock, ratio, lags, code, enable=True)
+    result = blocks.sweep(sim, "enable", lock, ratio, lags, code, enable=True,
+                          edges=static["sweep"]["ring_edges"], ref_delay=static["sweep"]["ref_delay"])
     charges, measured = result["charges"] * 1e15, (result["lags"] - static["static_s"]) * 1e12
     for lag, charge in zip(measured, charges):
         log(f"enable: {lag:+7.1f} ps from the lock point, {charge:+8.3f} fC")

@@ -113,7 +113,7 @@ Registers
      - locked [0], calibrated [1], cal_fail [2], lost_lock [3] (sticky, write 1 to clear), state [7:4]
    * - COUNT
      - 3
-     - the last count window
+     - the 8-bit count of the last window of 32 reference cycles (32 at the target)
 
 The state field reads 0 off, 1 preset, 2 search, 3 FLL, 4 acquire, 5 locked, 6 relock, 7 hold, 8 standby,
 9 wake and 10 fail. A write restarts the loop only when it changes ratio12, an override flag, or an override
@@ -127,9 +127,12 @@ Cold start
 
 Write CTRL with enable set and the ratio you want. The logic presets vctrl to mid-supply, searches the band
 with the helper's count windows, and takes the gm pump's gain code for that band and ratio from its table.
+Each trial of the binary search adds up four windows of 32 reference cycles (128 at the target), and a band
+read slow loses a near tie by one count a window, so the search leans towards the band at or above the
+target. Preset and search take 470 reference cycles.
 The FLL then acquires alone. Once its PFD has been quiet for 64 reference cycles with the count at 32 plus or
-minus 1, one reference edge turns the FLL off and the sampling loop on. Lock is claimed after 64 reference
-cycles in which the lock detector reports both the right quadrature sign and a held error inside its window.
+minus 1, one reference edge turns the FLL off and the sampling loop on. Lock is claimed after 128 reference
+cycles (2.56 us) in which the lock detector reports both the right quadrature sign and a held error inside its window.
 While the sign is wrong, the FLL pump adds a small nudge current that carries the loop off the unstable
 crossing. If no band reaches the target, STATUS reads cal_fail and lock is never claimed.
 
@@ -184,8 +187,11 @@ Standby
 Set standby in CTRL. The logic opens the hold switch of the integral capacitor one reference cycle before
 anything stops, then stops the ring, divider and detector while the bias stays on. The band and gain code
 are kept. Clear standby to leave it: the sampling loop restarts alone from the held band and filter
-voltage, and the logic claims lock again as at cold start. Standby entered before calibration has finished
-returns to the FLL.
+voltage, and the logic claims lock again as at cold start. Standby is honoured in every state. Entered in
+preset or search, exit runs preset and search again; entered in the FLL or in acquisition before calibration,
+exit returns to the FLL; entered in lock, relock or wake, exit wakes the sampling loop. A restart written
+during standby (a ratio or override change, or enable written with standby) waits for exit and then starts
+cold.
 
 Standby exit was run on the whole transistor core at tt_1v80_27C and 600 MHz, with the pins in the logic's
 order and on its edges, after 10 us of standby (``make standby`` on commit 00983f4; the standby study and
@@ -215,9 +221,10 @@ mid-supply it tunes only 2 to 7 % further. The table gives how far the temperatu
 calibration before the lock vctrl leaves its window of 0.5 to 1.2 V. The band is the one that the search
 picks at that process corner and temperature, and each entry is the worse of calibration at 1.71 and at 1.89
 V. The supply is held at its value at calibration, or free anywhere from 1.71 to 1.89 V. None means that the
-lock lies beyond the window already at calibration. The search takes the band whose count at mid-supply is
-nearest 32, so a band one count slow can leave the lock at or beyond 1.2 V, and a band chosen cold then has
-little room to warm. With the supply held, a band chosen hot that starts inside the window stays inside as
+lock lies beyond the window already at calibration. The table was made with the single-window search that
+took the band whose count at mid-supply was nearest 32, so a band one count slow could leave the lock at or
+beyond 1.2 V, and a band chosen cold then had little room to warm. The search now leans towards the faster
+band in a near tie, and ``make drift`` has not been run again since. With the supply held, a band chosen hot that starts inside the window stays inside as
 the part cools. The figures are from the extracted ring (``make drift`` on commit 83fa436) at each process
 corner, with the window edges linear in temperature between runs 35 to 40 C apart.
 
@@ -306,8 +313,9 @@ corner, with the window edges linear in temperature between runs 35 to 40 C apar
 Nothing in the logic watches vctrl, and in lock it reads only the quadrature sign. A vctrl outside the
 window is therefore not reported while the loop still holds phase. When two reference periods in a row show
 the wrong sign, the logic clears locked, sets lost_lock and goes to relock in the same band. If lock is not
-claimed again within the relock timeout, the FLL runs in that band. When its timeout passes with the count
-more than 1 away from 32, the logic steps one band towards the target, once, and after four failed attempts
+claimed again within the relock timeout, the FLL runs in that band. When its timeout passes with every count
+window of that attempt on one side of 32 and the PFD never quiet, the logic steps one band towards the
+target, once, and after four failed attempts
 it stops in fail with cal_fail set. To run the band search again at the present temperature, clear enable
 and set it again. The clocks are not locked until lock is claimed again.
 

@@ -22,24 +22,25 @@ case yet, the row says so and names the part that will.
      - The slope buffer fixes the sampled slope, so K_sspd times Kvco does not depend on band or ratio.
        gm and R come from the same res_high_po, and the pulse delay shares the slope buffer's bias
        structure. The model carries the sampling lag.
-     - Not yet covered. The model bench's bandwidth and phase_margin rows at every corner and both
-       ratios, and the gm-spread fault, will cover it.
+     - The model bench's bandwidth and phase_margin rows at every corner and both ratios, from the
+       sampled loop over the lock region (pending, case V7), and the gm pump fault, which moves the
+       margin row but cannot be caught until that row is met.
    * - R2
      - A count of 32 plus or minus 1 is too coarse for the handoff and the lock flag. An FLL still
        20 MHz off handed off and slipped while locked was asserted.
      - serious
      - Handoff and lock come from a quiet PFD (no pulse past the dead zone for 64 cycles), caught by
        the pfd's seen latch. The count serves only the band search and the wrong-harmonic check.
-     - Partly covered. The pfd schematic holds the dead-zone discriminators and the seen latch. The
-       logic bench cases (cold start from every band edge, an FLL still slewing, a slipping loop) are
-       not built yet.
+     - The pfd schematic holds the dead-zone discriminators and the seen latch, and the logic bench
+       runs cold starts from every band edge, an FLL still slewing and a slip in lock, with a
+       false-lock check of 2 ppm (misses listed in pending).
    * - R3
      - A ring at -90 dBc/Hz at 1 MHz gave 12.6 to 13.8 ps from the ring alone.
      - serious
      - Ring target -96 dBc/Hz at 600 MHz and -99.5 dBc/Hz at 400 MHz at the slow corner, twice the
        minimum length in the ring and light starving.
-     - Not yet covered. The jitter row of the model bench, with the ring's impulse sensitivity and
-       device noise, will cover it.
+     - The jitter row of the model bench at ss_1v71_105C, with the ring's impulse sensitivity and
+       device noise, the bias's noise and the detector's sources (pending with its figure).
    * - R4
      - A charge gain of 0.046 fC/ps needed 109 ps of standing error for the allowed injection.
      - serious
@@ -66,13 +67,14 @@ case yet, the row says so and names the part that will.
      - moderate
      - The restart phase is set by the retimed edge and the known start state, and the model sweeps
        the start phase over a full period.
-     - Not yet covered. The relock row and its full-period figure will cover it.
+     - The relock row, the worst over a full period of restart phase and the droop range, and the
+       standby study over 128 restart phases (pending relock row).
    * - R8
      - A ratio write while locked never returned to band search and set cal_fail after 41 us.
      - moderate
      - A ratio or override write restarts from preset and band search, a quiet-FLL timeout steps the
        band once, and the lock monitor is masked across standby.
-     - Not yet covered. The logic bench will cover it.
+     - The logic bench's ratio write in lock and band-step cases.
    * - R9
      - The largest binary bank step left 568 to 595 MHz unreachable at the slow corner.
      - moderate
@@ -93,7 +95,8 @@ case yet, the row says so and names the part that will.
      - fll_en stays low after exit until the sampling loop has settled, and the divider is released
        from its reset on a reference edge that centres its output in the dead zone. The model takes the
        divider's restart phase.
-     - Not yet covered. The logic bench and the relock row will cover it.
+     - The logic bench's standby exits at both ratios and three corners, the relock row, and the
+       transistor standby exit at tt_1v80_27C ratio 12 (standby study).
    * - S2
      - The band chosen at cold start can leave lock at 1.15 V, 2 % of frequency from the window's
        edge, and temperature drift then walks vctrl out of the window.
@@ -122,7 +125,7 @@ case yet, the row says so and names the part that will.
        plan's (the detector's charge gain spreads from 0.046 to 0.157 fC/ps over corners and ratios in
        the loop bench), so the final values are set with the model, and the ring's phase-noise target is
        recomputed there.
-     - Not yet covered. The model bench's bandwidth row will cover it.
+     - The model bench's bandwidth row, from the sampled loop with the corner's filter (pending).
    * - S5
      - Found in the behavioural loop, not by a reader. The sampling loop holds the first lock point it
        meets against the 5 uA FLL pump while the divided edge sits 2 to 6 ns from the reference, so
@@ -260,3 +263,151 @@ refer to the runs record.
      - A write restarts only when it changes ratio12, an override flag or an override value.
      - The logic bench's standby_keeps_state case.
 
+
+Review of the calibrating loop on the drawn ring
+------------------------------------------------
+
+The loop with the drawn ring was read against the model, the logic and the benches, with short runs on a
+copy (cases V1 to V16), and the plan's fix for the tuning law was reviewed by hand calculation (cases P1
+to P5). The cases that the model, the logic and the benches answer are covered now. The ring, its bias,
+the detector's gain code, the lock detector's window and the filter are redesigned next, and the rows
+named for those cases cover them once that redesign runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The ring's starves act as resistors, so the ring follows its bias current as about I^0.45 and
+       Kvco/f falls from 0.42 to 0.09 /V across the window at ss_1v71_105C.
+     - serious
+     - Starves that are current sources, split into a fixed share and a controlled share.
+     - Not yet covered. The model bench's bandwidth and phase_margin rows over the lock region show the
+       spread now (pending), and the ring redesign's kvco_flatness row will cover it.
+   * - V2
+     - The bias's control tails sit in triode at vctrl 0.5 V and saturate only near 0.85 V at tt.
+     - serious
+     - A V-to-I whose control share is forced across res_high_po by a pfet under an amplifier.
+     - Not yet covered. The bias bench of the redesign will cover it.
+   * - V3
+     - The lock detector's window is centred on zero held difference while the pump's zero sits up to
+       85 mV off it, so at ff_1v89_m40C lock is never claimed.
+     - serious
+     - A window comparator that replicates the pump's input stage.
+     - Not yet covered. The logic bench lists the fast-corner misses (pending), and the detector bench's
+       window row of the redesign will cover it.
+   * - V4
+     - The drawn ring is a straight row with full-length tracks: 44 fF a node, 0.69 of its schematic.
+     - moderate
+     - A folded ring routed locally, shields only at sampled taps.
+     - Not yet covered. The ring's sign-off on the folded layout will cover it.
+   * - V5
+     - The control pair's reference comes from a supply divider, so supply moves the ring like vctrl.
+     - moderate
+     - A filtered reference voltage across res_high_po, no level from a divider.
+     - Not yet covered. The redesign's supply-pushing row will cover it.
+   * - V6
+     - The detector characteristic was measured one period a lag: clustered samples, wrong signs, a
+       slope 0.59 to 2.52 times the static gain and a false stable zero at ss_1v71_105C ratio 12.
+     - serious
+     - Edges placed on the detector deck's own settling ring, the static sweep held two periods a lag
+       in rising order, and the characteristic swept once round the period in 15 ps steps near the
+       zero. A check fails the bench unless the curve is monotone between its crossings, its zero is
+       within 10 ps and its slope within 15 % of the static sweep (failure note on the characteristic).
+     - The check in every model and loop bench run, and its tests with a wrong-sign outlier, a zero
+       50 ps off and a missing crossing. ff_1v89_m40C ratio 12 fails the check (pending relock and
+       model rows).
+   * - V7
+     - Bandwidth and margin were printed at one lock point, though the lock vctrl moves by half a band
+       step and with drift.
+     - serious
+     - The model bench measures the lock band over the lock vctrl plus or minus 0.25 V, and the rows
+       print the worst over that region with the table's code, the lock-point figures beside them.
+     - The bandwidth and phase_margin rows (pending with their region figures).
+   * - V8
+     - The margin carried a zero-order-hold lag that a pulsed pump does not have.
+     - serious
+     - Bandwidth, margin and peaking come from the sampled loop gain in z with the pulse delay and
+       width; the continuous form is printed beside as a check.
+     - The sampled loop's known-answer tests (a first-order loop and a loop with a pulse delay) and its
+       agreement with the sampled step response.
+   * - V9
+     - The agreement figure compared a model started at lag 0 with a settling run started 250 ps off,
+       and the transistor check's correction was never compared with the model.
+     - serious
+     - The model starts from the settling run's first sample and its first pulse, read from the run;
+       the check's correction is compared with the model's at the same lags.
+     - The model_agreement row, and the check_agreement row of the project's own (at most 20 %).
+   * - V10
+     - R, C1 and C2 were taken at nominal, and the detector noise covered the gm pump only.
+     - moderate
+     - The filter is simulated at the corner and fitted; the reference receiver's and pulser's timing
+       noise and the sampler's kT/C are added.
+     - The model bench's filter figures and the jitter row's sources (pending jitter row).
+   * - V11
+     - The band was ranked on one quantised window, so ss_1v71_105C ratio 8 kept a band that tops out at
+       398 MHz.
+     - serious
+     - Four windows a trial, a near tie broken towards the band at or above the target.
+     - The logic bench's band-edge cold starts (misses listed in pending).
+   * - V12
+     - The band-step rule ignored an FLL pinned one count short.
+     - serious
+     - The band steps once towards the error when every window of an attempt reads on one side of 32
+       and the PFD never went quiet.
+     - The logic bench's band-step and drift-past-a-band-edge cases.
+   * - V13
+     - The 6-bit count wrapped at ratio 8 above 800 MHz.
+     - serious
+     - An 8-bit Gray count and window count.
+     - The logic bench's fast-ring case at ff_1v89_m40C ratio 8.
+   * - V14
+     - Preset and search ignored standby.
+     - moderate
+     - Standby is honoured in every state.
+     - The logic bench's standby entry from every state.
+   * - V15
+     - The logic bench's handoff check missed gated pump slots, and its false-lock check allowed
+       1000 ppm.
+     - serious
+     - The handoff check runs every period, and the false-lock check uses the lock definition (2 ppm
+       and the inwin window).
+     - The logic bench (pending logic_bench row with its listed misses).
+   * - V16
+     - The ring decks ran about 3000 ppm slower than the ring in the whole core.
+     - serious
+     - The ring decks carry the core's own next stages on the taps and start the ring near its balance
+       point (failure note on the ring decks).
+     - The check_drift row of the project's own (at most 500 ppm) from the transistor check.
+   * - P1
+     - A follower-based V-to-I has no headroom at 1.71 V.
+     - serious
+     - The control share is forced across a resistor to ground by a pfet under an amplifier.
+     - Not yet covered. The redesign's bias bench at both crossings will cover it.
+   * - P2
+     - A 2:1 bank does not cover 2.9:1 with a current-following ring.
+     - serious
+     - A thermometer bank of seven elements in geometric steps, at least 3.3:1 over the eight bands.
+     - Not yet covered. The band rows on the redesigned extracted ring will cover it.
+   * - P3
+     - Filtering the reference does not filter the mirrors that drive the starves.
+     - moderate
+     - Each starve splits into a device on the filtered reference gate and a control device.
+     - Not yet covered. The jitter row with the redesigned bias will cover it.
+   * - P4
+     - The nominal loop closes at 1.67 MHz, not 2.1, and a band-indexed table cannot see the R_vi
+       spread.
+     - serious
+     - The filter re-centred for 1.43 MHz and 55 degrees, and the table regenerated at three corners.
+     - Not yet covered. The bandwidth and phase_margin rows over the lock region after the redesign
+       will cover it.
+   * - P5
+     - A gm-code-scaled FLL pump carries the charge-gain spread into its damping.
+     - serious
+     - A 2-bit FLL pump code from its own column of the logic's table.
+     - Not yet covered. The redesign's FLL damping row will cover it.

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pll import detector, measure
+from pll import detector, measure, passives
 
 F_REF = 50e6
 T_REF = 1 / F_REF
@@ -180,11 +180,40 @@ cout out vss 2f
 .ends bench_receiver"""
 
 
-def tap_loads(used=()):
-    """Three receivers on every ring tap, less those that blocks in the deck provide."""
-    lines = ["* tap loads, three receivers a tap", RECEIVER]
+OUTPUT_LOADS = ["ccmd clk_cmd 0 100f",
+                "xcmdload clk_cmd vss vss vdd vdd cmd_load sky130_fd_sc_hd__clkbuf_4",
+                "cdqs clk_dqs 0 100f",
+                "xdqsload clk_dqs vss vss vdd vdd dqs_load sky130_fd_sc_hd__clkbuf_4",
+                "xdivload div_clk vss vss vdd vdd div_load sky130_fd_sc_hd__buf_1"]
+
+
+def next_stages(sim):
+    """The core's clock buffers and disabled divider on their taps, with their output loads."""
+    return ["* clock buffers and divider as in the core, divider disabled",
+            sim.instance("outbuf", "cmd", inp="ph0", inn="ph180", out="clk_cmd"),
+            sim.instance("outbuf", "dqs", inp="ph90", inn="ph270", out="clk_dqs"),
+            "vdiv_en div_en 0 0", "vratio12 ratio12 0 0",
+            sim.instance("divider", "divider", en="div_en", inp="ph90", inn="ph270",
+                         out="div_clk"),
+            *OUTPUT_LOADS]
+
+
+def tap_loads(used=(), sim=None):
+    """Three inputs on every ring tap as in the core, less those that blocks in the deck provide.
+
+    Without sim every input is a receiver, the core's dummy. With sim the
+    clock buffers and the divider stand on their taps as in the core: a
+    receiver's light output puts more Miller charge on its tap than their
+    inputs do, and with them the deck's ring ran 260 ppm faster, as in the
+    core.
+    """
+    lines = ["* tap loads, three inputs a tap", RECEIVER]
+    used = list(used)
+    if sim is not None:
+        lines += next_stages(sim)
+        used += ["ph0", "ph180", "ph90", "ph270", "ph90", "ph270"]
     for tap in RING_TAPS:
-        for copy in range(3 - list(used).count(tap)):
+        for copy in range(3 - used.count(tap)):
             lines.append(f"xrx_{tap}_{copy} vdd vss {tap} bench_receiver")
     return lines
 
@@ -231,13 +260,31 @@ def tran(step, stop):
     return f"tran {step * 1e12:.4f}p {stop * 1e9:.4f}n 0 {step * 1e12:.4f}p"
 
 
+START_IMBALANCE_V = 0.05
+CORE_STEP_TOP = 1.05  # time step of the whole-core runs, 50 steps a cycle at 1.05 x target
+
+
 def ring_core(sim, band, enable_at=RING_ENABLE):
-    """Bias and ring with the band code; bias on from the start, ring enabled at enable_at."""
+    """Bias and ring with the band code; bias on from the start, ring enabled at enable_at.
+
+    With enable_at None the ring is enabled throughout and starts from ph0
+    and ph180 set START_IMBALANCE_V either side of mid-supply. The enable
+    edge kicks vbp by some 35 mV, and vbp recovers through the replica into
+    the starve gates with a time constant of 25 to 40 ns, so a ring started
+    by its edge runs 0.4 % slow 50 ns on; started near its balance point the
+    ring is within 100 ppm of its settled frequency 20 ns on.
+    """
     vdd = sim.vdd
-    return ["* bias on throughout, ring enable edge, band code",
+    if enable_at is None:
+        enable = [f"vring_en ring_en 0 {vdd}",
+                  f".ic v(ph0)={vdd / 2 + START_IMBALANCE_V:.4f} "
+                  f"v(ph180)={vdd / 2 - START_IMBALANCE_V:.4f}"]
+    else:
+        enable = [step_pwl("ring_en", enable_at, vdd)]
+    return ["* bias on throughout, ring enable, band code",
             *supplies(vdd),
             f"vbias_en bias_en 0 {vdd}",
-            step_pwl("ring_en", enable_at, vdd),
+            *enable,
             *bits("band", band, vdd),
             sim.instance("bias", "bias", en="bias_en"),
             sim.instance("ring", "ring", en="ring_en")]
@@ -246,13 +293,14 @@ def ring_core(sim, band, enable_at=RING_ENABLE):
 # Ring and bias
 
 def ring_deck(sim, band, vctrl, enable_at=RING_ENABLE, loaded=True):
-    """Ring and bias with vctrl held, loaded by the disabled detector blocks.
+    """Ring and bias with vctrl held, loaded as in the core by its disabled blocks.
 
     The bias block's ibias output is a mirror leg of its own that feeds only
     the gm pump, so a source at the pump's input voltage stands in for the
-    pump here; the pulser, sampler and lock detector load the taps as they
-    do in the detector bench, so the frequency found here is the one that
-    the detector bench sees.
+    pump here. The clock buffers and the divider load their taps as in the
+    core; loaded, the pulser, sampler and lock detector do too, and else
+    receivers stand in for the sampler and lock detector (the ring then runs
+    some 90 ppm slower than in the core).
     """
     vdd = sim.vdd
     lines = [*ring_core(sim, band, enable_at),
@@ -273,6 +321,10 @@ def ring_deck(sim, band, vctrl, enable_at=RING_ENABLE, loaded=True):
         lines.append(sim.instance("lockdet", "lockdet", en="sspd_en", inp="ph90", inn="ph270",
                                   latch="pulse", holdp="samplep", holdn="samplen"))
         used += ["ph90", "ph270"]
+    if sim.has("outbuf") and sim.has("divider"):
+        return lines + tap_loads(used, sim)
+    log("the netlist has no clock buffer or divider, so receivers stand in for them "
+        "and the ring runs some 300 ppm slower than in the core")
     return lines + tap_loads(used)
 
 
@@ -280,10 +332,11 @@ def ring_points(sim, name, points, stop=60e-9, settle=40e-9, top=None, enable_at
                 loaded=True, steps=50, stopped_ok=False):
     """Frequency with vctrl held for each (band, vctrl) point, all in one ngspice run.
 
-    The ring's frequency settles with a time constant of some 15 ns after
-    ring_en (its bias nodes), so the frequency is read from settle on.
-    top is the highest frequency expected, for the time step. Returns one
-    dict a point: band, vctrl, frequency, the start delay after ring_en
+    The ring's frequency settles after its start (vbp's recovery, see
+    ring_core), so the frequency is read from settle after the enable edge,
+    or after the start when enable_at is None. top is the highest frequency
+    expected, for the time step. Returns one dict a point: band, vctrl,
+    frequency, the start delay after ring_en (NaN without an enable edge)
     and every rising edge of ph0 - ph180.
     """
     vdd = sim.vdd
@@ -297,14 +350,15 @@ def ring_points(sim, name, points, stop=60e-9, settle=40e-9, top=None, enable_at
     folder = sim.run(name, body, control)
 
     results = []
+    start = 0.0 if enable_at is None else enable_at
     for number, (band, vctrl) in enumerate(points):
         data = sim.wave(folder, f"point{number}.txt", ("ph0", "ph180"))
         try:
             edges = measure.crossings(data["time"], data["ph0"] - data["ph180"], 0.0, "rising",
                                       name="ph0 - ph180")
-            frequency = measure.edge_frequency(edges, enable_at + settle)
-            delay = measure.start_delay(edges, enable_at, tolerance=0.05,
-                                        settled_from=enable_at + settle)
+            frequency = measure.edge_frequency(edges, start + settle)
+            delay = math.nan if enable_at is None else measure.start_delay(
+                edges, enable_at, tolerance=0.05, settled_from=enable_at + settle)
         except measure.MeasurementError as error:
             if stopped_ok:
                 log(f"{name}: band {band}, vctrl {vctrl:.3f} V: {error}")
@@ -312,7 +366,7 @@ def ring_points(sim, name, points, stop=60e-9, settle=40e-9, top=None, enable_at
                                 "start_delay": math.nan, "edges": np.array([])})
                 continue
             raise SimulationError(f"{name}: band {band}, vctrl {vctrl:.3f} V: {error}") from None
-        if measure.steps_per_cycle(data["time"], frequency, enable_at + settle) < 0.8 * steps:
+        if measure.steps_per_cycle(data["time"], frequency, start + settle) < 0.8 * steps:
             log(f"{name}: band {band} at {vctrl:.3f} V ran {frequency * 1e-6:.1f} MHz "
                 f"with fewer than {steps} steps a cycle")
         results.append({"band": band, "vctrl": vctrl, "frequency": frequency,
@@ -323,8 +377,8 @@ def ring_points(sim, name, points, stop=60e-9, settle=40e-9, top=None, enable_at
 def band_search(sim, target, vctrl=None):
     """Every band at the preset voltage (mid-supply); the band nearest the target."""
     vctrl = sim.vdd / 2 if vctrl is None else vctrl
-    results = ring_points(sim, "bands", [(band, vctrl) for band in range(8)], stop=20e-9,
-                          settle=8e-9, loaded=False, steps=30)
+    results = ring_points(sim, "bands", [(band, vctrl) for band in range(8)], stop=16e-9,
+                          settle=6e-9, enable_at=None, loaded=False, steps=30)
     at_preset = {item["band"]: item["frequency"] for item in results}
     band = min(at_preset, key=lambda code: abs(at_preset[code] - target))
     log("bands at %.3f V: %s MHz" % (vctrl, ", ".join(
@@ -337,16 +391,22 @@ def lock_vctrl(sim, band, target, start_v, start_f, kvco_over_f=0.42, spacing=0.
                tries=4):
     """The vctrl that puts a band on target, and Kvco there.
 
-    Each try runs three points spacing apart around the estimate, fits a
-    parabola of frequency against vctrl and solves it for the target; a
-    solution outside the three points starts another try around it.
+    Each try runs three points spacing apart around the estimate, the ring
+    started near its balance point, fits a parabola of frequency against
+    vctrl and solves it for the target; a solution outside the three points
+    starts another try around it. The start delay and the edges come from
+    a run started by the enable edge at the lock vctrl and spacing either
+    side of it. Both run at the time step of the whole-core runs, because
+    at 50 steps a cycle the ring reads about 0.2 % slow, and 5 % more step
+    reads it 160 ppm slower still.
     """
     estimate = start_v + (target - start_f) / (kvco_over_f * target)
     for attempt in range(tries):
         estimate = float(np.clip(estimate, 0.2 + spacing, sim.vdd - 0.2 - spacing))
         points = ring_points(sim, f"tune{attempt}",
                              [(band, estimate + k * spacing) for k in (-1, 0, 1)],
-                             top=target * 1.1, stop=50e-9, settle=35e-9, loaded=False)
+                             top=target * CORE_STEP_TOP, stop=40e-9, settle=20e-9,
+                             enable_at=None, loaded=False)
         volts = np.array([p["vctrl"] for p in points])
         hertz = np.array([p["frequency"] for p in points])
         curve = np.polyfit(volts - estimate, hertz - target, 2)
@@ -375,23 +435,20 @@ def lock_vctrl(sim, band, target, start_v, start_f, kvco_over_f=0.42, spacing=0.
         raise SimulationError(f"band {band}: vctrl for {target * 1e-6:.1f} MHz not bracketed "
                               f"in {tries} tries")
 
-    # edges at the lock vctrl, between those of the nearest pair
-    low = int(np.clip(np.searchsorted(volts, vctrl) - 1, 0, 1))
-    share = (vctrl - volts[low]) / (volts[low + 1] - volts[low])
-    pair = points[low], points[low + 1]
-    count = min(pair[0]["edges"].size, pair[1]["edges"].size)
-    edges = pair[0]["edges"][:count] * (1 - share) + pair[1]["edges"][:count] * share
-    delays = [p["start_delay"] for p in points]
+    # start delay and edges after the enable edge
+    starts = ring_points(sim, "start", [(band, vctrl + k * spacing) for k in (0, -1, 1)],
+                         top=target * CORE_STEP_TOP, stop=50e-9, settle=35e-9, loaded=False)
+    delays = [p["start_delay"] for p in starts]
     return {"band": band, "vctrl": vctrl, "frequency": float(target), "kvco": kvco,
-            "edges": edges, "start_delay": float(np.interp(vctrl, volts, delays)),
+            "edges": starts[0]["edges"], "start_delay": float(delays[0]),
             "start_spread": float(np.ptp(delays)),
             "tune_v": [float(v) for v in volts], "tune_hz": [float(f) for f in hertz]}
 
 
 def coarse_vctrl(sim, band, target, voltages=(0.4, 0.6, 0.8, 1.0, 1.2, 1.4)):
     """vctrl for the target by interpolation on a coarse sweep of the band, for a far first guess."""
-    points = ring_points(sim, "coarse", [(band, v) for v in voltages], stop=60e-9, settle=30e-9,
-                         top=1.2e9, loaded=False, stopped_ok=True)
+    points = ring_points(sim, "coarse", [(band, v) for v in voltages], stop=40e-9, settle=20e-9,
+                         top=1.2e9, enable_at=None, loaded=False, stopped_ok=True)
     volts = np.array([p["vctrl"] for p in points])
     hertz = np.array([p["frequency"] for p in points])
     log(f"band {band} coarse: " + ", ".join(f"{f * 1e-6:.0f} MHz at {v:.1f} V"
@@ -449,15 +506,23 @@ def predicted_edges(lock, stop):
     return np.concatenate((edges, edges[-1] + period * np.arange(1, count + 1)))
 
 
-def reference_for_lags(lock, first, lags, ref_delay=60e-12):
+def reference_for_lags(lock, first, lags, ref_delay=60e-12, edges=None, fit_from=40e-9):
     """Source edges that put the ring's lag at each reference pin edge near the wanted lags.
 
     The first edge samples near first; each later edge one reference
     period on. ref_delay is a guess of the kit buffer's delay; the lag
-    that each sample really has is measured afterwards.
+    that each sample really has is measured afterwards. Ring edges of an
+    earlier run of the detector deck, when given, are carried on along
+    their settling period in place of the ring-alone run's.
     """
     stop = first + (len(lags) + 1) * T_REF
-    ring = predicted_edges(lock, stop)
+    if edges is None:
+        ring = predicted_edges(lock, stop)
+    else:
+        try:
+            ring = detector.settling_edges(edges, fit_from, stop + T_REF)
+        except detector.DetectorError as error:
+            raise SimulationError(f"ring edges: {error}") from None
     rises = []
     for number, lag in enumerate(lags):
         nominal = first + number * T_REF
@@ -504,13 +569,14 @@ def detector_deck(sim, lock, rises, stop, gain_code, sspd_at=None, hold=True, st
 
 
 def sweep(sim, name, lock, ratio, lags, gain_code=NOMINAL_GAIN_CODE, first=10e-9,
-          enable=False, steps=50, offsets=None):
+          enable=False, steps=50, offsets=None, edges=None, ref_delay=60e-12):
     """Net charge a period into the held vctrl at each wanted lag, one period each.
 
     The first reference edge only wakes the detector (its hold capacitors
     start empty), so its sample is reported apart. With enable, sspd_en
     rises 1 ns after a reference edge that comes one period before the
-    first sample, as the logic enables it.
+    first sample, as the logic enables it. Edges and ref_delay go to
+    reference_for_lags.
     """
     vdd = sim.vdd
     period = 1 / (ratio * F_REF)
@@ -519,7 +585,7 @@ def sweep(sim, name, lock, ratio, lags, gain_code=NOMINAL_GAIN_CODE, first=10e-9
         first = max(first, 3e-9 + T_REF)
     if offsets is not None:
         wanted = np.array(wanted) - offsets
-    rises = reference_for_lags(lock, first, wanted)
+    rises = reference_for_lags(lock, first, wanted, ref_delay, edges)
     sspd_at = None
     if enable:
         rises = np.concatenate(([rises[0] - T_REF], rises))
@@ -590,71 +656,123 @@ def extended(offsets, count):
 def probe_zero(sim, lock, ratio, gain_code=NOMINAL_GAIN_CODE, probe=3):
     """Rough lock lag from a few samples placed at zero lag, with the held sweep that gave it.
 
-    The samples land where the detector's own kick and the ring's drift put
-    them; the sample of least charge is carried to zero along the measured
-    slope (detector.zero_estimate).
+    The samples land where the ring's settling puts them; the pumped
+    sample of least charge is carried to zero along the measured slope
+    (detector.zero_estimate). The wake sample is left out, since it pumps
+    next to nothing wherever it lands.
     """
     period = 1 / (ratio * F_REF)
     result = sweep(sim, "probe", lock, ratio, np.zeros(probe), gain_code)
-    centre = detector.zero_estimate(result["lags"], result["charges"], period)
+    centre = detector.zero_estimate(result["lags"][1:], result["charges"][1:], period)
     log(f"probe: lock lag near {centre * 1e12:+.0f} ps")
     return {"static_s": centre, "sweep": result}
 
 
-def static_error(sim, lock, ratio, gain_code=NOMINAL_GAIN_CODE, lags_ps=(25, -25, 75, -75),
-                 probe=3, linear_range=110e-12):
+def static_error(sim, lock, ratio, gain_code=NOMINAL_GAIN_CODE, lags_ps=(-75, -25, 25, 75),
+                 hold=2, probe=3, linear_range=110e-12, attempts=3, recentre=30e-12):
     """Lag of zero net charge a period (the lock point), from a few lags around it.
 
-    The detector's own kick moves the ring's phase each period, so the lag
-    that a reference edge gets is first probed with every edge placed for
-    zero lag. The main sweep is then placed around the probe's estimate of
-    the zero, corrected by the offsets that the probe found.
+    Each sample's charge depends on the lag of the one before it through
+    the hold capacitors, so the lags rise, each is held for hold periods
+    and only the last of each hold is fitted. They are placed on the ring
+    edges of a probe with every edge placed for zero lag, since the ring's
+    period settles the same way in every run of the deck. A sweep that
+    does not bracket the zero moves to the zero that all samples so far
+    bracket, or else to an estimate from its own; after attempts sweeps a
+    pass round the whole period looks for the bracket. A zero more than
+    recentre from the sweep's centre is swept again around it while
+    attempts last, because the charge bends away from the zero and the
+    fitted gain depends on where the lags lie.
     """
     period = 1 / (ratio * F_REF)
-    lags = np.array(lags_ps) * 1e-12
+    lags = np.repeat(np.sort(np.array(lags_ps) * 1e-12), hold)
     first = probe_zero(sim, lock, ratio, gain_code, probe)
-    offsets = extended(first["sweep"]["offsets"], lags.size + 1)
+    held = first["sweep"]
     centre = first["static_s"]
-    attempts = 3
-    for attempt in range(attempts):
+    seen_lags, seen_charges = list(held["lags"][1:]), list(held["charges"][1:])
+    for attempt in range(attempts + 1):
+        if attempt == attempts:
+            log("static: passing round the whole period")
+            whole = sweep(sim, "static_pass", lock, ratio,
+                          centre + detector.sweep_plan(period, 50e-12, 50e-12, 200e-12, 1),
+                          gain_code, edges=held["ring_edges"], ref_delay=held["ref_delay"])
+            seen_lags += list(whole["lags"][1:])
+            seen_charges += list(whole["charges"][1:])
+            centre = detector.rising_bracket(seen_lags, seen_charges, period, centre)
+            if centre is None:
+                raise SimulationError(f"static: {error}; the net charge rises through zero "
+                                      "nowhere over the whole period")
         log(f"static: sweeping around {centre * 1e12:+.0f} ps")
         result = sweep(sim, f"static{attempt}", lock, ratio, centre + lags, gain_code,
-                       offsets=offsets)
-        lags_m, charges = result["lags"][1:], result["charges"][1:]
+                       edges=held["ring_edges"], ref_delay=held["ref_delay"])
+        seen_lags += list(result["lags"][1:])
+        seen_charges += list(result["charges"][1:])
+        lags_m, charges = result["lags"][hold::hold], result["charges"][hold::hold]
         try:
             zero, slope = detector.lock_zero(lags_m, charges, linear_range)
-            break
-        except detector.DetectorError as error:
-            if attempt == attempts - 1:
+            if abs(zero - centre) <= recentre or attempt >= attempts - 1:
+                break
+            log(f"static: zero {zero * 1e12:+.1f} ps lies off the sweep's centre")
+            centre = zero
+        except detector.DetectorError as failure:
+            error = failure
+            if attempt == attempts:
                 raise SimulationError(f"static: {error}") from None
-            centre = detector.zero_estimate(lags_m, charges, period)
-
-            # the ring's own drift moves where the edges land, so probe again there
-            again = sweep(sim, f"probe{attempt + 1}", lock, ratio, np.full(probe, centre),
-                          gain_code)
-            offsets = extended(again["offsets"], lags.size + 1)
+            bracket = detector.rising_bracket(seen_lags, seen_charges, period, centre)
+            centre = bracket if bracket is not None else detector.zero_estimate(
+                lags_m, charges, period)
     log(f"static: lock point {zero * 1e12:+.2f} ps, charge gain {slope * 1e3:.4f} fC/ps")
     return {"static_s": zero, "gain_c_per_s": slope, "sweep": result}
 
 
-def characteristic(sim, lock, ratio, gain_code=NOMINAL_GAIN_CODE, points=16):
+def characteristic(sim, lock, ratio, static, gain_code=NOMINAL_GAIN_CODE, near=150e-12,
+                   fine=15e-12, coarse=250e-12, lead=1, checked=True):
     """Net charge a period, quad and inwin over a whole ring period, with timing and first pulse.
 
-    The lags are visited alternately either side of the middle so that any
-    memory of the previous sample does not bend the curve one way.
+    Each sample's charge depends on what the previous sample left on the
+    hold capacitors, so the lags rise in one pass round the period
+    (detector.sweep_plan), in steps of fine within near of the static zero.
+    The ring edges are placed from the static sweep's run, whose ring
+    period settles the same way. The wake sample is first_pulse_c and the
+    first pumped sample first_pumped_c; neither, nor any lead sample, is on
+    the curve, which is checked against the static sweep (static_error's
+    result at the same ratio and code).
     """
     period = 1 / (ratio * F_REF)
-    grid = (np.arange(points) - points // 2) * period / points
-    order = np.argsort(np.abs(grid) + 1e-15 * np.sign(grid))
-    result = sweep(sim, "characteristic", lock, ratio, grid[order], gain_code, enable=True)
-    lags, charges = detector.characteristic(result["lags"][1:], result["charges"][1:], period)
-    out = {"lag_s": lags, "charge_c": charges, "first_pulse_c": float(result["charges"][0]),
+    held = static["sweep"]
+    try:
+        offsets = detector.sweep_plan(period, near, fine, coarse, lead)
+    except detector.DetectorError as error:
+        raise SimulationError(f"characteristic: {error}") from None
+    result = sweep(sim, "characteristic", lock, ratio, static["static_s"] + offsets, gain_code,
+                   enable=True, edges=held["ring_edges"], ref_delay=held["ref_delay"])
+
+    # curve without the wake and lead samples, checked
+    keep = slice(1 + lead, None)
+    failed = None
+    try:
+        lags, charges = detector.characteristic(result["lags"][keep], result["charges"][keep],
+                                                period)
+    except detector.DetectorError as error:
+        raise SimulationError(f"characteristic: {error}") from None
+    try:
+        zero, slope = detector.check_characteristic(lags, charges, period, static["static_s"],
+                                                    static["gain_c_per_s"])
+        log(f"characteristic: zero {zero * 1e12:+.2f} ps, "
+            f"{(zero - static['static_s']) * 1e12:+.2f} ps from the static zero; slope "
+            f"{slope * 1e3:.4f} fC/ps, {slope / static['gain_c_per_s']:.3f} times the static gain")
+    except detector.DetectorError as error:
+        if checked:
+            raise SimulationError(f"characteristic: {error}") from None
+        failed, zero, slope = f"characteristic: {error}", math.nan, math.nan
+    out = {"check_failed": failed, "lag_s": lags, "charge_c": charges, "first_pulse_c": float(result["charges"][0]),
+           "first_pumped_c": float(result["charges"][1]), "zero_s": zero, "slope_c_per_s": slope,
            "pulse_delay_s": result["pulse_delay"], "pulse_width_s": result["pulse_width"],
            "sweep": result}
     if "quad" in result:
-        sort = np.argsort(detector.wrap(result["lags"][1:], period))
-        out["quad"] = result["quad"][1:][sort]
-        out["inwin"] = result["inwin"][1:][sort]
+        sort = np.argsort(detector.wrap(result["lags"][keep], period))
+        out["quad"] = result["quad"][keep][sort]
+        out["inwin"] = result["inwin"][keep][sort]
     return out
 
 
@@ -705,13 +823,12 @@ def spur(sim, lock, ratio, static, gain_code=NOMINAL_GAIN_CODE, periods=10, meas
 
 # Filter, standby and start
 
-def filter_values(sim):
-    """R, C1 and C2 read from the filter's netlist text."""
+def filter_values(sim, vctrl=None):
+    """R, C1 and C2 fitted to the filter's admittance at the corner, vctrl held (mid-supply)."""
     try:
-        values = detector.filter_values(sim.netlist_text)
-        values.pop("nodes")
-        return values
-    except detector.DetectorError as error:
+        return {key: number for key, number in passives.measure_filter(sim, vctrl).items()
+                if key != "misfit"}
+    except passives.PassivesError as error:
         raise SimulationError(f"filter: {error}") from None
 
 
@@ -756,7 +873,7 @@ def filter_droop(sim, lock, length=1e-6, settle=50e-9):
 # Model inputs
 
 def filter_inputs(sim, lock):
-    values = filter_values(sim)
+    values = filter_values(sim, lock["vctrl"])
     values["droop_v_per_s"] = filter_droop(sim, lock)
     return values
 

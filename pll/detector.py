@@ -128,6 +128,27 @@ def zero_estimate(lags, charges, period, gain=0.1e-3, apart=30e-12):
     return float(wrap(lags[least] - charges[least] / gain, period))
 
 
+def rising_bracket(lags, charges, period, around):
+    """Zero between the pair of neighbouring samples that brackets a rising zero nearest around.
+
+    The samples are taken round the period; the zero is interpolated
+    linearly between the pair. Returns None when no pair brackets one.
+    """
+    lags = wrap(_finite("lags", lags, 2), period)
+    charges = _finite("charges", charges, 2)
+    if lags.size != charges.size:
+        raise DetectorError(f"{lags.size} lags against {charges.size} charges")
+    order = np.argsort(lags)
+    lags, charges = lags[order], charges[order]
+    after = np.roll(np.arange(lags.size), -1)
+    pairs = np.flatnonzero((charges < 0) & (charges[after] >= 0))
+    if pairs.size == 0:
+        return None
+    spans = np.mod(lags[after[pairs]] - lags[pairs], period)
+    zeros = lags[pairs] - charges[pairs] * spans / (charges[after[pairs]] - charges[pairs])
+    return float(wrap(zeros[np.argmin(np.abs(wrap(zeros - around, period)))], period))
+
+
 def characteristic(lags, charges, period):
     """Samples over one ring period, sorted by lag from -period/2."""
     lags = wrap(_finite("lags", lags, 4), period)
@@ -141,6 +162,161 @@ def characteristic(lags, charges, period):
         raise DetectorError(
             f"detector samples leave a gap of {gap * 1e12:.0f} ps, more than a quarter period")
     return lags, charges
+
+
+def settling_edges(edges, start, stop, least=12, taus=np.geomspace(5e-9, 500e-9, 41)):
+    """Measured ring edges carried on to stop along a period that settles exponentially.
+
+    The ring's period still shrinks for a few hundred nanoseconds after its
+    enable, so a straight line through the last edges runs off by tens of
+    picoseconds a reference period. The periods between edges after start
+    are fitted with P + A exp(-t / tau), tau picked from taus.
+    """
+    edges = _finite("ring edges", edges, 2)
+    if np.any(np.diff(edges) <= 0):
+        raise DetectorError("ring edges do not increase")
+    late = edges[edges >= start]
+    if late.size < least:
+        raise DetectorError(f"{late.size} ring edges after {start * 1e9:.1f} ns, {least} needed")
+    periods = np.diff(late)
+    middle = (late[1:] + late[:-1]) / 2 - late[0]
+
+    # fit the settling tail, then refine tau between the best grid neighbours
+    def fit(tau):
+        basis = np.column_stack((np.ones_like(middle), np.exp(-middle / tau)))
+        solution, *_ = np.linalg.lstsq(basis, periods, rcond=None)
+        return np.sum((basis @ solution - periods) ** 2), solution[0], solution[1], tau
+
+    best = (np.sum((periods - periods.mean()) ** 2), periods.mean(), 0.0, np.inf)
+    for _ in range(3):
+        trials = [fit(tau) for tau in taus]
+        index = int(np.argmin([trial[0] for trial in trials]))
+        if trials[index][0] < best[0]:
+            best = trials[index]
+        taus = np.linspace(taus[max(index - 1, 0)], taus[min(index + 1, len(taus) - 1)], 21)
+    _, settled, amplitude, tau = best
+    if settled <= 0:
+        raise DetectorError("the fitted ring period is not positive")
+
+    # carry the edges on
+    more, time = [], edges[-1]
+    while time < stop:
+        time += settled + amplitude * np.exp(-(time - late[0]) / tau)
+        more.append(time)
+    return np.concatenate((edges, more))
+
+
+def sweep_plan(period, near=150e-12, fine=15e-12, coarse=250e-12, lead=1):
+    """Lag offsets from the lock point for one rising pass round the ring period.
+
+    The pass covers the lock point within near in steps of fine and the rest
+    of the period in steps that double from fine up to coarse and shrink
+    again, so that each sample follows one close to it. It starts lead
+    steps before half a period from the lock point, at the same offsets as
+    its end, and those first samples only settle the hold capacitors.
+    """
+    for name, number in (("period", period), ("near", near), ("fine", fine), ("coarse", coarse)):
+        if not isinstance(number, (int, float, np.floating)) or not math.isfinite(number) \
+                or number <= 0:
+            raise DetectorError(f"{name} must be a positive number, not {number!r}")
+    if not 0 < fine <= coarse or 2 * near >= period:
+        raise DetectorError("the plan needs fine <= coarse and near below half a period")
+    if int(lead) != lead or lead < 1:
+        raise DetectorError(f"lead must be a whole number of at least 1, not {lead!r}")
+
+    # steps over the far arc, doubling from each end
+    arc = period - 2 * near
+    ends, step = [], 2 * fine
+    while step < coarse and 2 * (sum(ends) + step) < arc - coarse:
+        ends.append(step)
+        step *= 2
+    middle = arc - 2 * sum(ends)
+    count = max(1, math.ceil(middle / coarse - 1e-9))
+    steps = [*ends, *([middle / count] * count), *ends[::-1]]
+    far = near + np.cumsum(steps)[:-1]
+
+    # one pass from half a period round to it again
+    dense = np.arange(-near, near + fine / 2, fine)
+    far = wrap(far, period)
+    top = np.sort(far[far > 0])
+    bottom = np.sort(far[far <= 0])
+    offsets = np.concatenate((bottom, dense, top))
+    return np.concatenate((top[-int(lead):] - period, offsets))
+
+
+def check_characteristic(lags, charges, period, zero, gain, slope_within=0.15,
+                         zero_within=10e-12, linear_range=80e-12, wiggle=0.03):
+    """The characteristic's zero and slope after checking it against the static sweep.
+
+    Net charge onto vctrl counts positive and lag is positive when the ring
+    is late, so the lock zero is where the charge rises with lag (lock_zero).
+    Over the period the charge must change sign exactly twice, rising at the
+    lock zero and falling half a period away, and it must rise from its
+    least to its greatest sample across the lock zero, no step falling by
+    more than wiggle of its span. The slope fitted within linear_range of
+    the zero, about the reach of the static sweep's lags, must lie within
+    slope_within of gain (C/s) and the zero within zero_within of zero, the
+    static sweep's figures. Returns (zero, slope).
+    """
+    lags = _finite("characteristic lags", lags, 4)
+    charges = _finite("characteristic charges", charges, 4)
+    if lags.size != charges.size:
+        raise DetectorError(f"{lags.size} lags against {charges.size} charges")
+    for name, number in (("period", period), ("static zero", zero), ("static gain", gain)):
+        if not isinstance(number, (int, float, np.floating)) or not math.isfinite(number):
+            raise DetectorError(f"the {name} is not a finite number: {number!r}")
+    if period <= 0 or gain <= 0:
+        raise DetectorError("the period and the static gain must be positive")
+
+    # order round the period from half a period before the static zero
+    offsets = wrap(lags - zero, period)
+    order = np.argsort(offsets)
+    offsets, charges = offsets[order], charges[order]
+    figures = ", ".join(f"{lag * 1e12:+.1f} ps {charge * 1e15:+.2f} fC"
+                        for lag, charge in zip(offsets, charges))
+
+    # sign changes round the closed curve
+    sign = np.sign(charges)
+    sign[sign == 0] = 1
+    rising = np.flatnonzero((sign < 0) & (np.roll(sign, -1) > 0))
+    falling = np.flatnonzero((sign > 0) & (np.roll(sign, -1) < 0))
+    if rising.size != 1 or falling.size != 1:
+        raise DetectorError(
+            f"the characteristic crosses zero {rising.size} times rising and {falling.size} "
+            f"times falling over the period, once each expected (lag from the static zero, "
+            f"charge: {figures})")
+
+    # rise from trough to peak across the lock zero
+    least, most = int(np.argmin(charges)), int(np.argmax(charges))
+    arc = np.arange(least, least + (most - least) % charges.size + 1) % charges.size
+    if rising[0] not in arc[:-1]:
+        raise DetectorError(f"the rising crossing lies outside the arc from the least to the "
+                            f"greatest charge ({figures})")
+    steps = np.diff(charges[arc])
+    span = charges[most] - charges[least]
+    if np.any(steps < -wiggle * span):
+        at = arc[int(np.argmin(steps)) + 1]
+        raise DetectorError(
+            f"the characteristic falls by {-steps.min() * 1e15:.2f} fC at "
+            f"{offsets[at] * 1e12:+.1f} ps from the static zero between its least and greatest "
+            f"charge, more than {wiggle:.0%} of its {span * 1e15:.2f} fC span ({figures})")
+
+    # zero and slope against the static sweep
+    after = (rising[0] + 1) % charges.size
+    found = offsets[rising[0]] - charges[rising[0]] * np.mod(
+        offsets[after] - offsets[rising[0]], period) / (charges[after] - charges[rising[0]])
+    found = float(wrap(found, period))
+    if abs(found) < period / 4:
+        found, slope = lock_zero(offsets, charges, linear_range)
+    if abs(found) > zero_within:
+        raise DetectorError(
+            f"the characteristic's zero lies {found * 1e12:+.1f} ps from the static zero, more "
+            f"than {zero_within * 1e12:.0f} ps")
+    if abs(slope / gain - 1) > slope_within:
+        raise DetectorError(
+            f"the characteristic's slope at lock is {slope * 1e3:.4f} fC/ps, {slope / gain:.2f} "
+            f"times the static gain of {gain * 1e3:.4f} fC/ps, outside {slope_within:.0%}")
+    return float(zero + found), float(slope)
 
 
 def window_bounds(lags, flags, period, around):

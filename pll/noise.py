@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pll import blocks, measure
+from pll import blocks, measure, passives
 
 BOLTZMANN = 1.380649e-23
 RING_NODE = "ph225"
@@ -26,6 +26,16 @@ SPECTRUM = "dec 10 1k 1g"
 WHITE_AT_HZ = 1e6
 FLICKER_AT_HZ = 1e6
 SLOPE_BAND_HZ = (1e5, 1e7)
+EDGE_SPECTRUM = "dec 5 1k 100g"
+SWITCHING_LOOP_GAIN = 20
+EDGE_TIME_STEP_S = 5e-12
+FIRST_REFERENCE_S = 2e-9
+SECOND_REFERENCE_S = 14e-9
+GM_STEP_V = 0.01
+# the sampling path from the reference pin to the nfet switches' gate (stage, input, output)
+SAMPLING_PATH = (("reference_receiver", "ref", "x1"), ("pulser", "x1", "cs"),
+                 ("pulser", "cs", "zs"), ("pulser", "zs", "za"), ("pulser", "za", "samp"))
+PULSER_PORTS = ("ref", "refo", "samp", "sampb", "pulse")
 
 
 class NoiseError(Exception):
@@ -248,8 +258,8 @@ def hold_lines(voltages):
     return [f"vhold_{node} {node} 0 {volts:.6f}" for node, volts in voltages.items()]
 
 
-def control_noise(output, file):
-    return [f"noise v({output}) vnoise_in {SPECTRUM} 1",
+def control_noise(output, file, spectrum=SPECTRUM):
+    return [f"noise v({output}) vnoise_in {spectrum} 1",
             "setplot noise1", f"wrdata {file} all", "destroy all"]
 
 
@@ -586,7 +596,24 @@ def sources_run(sim, vctrl, bias, frozen_at, gain_code):
                       "gain0": "gain0", "gain1": "gain1", "gain2": "gain2", "holdp": "holdp",
                       "holdn": "holdn", "pulse": "pulse", "vctrl": "pump_out"})]
     control = [*control_noise("ring_hz", "bias.txt"), *control_noise("pump_sense", "pump.txt")]
+
+    # pump transconductance at the same bias, holdn stepped either side of holdp
+    for label, volts in (("below", -GM_STEP_V / 2), ("above", GM_STEP_V / 2)):
+        control += [f"alter vholdn dc = {volts:.6f}", "op",
+                    f"let pump_{label}_a = i(vpump_out)", f"print pump_{label}_a"]
     return sim.run("sources", "\n".join(body), control)
+
+
+def pump_transconductance(folder):
+    """Differential transconductance (A/V) of the gm pump from the sources run's two points."""
+    figures = blocks.printed_figures((Path(folder) / "sources.log").read_text())
+    try:
+        gm = abs(figures["pump_below_a"] - figures["pump_above_a"]) / GM_STEP_V
+    except KeyError as missing:
+        raise NoiseError(f"sources: {missing.args[0]} not printed") from None
+    if gm <= 0:
+        raise NoiseError("sources: the gm pump's current does not move with its input")
+    return gm
 
 
 def buffer_body(sim, common, offset):
@@ -621,6 +648,158 @@ def corner_temperature(header):
     if not match:
         raise NoiseError(f"corner header {header} has no .temp line")
     return float(match.group(1)) + 273.15
+
+
+# Sampling instant and sampler
+
+def front_copy(sim, copy, ref_net):
+    """Pulser, sampler and lock detector of one copy, the ring taps held apart."""
+    nets = {port: f"{port}{copy}" for port in PULSER_PORTS}
+    nets["ref"] = ref_net
+    return [sim.instance("pulser", f"pulser{copy}", **nets),
+            sim.instance("sampler", f"sampler{copy}", inp="tap_low", inn="tap_high",
+                         samp=nets["samp"], sampb=nets["sampb"], holdp=f"holdp{copy}",
+                         holdn=f"holdn{copy}"),
+            sim.instance("lockdet", f"lockdet{copy}", inp="tap_low", inn="tap_high",
+                         samp=nets["samp"], sampb=nets["sampb"], latch=nets["pulse"],
+                         holdp=f"holdp{copy}", holdn=f"holdn{copy}", quad=f"quad{copy}",
+                         inwin=f"inwin{copy}"),
+            f"xrefoload{copy} {nets['refo']} vss vss vdd vdd refo_load{copy} "
+            "sky130_fd_sc_hd__buf_1"]
+
+
+def path_net(copy, node):
+    return f"{node}{copy}" if node in PULSER_PORTS else f"xpulser{copy}.{node}"
+
+
+def front_supplies(vdd):
+    return [*blocks.supplies(vdd), f"ven en 0 {vdd}", "vtap_low tap_low 0 0",
+            f"vtap_high tap_high 0 {vdd}"]
+
+
+def edge_slopes(time, waves, vdd, after):
+    """Slope (V/s) and time of each node's first crossing of vdd/2 after a time."""
+    found = {}
+    for node, wave in waves.items():
+        edges = []
+        for direction in ("rising", "falling"):
+            crossing = all_crossings(time, wave, vdd / 2, direction)
+            crossing = crossing[crossing > after]
+            if crossing.size:
+                edges.append((float(crossing[0]), direction))
+        if not edges:
+            raise NoiseError(f"sampling path: {node} does not cross {vdd / 2:.3f} V after "
+                             f"{after * 1e9:.2f} ns")
+        at, direction = min(edges)
+        derivative = np.gradient(wave, time)
+        found[node] = {"time": at, "direction": direction,
+                       "slope": float(abs(np.interp(at, time, derivative)))}
+    return found
+
+
+def stage_timing(frequency, total, flicker, slope, f_ref_hz):
+    """Timing noise (s^2/Hz) of one stage's output at its switching point.
+
+    The output's white noise, integrated over the sweep, is one sample a
+    reference period, so it spreads evenly to f_ref/2; its flicker moves
+    the switching time directly. Both pass through the output's slope at
+    its switching threshold.
+    """
+    if slope <= 0 or not math.isfinite(slope):
+        raise NoiseError(f"a stage slope of {slope!r} V/s gives no timing noise")
+    frequency = finite_array(frequency, "noise frequency", 2)
+    flicker_total = sum(flicker.values()) if flicker else np.zeros_like(total)
+    white = np.maximum(np.asarray(total) - flicker_total, 0.0)
+    white_s2 = integrated(frequency, white) / slope ** 2
+    return flicker_total / slope ** 2 + white_s2 / (f_ref_hz / 2), white_s2
+
+
+def sampling_path(sim, f_ref_hz=50e6):
+    """Timing noise of the sampling instant from the reference receiver and the pulser.
+
+    One transient gives each node's slope at its switching threshold after
+    a reference edge (the second, as the first wakes the pulser). Each stage
+    is then held at its switching point by a source on its input node, in a
+    copy of its own, and .noise gives its output noise there.
+    """
+    vdd = sim.vdd
+    for cell in ("pulser", "sampler", "lockdet"):
+        if not sim.has(cell):
+            raise NoiseError(f"netlist has no subcircuit {cell}")
+    rises = [FIRST_REFERENCE_S, SECOND_REFERENCE_S]
+    stop = rises[-1] + 3e-9
+    nets = {output: path_net(0, output) for _, _, output in SAMPLING_PATH}
+    body = [*front_supplies(vdd), *blocks.reference(rises, stop, vdd), *front_copy(sim, 0, "ref")]
+    probes = " ".join(f"v({net})" for net in ["ref", *nets.values()])
+    folder = sim.run("sampling_edges", "\n".join(body),
+                     [blocks.tran(EDGE_TIME_STEP_S, stop), f"wrdata edges.txt {probes}"])
+    data = sim.wave(folder, "edges.txt", ["ref", *nets.values()])
+    slopes = edge_slopes(data["time"], {"ref": data["ref"]}, vdd, rises[-1] - 1e-9)
+    slopes.update(edge_slopes(data["time"], {node: data[net] for node, net in nets.items()}, vdd,
+                              slopes["ref"]["time"]))
+    pin = slopes["ref"]
+    log("sampling path: " + ", ".join(
+        f"{node} {item['direction']} {(item['time'] - pin['time']) * 1e12:.0f} ps "
+        f"{item['slope'] * 1e-9:.2f} V/ns" for node, item in slopes.items()))
+
+    # switching point of each stage alone, found by a feedback source around the inverting stage
+    body = [*front_supplies(vdd), "vref_low ref_low 0 0"]
+    control = ["op"]
+    for copy, (_, source, output) in enumerate(SAMPLING_PATH, start=1):
+        ref_net = path_net(copy, "ref") if source == "ref" else "ref_low"
+        body += [f"efind{copy} {path_net(copy, source)} 0 VOL = "
+                 f"'{vdd / 2:.4f} + {SWITCHING_LOOP_GAIN} * (v({path_net(copy, output)}) - "
+                 f"{vdd / 2:.4f})'", *front_copy(sim, copy, ref_net)]
+        control += [f"let point{copy} = v({path_net(copy, source)})", f"print point{copy}"]
+    folder = sim.run("sampling_points", "\n".join(body), control)
+    found = blocks.printed_figures((folder / "sampling_points.log").read_text())
+    try:
+        points = [found[f"point{copy}"] for copy in range(1, len(SAMPLING_PATH) + 1)]
+    except KeyError as missing:
+        raise NoiseError(f"sampling path: {missing.args[0]} not printed") from None
+
+    # output noise of each stage at its switching point, one small deck a stage
+    timing, rows = {}, []
+    for copy, ((stage, source, output), point) in enumerate(zip(SAMPLING_PATH, points), start=1):
+        ref_net = path_net(copy, "ref") if source == "ref" else "ref_low"
+        body = [*front_supplies(vdd), "vnoise_in noise_in 0 dc 0 ac 1", "rnoise_in noise_in 0 1k",
+                "vref_low ref_low 0 0", f"vhold{copy} {path_net(copy, source)} 0 {point:.6f}",
+                *front_copy(sim, copy, ref_net)]
+        control = ["op", f"let level{copy} = v({path_net(copy, output)})", f"print level{copy}",
+                   *control_noise(path_net(copy, output), f"stage{copy}.txt", EDGE_SPECTRUM)]
+        name = f"sampling_noise{copy}"
+        folder = sim.run(name, "\n".join(body), control)
+        level = blocks.printed_figures((folder / f"{name}.log").read_text()).get(f"level{copy}")
+        if level is None or not 0.25 * vdd <= level <= 0.75 * vdd:
+            raise NoiseError(f"sampling path: {output} sits at {level!r} V with {source} held at "
+                             f"{point:.4f} V, off its switching point")
+        frequency, total, flicker = read_noise(folder / f"stage{copy}.txt", 1.0)
+        psd, white_s2 = stage_timing(frequency, total, flicker, slopes[output]["slope"], f_ref_hz)
+        timing[stage] = timing.get(stage, 0.0) + psd
+        rows.append(f"{output} {math.sqrt(white_s2) * 1e15:.0f} fs white at {point:.4f} V in")
+    log("sampling path: " + ", ".join(rows))
+    return frequency, timing
+
+
+def kt_over_c_lag(temperature_k, hold_f, gm_a_per_v, pulse_width_s, charge_gain_c_per_s):
+    """Rms lag (s) of each sample from kT/C on both hold capacitors.
+
+    One second of lag gives charge_gain of charge a period, and a held
+    voltage gives gm times the pulse width of it, so the sampled slope is
+    charge_gain / (gm pulse width).
+    """
+    for name, number in (("temperature", temperature_k), ("hold capacitance", hold_f),
+                         ("pump transconductance", gm_a_per_v), ("pulse width", pulse_width_s),
+                         ("charge gain", charge_gain_c_per_s)):
+        if number is None or not math.isfinite(number) or number <= 0:
+            raise NoiseError(f"kT/C needs a positive {name}, not {number!r}")
+    slope = charge_gain_c_per_s / (gm_a_per_v * pulse_width_s)
+    return math.sqrt(2 * BOLTZMANN * temperature_k / hold_f) / slope, slope
+
+
+def lag_to_ring(lag_s2_per_hz, f_ring_hz):
+    """Ring phase PSD (rad^2/Hz) of a lag PSD (s^2/Hz) at the detector."""
+    return np.asarray(lag_s2_per_hz, dtype=float) * (2 * math.pi * f_ring_hz) ** 2
 
 
 def measure_noise(folder, header, netlist, vdd, band, vctrl, f_ring_hz, gain_code=4,
@@ -686,6 +865,15 @@ def measure_noise(folder, header, netlist, vdd, band, vctrl, f_ring_hz, gain_cod
     log(f"gm pump: {math.sqrt(pump_white) * 1e12:.2f} pA/rtHz white, "
         f"{math.sqrt(pump_at_1m) * 1e12:.2f} pA/rtHz at 1 MHz while the pulse is on")
 
+    # sampling instant, hold capacitance and pump transconductance
+    path_f, path_timing = sampling_path(sim, f_ref_hz)
+    try:
+        hold_f = passives.measure_hold(sim)
+    except passives.PassivesError as error:
+        raise NoiseError(f"hold: {error}") from None
+    gm = pump_transconductance(folder_sources)
+    log(f"gm pump: {gm * 1e6:.2f} uA/V between holdp and holdn")
+
     offset, gain, buffer_rms = buffer_run(sim, common)
     jitter = buffer_rms / gain / (slope / 2)
     buffer_floor = dbc_per_hz(edge_noise_floor(jitter, frequency))
@@ -719,6 +907,8 @@ def measure_noise(folder, header, netlist, vdd, band, vctrl, f_ring_hz, gain_cod
         "detector_gain_code": int(gain_code),
         "buffer_jitter_s": jitter,
         "buffer_l_dbc_hz": [[1e3, round(buffer_floor, 2)], [1e8, round(buffer_floor, 2)]],
+        "sampler_hold_f": hold_f,
+        "detector_gm_a_per_v": gm,
         "cpu_s": sim.cpu_s,
     }
     if charge_gain_c_per_s is not None or pulse_width_s is not None:
@@ -727,7 +917,25 @@ def measure_noise(folder, header, netlist, vdd, band, vctrl, f_ring_hz, gain_cod
         result["detector_l_dbc_hz"] = table(pump_f[keep], detector[keep])
         log(f"detector: L(100 kHz) "
             f"{np.interp(5.0, np.log10(pump_f), detector):.1f} dBc/Hz at the ring (estimate)")
+        lag, sampled_slope = kt_over_c_lag(result["temperature_k"], hold_f, gm, pulse_width_s,
+                                           charge_gain_c_per_s)
+        sampler = float(dbc_per_hz(lag_to_ring(lag ** 2 / (f_ref_hz / 2), frequency)))
+        result["sampler_lag_s"] = lag
+        result["sampled_slope_v_per_s"] = sampled_slope
+        result["sampler_l_dbc_hz"] = [[1e3, round(sampler, 2)], [1e8, round(sampler, 2)]]
+        log(f"sampler: kT/C on {hold_f * 1e15:.1f} fF a side, sampled slope "
+            f"{sampled_slope * 1e-9:.3f} mV/ps, {lag * 1e15:.0f} fs rms a sample, "
+            f"{sampler:.1f} dBc/Hz at the ring (estimate)")
     else:
         log("detector: no charge gain given, so only its current noise is returned")
+
+    # the sampling instant's timing noise is lag noise at the detector
+    path_keep = (path_f >= 1e3) & (path_f <= 1e8)
+    for stage, psd in path_timing.items():
+        levels = dbc_per_hz(lag_to_ring(psd, frequency))
+        result[f"{stage}_l_dbc_hz"] = table(path_f[path_keep], levels[path_keep])
+        log(f"{stage}: L(100 kHz) {np.interp(5.0, np.log10(path_f), levels):.1f} dBc/Hz "
+            f"at the ring (estimate)")
+    result["cpu_s"] = sim.cpu_s
     log(f"noise: {sim.cpu_s:.1f} s CPU in ngspice, {clock.time() - began:.0f} s wall")
     return result

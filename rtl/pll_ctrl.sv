@@ -33,8 +33,8 @@ module pll_ctrl (
 );
 
   logic       rst_sync_n;
-  logic [5:0] gray;
-  logic [5:0] count;
+  logic [7:0] gray;
+  logic [7:0] count;
   logic       count_valid;
   logic       seen_sync;
   logic       quad_sync;

@@ -3,19 +3,19 @@
 module pll_frequency_counter (
   input  logic       clk,
   input  logic       rst_n,
-  input  logic [5:0] gray,
+  input  logic [7:0] gray,
   input  logic       restart,
-  output logic [5:0] count,
+  output logic [7:0] count,
   output logic       count_valid
 );
 
-  logic [5:0] gray_sync;
-  logic [5:0] binary;
-  logic [5:0] baseline;
+  logic [7:0] gray_sync;
+  logic [7:0] binary;
+  logic [7:0] baseline;
   logic [4:0] cycle;
 
   // Sample the Gray code
-  pll_sync #(.WIDTH(6)) gray_synchroniser (
+  pll_sync #(.WIDTH(8)) gray_synchroniser (
     .clk     (clk),
     .rst_n   (rst_n),
     .async_in(gray),
@@ -23,8 +23,8 @@ module pll_frequency_counter (
   );
 
   // Convert to binary
-  for (genvar bit_index = 0; bit_index < 6; bit_index++) begin : gray_to_binary
-    assign binary[bit_index] = ^gray_sync[5:bit_index];
+  for (genvar bit_index = 0; bit_index < 8; bit_index++) begin : gray_to_binary
+    assign binary[bit_index] = ^gray_sync[7:bit_index];
   end
 
   // Count edges over 32 reference cycles

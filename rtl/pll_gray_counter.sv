@@ -3,13 +3,13 @@
 module pll_gray_counter (
   input  logic       div_clk,
   input  logic       rst_n,
-  output logic [5:0] gray
+  output logic [7:0] gray
 );
 
-  logic [5:0] binary;
-  logic [5:0] binary_next;
+  logic [7:0] binary;
+  logic [7:0] binary_next;
 
-  assign binary_next = binary + 6'd1;
+  assign binary_next = binary + 8'd1;
 
   // Register the Gray code itself so that only one bit moves per edge
   always_ff @(posedge div_clk or negedge rst_n) begin

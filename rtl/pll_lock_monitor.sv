@@ -1,7 +1,9 @@
 // Lock and slip monitor
 
 module pll_lock_monitor #(
-  parameter int LOCK_CYCLES = 64,
+  // Claim lock only after 128 good samples. A loop of low bandwidth can still ring through the
+  // window for about 100 periods after its first 64, with its mean frequency well beyond 2 ppm.
+  parameter int LOCK_CYCLES = 128,
   parameter int BLANK_CYCLES = 3
 ) (
   input  logic clk,
@@ -16,7 +18,7 @@ module pll_lock_monitor #(
 );
 
   logic [1:0] blank;
-  logic [6:0] run;
+  logic [7:0] run;
   logic       valid;
   logic       wrong_before;
   logic       good;
@@ -26,7 +28,7 @@ module pll_lock_monitor #(
 
   assign good = quad && inwin;
   assign quad_wrong = valid && !quad;
-  assign lock_ready = run == 7'(LOCK_CYCLES);
+  assign lock_ready = run == 8'(LOCK_CYCLES);
 
   // Two wrong quadrature samples in a row are a slip
   assign slip = in_lock && quad_wrong && wrong_before;
@@ -47,7 +49,7 @@ module pll_lock_monitor #(
       if (!valid || !good) begin
         run <= '0;
       end else if (!lock_ready) begin
-        run <= run + 7'd1;
+        run <= run + 8'd1;
       end
 
       wrong_before <= quad_wrong;

@@ -18,7 +18,7 @@ module pll_registers (
   input  logic [3:0] state,
   input  logic [2:0] band_in_use,
   input  logic [2:0] gain_in_use,
-  input  logic [5:0] count,
+  input  logic [7:0] count,
 
   // Settings
   output logic       enable,
@@ -98,7 +98,7 @@ module pll_registers (
       ADDR_CTRL:   cfg_rdata = {3'b000, gain_override, band_override, standby, ratio12, enable};
       ADDR_BAND:   cfg_rdata = {1'b0, gain_in_use, 1'b0, band_in_use};
       ADDR_STATUS: cfg_rdata = {state, lost_lock, cal_fail, calibrated, locked};
-      ADDR_COUNT:  cfg_rdata = {2'b00, count};
+      ADDR_COUNT:  cfg_rdata = count;
       default:     cfg_rdata = '0;
     endcase
   end

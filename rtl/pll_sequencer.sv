@@ -22,7 +22,7 @@ module pll_sequencer #(
   input  logic [2:0] override_gain,
 
   // Frequency count and band search
-  input  logic [5:0] count,
+  input  logic [7:0] count,
   input  logic       count_valid,
   input  logic [2:0] search_band,
   input  logic [2:0] search_best,
@@ -75,7 +75,7 @@ module pll_sequencer #(
   localparam logic [3:0] WAKE    = 4'd9;
   localparam logic [3:0] FAIL    = 4'd10;
 
-  localparam logic [5:0] TARGET = 6'd32;
+  localparam logic [7:0] TARGET = 8'd32;
 
   logic [3:0]  state_next;
   logic [3:0]  resume;
@@ -90,17 +90,22 @@ module pll_sequencer #(
   logic [4:0]  slot;
   logic        crossed;
   logic [2:0]  windows;
+  logic        read_slow;
+  logic        read_fast;
+  logic        went_quiet;
+  logic        restart_owed;
 
   logic        sampling;
   logic        preset_done;
   logic        fll_timeout;
   logic        relock_timeout;
-  logic [5:0]  count_error;
+  logic [7:0]  count_error;
   logic        count_near;
   logic        count_fast;
   logic        step_possible;
   logic        extend;
   logic        step;
+  logic        step_faster;
   logic        cold_start;
   logic [2:0]  band_next;
   logic [2:0]  table_gain;
@@ -116,7 +121,7 @@ module pll_sequencer #(
 
   assign count_fast = count > TARGET;
   assign count_error = count_fast ? count - TARGET : TARGET - count;
-  assign count_near = count_error <= 6'd1;
+  assign count_near = count_error <= 8'd1;
 
   // Gate the FLL pump to one period in 2^gear
   assign gear_mask = 5'((6'd1 << gear) - 6'd1);
@@ -129,9 +134,12 @@ module pll_sequencer #(
   assign shift_down = state == FLL && count_valid && count_near && !crossed && !in_zone
                    && windows >= 3'(SHIFT_WINDOWS - 1) && gear != 3'(MAX_GEAR);
 
-  // Step towards the count error, once, and only inside the bank
-  assign step_possible = !band_override && !band_stepped && !count_near
-                      && (count_fast ? band != 3'd7 : band != 3'd0);
+  // Step towards the count error, once, and only inside the bank, when every window of the
+  // attempt read on one side of the target and the PFD never went quiet. A window that reads the
+  // target itself sides with neither, so an FLL pinned one count short still steps.
+  assign step_faster = read_slow;
+  assign step_possible = !band_override && !band_stepped && !went_quiet && read_slow != read_fast
+                      && (step_faster ? band != 3'd0 : band != 3'd7);
 
   // Next state
   always_comb begin
@@ -157,9 +165,7 @@ module pll_sequencer #(
       end
 
       FLL: begin
-        if (standby) begin
-          state_next = HOLD;
-        end else if (quiet && count_fresh && count_near) begin
+        if (quiet && count_fresh && count_near) begin
           state_next = ACQUIRE;
         end else if (fll_timeout) begin
           if (step_possible) begin
@@ -174,9 +180,7 @@ module pll_sequencer #(
       end
 
       ACQUIRE, RELOCK, WAKE: begin
-        if (standby) begin
-          state_next = HOLD;
-        end else if (lock_ready) begin
+        if (lock_ready) begin
           state_next = LOCKED;
         end else if (relock_timeout) begin
           state_next = attempts == 3'(ACQUIRE_ATTEMPTS - 1) ? FAIL : FLL;
@@ -184,9 +188,7 @@ module pll_sequencer #(
       end
 
       LOCKED: begin
-        if (standby) begin
-          state_next = HOLD;
-        end else if (slip) begin
+        if (slip) begin
           state_next = RELOCK;
         end
       end
@@ -197,14 +199,13 @@ module pll_sequencer #(
 
       STANDBY: begin
         if (!standby) begin
-          state_next = resume;
+          state_next = restart_owed ? PRESET : resume;
         end
       end
 
+      // Stay failed until a restart
       FAIL: begin
-        if (standby) begin
-          state_next = HOLD;
-        end
+        state_next = FAIL;
       end
 
       default: begin
@@ -212,15 +213,21 @@ module pll_sequencer #(
       end
     endcase
 
+    // Enter standby from every state; a restart asked for meanwhile waits for the exit
     if (restart) begin
       state_next = PRESET;
+    end
+    if (standby) begin
+      state_next = state == HOLD || state == STANDBY ? STANDBY : HOLD;
+      step = 1'b0;
+      extend = 1'b0;
     end
     if (!enable) begin
       state_next = OFF;
     end
   end
 
-  assign cold_start = state_next == PRESET && (state == OFF || restart);
+  assign cold_start = state_next == PRESET && (state == OFF || restart || restart_owed);
   assign timer_clear = state_next != state || extend || cold_start;
   assign search_start = state == PRESET && state_next == SEARCH;
   assign window_restart = state_next == FLL && state != FLL;
@@ -235,7 +242,7 @@ module pll_sequencer #(
     if (cold_start) begin
       band_next = band_override ? override_band : 3'd4;
     end else if (step) begin
-      band_next = count_fast ? band + 3'd1 : band - 3'd1;
+      band_next = step_faster ? band - 3'd1 : band + 3'd1;
     end else if (state == SEARCH) begin
       band_next = search_done ? search_best : search_band;
     end
@@ -259,6 +266,10 @@ module pll_sequencer #(
       slot <= '0;
       crossed <= 1'b0;
       windows <= '0;
+      read_slow <= 1'b0;
+      read_fast <= 1'b0;
+      went_quiet <= 1'b0;
+      restart_owed <= 1'b0;
       calibrated <= 1'b0;
       cal_fail <= 1'b0;
       band <= 3'd4;
@@ -272,6 +283,15 @@ module pll_sequencer #(
         timer <= '0;
       end else if (timer != '1) begin
         timer <= timer + 16'd1;
+      end
+
+      // Owe a cold start to a restart or enable that came with standby
+      if (state_next == OFF || cold_start) begin
+        restart_owed <= 1'b0;
+      end else if (state_next == HOLD && (state == OFF || restart)) begin
+        restart_owed <= 1'b1;
+      end else if ((state == HOLD || state == STANDBY) && restart) begin
+        restart_owed <= 1'b1;
       end
 
       // Fresh start
@@ -321,9 +341,23 @@ module pll_sequencer #(
         slot <= '0;
         crossed <= 1'b0;
         windows <= '0;
+        read_slow <= 1'b0;
+        read_fast <= 1'b0;
+        went_quiet <= 1'b0;
       end else if (state == FLL) begin
         if (count_valid && windows != '1) begin
           windows <= windows + 3'd1;
+        end
+
+        // Sides of the target read in this attempt
+        if (count_valid && count < TARGET) begin
+          read_slow <= 1'b1;
+        end
+        if (count_valid && count_fast) begin
+          read_fast <= 1'b1;
+        end
+        if (quiet) begin
+          went_quiet <= 1'b1;
         end
         slot <= shift_down ? '0 : slot + 5'd1;
         if (shift_down) begin
@@ -336,7 +370,9 @@ module pll_sequencer #(
 
       // Choose where standby returns
       if (state_next == HOLD && state != HOLD) begin
-        if (state == FAIL) begin
+        if (state == OFF || state == PRESET || state == SEARCH || restart || restart_owed) begin
+          resume <= PRESET;
+        end else if (state == FAIL) begin
           resume <= FAIL;
         end else if (state == FLL || !calibrated) begin
           resume <= FLL;

@@ -1,6 +1,9 @@
 """Detector and spur measurement tests"""
 
+import json
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -9,6 +12,7 @@ from pll import detector
 from pll.detector import DetectorError
 
 PERIOD = 1 / 600e6
+CASES = Path(__file__).parent / "cases" / "detector"
 
 
 # Charge a period
@@ -94,6 +98,30 @@ def test_zero_estimate_steps_off_a_flat_top():
     assert detector.wrap(estimate - 400e-12, PERIOD) > 0
 
 
+def test_rising_bracket_between_the_far_sweeps():
+    # the samples of a search that stepped over the zero at +80 ps from both sides
+    lags = np.array([-171.3, -100.2, -49.2, 0.5, 98.0, 112.1, 170.5, 261.4]) * 1e-12
+    charges = np.array([-16.7, -15.1, -12.8, -10.3, 3.3, 5.8, 9.7, 6.6]) * 1e-15
+    zero = detector.rising_bracket(lags, charges, PERIOD, 236e-12)
+    assert zero == pytest.approx((0.5 + 10.3 * 97.5 / 13.6) * 1e-12, abs=1e-15)
+    order = np.arange(lags.size)[::-1]
+    assert detector.rising_bracket(lags[order], charges[order], PERIOD, 0.0) == pytest.approx(zero)
+    assert detector.rising_bracket(lags, np.abs(charges), PERIOD, 0.0) is None
+    assert detector.rising_bracket(lags, -charges, PERIOD, 0.0) == pytest.approx(
+        (261.4 + 6.6 * (PERIOD * 1e12 - 432.7) / 23.3) * 1e-12, abs=1e-15)
+    with pytest.raises(DetectorError, match="against"):
+        detector.rising_bracket(lags, charges[:3], PERIOD, 0.0)
+
+
+def test_rising_bracket_picks_the_zero_nearest_around():
+    lags, charges = sine_characteristic()
+    charges = SWING * np.sin(4 * np.pi * (lags - STATIC_ZERO) / PERIOD)
+    near = detector.rising_bracket(lags, charges, PERIOD, 0.0)
+    far = detector.rising_bracket(lags, charges, PERIOD, PERIOD / 2)
+    assert near == pytest.approx(STATIC_ZERO, abs=1e-12)
+    assert detector.wrap(far - STATIC_ZERO - PERIOD / 2, PERIOD) == pytest.approx(0, abs=3e-12)
+
+
 def test_characteristic_sorts_and_wraps():
     lags = np.array([0.6, 0.1, -0.2, 0.3, -0.05, 0.45]) * PERIOD
     sorted_lags, charges = detector.characteristic(lags, [1.0, 2.0, 3.0, 4.0, 5.0, 6.0], PERIOD)
@@ -101,6 +129,143 @@ def test_characteristic_sorts_and_wraps():
     assert charges == pytest.approx([1.0, 3.0, 5.0, 2.0, 4.0, 6.0])
     with pytest.raises(DetectorError, match="gap"):
         detector.characteristic([0, 1e-12, 2e-12, 3e-12], [1, 2, 3, 4], PERIOD)
+
+
+# Whole-period characteristic
+
+STATIC_ZERO = -20e-12
+SWING = 20e-15
+SINE_GAIN = SWING * 2 * np.pi / PERIOD
+
+
+def sine_characteristic(zero=STATIC_ZERO):
+    """Lags of one pass of the sweep plan and a sine's charge rising through zero at zero."""
+    lags = STATIC_ZERO + detector.sweep_plan(PERIOD)[1:]
+    return lags, SWING * np.sin(2 * np.pi * (lags - zero) / PERIOD)
+
+
+def test_check_characteristic_passes_a_clean_curve_in_any_order():
+    lags, charges = sine_characteristic()
+    zero, slope = detector.check_characteristic(lags, charges, PERIOD, STATIC_ZERO, SINE_GAIN)
+    assert zero == pytest.approx(STATIC_ZERO, abs=0.1e-12)
+    assert slope == pytest.approx(SINE_GAIN, rel=0.03)
+    order = np.random.default_rng(1).permutation(lags.size)
+    again = detector.check_characteristic(lags[order], charges[order], PERIOD, STATIC_ZERO,
+                                          SINE_GAIN)
+    assert again == pytest.approx((zero, slope))
+
+
+def test_check_characteristic_fails_an_outlier_of_the_wrong_sign():
+    lags, charges = sine_characteristic()
+    index = int(np.argmin(np.abs(lags - (STATIC_ZERO - 75e-12))))
+    charges[index] = 32e-15
+    with pytest.raises(DetectorError, match="2 times rising and 2 times falling"):
+        detector.check_characteristic(lags, charges, PERIOD, STATIC_ZERO, SINE_GAIN)
+
+
+def test_check_characteristic_fails_a_zero_off_the_static_zero():
+    for shift in (50e-12, -50e-12):
+        lags, charges = sine_characteristic(STATIC_ZERO + shift)
+        with pytest.raises(DetectorError, match=re.escape(f"{shift * 1e12:+.1f} ps from the static zero")):
+            detector.check_characteristic(lags, charges, PERIOD, STATIC_ZERO, SINE_GAIN)
+
+
+def test_check_characteristic_fails_a_missing_crossing():
+    lags, charges = sine_characteristic()
+    with pytest.raises(DetectorError, match="0 times rising and 0 times falling"):
+        detector.check_characteristic(lags, charges - 1.5 * SWING, PERIOD, STATIC_ZERO,
+                                      SINE_GAIN)
+    with pytest.raises(DetectorError, match="0 times rising and 0 times falling"):
+        detector.check_characteristic(lags, np.abs(charges) + 1e-16, PERIOD, STATIC_ZERO,
+                                      SINE_GAIN)
+
+
+def test_check_characteristic_fails_a_falling_lock_zero():
+    lags, charges = sine_characteristic()
+    with pytest.raises(DetectorError, match="833.3 ps from the static zero"):
+        detector.check_characteristic(lags, -charges, PERIOD, STATIC_ZERO, SINE_GAIN)
+
+
+def test_check_characteristic_fails_a_slope_off_the_static_gain():
+    lags, charges = sine_characteristic()
+    for factor, times in ((2.0, "0.50"), (0.5, "1.98")):
+        with pytest.raises(DetectorError, match=f"{times} times the static gain"):
+            detector.check_characteristic(lags, charges, PERIOD, STATIC_ZERO, factor * SINE_GAIN)
+    detector.check_characteristic(lags, charges, PERIOD, STATIC_ZERO, 1.1 * SINE_GAIN)
+
+
+def test_check_characteristic_fails_a_dip_on_the_rising_arc():
+    lags, charges = sine_characteristic()
+    index = int(np.argmin(np.abs(lags - (STATIC_ZERO + 250e-12))))
+    charges[index] = charges[index - 1] - 5e-15
+    with pytest.raises(DetectorError, match="falls by"):
+        detector.check_characteristic(lags, charges, PERIOD, STATIC_ZERO, SINE_GAIN)
+
+
+def measured_case(name):
+    case = json.loads((CASES / name).read_text())
+    return (np.array(case["lag_ps"]) * 1e-12, np.array(case["charge_fc"]) * 1e-15,
+            1 / (case["ratio"] * 50e6), case["static_ps"] * 1e-12, case["gain_fc_per_ps"] * 1e-3)
+
+
+def test_check_characteristic_of_measured_sweeps():
+    # ss_1v71_105C ratio 12: lags visited alternately, then one rising pass
+    with pytest.raises(DetectorError, match="2 times rising and 2 times falling"):
+        detector.check_characteristic(*measured_case("alternate_ss_ratio12.json"))
+    zero, slope = detector.check_characteristic(*measured_case("rising_ss_ratio12.json"))
+    assert zero == pytest.approx(17.9e-12, abs=0.5e-12)
+    assert slope == pytest.approx(0.0937e-3, rel=0.01)
+
+
+def test_check_characteristic_rejects_garbled_input():
+    lags, charges = sine_characteristic()
+    broken = charges.copy()
+    broken[3] = np.nan
+    with pytest.raises(DetectorError, match="not finite"):
+        detector.check_characteristic(lags, broken, PERIOD, STATIC_ZERO, SINE_GAIN)
+    with pytest.raises(DetectorError, match="against"):
+        detector.check_characteristic(lags, charges[:-1], PERIOD, STATIC_ZERO, SINE_GAIN)
+    with pytest.raises(DetectorError, match="not a list"):
+        detector.check_characteristic("lags", charges, PERIOD, STATIC_ZERO, SINE_GAIN)
+    with pytest.raises(DetectorError, match="positive"):
+        detector.check_characteristic(lags, charges, PERIOD, STATIC_ZERO, -SINE_GAIN)
+    with pytest.raises(DetectorError, match="finite number"):
+        detector.check_characteristic(lags, charges, PERIOD, None, SINE_GAIN)
+
+
+def test_sweep_plan_rises_round_one_period():
+    offsets = detector.sweep_plan(PERIOD, near=150e-12, fine=12.5e-12, coarse=200e-12, lead=2)
+    steps = np.diff(offsets)
+    assert np.all(steps > 0)
+    assert offsets[2:].max() - offsets[2:].min() < PERIOD
+    assert offsets[2:].max() - offsets[2:].min() > PERIOD - 200e-12
+    assert detector.wrap(offsets[:2] - offsets[-2:], PERIOD) == pytest.approx([0, 0], abs=1e-15)
+    dense = offsets[np.abs(offsets) <= 150e-12 + 1e-15]
+    assert dense.size == 25 and np.diff(dense) == pytest.approx(np.full(24, 12.5e-12))
+    assert steps.max() <= 200e-12 and np.all(steps[1:] / steps[:-1] <= 2 + 1e-9)
+    with pytest.raises(DetectorError, match="below half a period"):
+        detector.sweep_plan(PERIOD, near=900e-12)
+    with pytest.raises(DetectorError, match="positive"):
+        detector.sweep_plan(PERIOD, fine=-1e-12)
+    with pytest.raises(DetectorError, match="whole number"):
+        detector.sweep_plan(PERIOD, lead=0)
+
+
+def test_settling_edges_follow_an_exponential_period():
+    time, edges = 1e-9, []
+    for _ in range(800):
+        time += 1 / 602e6 + 40e-12 * np.exp(-time / 30e-9)
+        edges.append(time)
+    edges = np.array(edges)
+    measured = edges[edges < 110e-9]
+    carried = detector.settling_edges(measured, 20e-9, edges[-1])
+    assert carried[:edges.size] == pytest.approx(edges, abs=2e-12)
+    straight = measured[-1] + np.arange(1, 200) * (measured[-1] - measured[-25]) / 24
+    assert np.max(np.abs(straight - edges[measured.size:measured.size + 199])) > 5e-12
+    with pytest.raises(DetectorError, match="needed"):
+        detector.settling_edges(measured, 100e-9, 1e-6)
+    with pytest.raises(DetectorError, match="do not increase"):
+        detector.settling_edges(measured[::-1], 20e-9, 1e-6)
 
 
 def test_window_bounds_either_side():

@@ -39,27 +39,35 @@ def copy_known(tmp_path):
 # Search
 
 def test_window_count_is_target_at_the_ratio():
-    print("counting 400 MHz at ratio 8 and 600 MHz at ratio 12")
-    assert drift_report.window_count(400, 8) == 32
-    assert drift_report.window_count(600, 12) == 32
-    assert drift_report.window_count(412.6, 8) == 33
-    assert drift_report.window_count(600, 8) == 48
+    print("counting 400 MHz at ratio 8 and 600 MHz at ratio 12 over four windows")
+    assert drift_report.window_count(400, 8) == 128
+    assert drift_report.window_count(600, 12) == 128
+    assert drift_report.window_count(412.6, 8) == 132
+    assert drift_report.window_count(600, 8) == 192
+    assert drift_report.window_count(1100, 8) == 352
 
 
-@pytest.mark.parametrize("counts, band", [
-    ([60, 56, 52, 48, 44, 40, 36, 34], 7),
-    ([30, 28, 26, 24, 22, 20, 18, 16], 0),
-    ([40, 38, 35, 33, 31, 29, 27, 25], 4),
-    ([40, 38, 36, 33, 29, 28, 26, 24], 3),
+@pytest.mark.parametrize("totals, band", [
+    ([240, 224, 208, 192, 176, 160, 144, 136], 7),
+    ([120, 112, 104, 96, 88, 80, 72, 64], 0),
+    ([160, 152, 140, 132, 124, 116, 108, 100], 3),
+    ([160, 152, 144, 132, 116, 112, 104, 96], 3),
 ])
-def test_search_follows_the_logic(counts, band):
-    print(f"searching counts {counts}")
-    assert drift_report.logic_search(counts) == band
+def test_search_follows_the_logic(totals, band):
+    print(f"searching totals {totals}")
+    assert drift_report.logic_search(totals) == band
 
 
-def test_search_keeps_the_first_of_equal_errors():
-    print("searching with a tie between bands 6 and 7")
-    assert drift_report.logic_search([64, 60, 56, 52, 40, 38, 34, 30]) == 6
+def test_search_breaks_a_near_tie_towards_the_fast_band():
+    print("searching with band 4 two counts fast and band 5 two counts slow")
+    assert drift_report.logic_search([240, 224, 208, 192, 130, 126, 120, 110]) == 4
+    print("and with band 4 six counts fast against band 5 one count slow")
+    assert drift_report.logic_search([240, 224, 208, 192, 134, 127, 120, 110]) == 5
+
+
+def test_search_keeps_the_first_of_equal_scores():
+    print("searching with equal scores in bands 6 and 7")
+    assert drift_report.logic_search([256, 240, 224, 208, 160, 152, 136, 120]) == 6
 
 
 # Spans
@@ -71,7 +79,7 @@ def test_bands_and_spans_of_the_known_case(known):
         (8, -40.0, 1.71): (6, 64.496, 104.496, 64.496, 104.496),
         (8, -40.0, 1.89): (7, 53.049, 93.049, -11.657, 28.343),
         (8, 105.0, 1.71): (4, None, 145.0, -15.387, 120.387),
-        (12, -40.0, 1.71): (2, 13.652, 53.652, 13.652, 53.652),
+        (12, -40.0, 1.71): (1, 64.496, 104.496, 64.496, 104.496),
         (12, -40.0, 1.89): (3, 24.467, 64.467, -38.913, 1.087),
     }
     for key, (band, fixed_at, fixed_span, moving_at, moving_span) in expected.items():
@@ -103,8 +111,8 @@ def test_edges_and_worst_supply_in_both_orders(known):
     # The least span of the two calibration supplies, whichever comes first
     group = [r for r in rows if r["ratio"] == 8 and r["temp_cal"] == -40.0]
     assert drift_report.worst_row(group, "fixed")["vdd_cal"] == 1.89
-    group = [r for r in rows if r["ratio"] == 12 and r["temp_cal"] == -40.0]
-    assert drift_report.worst_row(group, "fixed")["vdd_cal"] == 1.71
+    group = [r for r in rows if r["ratio"] == 8 and r["temp_cal"] == 105.0]
+    assert drift_report.worst_row(group, "moving")["vdd_cal"] == 1.71
 
 
 def test_margin_at_calibration(known):

@@ -120,3 +120,114 @@ def test_table_code_fails_clearly(tmp_path, text, message):
         path.write_text(text)
     with pytest.raises(loop.BenchError, match=message):
         loop.table_code(3, 8, path)
+
+
+# Model against the runs
+
+def model_case():
+    return json.loads((ROOT / "tests" / "cases" / "model" / "tt_ratio12.json").read_text())
+
+
+def filter_waveform(params, charge, first_sample, second_sample):
+    """vctrl of the model filter with one pulse of the given charge after the first sample."""
+    network = loop.sampled_model.Filter.from_params(params)
+    delay = params["detector"]["pulse_delay_s"]
+    width = params["detector"]["pulse_width_s"]
+    time = np.linspace(0.0, second_sample + 1e-9, 4001)
+    vctrl = []
+    for t in time:
+        v2, v1 = 0.8, 0.8
+        start = first_sample + delay
+        if t <= start:
+            vctrl.append(v2)
+            continue
+        v2, v1 = network.advance(v2, v1, charge / width, min(t - start, width))
+        if t > start + width:
+            v2, v1 = network.advance(v2, v1, 0.0, t - start - width)
+        vctrl.append(v2)
+    return time, np.array(vctrl)
+
+
+@pytest.mark.parametrize("charge", [12e-15, -5e-15])
+def test_first_pulse_charge_known_answer(charge):
+    print(f"first pulse of {charge * 1e15:+.0f} fC read back from vctrl")
+    params = model_case()
+    time, vctrl = filter_waveform(params, charge, 40e-9, 60e-9)
+    found = loop.first_pulse_charge(time, vctrl, 40e-9, 60e-9, params)
+    assert found == pytest.approx(charge, rel=0.01)
+
+
+def test_first_pulse_charge_garbled():
+    print("first pulse from a garbled or short waveform")
+    params = model_case()
+    time, vctrl = filter_waveform(params, 10e-15, 40e-9, 60e-9)
+    vctrl[100] = np.nan
+    with pytest.raises(loop.BenchError):
+        loop.first_pulse_charge(time, vctrl, 40e-9, 60e-9, params)
+    with pytest.raises(loop.BenchError):
+        loop.first_pulse_charge(time[:10], vctrl[:10], 40e-9, 60e-9, params)
+
+
+def test_correction_slope_known_answer():
+    print("correction slope of 0.1 mV/ps with an offset, both signs of lag")
+    error = np.array([5.0, 10.0, -20.0, 30.0, 40.0]) * 1e-12
+    steps = 0.1e-3 * (error * 1e12) - 0.5e-3
+    steps[0] = 9.0
+    judged = slice(1, 5)
+    assert loop.correction_slope(error, steps, judged) == pytest.approx(1e8)
+    assert loop.correction_slope(-error, -steps, judged) == pytest.approx(1e8)
+    assert loop.correction_slope(-error, steps, judged) == pytest.approx(-1e8)
+    with pytest.raises(loop.BenchError):
+        loop.correction_slope(error, steps[:3], judged)
+    with pytest.raises(loop.BenchError):
+        loop.correction_slope(error * np.nan, steps, judged)
+    with pytest.raises(loop.BenchError):
+        loop.correction_slope(np.full(5, 20e-12), steps, judged)
+
+
+def test_model_check_follows_the_filter():
+    print("model check: a filter that settles before the read point gives charge over C1 + C2")
+    params = model_case()
+    params["filter"].update(r_ohm=1e3, c1_f=100e-12, c2_f=0.1e-12)
+    params["detector"]["first_pulse_fc"] = 0.0
+    code = int(params["detector"]["gain_code"])
+    lags = np.array([40.0, 30.0, -20.0, 25.0, 60.0, -45.0, 10.0]) * 1e-12
+    middles = loop.model_check(params, code, lags)
+    model = loop.sampled_model.SamplingLoop(params, gain_code=code)
+    expected = model.scale * model.detector.charge(lags[1:]) / 100.1e-12
+    assert np.allclose(np.diff(middles), expected, rtol=2e-3)
+    with pytest.raises(loop.BenchError):
+        loop.model_check(params, code, lags[:1])
+    with pytest.raises(loop.BenchError):
+        loop.model_check(params, code, lags * np.nan)
+
+
+def test_check_agreement_known_answer():
+    print("check agreement: steps twice the model's read 100 %, half the model's 50 %")
+    params = model_case()
+    params["filter"].update(r_ohm=1e3, c1_f=100e-12, c2_f=0.1e-12)
+    params["detector"]["first_pulse_fc"] = 0.0
+    code = int(params["detector"]["gain_code"])
+    lags = np.array([40.0, 30.0, 45.0, 25.0, 60.0, 35.0, 50.0]) * 1e-12
+    steps = np.diff(loop.model_check(params, code, lags))
+    for factor, share in ((2.0, 100.0), (0.5, 50.0)):
+        check = {"first_error_s": lags[0], "error_s": lags[1:], "step_v": steps * factor,
+                 "judged": slice(2, 6)}
+        assert loop.check_agreement(check, params, code)["agreement_pct"] == pytest.approx(share)
+
+
+def test_ring_offset_takes_out_the_pull_in():
+    print("ring offset: a walk made by vctrl alone reads zero, a slow ring reads its offset")
+    frequency, kvco, lock = 600e6, 360e6, 0.8
+    vctrl = np.array([0.8010, 0.8008, 0.8005, 0.8003, 0.8001])
+    walks = -kvco * (vctrl - lock) / frequency * T_REF
+    lags = 100e-12 + np.concatenate(([0.0], np.cumsum(walks)))
+    assert loop.ring_offset_ppm(lags, vctrl, lock, kvco, frequency) == pytest.approx(0.0, abs=1e-6)
+    slow = lags + 200e-6 * T_REF * np.arange(lags.size)
+    assert loop.ring_offset_ppm(slow, vctrl, lock, kvco, frequency) == pytest.approx(200.0, rel=1e-6)
+    fast = lags - 300e-6 * T_REF * np.arange(lags.size)
+    assert loop.ring_offset_ppm(fast, vctrl, lock, kvco, frequency) == pytest.approx(-300.0, rel=1e-6)
+    with pytest.raises(loop.BenchError):
+        loop.ring_offset_ppm(lags, vctrl[:3], lock, kvco, frequency)
+    with pytest.raises(loop.BenchError):
+        loop.ring_offset_ppm(lags, vctrl * np.nan, lock, kvco, frequency)

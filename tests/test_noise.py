@@ -1,11 +1,15 @@
 """Ring impulse sensitivity and phase noise conversion"""
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from pll import noise
+from pll.model import load_params
+from pll.model.jitter import jitter
+from pll.model.loop import SamplingLoopGain, sampled_closed_loop
 from pll.noise import NoiseError
 
 PERIOD = 1 / 600e6
@@ -251,3 +255,83 @@ def test_instance_needs_every_port():
     with pytest.raises(NoiseError, match="port\\(s\\) pulse"):
         noise.instance(text, "gmpump", "xg", {"vdd": "a", "vss": "b", "en": "c", "ibias": "d",
                                               "holdp": "e", "holdn": "f", "vctrl": "g"})
+
+
+# sampling instant and sampler
+
+def test_stage_timing_by_hand():
+    print("one stage's output noise as timing noise")
+    frequency = np.logspace(3, 11, 81)
+    flicker = {"m.m1": 1e-10 / frequency}
+    white = np.where(frequency < 1e9, 1e-16, 0.0)
+    psd, white_s2 = noise.stage_timing(frequency, white + flicker["m.m1"], flicker, 1e10, 50e6)
+    expected_white = noise.integrated(frequency, white) / 1e20
+    assert white_s2 == pytest.approx(expected_white, rel=1e-9)
+    assert psd[0] == pytest.approx(1e-13 / 1e20 + expected_white / 25e6, rel=1e-9)
+    doubled, _ = noise.stage_timing(frequency, white + flicker["m.m1"], flicker, 2e10, 50e6)
+    assert doubled == pytest.approx(psd / 4, rel=1e-9)
+    with pytest.raises(NoiseError, match="slope"):
+        noise.stage_timing(frequency, white, {}, 0.0, 50e6)
+
+
+def test_edge_slopes_pick_the_first_crossing_after_a_time():
+    print("slope and direction of each node's first crossing")
+    time = np.linspace(0, 10e-9, 10001)
+    late_fall = np.interp(time, [0, 4e-9, 4.2e-9, 10e-9], [1.8, 1.8, 0, 0])
+    early_rise = np.interp(time, [0, 3e-9, 3.1e-9, 6e-9, 6.5e-9, 10e-9], [0, 0, 1.8, 1.8, 0, 0])
+    found = noise.edge_slopes(time, {"a": late_fall, "b": early_rise}, 1.8, 1e-9)
+    assert found["a"]["direction"] == "falling"
+    assert found["a"]["slope"] == pytest.approx(9e9, rel=1e-3)
+    assert found["a"]["time"] == pytest.approx(4.1e-9, abs=2e-12)
+    assert found["b"]["direction"] == "rising"
+    assert found["b"]["slope"] == pytest.approx(18e9, rel=1e-3)
+    later = noise.edge_slopes(time, {"b": early_rise}, 1.8, 4e-9)["b"]
+    assert later["direction"] == "falling" and later["slope"] == pytest.approx(3.6e9, rel=1e-3)
+    with pytest.raises(NoiseError, match="does not cross"):
+        noise.edge_slopes(time, {"a": late_fall}, 1.8, 5e-9)
+
+
+def test_kt_over_c_lag_by_hand():
+    print("kT/C on both hold capacitors as lag")
+    lag, slope = noise.kt_over_c_lag(300.0, 100e-15, 1e-4, 1e-9, 2e-4)
+    assert slope == pytest.approx(2e9)
+    assert lag == pytest.approx(math.sqrt(2 * 1.380649e-23 * 300 / 100e-15) / 2e9, rel=1e-9)
+    assert noise.kt_over_c_lag(300.0, 200e-15, 1e-4, 1e-9, 2e-4)[0] == pytest.approx(
+        lag / math.sqrt(2), rel=1e-9)
+    for bad in ((300.0, 0.0, 1e-4, 1e-9, 2e-4), (300.0, 100e-15, None, 1e-9, 2e-4),
+                (300.0, 100e-15, 1e-4, -1e-9, 2e-4)):
+        with pytest.raises(NoiseError, match="kT/C needs"):
+            noise.kt_over_c_lag(*bad)
+
+
+def test_lag_to_ring_by_hand():
+    print("lag noise as ring phase noise")
+    assert noise.lag_to_ring([1e-30], 600e6)[0] == pytest.approx(1e-30 * (2 * math.pi * 600e6) ** 2)
+
+
+def test_pump_transconductance_from_the_log(tmp_path):
+    print("pump transconductance from printed currents")
+    (tmp_path / "sources.log").write_text("pump_below_a = -2.5e-07\npump_above_a = 2.5e-07\n")
+    assert noise.pump_transconductance(tmp_path) == pytest.approx(5e-5)
+    (tmp_path / "sources.log").write_text("pump_above_a = 2.5e-07\n")
+    with pytest.raises(NoiseError, match="pump_below_a not printed"):
+        noise.pump_transconductance(tmp_path)
+    (tmp_path / "sources.log").write_text("pump_below_a = 1e-7\npump_above_a = 1e-7\n")
+    with pytest.raises(NoiseError, match="does not move"):
+        noise.pump_transconductance(tmp_path)
+
+
+def test_sampling_sources_pass_the_sampled_closed_loop():
+    print("pulser lag noise through the sampled closed loop")
+    params = load_params(Path(__file__).parent / "cases" / "model" / "tt_ratio12.json")
+    loop = SamplingLoopGain.from_params(params)
+    params["noise"]["pulser_l_dbc_hz"] = [[1e3, -130.0], [1e8, -130.0]]
+    result = jitter(loop, params)
+    f = np.logspace(4, math.log10(25e6), 20000)
+    power = np.trapezoid(2e-13 * np.abs(sampled_closed_loop(f, loop)) ** 2, f)
+    expected = math.sqrt(power) / (2 * math.pi * 600e6) * 1e12
+    assert result["by_source_ps"]["pulser"] == pytest.approx(expected, rel=2e-3)
+    assert "sampler" not in result["by_source_ps"]
+    params["noise"]["pulser_l_dbc_hz"] = [[1e3, -124.0], [1e8, -124.0]]
+    louder = jitter(loop, params)["by_source_ps"]["pulser"]
+    assert louder == pytest.approx(expected * 10 ** (6 / 20), rel=2e-3)

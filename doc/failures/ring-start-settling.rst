@@ -20,3 +20,8 @@ Fix
 The loop bench starts the ring 110 ns before the detector and measures the frequency from 130 ns after
 enable. The tail itself is left for the ring and bias design, since it adds to the start delay that the
 relock figure will take.
+
+Later the band search, the lock search and the lock-region run start the ring enabled throughout, with
+ph0 and ph180 set 50 mV either side of mid-supply, so the enable edge never kicks vbp and the frequency
+read 20 to 40 ns after the start lies within 60 ppm of the settled one; only the start delay and the
+detector's ring edges still come from a run started by the enable edge (failure note on the ring decks).

@@ -3,12 +3,15 @@
 import math
 
 import numpy as np
+from scipy.interpolate import CubicHermiteSpline, PchipInterpolator
 from scipy.optimize import brentq
 
 from . import jitter as noise
-from .loop import SamplingLoopGain, closed_loop_bandwidth_hz, loop_figures, phase_margin_deg
+from .loop import (FastLoopError, SamplingLoopGain, loop_figures, sampled_bandwidth_hz,
+                   sampled_phase_margin_deg)
 from .params import (CONTROL_WINDOW_V, Characteristic, ModelInputError, band_tunings, check_params,
-                     code_scale, lock_frequency, positive, ratio_of, value, wrap)
+                     code_scale, entry, lock_frequency, positive, ratio_of, tuning_rows, value,
+                     wrap)
 from .plant import Plant
 from .sampled import phase_step_response, standby_relock
 
@@ -39,7 +42,7 @@ def centred_filter(loop, stretch, bandwidth_hz=TARGET_BANDWIDTH_HZ):
     """The filter of a given stretch whose closed loop has the target -3 dB bandwidth."""
     def excess(log_crossover):
         trial = loop.with_filter(*filter_for(loop.constant, loop.delay_s, 10 ** log_crossover, stretch))
-        return math.log(closed_loop_bandwidth_hz(trial) / bandwidth_hz)
+        return math.log(sampled_bandwidth_hz(trial) / bandwidth_hz)
     low, high = math.log10(bandwidth_hz / 10), math.log10(bandwidth_hz)
     if excess(low) > 0 or excess(high) < 0:
         raise ModelInputError(f"no crossover gives a {bandwidth_hz / 1e6:g} MHz bandwidth at stretch {stretch:g}")
@@ -50,13 +53,24 @@ def centred_filter(loop, stretch, bandwidth_hz=TARGET_BANDWIDTH_HZ):
 def gain_for_bandwidth(loop, bandwidth_hz):
     """Factor on the loop gain that gives a closed-loop bandwidth."""
     def excess(log_factor):
-        return math.log(closed_loop_bandwidth_hz(loop.scaled(10 ** log_factor)) / bandwidth_hz)
-    return 10 ** brentq(excess, -1.5, 1.5, xtol=1e-6)
+        return math.log(sampled_bandwidth_hz(loop.scaled(10 ** log_factor)) / bandwidth_hz)
+
+    # widen the bracket in steps, since far above the target the sampled loop has no -3 dB point
+    low, high = -0.25, 0.25
+    while excess(low) > 0:
+        low -= 0.25
+        if low < -1.5:
+            raise ModelInputError(f"no gain factor above 0.03 gives a {bandwidth_hz / 1e6:g} MHz bandwidth")
+    while excess(high) < 0:
+        high += 0.25
+        if high > 1.5:
+            raise ModelInputError(f"no gain factor below 30 gives a {bandwidth_hz / 1e6:g} MHz bandwidth")
+    return 10 ** brentq(excess, low, high, xtol=1e-6)
 
 
 def spread_margins(loop, bandwidth_hz=TARGET_BANDWIDTH_HZ, spread=BANDWIDTH_SPREAD):
     """Phase margins at the two ends of the bandwidth spread."""
-    return [phase_margin_deg(loop.scaled(gain_for_bandwidth(loop, bandwidth_hz * end)))
+    return [sampled_phase_margin_deg(loop.scaled(gain_for_bandwidth(loop, bandwidth_hz * end)))
             for end in spread]
 
 
@@ -139,6 +153,14 @@ def band_loop(params, band, vctrl_v, gain_code):
     return SamplingLoopGain.from_params(params, gain_code=gain_code, kvco_per_f=kvco_per_f)
 
 
+def bandwidth_and_margin(loop):
+    """Sampled bandwidth and margin, infinite and minus infinite for a loop too fast to sample."""
+    try:
+        return sampled_bandwidth_hz(loop), sampled_phase_margin_deg(loop)
+    except FastLoopError:
+        return math.inf, -math.inf
+
+
 def drift_points(vctrl_v, drift_v, window=CONTROL_WINDOW_V):
     """The lock point and its drift either side, kept inside the window."""
     return sorted({vctrl_v, max(window[0], vctrl_v - drift_v), min(window[1], vctrl_v + drift_v)})
@@ -183,7 +205,7 @@ def gain_table(params_by_corner_and_ratio, bandwidth_hz=TARGET_BANDWIDTH_HZ, dri
                 for code in range(8):
                     loop = band_loop(params, point["band"], v, code)
                     loops[(corner, ratio, point["band"], v, code)] = (
-                        closed_loop_bandwidth_hz(loop), phase_margin_deg(loop), point["vctrl_v"])
+                        *bandwidth_and_margin(loop), point["vctrl_v"])
 
     # choose each band's code
     table = {}
@@ -229,10 +251,10 @@ def centring_code(params, bandwidth_hz=TARGET_BANDWIDTH_HZ):
     band, v = int(value(params, "ring.band")), value(params, "ring.vctrl_lock_v")
     tunings = band_tunings(params)
     if band not in tunings:
-        return min(range(8), key=lambda code: abs(math.log(closed_loop_bandwidth_hz(
-            SamplingLoopGain.from_params(params, gain_code=code)) / bandwidth_hz)))
+        return min(range(8), key=lambda code: abs(math.log(bandwidth_and_margin(
+            SamplingLoopGain.from_params(params, gain_code=code))[0] / bandwidth_hz)))
     return min(range(8), key=lambda code: abs(math.log(
-        closed_loop_bandwidth_hz(band_loop(params, band, v, code)) / bandwidth_hz)))
+        bandwidth_and_margin(band_loop(params, band, v, code))[0] / bandwidth_hz)))
 
 
 # time-domain figures
@@ -361,14 +383,102 @@ def fractional_lock(params, start_offset=-0.023, start_lags=8, periods=4000):
             "ripple_hz": tail.std(axis=0)}
 
 
+# lock region
+
+REGION_SPAN_V = 0.25
+REGION_POINTS = 11
+REGION_GRID = 26
+REGION_KVCO_TOLERANCE = 0.25
+
+
+def region_voltages(vctrl_v, span_v=REGION_SPAN_V, points=REGION_POINTS):
+    """The vctrl points at which the lock band's tuning is measured."""
+    return [float(v) for v in np.linspace(vctrl_v - span_v, vctrl_v + span_v, points)]
+
+
+class RegionTuning:
+    """The lock band's frequency against vctrl over the lock region, a monotone cubic through the points.
+
+    A polynomial over the whole region misses the steep foot and the flat top
+    of a band by a few percent, and its slope at the ends by much more. Where
+    the monotone cubic's end rule gives zero slope (a flat foot, whose chords
+    bend too fast), the end interval's chord slope stands in, an upper bound
+    there.
+    """
+
+    def __init__(self, rows, name="ring.lock_region"):
+        volts, hertz = tuning_rows(rows, name, least=4)
+        self.volts, self.hertz = volts, hertz
+        slopes = PchipInterpolator(volts, hertz).derivative()(volts)
+        chords = np.diff(hertz) / np.diff(volts)
+        for end, chord in ((0, chords[0]), (-1, chords[-1])):
+            if slopes[end] <= 0:
+                slopes[end] = chord
+        self.slope = CubicHermiteSpline(volts, hertz, slopes).derivative()
+
+    def kvco(self, v):
+        v = np.asarray(v, dtype=float)
+        if np.any(v < self.volts[0] - 1e-9) or np.any(v > self.volts[-1] + 1e-9):
+            raise ModelInputError(f"vctrl {v} lies outside the measured lock region "
+                                  f"{self.volts[0]:.3f} to {self.volts[-1]:.3f} V")
+        return self.slope(np.clip(v, self.volts[0], self.volts[-1]))
+
+
+def region_figures(params, gain_code, grid=REGION_GRID, tolerance=REGION_KVCO_TOLERANCE):
+    """Sampled bandwidth and margin over the measured lock region at one gain code.
+
+    Each vctrl of the region is a lock point of the band (after the search's
+    band choice or drift in lock), so the ring still runs at ratio x f_ref and
+    only Kvco changes. The fit's Kvco at the lock vctrl must agree with the
+    lock point's own within tolerance, or the region's points are not the
+    lock band's.
+    """
+    tuning = RegionTuning(entry(params, "ring.lock_region"))
+    lock_v = value(params, "ring.vctrl_lock_v")
+    lock_kvco = positive(params, "ring.kvco_hz_per_v")
+    if not tuning.volts[0] <= lock_v <= tuning.volts[-1]:
+        raise ModelInputError(f"lock vctrl {lock_v:.3f} V lies outside the measured lock region")
+    fitted = float(tuning.kvco(lock_v))
+    error = fitted / lock_kvco - 1
+    if abs(error) > tolerance:
+        raise ModelInputError(f"the lock region's Kvco at the lock vctrl, {fitted * 1e-6:.1f} MHz/V, "
+                              f"is {error:+.0%} off the lock point's {lock_kvco * 1e-6:.1f} MHz/V")
+
+    rows = []
+    for v in np.linspace(tuning.volts[0], tuning.volts[-1], grid):
+        kvco = float(tuning.kvco(v))
+        if kvco <= 0:
+            raise ModelInputError(f"the lock region's fitted Kvco is not positive at {v:.3f} V")
+        loop = SamplingLoopGain.from_params(params, gain_code=gain_code,
+                                            kvco_per_f=kvco / lock_frequency(params))
+        rows.append((float(v), kvco, sampled_bandwidth_hz(loop), sampled_phase_margin_deg(loop)))
+    low = min(rows, key=lambda row: row[2])
+    high = max(rows, key=lambda row: row[2])
+    margin = min(rows, key=lambda row: row[3])
+    return {"bandwidth_low_mhz": low[2] / 1e6, "bandwidth_low_at_v": low[0],
+            "bandwidth_high_mhz": high[2] / 1e6, "bandwidth_high_at_v": high[0],
+            "phase_margin_low_deg": margin[3], "phase_margin_low_at_v": margin[0],
+            "kvco_low_mhz_per_v": min(row[1] for row in rows) * 1e-6,
+            "kvco_high_mhz_per_v": max(row[1] for row in rows) * 1e-6,
+            "kvco_fit_lock_mhz_per_v": fitted * 1e-6, "kvco_fit_error_pct": error * 100,
+            "region_low_v": float(tuning.volts[0]), "region_high_v": float(tuning.volts[-1])}
+
+
 # figures for the model bench
 
 RELOCK_SPAN_S = 2500 / 50e6
 
 
 def figures(params, gain_code=None, relock=True, fll=True, jitter=True, relock_margin=2.0,
-            fll_margin=2.0):
-    """The model bench's figures at one corner and ratio."""
+            fll_margin=2.0, region=None):
+    """The model bench's figures at one corner and ratio.
+
+    The loop figures are the sampled loop's, the continuous form's beside
+    them. With a lock region (ring.lock_region; region=True requires it),
+    bandwidth_mhz and phase_margin_deg are the region's lowest and
+    bandwidth_high_mhz its highest, the lock point's figures beside them;
+    crossover_mhz and peaking_db stay the lock point's.
+    """
     check_params(params, noise=jitter, fll=fll)
     code = centring_code(params) if gain_code is None else int(gain_code)
     band, v = int(value(params, "ring.band")), value(params, "ring.vctrl_lock_v")
@@ -376,6 +486,15 @@ def figures(params, gain_code=None, relock=True, fll=True, jitter=True, relock_m
             else SamplingLoopGain.from_params(params, gain_code=code))
     result = {"corner": params.get("corner", ""), "ratio": ratio_of(params), "gain_code": code}
     result.update(loop_figures(loop))
+    result["bandwidth_lock_mhz"] = result["bandwidth_mhz"]
+    result["phase_margin_lock_deg"] = result["phase_margin_deg"]
+    if region is None:
+        region = "lock_region" in params.get("ring", {})
+    if region:
+        worst = region_figures(params, code)
+        result.update(worst)
+        result["bandwidth_mhz"] = worst["bandwidth_low_mhz"]
+        result["phase_margin_deg"] = worst["phase_margin_low_deg"]
     estimate = noise.jitter(loop, params) if jitter else None
     if estimate is not None:
         result.update({"jitter_ps": estimate["jitter_ps"], "jitter_by_source_ps": estimate["by_source_ps"],

@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from .loop import loop_gain
+from .loop import sampled_loop_gain
 from .params import ModelInputError, curve, lock_frequency, positive, value
 
 BOLTZMANN = 1.380649e-23
@@ -18,8 +18,11 @@ REFERENCE_L_DBC_HZ = [[1e3, -130.0], [1e4, -145.0], [1e5, -150.0], [1e7, -150.0]
 BUDGET_PS = {"ring": 6.5, "resistor": 2.0, "detector": 3.0, "buffer": 2.0, "reference": 1.0}
 LIMIT_PS = 12.0
 
+# lag noise at the detector besides the gm pump's, each measured apart
+SAMPLING_SOURCES = ("reference_receiver", "pulser", "sampler")
+
 NOTE = ("estimate from simulated sensitivities and device noise (ngspice devices are silent "
-        "in transient), integrated through the linear closed loop with S_phi = 2 L(f)")
+        "in transient), integrated through the sampled closed loop with S_phi = 2 L(f)")
 
 
 # input spectra
@@ -57,7 +60,7 @@ def single_sided(l_dbc_hz):
 
 def transfers(loop, params, f):
     """Squared magnitude from each source to the ring's phase."""
-    gain = loop_gain(f, loop)
+    gain = sampled_loop_gain(f, loop)
     closed = gain / (1 + gain)
     error = 1 / (1 + gain)
     s = 2j * np.pi * f
@@ -67,8 +70,10 @@ def transfers(loop, params, f):
     divider = c1 / (c1 + c2 + s * r * c1 * c2)
     kvco = loop.kvco_per_f * lock_frequency(params)
     vco = 2 * np.pi * kvco / s
+    at_detector = np.abs(closed) ** 2
     return {"reference": np.abs(loop.ratio * closed) ** 2,
-            "detector": np.abs(closed) ** 2,
+            "gm_pump": at_detector,
+            **{name: at_detector for name in SAMPLING_SOURCES},
             "ring": np.abs(error) ** 2,
             "bias": np.abs(error) ** 2,
             "resistor": np.abs(divider * vco * error) ** 2,
@@ -82,7 +87,7 @@ def output_spectra(loop, params, f):
     transfer = transfers(loop, params, f)
     sources = {
         "reference": single_sided(log_interpolate(*curve(params, "noise.reference_l_dbc_hz"), f)),
-        "detector": single_sided(log_interpolate(*curve(params, "noise.detector_l_dbc_hz"), f)),
+        "gm_pump": single_sided(log_interpolate(*curve(params, "noise.detector_l_dbc_hz"), f)),
         "ring": single_sided(ring_free_running(params, f)),
         "resistor": np.full_like(f, 4 * BOLTZMANN * temperature * loop.r_ohm),
         "switch": np.full_like(f, 4 * BOLTZMANN * temperature * loop.r_switch_ohm),
@@ -92,6 +97,12 @@ def output_spectra(loop, params, f):
     # bias noise modulates the ring like its own, when the ring bench gives it apart
     if "bias_l_dbc_hz" in params.get("noise", {}):
         sources["bias"] = single_sided(log_interpolate(*curve(params, "noise.bias_l_dbc_hz"), f))
+
+    # the sampling instant and kT/C, where the noise measurement gives them
+    for name in SAMPLING_SOURCES:
+        if f"{name}_l_dbc_hz" in params.get("noise", {}):
+            sources[name] = single_sided(log_interpolate(*curve(params, f"noise.{name}_l_dbc_hz"),
+                                                         f))
     spectra = {name: transfer[name] * sources[name] for name in sources}
     spectra["resistor"] = spectra["resistor"] + spectra.pop("switch")
     return spectra
@@ -133,7 +144,7 @@ def plot_phase_noise(loop, params, path, title=None):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    f = np.logspace(3, 8, 600)
+    f = np.logspace(3, math.log10(BAND_HZ[1]), 600)
     spectra = output_spectra(loop, params, f)
     figure, axes = plt.subplots(figsize=(7, 4.5))
     for name, s in spectra.items():

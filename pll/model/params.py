@@ -22,6 +22,7 @@ SCHEMA = (
     ("ring.f_lock_hz", "Hz", "ratio x f_ref, as measured"),
     ("ring.kvco_hz_per_v", "Hz/V", "ring gain at the lock point"),
     ("ring.tuning.<band>", "[[V, Hz], ...]", "each band's frequency against vctrl, rising"),
+    ("ring.lock_region", "[[V, Hz], ...]", "optional: the lock band's frequency over the lock vctrl +- 0.25 V, ring loaded"),
     ("ring.start_delay_s", "s", "ring_en edge to first full swing"),
     ("ring.start_spread_s", "s", "optional: +- spread of the start delay (0)"),
     ("ring.start_phase_cycles", "cycles", "optional: ring phase at its start, past the lock crossing (0)"),
@@ -51,7 +52,10 @@ SCHEMA = (
     ("fll.divider_delay_s", "s", "ring edge to divided edge at the PFD"),
     ("noise.temperature_k", "K", "temperature for the filter resistor's 4kTR"),
     ("noise.reference_l_dbc_hz", "[[Hz, dBc/Hz], ...]", "reference phase noise at f_ref"),
-    ("noise.detector_l_dbc_hz", "[[Hz, dBc/Hz], ...]", "pulser, sampler and gmpump noise as ring phase at the detector input"),
+    ("noise.detector_l_dbc_hz", "[[Hz, dBc/Hz], ...]", "gm pump noise as ring phase at the detector input"),
+    ("noise.reference_receiver_l_dbc_hz", "[[Hz, dBc/Hz], ...]", "optional: reference receiver timing noise as ring phase"),
+    ("noise.pulser_l_dbc_hz", "[[Hz, dBc/Hz], ...]", "optional: pulser timing noise as ring phase"),
+    ("noise.sampler_l_dbc_hz", "[[Hz, dBc/Hz], ...]", "optional: sampler kT/C as ring phase"),
     ("noise.buffer_l_dbc_hz", "[[Hz, dBc/Hz], ...]", "output buffer, added at the output"),
     ("noise.ring_l_dbc_hz", "[[Hz, dBc/Hz], ...]", "free-running ring and bias; -20 dB/decade beyond the points"),
     ("noise.ring_flicker_corner_hz", "Hz", "below it the ring falls at -30 dB/decade"),
@@ -309,27 +313,33 @@ class Characteristic:
 
 # ring tuning
 
+def tuning_rows(rows, name, least):
+    """vctrl and frequency columns of [v, f_hz] rows, checked finite and rising."""
+    try:
+        rows = np.asarray(rows, dtype=float)
+    except (TypeError, ValueError):
+        raise ModelInputError(f"model input {name} is not a list of [v, f_hz] rows") from None
+    if rows.ndim != 2 or rows.shape[1] != 2 or rows.shape[0] < least:
+        raise ModelInputError(f"model input {name} needs at least {least} [v, f_hz] rows")
+    if not np.all(np.isfinite(rows)):
+        raise ModelInputError(f"model input {name} holds a value that is not finite")
+    volts, hertz = rows[:, 0], rows[:, 1]
+    if np.any(np.diff(volts) <= 0):
+        at = np.flatnonzero(np.diff(volts) <= 0)[0] + 1
+        raise ModelInputError(f"model input {name}: vctrl does not increase at row {at}")
+    if np.any(np.diff(hertz) <= 0) or np.any(hertz <= 0):
+        at = int(np.flatnonzero(np.diff(hertz) <= 0)[0] + 1) if np.any(np.diff(hertz) <= 0) else 0
+        raise ModelInputError(
+            f"model input {name}: frequency does not rise with vctrl at row {at} "
+            f"({volts[at]:g} V)")
+    return volts, hertz
+
+
 class BandTuning:
     """Frequency against vctrl for one band, monotone cubic inside the table and linear beyond."""
 
     def __init__(self, rows, name):
-        try:
-            rows = np.asarray(rows, dtype=float)
-        except (TypeError, ValueError):
-            raise ModelInputError(f"model input {name} is not a list of [v, f_hz] rows") from None
-        if rows.ndim != 2 or rows.shape[1] != 2 or rows.shape[0] < 2:
-            raise ModelInputError(f"model input {name} needs at least two [v, f_hz] rows")
-        if not np.all(np.isfinite(rows)):
-            raise ModelInputError(f"model input {name} holds a value that is not finite")
-        volts, hertz = rows[:, 0], rows[:, 1]
-        if np.any(np.diff(volts) <= 0):
-            at = np.flatnonzero(np.diff(volts) <= 0)[0] + 1
-            raise ModelInputError(f"model input {name}: vctrl does not increase at row {at}")
-        if np.any(np.diff(hertz) <= 0) or np.any(hertz <= 0):
-            at = int(np.flatnonzero(np.diff(hertz) <= 0)[0] + 1) if np.any(np.diff(hertz) <= 0) else 0
-            raise ModelInputError(
-                f"model input {name}: frequency does not rise with vctrl at row {at} "
-                f"({volts[at]:g} V)")
+        volts, hertz = tuning_rows(rows, name, least=2)
         self.volts = volts
         self.hertz = hertz
         self.curve = PchipInterpolator(volts, hertz)

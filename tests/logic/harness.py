@@ -26,20 +26,25 @@ STATE_NAMES = ("off", "preset", "search", "fll", "acquire", "locked", "relock", 
 CONTROLS = ("bias_en", "ring_en", "div_en", "sspd_en", "fll_en", "ratio12", "band", "gain",
             "preset", "c1_hold", "pfd_clear", "nudge")
 
-# a lock flag is false once the ring stays this far off for this long
-FALSE_LOCK_PPM = 1000.0
-FALSE_LOCK_PERIODS = 8
+# lock as the loop bench defines it: mean frequency over the last 0.5 us within 2 ppm of N times
+# the reference, and the lag inside the lock detector's window
+LOCK_FREQUENCY_PPM = 2.0
+LOCK_MEAN_PERIODS = 25
 
 # periods checked, and periods with both loops driving vctrl, over every case
 EXCLUSIVE = {"periods": 0, "violations": 0}
 
 # lock after this many good samples, handoff after this many quiet periods
-LOCK_SAMPLES = 64
+LOCK_SAMPLES = 128
 QUIET_PERIODS = 64
 
 # a detector output reaches a registered control this many periods later
 # (two synchroniser flops, the monitor's counter, the registered control)
 DECISION_LATENCY = 4
+
+# a lock flag is false once the plant has been out of lock for longer than the logic needs to
+# see it, which is the decision latency and the two wrong samples of a slip
+FALSE_LOCK_PERIODS = DECISION_LATENCY + 2
 
 
 class BenchError(Exception):
@@ -126,10 +131,14 @@ class Loop:
         self.watchers = []
         self.locked_periods = 0
         self.false_lock_run = 0
+        self.false_lock_longest = 0
+        self.false_lock_worst_ppm = 0.0
+        self.false_lock_outside = 0
         self.good_runs = []
         self.quiet_runs = []
         self.previous_controls = None
         self.previous_locked = 0
+        self.phases = []
 
     # set-up
 
@@ -150,6 +159,14 @@ class Loop:
         dut.rst_n.value = 1
         for _ in range(3):
             await RisingEdge(dut.clk)
+
+    def false_lock_summary(self):
+        """The longest false lock and its worst frequency error, once per case."""
+        if not self.false_lock_longest:
+            return None
+        return (f"lock flagged up to {self.false_lock_longest} periods with the ring out of lock, "
+                f"up to {self.false_lock_worst_ppm:.1f} ppm off over 0.5 us, "
+                f"{self.false_lock_outside} periods outside inwin")
 
     def log(self, text):
         print(f"[logic] {self.name}: period {self.period}: {text}", flush=True)
@@ -212,6 +229,7 @@ class Loop:
         out = self.plant.step(controls)
         self.clamp_to_supply(controls, out)
         self.out = out
+        self.record_phase(out)
         self.period += 1
         self.check(controls, pin_locked, out)
         for watcher in list(self.watchers):
@@ -260,6 +278,12 @@ class Loop:
         out["vctrl"] = min(max(out["vctrl"], 0.0), self.plant.vdd)
         self.plant.set_state(vctrl=out["vctrl"])
 
+    def record_phase(self, out):
+        """Keep the ring's phase at each edge, None where the ring stopped or restarted."""
+        running = self.plant.running and bool(out["f_ring_hz"]) and math.isfinite(out["lock_error_s"])
+        self.phases.append((self.plant.ratio, self.plant.phase) if running else None)
+        del self.phases[:-LOCK_MEAN_PERIODS - 1]
+
     # checks made every period
 
     def check_rules(self, controls, pin_locked, out):
@@ -274,7 +298,8 @@ class Loop:
             if decided < 0 or self.good_runs[decided] < LOCK_SAMPLES:
                 run = self.good_runs[decided] if decided >= 0 else 0
                 self.fail(f"lock flagged after {run} good samples, not {LOCK_SAMPLES}")
-        if previous and previous["fll_en"] and controls["sspd_en"] and not previous["sspd_en"]:
+        # every handoff from the frequency loop, whether its last period pumped or was gated
+        if previous and previous["div_en"] and controls["sspd_en"] and not previous["sspd_en"]:
             if decided < 0 or self.quiet_runs[decided] < QUIET_PERIODS:
                 run = self.quiet_runs[decided] if decided >= 0 else 0
                 self.fail(f"handoff after {run} quiet periods, not {QUIET_PERIODS}")
@@ -297,10 +322,18 @@ class Loop:
             self.locked_periods += 1
             if controls["fll_en"] or controls["div_en"] or not controls["sspd_en"]:
                 self.fail("helper on or sampling loop off while locked")
-            if self.off_frequency_ppm() > FALSE_LOCK_PPM or not self.near_lock_point(0.25):
+            ppm = self.mean_frequency_ppm()
+            inside = self.in_window()
+            if ppm > LOCK_FREQUENCY_PPM or not inside:
                 self.false_lock_run += 1
                 if self.false_lock_run > FALSE_LOCK_PERIODS:
-                    self.fail("lock flagged with the ring off frequency or off its lock point")
+                    self.false_lock_longest = max(self.false_lock_longest, self.false_lock_run)
+                    if ppm > LOCK_FREQUENCY_PPM:
+                        self.false_lock_worst_ppm = max(self.false_lock_worst_ppm, ppm)
+                    if not inside:
+                        self.false_lock_outside += 1
+                    self.fail("lock flagged with the ring out of lock (over 2 ppm in 0.5 us, or "
+                              "outside inwin)")
             else:
                 self.false_lock_run = 0
         else:
@@ -317,16 +350,26 @@ class Loop:
             return math.inf
         return abs(self.out["f_ring_hz"] / self.target_hz() - 1) * 1e6
 
+    def mean_frequency_ppm(self):
+        """Mean frequency error over the last 0.5 us of whole periods, inf if the ring restarted."""
+        if len(self.phases) <= LOCK_MEAN_PERIODS or None in self.phases:
+            return math.inf
+        (ratio, first), (last_ratio, last) = self.phases[0], self.phases[-1]
+        if any(entry[0] != ratio for entry in self.phases):
+            return math.inf
+        return abs(last - first) / (LOCK_MEAN_PERIODS * ratio) * 1e6
+
+    def in_window(self):
+        """Lag inside the lock detector's window, as the plant's characteristic gives it."""
+        error = self.lock_error()
+        ratio = 12 if self.controls.get("ratio12") else 8
+        return math.isfinite(error) and bool(self.plant.detector[ratio].inwin(error))
+
     def lock_error(self):
         """Ring lag from the detector's lock point, s."""
         if not self.out:
             return math.nan
         return self.out.get("lock_error_s", self.out["phase_error_s"])
-
-    def near_lock_point(self, fraction):
-        """Lag within a fraction of the ring period."""
-        error = self.lock_error()
-        return math.isfinite(error) and abs(error) * self.target_hz() <= fraction
 
     def truly_locked(self, within_s=50e-12):
         error = self.lock_error()

@@ -5,7 +5,8 @@ import math
 import cocotb
 
 from harness import (BAND, BAND_OVERRIDE, CORNERS, COUNT, CTRL, ENABLE, EXCLUSIVE, GAIN_OVERRIDE,
-                     LOST_LOCK, RATIO12, STANDBY, STATUS, Loop, load_parameter_sets, record_case)
+                     LOCK_SAMPLES, LOST_LOCK, RATIO12, STANDBY, STATUS, Loop, load_parameter_sets,
+                     record_case)
 from pll.model.plant import PUMP_HEADROOM_V
 
 PARAMS = load_parameter_sets()
@@ -20,9 +21,17 @@ def timeouts(dut):
     return int(dut.sequencer.FLL_TIMEOUT.value), int(dut.sequencer.RELOCK_TIMEOUT.value)
 
 
+def search_periods(dut):
+    """Preset and the three trials of the band search, in reference cycles."""
+    preset = int(dut.sequencer.PRESET_CYCLES.value)
+    settle = int(dut.band_search.SETTLE_CYCLES.value)
+    windows = int(dut.band_search.WINDOWS.value)
+    return preset + 3 * (settle + 2 + 32 * windows)
+
+
 def cold_limit(dut):
     fll_timeout, relock_timeout = timeouts(dut)
-    return 400 + 2 * fll_timeout + 2 * relock_timeout
+    return 2 * search_periods(dut) + 2 * fll_timeout + 2 * relock_timeout
 
 
 def ctrl_word(ratio, standby=False):
@@ -31,6 +40,12 @@ def ctrl_word(ratio, standby=False):
 
 def finish(loop, figures=None):
     """Record the case and fail it on any problem met."""
+    summary = loop.false_lock_summary()
+    if summary:
+        loop.log(summary)
+        figures = dict(figures or {}, false_lock_periods=loop.false_lock_longest,
+                       false_lock_ppm=loop.false_lock_worst_ppm,
+                       false_lock_outside_inwin=loop.false_lock_outside)
     record_case(loop.name, not loop.problems, loop.problems, figures)
     assert not loop.problems, "; ".join(sorted(set(loop.problems)))
 
@@ -154,7 +169,7 @@ async def band_step_run(dut, name, scale):
     await loop.start()
     trace = StateTrace(loop)
     loop.write(CTRL, ctrl_word(8))
-    await loop.run_until(lambda lp: lp.state == "fll", 400, "search done")
+    await loop.run_until(lambda lp: lp.state == "fll", 2 * search_periods(dut), "search done")
     searched = loop.controls["band"]
     if callable(scale):
         scale = scale(loop, searched)
@@ -355,7 +370,7 @@ async def standby_cycle(loop, ratio, restart_lag=None):
     errors = []
     await loop.step()
     await loop.step()
-    for _ in range(RELOCK_LIMIT_PERIODS + 100):
+    for _ in range(RELOCK_LIMIT_PERIODS + LOCK_SAMPLES + 36):
         await loop.step()
         errors.append(loop.lock_error())
         if loop.locked and len(errors) > RELOCK_LIMIT_PERIODS:
@@ -415,7 +430,8 @@ async def standby_keeps_state(dut):
     loop.write(CTRL, ctrl_word(12))
     await loop.run_until(lambda lp: not lp.controls["c1_hold"], 5, "hold switch closed")
     exit_v = loop.out["vctrl"]
-    await loop.run_until(lambda lp: lp.locked, RELOCK_LIMIT_PERIODS + 80, "lock after standby")
+    await loop.run_until(lambda lp: lp.locked, RELOCK_LIMIT_PERIODS + LOCK_SAMPLES + 16,
+                         "lock after standby")
     band_after = await loop.register(BAND)
     droop = abs(exit_v - entry_v)
     loop.log(f"BAND {band_before:#04x} {band_held:#04x} {band_after:#04x}, vctrl held within "
@@ -503,6 +519,300 @@ async def override_write(dut):
     if band_after != band_before:
         loop.fail(f"BAND read {band_after:#04x} with overrides, {band_before:#04x} before")
     finish(loop, {"states": names})
+
+
+# standby entry from every state of the sequencer
+
+STANDBY_ENTRY_LIMIT = 4
+STANDBY_ENTRY_HOLD = 100
+
+# where the sequencer goes on standby exit, by the state that standby was entered from
+STANDBY_RESUME = {"off": "preset", "preset": "preset", "search": "preset", "fll": "fll",
+                  "acquire": "fll", "locked": "wake", "relock": "wake", "wake": "wake",
+                  "fail": "fail"}
+
+
+class StandbyEntryWatch:
+    """Checks every period from a standby write until the exit."""
+
+    def __init__(self, loop):
+        self.previous = None
+        self.band = None
+        self.standby_periods = 0
+        loop.watchers.append(self)
+
+    def __call__(self, loop, controls, out):
+        previous, self.previous = self.previous, controls
+        if previous and controls["c1_hold"] and not previous["c1_hold"]:
+            for name in ("bias_en", "ring_en", "div_en", "sspd_en", "fll_en", "band", "gain"):
+                if controls[name] != previous[name]:
+                    loop.fail(f"{name} changed on the c1_hold edge")
+        if loop.state != "standby":
+            return
+        self.standby_periods += 1
+        if self.band is None:
+            self.band = controls["band"]
+        if controls["band"] != self.band:
+            loop.fail("band changed in standby")
+        running = [name for name in ("ring_en", "div_en", "fll_en", "sspd_en", "preset", "nudge")
+                   if controls[name]]
+        if running:
+            loop.fail(f"{', '.join(running)} high in standby")
+        if not controls["bias_en"] or not controls["c1_hold"]:
+            loop.fail("bias off or hold switch closed in standby")
+        if loop.plant.running:
+            loop.fail("ring running in standby")
+
+
+async def reach_for_standby(dut, loop, state, ratio):
+    """Drive the loop into a state of the sequencer; False if it was not reached."""
+    def there(lp):
+        return lp.state == state
+
+    if state == "off":
+        loop.write(CTRL, ctrl_word(ratio) & ~ENABLE)
+        await loop.settle_writes()
+        return loop.state == "off"
+    if state == "fail":
+        loop.plant.scale_tuning(0.6)
+        loop.write(CTRL, ctrl_word(ratio))
+        return await loop.run_until(there, cold_limit(dut) + 2000, "fail") is not None
+    loop.write(CTRL, ctrl_word(ratio))
+    if state in ("preset", "search", "fll", "acquire"):
+        reached = await loop.run_until(there, cold_limit(dut), state) is not None
+        await loop.run({"preset": 10, "search": 40, "fll": 30, "acquire": 5}[state])
+        return reached and loop.state == state
+    if await loop.run_until(lambda lp: lp.locked, cold_limit(dut), "lock flagged") is None:
+        return False
+    await loop.run(50)
+    if state == "relock":
+        loop.plant.kick_phase(0.5 / (ratio * 50e6))
+        return await loop.run_until(there, 20, state) is not None
+    if state == "wake":
+        loop.write(CTRL, ctrl_word(ratio, standby=True))
+        await loop.run(50)
+        loop.write(CTRL, ctrl_word(ratio))
+        return await loop.run_until(there, 10, state) is not None
+    return loop.state == state
+
+
+def standby_entry_test(state):
+    name = f"standby_entry_{state}"
+
+    async def case(dut):
+        ratio = 12
+        loop = Loop(dut, "tt_1v80_27C", PARAMS, name=name)
+        await loop.start()
+        if not await reach_for_standby(dut, loop, state, ratio):
+            loop.fail(f"state {state} not reached")
+            finish(loop)
+        loop.log(f"standby written in state {loop.state}")
+        watch = StandbyEntryWatch(loop)
+        loop.write(CTRL, ctrl_word(ratio, standby=True))
+        await loop.run_until(lambda lp: lp.state == "standby", STANDBY_ENTRY_LIMIT, "standby")
+        await loop.run(STANDBY_ENTRY_HOLD)
+
+        # leave and follow the sequence
+        trace = StateTrace(loop)
+        loop.write(CTRL, ctrl_word(ratio))
+        await loop.run_until(lambda lp: lp.state != "standby", STANDBY_ENTRY_LIMIT, "standby left")
+        loop.watchers.remove(watch)
+        resumed = next((name for name in trace.names() if name != "standby"), None)
+        if resumed != STANDBY_RESUME[state]:
+            loop.fail(f"standby from {state} resumed in {resumed}, not {STANDBY_RESUME[state]}")
+        if state == "fail":
+            await loop.run(50)
+            if loop.state != "fail" or loop.locked_periods:
+                loop.fail(f"standby from fail left state {loop.state}")
+        else:
+            await loop.run_until(lambda lp: lp.locked, cold_limit(dut), "lock after standby")
+            await loop.run(50)
+            if not loop.truly_locked():
+                loop.fail("not at the lock point after standby")
+        loop.log(f"states after standby {trace.names()}")
+        finish(loop, {"standby_periods": watch.standby_periods, "states": trace.names()})
+
+    case.__name__ = case.__qualname__ = name
+    return cocotb.test(case)
+
+
+for state_name in STANDBY_RESUME:
+    globals()[f"standby_entry_{state_name}"] = standby_entry_test(state_name)
+
+
+# standby exit at each corner and ratio
+
+def standby_exit_test(corner, ratio):
+    name = f"standby_exit_{corner}_ratio{ratio}"
+
+    async def case(dut):
+        loop = await lock_first(dut, corner, ratio, name)
+        await loop.run(100)
+        detector = loop.plant.detector[ratio]
+        worst, missed = 0, []
+        for label, lag in (("own restart", None),
+                           ("falling crossing", detector.falling_lag_s + detector.lock_offset_s)):
+            relock = await standby_cycle(loop, ratio, lag)
+            loop.log(f"{label}: relock {'none' if relock is None else f'{relock * 20} ns'}")
+            if relock is None or relock > RELOCK_LIMIT_PERIODS:
+                missed.append(label)
+            else:
+                worst = max(worst, relock)
+            await loop.run(20)
+        if missed:
+            loop.fail(f"no relock inside 2 us from the {' and the '.join(missed)}")
+        if loop.lost_lock:
+            loop.fail("lost_lock set by standby")
+        finish(loop, {"worst_relock_ns": worst * 20, "missed": missed})
+
+    case.__name__ = case.__qualname__ = name
+    return cocotb.test(case)
+
+
+for corner_name in CORNERS:
+    for ratio_value in (8, 12):
+        globals()[f"standby_exit_{corner_name}_ratio{ratio_value}"] = standby_exit_test(corner_name, ratio_value)
+
+
+# cold start with the target at a band's edge
+
+LOCK_REGION_V = 0.25
+EDGE_HOLD_PERIODS = 100
+
+
+def band_edge_test(corner, ratio, band, edge):
+    name = f"band_edge_{corner}_ratio{ratio}_band{band}_{edge}"
+
+    async def case(dut):
+        loop = Loop(dut, corner, PARAMS, name=name)
+        await loop.start()
+        preset = loop.plant.vdd / 2
+        edge_v = preset + (LOCK_REGION_V if edge == "top" else -LOCK_REGION_V)
+        scale = ratio * 50e6 / float(loop.plant.tunings[ratio][band].frequency(edge_v))
+        loop.log(f"ring scaled by {scale:.4f}, target at {edge_v:.2f} V in band {band}")
+        loop.plant.scale_tuning(scale)
+        trace = StateTrace(loop)
+        loop.write(CTRL, ctrl_word(ratio))
+        periods = await loop.run_until(lambda lp: lp.locked, cold_limit(dut) + 1000, "lock flagged")
+        figures = {"lock_us": None if periods is None else periods * 0.02, "states": trace.names()}
+        if periods is not None:
+            await loop.run(EDGE_HOLD_PERIODS)
+            if not loop.locked or not loop.truly_locked() or loop.lost_lock:
+                loop.fail("lock not held at the lock point")
+            figures.update(band=loop.controls["band"], vctrl=loop.out["vctrl"])
+            loop.log(f"band {loop.controls['band']}, vctrl {loop.out['vctrl']:.3f} V, "
+                     f"states {trace.names()}")
+        finish(loop, figures)
+
+    case.__name__ = case.__qualname__ = name
+    return cocotb.test(case)
+
+
+# Leave out the fast corner, whose cold starts already hang on the FLL and the lock window
+for corner_name in ("tt_1v80_27C", "ss_1v71_105C"):
+    for ratio_value in (8, 12):
+        for band_value in range(8):
+            for edge_name in ("bottom", "top"):
+                globals()[f"band_edge_{corner_name}_ratio{ratio_value}_band{band_value}_{edge_name}"] = \
+                    band_edge_test(corner_name, ratio_value, band_value, edge_name)
+
+
+# cold start with the FLL still slewing: far from the preset level, or after a ring that drifts
+
+SLEW_BAND = 0
+SLEW_DRIFT_HZ_PER_S = 1e11
+
+
+def fll_slewing_test(name, override_band, drift_hz_per_s):
+    async def case(dut):
+        loop = Loop(dut, "tt_1v80_27C", PARAMS, name=name)
+        await loop.start()
+        trace = StateTrace(loop)
+        if override_band is None:
+            loop.write(CTRL, ctrl_word(12))
+        else:
+            loop.write(BAND, override_band)
+            loop.write(CTRL, ctrl_word(12) | BAND_OVERRIDE)
+        await loop.run_until(lambda lp: lp.state == "fll", cold_limit(dut), "FLL started")
+        loop.log(f"band {loop.controls['band']}, ring drifting {drift_hz_per_s / 1e12:.1f} MHz/us")
+        loop.plant.set_drift(drift_hz_per_s)
+        await loop.run_until(lambda lp: lp.state != "fll", cold_limit(dut), "FLL left")
+        loop.plant.set_drift(0.0)
+        await loop.run_until(lambda lp: lp.locked, cold_limit(dut), "lock flagged")
+        await loop.run(100)
+        if not loop.locked or not loop.truly_locked():
+            loop.fail("not locked at the lock point")
+        loop.log(f"states {trace.names()}, vctrl {loop.out['vctrl']:.3f} V")
+        finish(loop, {"states": trace.names()})
+
+    case.__name__ = case.__qualname__ = name
+    return cocotb.test(case)
+
+
+cold_start_fll_far = fll_slewing_test("cold_start_fll_far", SLEW_BAND, 0.0)
+cold_start_fll_drifting = fll_slewing_test("cold_start_fll_drifting", None, SLEW_DRIFT_HZ_PER_S)
+
+
+# drift in lock past the top of the band
+
+EDGE_DRIFT_HZ_PER_S = -2.5e11
+
+
+@cocotb.test()
+async def drift_past_band_edge(dut):
+    loop = await lock_first(dut, "tt_1v80_27C", 12, "drift_past_band_edge")
+    band = loop.controls["band"]
+    trace = StateTrace(loop)
+    loop.log(f"band {band}, drift {EDGE_DRIFT_HZ_PER_S / 1e12:.1f} MHz/us")
+    loop.plant.set_drift(EDGE_DRIFT_HZ_PER_S)
+    lost = await loop.run_until(lambda lp: lp.lost_lock, 20000, "lost_lock set")
+    loop.plant.set_drift(0.0)
+    if lost is not None:
+        loop.log(f"vctrl {loop.out['vctrl']:.3f} V at the loss of lock")
+        await loop.run_until(lambda lp: lp.locked, 3 * cold_limit(dut), "lock in the next band")
+        await loop.run(100)
+        if loop.controls["band"] != band - 1:
+            loop.fail(f"band {loop.controls['band']} after the drift, not {band - 1}")
+        if not loop.locked or not loop.truly_locked():
+            loop.fail("not locked at the lock point in the next band")
+    loop.log(f"states {trace.names()}")
+    finish(loop, {"states": trace.names()})
+
+
+# a ring fast enough to count past 64 at ratio 8
+
+FAST_RING_SCALE = 1.06
+
+
+@cocotb.test()
+async def fast_ring_ratio8(dut):
+    loop = Loop(dut, "ff_1v89_m40C", PARAMS, name="fast_ring_ratio8")
+    await loop.start()
+    loop.plant.scale_tuning(FAST_RING_SCALE)
+    fast = [band for band in range(8)
+            if FAST_RING_SCALE * float(loop.plant.tunings[8][band].frequency(loop.plant.vdd / 2)) > 800e6]
+    loop.log(f"bands {fast} above 800 MHz at the preset level")
+    if fast != [0, 1, 2, 3, 4]:
+        loop.fail(f"bands {fast} above 800 MHz, not bands 0 to 4")
+    trace = StateTrace(loop)
+    loop.write(CTRL, ctrl_word(8))
+    await loop.run_until(lambda lp: lp.state == "search", 2 * search_periods(dut), "search started")
+
+    # the first trial counts band 4
+    await loop.run(int(dut.band_search.SETTLE_CYCLES.value) + 40)
+    count = await loop.register(COUNT)
+    loop.log(f"band {loop.controls['band']} counts {count} in a window")
+    if count < 64:
+        loop.fail(f"band 4 counted {count}, wrapped below 64")
+    await loop.run_until(lambda lp: lp.state == "fll", 2 * search_periods(dut), "search done")
+    searched = loop.controls["band"]
+    if searched != 7:
+        loop.fail(f"band {searched} searched, not 7")
+    await loop.run_until(lambda lp: lp.locked, cold_limit(dut), "lock flagged")
+    if loop.locked and not loop.truly_locked():
+        loop.fail("lock flagged off the lock point")
+    loop.log(f"states {trace.names()}, vctrl {loop.out['vctrl']:.3f} V")
+    finish(loop, {"count": count, "searched_band": searched, "states": trace.names()})
 
 
 # the two loops never together, over every case above

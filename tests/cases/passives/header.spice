@@ -1,0 +1,2 @@
+* no models
+.temp 27

@@ -78,13 +78,13 @@ the pending list.
 
 ## How it works
 
-Cold start holds vctrl at mid-supply, searches the band with the helper's counts and sets the gm pump's
+Cold start holds vctrl at mid-supply, searches the band with the helper's counts (four windows a trial) and sets the gm pump's
 gain code from a table that the model fills for each band and ratio. The frequency-locked helper then
 acquires alone, its pump gated to fewer reference periods while its count is right but its PFD has not
 gone quiet. Once its PFD has stayed quiet for 64 reference cycles with the count at 32 plus or minus 1,
 one retimed reference edge turns the helper off and the sampling loop on. The lock detector samples ph90 and
 ph270 at the detector's instant: its quad output tells the stable crossing from the unstable one, and its
-inwin output says that the held error is inside about 50 ps. Lock is claimed after 64 periods with both
+inwin output says that the held error is inside about 50 ps. Lock is claimed after 128 periods with both
 right. While quad is wrong the FLL pump adds a small nudge current that carries the loop off the unstable
 crossing. Standby holds the filter with the hold switch and keeps the band and code, and exit uses the
 sampling loop alone.
@@ -94,7 +94,7 @@ sampling loop alone.
 | CTRL | 0 | enable, ratio12, standby, band_override, gain_override |
 | BAND | 1 | override band [2:0], override gain [6:4]; reads the band and gain in use |
 | STATUS | 2 | locked, calibrated, cal_fail, lost_lock (sticky, write 1 to clear), state [7:4] |
-| COUNT | 3 | last window count |
+| COUNT | 3 | 8-bit count of the last window (32 at the target) |
 
 The state field reads 0 off, 1 preset, 2 search, 3 FLL, 4 acquire, 5 locked, 6 relock, 7 hold,
 8 standby, 9 wake and 10 fail. A write restarts the loop only when it changes ratio12, an override flag or
