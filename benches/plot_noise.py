@@ -29,8 +29,8 @@ def main(argv=None):
         code = table.code_for(band, int(params["ratio"]))
         loop = design.band_loop(params, band, value(params, "ring.vctrl_lock_v"), code)
         estimate = jitter_estimate(loop, params)
-        title = (f"{params['corner']}, {params['ratio'] * 50} MHz, code {code}: "
-                 f"{estimate['jitter_ps']:.1f} ps estimated")
+        title = (f"Phase noise by source (model), {params['corner']}, {params['ratio'] * 50} MHz, "
+                 f"code {code}: {estimate['jitter_ps']:.1f} ps rms, estimated")
         plot_phase_noise(loop, params, args.output, title=title)
     except (OSError, KeyError, ValueError, ModelInputError) as error:
         print(f"[noise plot] failed: {error}", file=sys.stderr)

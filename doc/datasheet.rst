@@ -137,7 +137,8 @@ While the sign is wrong, the FLL pump adds a small nudge current that carries th
 crossing. If no band reaches the target, STATUS reads cal_fail and lock is never claimed.
 
 Cold-start times come from the logic bench, which closes the logic's loops around the model at each
-corner (CI run 6 of the run record). The specification sets no limit on them.
+corner (CI run 6 of the run record, before the 8-bit count and the four-window search). The
+specification sets no limit on them.
 
 .. list-table:: Cold start in the logic bench, from enable to lock claimed
    :header-rows: 1
@@ -322,8 +323,9 @@ and set it again. The clocks are not locked until lock is claimed again.
 Performance
 -----------
 
-Every figure below comes from CI run 6 of the run record (``make test`` on a clean clone of commit
-00983f4), except where a cell names another run. Extracted ring means the drawn ring's extraction with the
+Every figure below comes from CI run 7 of the run record (``make test`` on a clean clone of commit
+45c34b2), except where a cell names another run. The model's bandwidth and margin are those of the sampled
+loop, the worst over the lock vctrl plus or minus 0.25 V with the gain table's code. Extracted ring means the drawn ring's extraction with the
 other blocks' schematics with estimated wire loads; the model is fed by block simulations of the same corner
 in the same run. The rows that are open stand in ``signoff/pending`` with their reasons and attempts.
 
@@ -362,17 +364,17 @@ in the same run. The rows that are open stand in ``signoff/pending`` with their 
      - met
    * - static_phase_error_corners
      - within 100 ps
-     - -68.5 ps (tt_1v80_27C, ratio 8)
+     - -62.8 ps (ff_1v89_m40C, ratio 8)
      - extracted ring, schematic detector
      - met
    * - static_phase_error
      - within 100 ps under mismatch
-     - -112.0 to +52.2 ps over 20 samples at tt_1v80_27C, three outside, one with no zero found
+     - -127.9 to +67.0 ps over 20 samples at tt_1v80_27C, four outside
      - extracted ring, schematic detector
      - open
    * - reference_spur
      - at most -35 dBc
-     - -41.0 dBc (ss_1v71_105C, ratio 12)
+     - -39.2 dBc (tt_1v80_27C, ratio 12)
      - extracted ring, schematic detector
      - met
    * - power
@@ -382,22 +384,22 @@ in the same run. The rows that are open stand in ``signoff/pending`` with their 
      - met
    * - bandwidth
      - 1.5 to 3 MHz
-     - 1.18 MHz (ff_1v89_m40C, 12) and 9.25 MHz (ff_1v89_m40C, 8); 1.84 to 2.92 MHz at tt and ss
+     - 0.24 to 8.30 MHz over the lock region (1.88 to 6.23 MHz at the lock points); none at ff_1v89_m40C, 12
      - model
      - open
    * - phase_margin
      - at least 50 degrees
-     - 44.2 degrees (ff_1v89_m40C, 8); 52.4 to 59.0 elsewhere
+     - 13.7 degrees (ff_1v89_m40C, 8) over the lock region; 62.8 to 65.6 at the lock points
      - model
      - open
    * - jitter
      - at most 12 ps at the slow corner
-     - 13.5 ps (400 MHz), 11.7 ps (600 MHz), estimated
+     - 11.93 ps (600 MHz), 10.09 ps (400 MHz), estimated
      - model
-     - open
+     - met
    * - relock
      - at most 2 us after 10 us of standby
-     - no relock (ss_1v71_105C, 12) and 2.34 us (ff_1v89_m40C, 12); 0.78 to 1.52 us elsewhere; 0.98 us on transistors at tt_1v80_27C, 12 (standby study)
+     - 0.86 to 1.82 us in five cases, none at ff_1v89_m40C, 12 (characteristic check); 0.98 us on transistors at tt_1v80_27C, 12 (standby study)
      - model
      - open
    * - lock_typical, lock_corners
@@ -407,12 +409,12 @@ in the same run. The rows that are open stand in ``signoff/pending`` with their 
      - met
    * - model_agreement
      - at most 20 %
-     - 31.3 % (ff_1v89_m40C, 8); 17.5 % at best, five of six over
+     - 54.2 % (ff_1v89_m40C, 8); 6.3 % at best, none at ff_1v89_m40C, 12
      - settling run against model
      - open
    * - logic_bench
      - no failed case
-     - 4 failed cases
+     - 27 of 103 cases fail
      - logic bench on the model
      - open
    * - logic_calibration_failure
@@ -427,12 +429,12 @@ in the same run. The rows that are open stand in ``signoff/pending`` with their 
      - met
    * - flow_setup
      - no negative slack, 5 % derate
-     - 1.898 ns (slow corner)
+     - 1.779 ns (slow corner)
      - OpenROAD flow
      - met
    * - flow_hold
      - no negative slack, 5 % derate
-     - 0.078 ns (fast corner)
+     - 0.095 ns (fast corner)
      - OpenROAD flow
      - met
    * - flow_routing
@@ -447,7 +449,7 @@ in the same run. The rows that are open stand in ``signoff/pending`` with their 
      - met
    * - jitter_stretch (stretch)
      - at most 10 ps
-     - 13.5 ps (ss_1v71_105C, 400 MHz), estimated
+     - 11.93 ps (ss_1v71_105C, 600 MHz), estimated
      - model
      - open
    * - quadrature_spacing (stretch)
@@ -457,7 +459,9 @@ in the same run. The rows that are open stand in ``signoff/pending`` with their 
      - met
 
 The project's own rows (PFD dead zone 0.28 to 0.38 ns, its start branch, leakage onto vctrl within
--23.8 to +4.1 pA, quadrature spacing at the corners 1.73 to 3.04 ps) are met in the same run; the crossings
+-23.8 to +4.1 pA, quadrature spacing at the corners 1.73 to 3.04 ps) are met in the same run. Of the loop
+bench's own rows, check_drift reads -296 to +124 ppm but +747 ppm at ff_1v89_m40C ratio 8, where Kvco is
+about 1.6 GHz/V, and check_agreement 1.5 to 48.1 %; both are open; the crossings
 outside the sign-off corners are in the run record.
 
 Supply power
@@ -511,14 +515,15 @@ specification's row is the whole core's figure from the power bench of the final
      - 8.000
      - 100 %
 
-The flow's estimate of the logic at the slow corner, with its default switching activity, is 0.99 mW
-(flow bench of CI run 6); it is not part of the figures above.
+The flow's estimate of the logic at the slow corner, with its default switching activity, is 1.97 mW
+(flow bench of CI run 7, with the 8-bit count and the four-window search); it is not part of the figures
+above.
 
 Area
 ----
 
 The ring's area comes from its drawn layout (sign-off of the drawn ring, ``signoff run signoff/ring.toml``,
-CI run 6) and the logic's from the routed block of the flow (flow bench of CI run 6). Every other block is
+CI run 7) and the logic's from the routed block of the flow (flow bench of CI run 7). Every other block is
 not drawn, and its figure is an estimate from its devices, not a layout: ``python3 pll/area.py`` sums each
 device's drawn area from the schematic netlist by kind and multiplies it by a factor for wells, spacing and
 routing (2.5 for transistors and res_high_po, 1.2 for MIM capacitors, whose spacing is in the device area
@@ -535,8 +540,8 @@ capacitors are most of the total, is the least uncertain.
    * - filter (R, C1 of about 100 pF, C2)
      - 68010
      - estimate from devices
-   * - control logic (routed block, die 25144 um2; cells 10426 um2, 1218 instances)
-     - 25144
+   * - control logic (routed block, die 32678 um2; cells 13414 um2, 1609 instances)
+     - 32678
      - flow
    * - ring with its band bank
      - 10004
@@ -569,8 +574,8 @@ capacitors are most of the total, is the least uncertain.
      - 122
      - estimate from devices
    * - total
-     - 108495
-     - about 0.11 mm2, the filter 63 % of it
+     - 116029
+     - about 0.12 mm2, the filter 59 % of it
 
 Plots
 -----

@@ -6,6 +6,44 @@ and the other blocks' schematics with estimated wire loads, from the bare schema
 from the model fed by block simulations of the same corner, and each says which. Runs before the drawn ring
 (CI run 3 and earlier) used the ring's schematic with its estimated wire loads.
 
+CI run 7: the sampled loop over its lock region
+-----------------------------------------------
+
+``.ci/run`` on a clean clone of commit 45c34b2, with ``shared/`` copied beside it, an empty home folder and
+``CI=true``, on this machine (8 cores), with no other simulation running. ``signoff run signoff/ring.toml``
+ended in SIGNOFF PASS (its layout fault caught by LVS) and ``signoff run signoff/pll.toml`` in SIGNOFF OPEN, every failed item on the pending list, and the project's tests passed
+(298). The run took 3135 s of wall time (52.3 minutes) and 269.0 core-minutes of CPU (265.4 user,
+3.6 system). The benches' own ngspice CPU: loop 4570 s over six runs (at most 917 s, 15 of its cap's 60 minutes), detector 3985 s over 26 (at most 242 s), model 1649 s over five that finished (at most 420 s), spur 799 s, and the gm pump fault's six model reruns 1871 s; the spec group took 2014 s and the faults group 1066 s. The faults: the divider's, the logic's reset fault and the drawn ring's layout fault were caught; gmpump_half_degeneration and logic_lock_without_inwin cannot be caught while their rows fail without them, and stand in the pending list. CPU rose from CI run 5's 196.2 core-minutes on a machine of the same speed, because the lock point now runs the ring with the core's next stages and a third run (about 45 s against 17), the static sweep holds each lag two periods (about 35 s against 21), the characteristic takes 32 to 36 periods (about 125 s against 65), and the model bench measures the lock region (about 50 s); the settling run now ends once settled (2.25 to 3 us, failure note on the settling run's stop). The plots in ``doc/plots`` were redrawn from this run: the lock transients at tt_1v80_27C, the ring's bands and the phase noise by source at ss_1v71_105C ratio 12 (11.93 ps)..
+
+What changed since CI run 6, and what it shows:
+
+- The model's bandwidth, margin and peaking come from the sampled loop gain in z, with the pulse delay and
+  width and no hold lag. At the lock points it gives 1.88 to 6.23 MHz and 62.8 to 65.6 degrees; over the
+  lock vctrl plus or minus 0.25 V, measured on the lock band in one run, 0.24 to 8.30 MHz and 13.7 to 47.8
+  degrees, because each band is steep at its foot and flat at its top. Both rows stay open for the ring
+  that follows its current. The continuous form is printed beside (at tt_1v80_27C ratio 12, 2.03 MHz and
+  58.7 degrees at the lock point against the sampled 1.88 MHz and 62.8 degrees).
+- The detector characteristic is swept once round the ring period with each sample's history settled and
+  is checked against the static sweep. It passed at five cases; at ff_1v89_m40C ratio 12 it fails (a fall
+  of 0.67 fC near the zero), so the model bench prints nothing there and the loop bench compares nothing
+  with the model there. ss_1v71_105C ratio 12 now relocks in 1100 ns, and relock reads 860 to 1820 ns at
+  the five cases.
+- The filter is simulated at the corner (R 2933 to 4128 ohm, C1 88.4 to 112.2 pF), and the detector noise
+  adds the reference receiver, the pulser and the sampler's kT/C. Jitter at ss_1v71_105C reads 11.93 ps at
+  600 MHz and 10.09 ps at 400 MHz, estimated, so the jitter row is met; the stretch row is not.
+- The ring decks carry the core's next stages and start the ring near its balance point: the ring's own
+  drift in the ten-period check reads -296 to +124 ppm, but +747 ppm at ff_1v89_m40C ratio 8, against
+  about 3000 ppm before. The check now judges the filter's charge and starts the ring 100 ps late.
+- Every loop bench locked. The model starts from the settling run's own first sample and first pulse:
+  model_agreement reads 6.3 to 54.2 % (none at ff_1v89_m40C ratio 12), and the check's correction against
+  the model's at the same lags 1.5 to 48.1 %.
+- Static error under mismatch at tt_1v80_27C reads -127.9 to +67.0 ps over twenty samples, four outside
+  100 ps; every sample finds its zero. Spur -39.2 to -48.7 dBc.
+- The logic has an 8-bit count, a four-window search with near ties towards the faster band, the band step
+  for an FLL pinned on one side, standby in every state and a lock flag after 128 periods. The logic bench
+  runs 103 cases and 27 fail (pending list). The flow: setup 1.779 ns at the slow corner, hold 0.095 ns at
+  the fast corner, no violation, die 32678 um2, 1.97 mW at the slow corner.
+
 CI run 6: the logic's flow, the standby study and the datasheet
 ---------------------------------------------------------------
 

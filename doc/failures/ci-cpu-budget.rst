@@ -86,3 +86,15 @@ budget stays open in the pending list with the final run's figure.
 CI run 4 of the runs record then took 187.5 core-minutes of CPU and 37.3 minutes of wall time, with nothing
 else running. CI run 5, on the same figures, took 196.2
 core-minutes and 39.6 minutes.
+
+The measured loop
+-----------------
+
+CI run 7 took 269.0 core-minutes and 52.3 minutes of wall time on a machine of CI run 5's speed. The
+settling run now ends once settled (it had run to 3 us at most cases, failure note on the settling run's
+stop), but the loop's measurements grew: the lock point runs the ring with the core's own next stages and
+a third run (about 45 s against 17 s at tt_1v80_27C ratio 12), the static sweep holds each of its lags two
+periods (35 s against 21 s), the characteristic takes 32 to 36 periods with settled history (125 s against
+65 s), and the model bench measures the lock band over the lock region (about 50 s). These run in every
+loop, model and detector run and in the gm pump fault's reruns. The long benches now start first, and each
+bench's cap leaves room for a machine three times slower. The budget stays open.

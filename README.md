@@ -26,8 +26,10 @@ in Magic, and every bench simulates the extracted ring.
 ## Results
 
 The [datasheet](doc/datasheet.rst) gives the IP's pins, registers, modes, power by block and area. Every
-figure below comes from CI run 6 of the run record (`make test` on a clean clone of commit 00983f4), and
-reads as in CI run 4. The ring is drawn: its rows and every bench of the loop simulate the extracted ring
+figure below comes from CI run 7 of the run record (`make test` on a clean clone of commit 45c34b2). The
+model's bandwidth and margin come from the sampled loop, the worst over the lock vctrl plus or minus 0.25 V
+with the gain table's code, and its detector characteristic passes a check against the static sweep before
+the model uses it. The ring is drawn: its rows and every bench of the loop simulate the extracted ring
 (extracted), the other blocks are schematics with estimated wire loads (schematic), and the model is fed by
 block simulations of the same corner in the same run (model). The rows marked open stand in
 `signoff/pending` with their reasons.
@@ -39,24 +41,26 @@ block simulations of the same corner in the same run (model). The rows marked op
 | band_overlap | at least 10 % | 69.0 % (ss_1v71_105C) | extracted | met |
 | ring_band_high (drawn ring alone) | at least 630 MHz | 652.1 MHz (ss_1v71_105C), DRC clean, LVS match | extracted | met |
 | divider_low, divider_high | 380 to 630 MHz | 200 to 1000 MHz, the whole tested span | schematic | met |
-| static_phase_error_corners | within 100 ps | -68.5 ps (tt_1v80_27C, ratio 8) | extracted ring, schematic detector | met |
-| static_phase_error | within 100 ps under mismatch | -112.0 to +52.2 ps, three samples outside, one without a zero | extracted ring, schematic detector | open |
-| reference_spur | at most -35 dBc | -41.0 dBc (ss_1v71_105C, ratio 12) | extracted ring, schematic detector | met |
+| static_phase_error_corners | within 100 ps | -62.8 ps (ff_1v89_m40C, ratio 8) | extracted ring, schematic detector | met |
+| static_phase_error | within 100 ps under mismatch | -127.9 to +67.0 ps, four of twenty samples outside | extracted ring, schematic detector | open |
+| reference_spur | at most -35 dBc | -39.2 dBc (tt_1v80_27C, ratio 12) | extracted ring, schematic detector | met |
 | power | at most 14 mW at typical | 8.00 mW (600 MHz, helper off) | extracted ring, schematics | met |
-| bandwidth | 1.5 to 3 MHz | 1.84 to 2.92 MHz at tt and ss; 1.18 and 9.25 MHz at ff | model | open |
-| phase_margin | at least 50 degrees | 44.2 degrees (ff_1v89_m40C, ratio 8); 52.4 to 59.0 elsewhere | model | open |
-| jitter | at most 12 ps at the slow corner | 11.7 ps (600 MHz), 13.5 ps (400 MHz), estimated | model | open |
-| relock | at most 2 us | 0.78 to 1.52 us in four cases, 2.34 us and no relock in two | model | open |
+| bandwidth | 1.5 to 3 MHz | 0.24 to 8.30 MHz over the lock vctrl plus or minus 0.25 V (1.88 to 6.23 MHz at the lock points), sampled loop; none at ff_1v89_m40C ratio 12 | model | open |
+| phase_margin | at least 50 degrees | 13.7 to 47.8 degrees over the lock region (62.8 to 65.6 at the lock points) | model | open |
+| jitter | at most 12 ps at the slow corner | 11.93 ps (600 MHz), 10.09 ps (400 MHz), estimated | model | met |
+| relock | at most 2 us | 0.86 to 1.82 us in five cases; none at ff_1v89_m40C ratio 12, whose characteristic fails its check | model | open |
 | lock_typical, lock_corners | locked | locked at every corner and ratio, from 0.6 MHz and 250 ps off | settling run and transistor check | met |
-| model_agreement | at most 20 % | 17.5 to 31.3 % | settling run against model | open |
-| logic_bench | no failure | 4 failed cases | logic bench on the model | open |
+| check_drift (own row) | within 500 ppm | -296 to +124 ppm, but +747 ppm at ff_1v89_m40C ratio 8 | transistor check | open |
+| check_agreement (own row) | at most 20 % | 1.5 to 48.1 %, none at ff_1v89_m40C ratio 12 | transistor check against model | open |
+| model_agreement | at most 20 % | 6.3 to 54.2 % from the same first sample, none at ff_1v89_m40C ratio 12 | settling run against model | open |
+| logic_bench | no failure | 27 of 103 cases fail | logic bench on the model | open |
 | logic_calibration_failure | cal_fail set | set | logic bench on the model | met |
 | logic_reset | no unknown output | 0 | Icarus reset test | met |
-| flow_setup | no negative slack, 5 % derate | 1.898 ns (slow corner; fast 3.232 ns) | OpenROAD flow | met |
-| flow_hold | no negative slack, 5 % derate | 0.078 ns (fast corner; slow 0.253 ns) | OpenROAD flow | met |
+| flow_setup | no negative slack, 5 % derate | 1.779 ns (slow corner; fast 3.180 ns) | OpenROAD flow | met |
+| flow_hold | no negative slack, 5 % derate | 0.095 ns (fast corner; slow 0.297 ns) | OpenROAD flow | met |
 | flow_routing | no violation | 0 (detailed router, antenna and the flow's DRC) | OpenROAD flow | met |
 | flow_derate | at least 5 % | 5 % early and late on cells and nets | OpenROAD flow | met |
-| jitter_stretch (stretch) | at most 10 ps | 13.5 ps (ss_1v71_105C, 400 MHz), estimated | model | open |
+| jitter_stretch (stretch) | at most 10 ps | 11.93 ps (ss_1v71_105C, 600 MHz), estimated | model | open |
 | quadrature_spacing (stretch) | at most 15 ps under mismatch | 8.65 ps (1.16 to 8.65 over ten samples) | extracted | met |
 | pfd_dead_zone (own row) | 0.25 to 0.6 ns | 0.28 to 0.38 ns | schematic | met |
 | pfd_start_branch (own row) | short branch | short branch with either edge first | schematic | met |
@@ -68,11 +72,8 @@ transistor detector, lock detector and filter, and ten reference periods of the 
 is named in the run record. The jitter figure is an estimate from the ring's impulse sensitivity and device
 noise from `.noise`, because ngspice devices are silent in transient. The relock row's transistor
 counterpart, standby exit on the whole core at tt_1v80_27C and 600 MHz, relocks in 980 ns (standby study,
-`doc/standby.rst`). The whole IP takes about 0.11 mm2, of which the filter's capacitors most (datasheet).
-CI run 6 took 86.5 minutes of wall time and 470.5 core-minutes of CPU on eight cores, on a machine that ran
-every bench about 2.4 to 2.7 times slower than CI run 5's (39.6 minutes and 196.2 core-minutes on the same
-figures); both are over the specification's aim of 30 minutes and the project's budget of 150, and stand in
-the pending list.
+`doc/standby.rst`). The whole IP takes about 0.12 mm2, of which the filter's capacitors most (datasheet).
+CI run 7 took 52.3 minutes of wall time and 269.0 core-minutes of CPU on eight cores, over the specification's aim of 30 minutes and the project's budget of 150; both stand in the pending list.
 
 ![Ring layout](doc/plots/ring_layout.png)
 
