@@ -153,12 +153,7 @@ def core_deck(sim, band, code, ratio, rises, stop, start_v, sspd_at=SSPD_AT):
 
 def core_loads():
     """Loads on the core's outputs: clock receivers and the logic's input gates."""
-    return ["* output loads",
-            "ccmd clk_cmd 0 100f",
-            "xcmdload clk_cmd vss vss vdd vdd cmd_load sky130_fd_sc_hd__clkbuf_4",
-            "cdqs clk_dqs 0 100f",
-            "xdqsload clk_dqs vss vss vdd vdd dqs_load sky130_fd_sc_hd__clkbuf_4",
-            "xdivload div_clk vss vss vdd vdd div_load sky130_fd_sc_hd__buf_1",
+    return ["* output loads", *blocks.OUTPUT_LOADS,
             "xseenload seen vss vss vdd vdd seen_load sky130_fd_sc_hd__buf_1",
             "xquadload quad vss vss vdd vdd quad_load sky130_fd_sc_hd__buf_1",
             "xinwinload inwin vss vss vdd vdd inwin_load sky130_fd_sc_hd__buf_1"]
@@ -539,7 +534,7 @@ def loop_bench(sim, ratio, corner, folder):
              ratio, corner)
 
     # transistor check: ten periods of the whole core started near lock
-    check = transistor_check(sim, lock, code, ratio, static)
+    check = transistor_check(sim, lock, code, ratio, static, values)
     if trusted:
         against = check_agreement(check, inputs, code)
         compared.update(model_correction_mv_per_ps=against["predicted_v_per_s"] * 1e-9,
@@ -603,22 +598,19 @@ def ring_offset_ppm(lags_s, vctrl_mean_v, vctrl_lock_v, kvco_hz_per_v, frequency
         raise BenchError(f"ring offset: {vctrl.size} period means of vctrl for {lags.size} lags")
     if not (kvco_hz_per_v > 0 and frequency_hz > 0):
         raise BenchError("ring offset: Kvco and frequency must be positive")
-    walks = measure.wrap(np.diff(lags), 1 / frequency_hz) / t_ref
     pulled = kvco_hz_per_v * (vctrl - vctrl_lock_v) / frequency_hz
-    if not np.all(np.isfinite(walks)):
-        raise BenchError("ring offset: a lag is not finite")
-    return float(np.mean(walks + pulled) * 1e6)
+    return lag_drift_ppm(lags, 1 / frequency_hz, t_ref) + float(np.mean(pulled) * 1e6)
 
 
-def transistor_check(sim, lock, code, ratio, static):
+def transistor_check(sim, lock, code, ratio, static, values):
     """The whole core for ten periods from the lock vctrl, the ring a little late.
 
     Every period must hold exactly ratio ring cycles between the ring edges
     nearest its reference edges, and over the periods after the pump's start
     the filter's charge step must rise with the lag (a late ring adds charge),
     as the least-squares slope of step against lag. The charge is read as
-    C1 v(C1) + C2 v(C2), since vctrl alone still carries each pulse's share on
-    C2 half a period later.
+    C1 v(C1) + C2 v(C2), with C1 and C2 from values (the filter at the corner),
+    since vctrl alone still carries each pulse's share on C2 half a period later.
     """
     target = ratio * F_REF
     start = blocks.ring_points(sim, "check_start", [(lock["band"], lock["vctrl"])],
@@ -630,7 +622,6 @@ def transistor_check(sim, lock, code, ratio, static):
                             static["sweep"]["ref_delay"], stop)
     body = core_deck(sim, lock["band"], code, ratio, rises, stop, lock["vctrl"],
                      sspd_at=CHECK_SSPD_AT)
-    values = blocks.filter_values(sim, lock["vctrl"])
     probes = ("ref", "x1.ph0", "x1.ph180", "vctrl", "x1.xfilter.vf", "x1.xfilter.vc1")
     control = [blocks.tran(blocks.step_for(target * blocks.CORE_STEP_TOP), stop),
                "wrdata check.txt " + " ".join(f"v({p})" for p in probes)]
@@ -654,13 +645,13 @@ def transistor_check(sim, lock, code, ratio, static):
         raise BenchError(f"check: only {middle.stop - middle.start} periods to judge the correction")
     mean_error = float(np.mean(error[middle]))
     mean_step = float(np.mean(steps[middle]))
+    slope = correction_slope(error, steps, middle)
     result = {"counts": counts, "count_ok": len(counts) >= CHECK_PERIODS - 1 and
               all(number == ratio for number in counts),
-              "correction_ok": correction_slope(error, steps, middle) > 0,
+              "correction_ok": slope > 0, "slope_v_per_s": slope,
               "mean_error_s": mean_error, "mean_step_v": mean_step,
               "first_error_s": float(measure.wrap(lags[0] - static["static_s"], 1 / target)),
               "error_s": error, "step_v": steps, "judged": middle}
-    result["slope_v_per_s"] = correction_slope(error, steps, middle)
     result["walk_ppm"] = lag_drift_ppm(lags, 1 / target)
 
     # ring's own drift, the walk that vctrl made taken out
