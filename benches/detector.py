@@ -13,6 +13,9 @@ from pll.model import table  # noqa: E402
 from pll.model.params import ModelInputError  # noqa: E402
 
 
+CODES_VCTRL = 0.85  # mid-window, where the gain code is read
+
+
 def log(text):
     print(f"[detector] {text}", file=sys.stderr, flush=True)
 
@@ -34,10 +37,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--spur", action="store_true",
                         help="print the reference spur instead of the static error")
+    parser.add_argument("--codes", action="store_true",
+                        help="print the gain code's steps, the pump's zero and the lock window "
+                             "from short decks on the bias, pump and lock detector alone")
     parser.add_argument("--gain-code", type=int,
                         help="gain code (default: the logic's table for the band found)")
     args = parser.parse_args(argv)
 
+    if args.codes:
+        return codes_main()
     try:
         ratio = ratio_from_environment()
         sim = blocks.simulator_from_environment()
@@ -69,6 +77,41 @@ def main(argv=None):
         figures["cpu_s"] = sim.cpu_s
     except (blocks.SimulationError, detector.DetectorError, measure.MeasurementError,
             ModelInputError) as error:
+        print(f"detector bench failed: {error}", file=sys.stderr, flush=True)
+        return 1
+    measure.print_figures(figures)
+    return 0
+
+
+def code_figures(sim):
+    """Gain code steps and span, the pump's worst static zero and the lock window about it."""
+    figures = {}
+    step_max, span = blocks.gm_code_figures(sim, CODES_VCTRL)
+    figures["gm_code_step_max"] = step_max
+    figures["gm_code_span"] = span
+    zeros = {}
+    for vctrl in blocks.WINDOW + (CODES_VCTRL,):
+        zeros[vctrl] = blocks.gm_zero(sim, vctrl)
+    worst = max((zero for by_code in zeros.values() for zero in by_code.values()), key=abs)
+    figures["gm_zero_mv"] = worst * 1e3
+    if sim.has("lockdet"):
+        low, high = blocks.window_edges(sim)
+        centre = (low + high) / 2
+        offsets = [centre - zero for zero in zeros[CODES_VCTRL].values()]
+        figures["lockdet_window_offset_mv"] = max(offsets, key=abs) * 1e3
+        figures["lockdet_window_low_mv"] = (centre - low) * 1e3
+        figures["lockdet_window_high_mv"] = (high - centre) * 1e3
+    return figures
+
+
+def codes_main():
+    try:
+        sim = blocks.simulator_from_environment()
+        log(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, gain code figures, "
+            f"seed {os.environ.get('SIGNOFF_SEED', 'none')}, vdd {sim.vdd} V")
+        figures = code_figures(sim)
+        figures["cpu_s"] = sim.cpu_s
+    except (blocks.SimulationError, detector.DetectorError) as error:
         print(f"detector bench failed: {error}", file=sys.stderr, flush=True)
         return 1
     measure.print_figures(figures)

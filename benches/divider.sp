@@ -36,14 +36,14 @@ Cout out 0 5f
 .option method=trap
 .control
 setplot const
-compose flist values 200 300 350 380 420 500 600 630 680 750 850 1000
+compose flist values 200 300 350 380 420 500 600 630 680 750 850 1000 1150 1300 1500
 let nf = length(flist)
 let ok8 = vector(nf)*0
 let ok12 = vector(nf)*0
 let nstart = 16
 let nwin = 48
 let k = 0
-foreach f 200 300 350 380 420 500 600 630 680 750 850 1000
+foreach f 200 300 350 380 420 500 600 630 680 750 850 1000 1150 1300 1500
   foreach r 0 1
     destroy all
     setplot const

@@ -9,6 +9,8 @@ Ven en 0 0
 Vup up 0 0
 Vdn dn 0 0
 Vnudge nudge 0 0
+* the helper pump's largest code, all its legs on
+Vfcode fcode 0 {vdd}
 Vgain gain 0 0
 Vholdp holdp 0 0.9
 Vholdn holdn 0 0.9
@@ -23,7 +25,7 @@ Vfll vc vc_fll 0
 Vgm vc vc_gm 0
 
 Xfilter vdd vss vc_filter hold preset filter
-Xfll vdd vss en up dn nudge vc_fll fllpump
+Xfll vdd vss en fcode fcode up dn nudge vc_fll fllpump
 Xgm vdd vss en ibias gain gain gain holdp holdn pulse vc_gm gmpump
 
 * the sparse solver: with KLU the operating point at ss_1v71_105C failed every stepping method and the

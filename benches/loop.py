@@ -37,7 +37,7 @@ PFD_DECK = ROOT / "benches" / "pfd.sp"
 GAIN_TABLE = ROOT / "pll" / "model" / "gain_table.json"
 CORE = ROOT / "spice" / "pll_core.sp"
 CORE_PORTS = ("vdd vss ref bias_en ring_en div_en sspd_en fll_en ratio12 band0 band1 band2 "
-              "gain0 gain1 gain2 preset c1_hold pfd_clear nudge clk_cmd clk_dqs div_clk seen "
+              "gain0 gain1 gain2 fcode0 fcode1 preset c1_hold pfd_clear nudge clk_cmd clk_dqs div_clk seen "
               "quad inwin vctrl")
 NOISE_CORNERS_FROM = ROOT / "signoff" / "pll.limits.toml"
 DESIGN_INPUTS = "PLL_MODEL_DESIGN_INPUTS"  # set to 1 by `make gain-table`
@@ -143,6 +143,7 @@ def core_deck(sim, band, code, ratio, rises, stop, start_v, sspd_at=SSPD_AT):
              blocks.step_pwl("ring_en", RING_ENABLE, vdd),
              blocks.step_pwl("sspd_en", sspd_at, vdd),
              "vdiv_en div_en 0 0", "vfll_en fll_en 0 0", "vnudge nudge 0 0",
+             "vfcode0 fcode0 0 0", "vfcode1 fcode1 0 0",
              f"vratio12 ratio12 0 {vdd if ratio == 12 else 0}",
              *blocks.bits("band", band, vdd), *blocks.bits("gain", code, vdd),
              "vpreset preset 0 0", "vc1_hold c1_hold 0 0", "vpfd_clear pfd_clear 0 0",
@@ -319,6 +320,7 @@ def settling_deck(sim, lock, code, ratio, rises, stop, start_v, start_phase, sha
               "vc1_hold c1_hold 0 0", "vpreset preset 0 0",
               sim.instance("filter", "filter", hold="c1_hold"),
               "vfll_en fll_en 0 0", "vup up 0 0", "vdn dn 0 0", "vnudge nudge 0 0",
+              "vfcode0 fcode0 0 0", "vfcode1 fcode1 0 0",
               sim.instance("fllpump", "fllpump", en="fll_en"),
               f".ic v(vctrl)={start_v:.6f}"]
     return "\n".join(lines)
@@ -749,6 +751,10 @@ def model_bench(sim, ratio, corner, folder, with_noise, design_inputs=False):
     """
     lock = blocks.lock_point(sim, ratio)
     code = table_code(lock["band"], ratio)
+    try:
+        fcodes = table.fcodes_for(ratio, GAIN_TABLE)
+    except model_params.ModelInputError as error:
+        raise BenchError(str(error)) from None
     region = lock_region(sim, lock, ratio)
     static = blocks.static_error(sim, lock, ratio, code)
     whole = blocks.characteristic(sim, lock, ratio, static, code)
@@ -758,11 +764,11 @@ def model_bench(sim, ratio, corner, folder, with_noise, design_inputs=False):
     inputs["ring"]["lock_region"] = region
     if design_inputs:
         inputs["ring"]["tuning"] = blocks.tuning_curves(sim)
-        inputs["fll"] = blocks.fll_inputs(sim, lock, ratio, PFD_DECK)
+        inputs["fll"] = blocks.fll_inputs(sim, lock, ratio, PFD_DECK, fcodes[lock["band"]])
     else:
         inputs["ring"]["tuning"] = {str(lock["band"]): [
             [v, f] for v, f in zip(lock["tune_v"], lock["tune_hz"])]}
-        inputs["fll"] = blocks.fll_pump_inputs(sim, lock["vctrl"])
+        inputs["fll"] = blocks.fll_pump_inputs(sim, lock["vctrl"], fcodes[lock["band"]])
     if with_noise:
         inputs["noise"] = noise.measure_noise(
             Path(folder) / "noise", sim.header, sim.netlist, sim.vdd, lock["band"],
@@ -773,7 +779,9 @@ def model_bench(sim, ratio, corner, folder, with_noise, design_inputs=False):
     if inputs["detector"].get("inwin_missing"):
         log("the lock detector's window misses the lock point; the model uses its samples")
     figures = design.figures(inputs, gain_code=code, jitter=with_noise, fll=design_inputs,
-                             region=True)
+                             region=True, fcodes=fcodes)
+    if not design_inputs:
+        figures.update(design.fll_damping_figures(inputs, fcodes))
     figures.update(passives.figures(values))
     log(f"lock region {figures['region_low_v']:.3f} to {figures['region_high_v']:.3f} V at code "
         f"{code}: Kvco {figures['kvco_low_mhz_per_v']:.1f} to {figures['kvco_high_mhz_per_v']:.1f} "

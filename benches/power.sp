@@ -30,8 +30,10 @@ vnudge nudge 0 0
 vgain0 gain0 0 0
 vgain1 gain1 0 0
 vgain2 gain2 0 {vdd}
+vfcode0 fcode0 0 0
+vfcode1 fcode1 0 0
 x1 vdd vss ref bias_en ring_en div_en sspd_en fll_en ratio12 band0 band1 band2
-+ gain0 gain1 gain2 preset c1_hold pfd_clear nudge clk_cmd clk_dqs div_clk seen quad inwin vctrl pll_core
++ gain0 gain1 gain2 fcode0 fcode1 preset c1_hold pfd_clear nudge clk_cmd clk_dqs div_clk seen quad inwin vctrl pll_core
 .ic v(vctrl)={vlock}
 
 * output loads, 100 fF and a kit clock buffer on each clock

@@ -75,14 +75,31 @@ crx7b rx7b 0 3f
 
 .option method=trap
 .control
-* every code at the band edges and at three points of the lock region
+* every code at the band edges and at five points between them
 compose clist values 0 1 2 3 4 5 6 7
-compose vlist values 0.5 0.65 0.85 1.05 1.2
-let npt = 5
-let fres = vector(40)
-let ires = vector(40)
+compose vlist values 0.5 0.65 0.75 0.85 0.95 1.05 1.2
+let npt = 7
+let fres = vector(56)
+let ires = vector(56)
 let nrun = 0
 let ic = 0
+let iv = 0
+* loop scalars too, so that every plot sees them
+let code = 0
+let b0 = 0
+let b1 = 0
+let b2 = 0
+let vc = 0
+let tstep = 0
+let tskip = 0
+let tstop = 0
+let k = 0
+let ta = 0
+let tb = 0
+let fk = 0
+let ik = 0
+
+
 while ic < length(clist)
   let code = clist[ic]
   let b0 = code - 2*floor(code/2)
@@ -153,15 +170,25 @@ let nbad = 0
 let span_min = 1000
 let kf_max = 0
 let kf_min = 1000
+let loglog_slope_min = 1000
+let loglog_slope_max = 0
 let ic = 0
 while ic < 8
   set c = $&ic
   let flo = fres[npt*ic]
   let fa = fres[npt*ic + 1]
-  let fm = fres[npt*ic + 2]
-  let fb = fres[npt*ic + 3]
-  let fhi = fres[npt*ic + 4]
-  if flo <= 0 or fa <= 0 or fm <= 0 or fb <= 0 or fhi <= 0
+  let fm = fres[npt*ic + 3]
+  let fb = fres[npt*ic + 5]
+  let fhi = fres[npt*ic + 6]
+  let okc = 1
+  let iv = 0
+  while iv < npt
+    if fres[npt*ic + iv] <= 0
+      let okc = 0
+    end
+    let iv = iv + 1
+  end
+  if okc = 0
     let nbad = nbad + 1
     let flo = 1
     let fa = 1
@@ -192,6 +219,20 @@ while ic < 8
   if fhi/flo < span_min
     let span_min = fhi/flo
   end
+  * frequency against the starve current (the ring's supply current), between adjacent points
+  if okc = 1
+    let iv = 0
+    while iv < npt - 1
+      let sl = ln(fres[npt*ic + iv + 1]/fres[npt*ic + iv])/ln(ires[npt*ic + iv + 1]/ires[npt*ic + iv])
+      if sl < loglog_slope_min
+        let loglog_slope_min = sl
+      end
+      if sl > loglog_slope_max
+        let loglog_slope_max = sl
+      end
+      let iv = iv + 1
+    end
+  end
   let ic = ic + 1
 end
 
@@ -201,9 +242,9 @@ let step_max = 0
 let ic = 0
 while ic < 7
   let lo_a = fres[npt*ic]
-  let hi_a = fres[npt*ic + 4]
+  let hi_a = fres[npt*ic + npt - 1]
   let lo_b = fres[npt*ic + npt]
-  let hi_b = fres[npt*ic + npt + 4]
+  let hi_b = fres[npt*ic + 2*npt - 1]
   let wa = hi_a - lo_a
   let wb = hi_b - lo_b
   let wn = wa
@@ -217,9 +258,9 @@ while ic < 7
   if ov < overlap_pct
     let overlap_pct = ov
   end
-  let fmb = fres[npt*ic + npt + 2]
+  let fmb = fres[npt*ic + npt + 3]
   if fmb > 0
-    let st = fres[npt*ic + 2]/fmb
+    let st = fres[npt*ic + 3]/fmb
     if st > step_max
       let step_max = st
     end
@@ -227,22 +268,107 @@ while ic < 7
   let ic = ic + 1
 end
 
+* Kvco/f over the lock vctrl plus or minus 0.25 V, in the band that reaches each target with
+* its lock vctrl nearest mid-window; Kvco/f between adjacent points, ln f linear between them
+compose tlist values 400 600
+let kvco_flatness = 0
+let it = 0
+while it < 2
+  let ft = tlist[it]
+  let bcode = -1
+  let bvl = 0
+  let bd = 1000
+  let ic = 0
+  while ic < 8
+    let iv = 0
+    while iv < npt - 1
+      let fa = fres[npt*ic + iv]
+      let fb = fres[npt*ic + iv + 1]
+      if fa > 0 and fb > 0 and fa <= ft and fb > ft
+        let vl = vlist[iv] + (vlist[iv + 1] - vlist[iv])*ln(ft/fa)/ln(fb/fa)
+        if abs(vl - 0.85) < bd
+          let bd = abs(vl - 0.85)
+          let bcode = ic
+          let bvl = vl
+        end
+      end
+      let iv = iv + 1
+    end
+    let ic = ic + 1
+  end
+  let fl = 1000
+  if bcode >= 0
+    let lo = bvl - 0.25
+    let hi = bvl + 0.25
+    let kmax = 0
+    let kmin = 1000
+    let iv = 0
+    while iv < npt - 1
+      if vlist[iv + 1] > lo + 0.001 and vlist[iv] < hi - 0.001
+        let kf = ln(fres[npt*bcode + iv + 1]/fres[npt*bcode + iv])/(vlist[iv + 1] - vlist[iv])
+        if kf > kmax
+          let kmax = kf
+        end
+        if kf < kmin
+          let kmin = kf
+        end
+      end
+      let iv = iv + 1
+    end
+    if kmin > 0
+      let fl = kmax/kmin
+    end
+  end
+  set t = $&ft
+  let lock_code_{$t} = bcode
+  let lock_vctrl_{$t} = bvl
+  let kvco_flatness_{$t} = fl
+  print lock_code_{$t} lock_vctrl_{$t} kvco_flatness_{$t}
+  if fl > kvco_flatness
+    let kvco_flatness = fl
+  end
+  let it = it + 1
+end
+
+* Kvco/f at mid-window in the band of the 600 MHz lock
+let kvco_f_mid_per_v = 0
+if lock_code_600 >= 0
+  let kvco_f_mid_per_v = ln(fres[npt*lock_code_600 + 4]/fres[npt*lock_code_600 + 2])/0.2
+end
+
+* band 0 at the preset level, the fastest ring that the band search meets
+* the filter presets vctrl to mid-supply
+let vpre = v(vdd)[0]/2
+let f_preset_max_mhz = 0
+let iv = 0
+while iv < npt - 1
+  if vpre >= vlist[iv] and vpre < vlist[iv + 1] and fres[iv] > 0 and fres[iv + 1] > 0
+    let f_preset_max_mhz = fres[iv]*exp(ln(fres[iv + 1]/fres[iv])*(vpre - vlist[iv])/(vlist[iv + 1] - vlist[iv]))
+  end
+  let iv = iv + 1
+end
+
 let f_low_mhz = fres[7*npt]
-let f_high_mhz = fres[4]
+let f_high_mhz = fres[npt - 1]
 let kvco_spread = 1000
 if kf_min > 0
   let kvco_spread = kf_max/kf_min
 end
-let ring_bias_ma_code0_hi = ires[4]*1e3
+let ring_bias_ma_code0_hi = ires[npt - 1]*1e3
 if nbad > 0
   let f_low_mhz = 99999
   let f_high_mhz = 0
   let overlap_pct = -100
   let kvco_spread = 1000
   let span_min = 0
+  let loglog_slope_min = 0
+  let loglog_slope_max = 1000
+  let kvco_flatness = 1000
+  let f_preset_max_mhz = 99999
 end
 print f_low_mhz f_high_mhz overlap_pct
 print kvco_spread kf_min kf_max span_min step_max
-print nbad ring_bias_ma_code0_hi
+print loglog_slope_min loglog_slope_max kvco_flatness kvco_f_mid_per_v f_preset_max_mhz
+print nbad ring_bias_ma_code0_hi vpre
 .endc
 .end

@@ -134,6 +134,7 @@ def window_deck(sim, band, code, ratio, sources, start, stop, state):
                 for pin in ("bias_en", "div_en", "fll_en", "preset", "pfd_clear")],
               f"vratio12 ratio12 0 {vdd if ratio == 12 else 0}",
               *blocks.bits("band", band, vdd), *blocks.bits("gain", code, vdd),
+              "vfcode0 fcode0 0 0", "vfcode1 fcode1 0 0",
               f"x1 {loop.CORE_PORTS} pll_core", "", *loop.core_loads(), ""]
     lines += [f".ic {name}={value:.9g}" for name, value in state.items()]
     return "\n".join(lines)

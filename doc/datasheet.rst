@@ -57,8 +57,8 @@ Pins
    * - vctrl
      - analog
      - control voltage, a test port; leave it open
-   * - bias_en, ring_en, div_en, sspd_en, fll_en, ratio12, band0 to band2, gain0 to gain2, preset,
-       c1_hold, pfd_clear, nudge
+   * - bias_en, ring_en, div_en, sspd_en, fll_en, ratio12, band0 to band2, gain0 to gain2, fcode0,
+       fcode1, preset, c1_hold, pfd_clear, nudge
      - input
      - controls from the logic
    * - div_clk, seen, quad, inwin
@@ -89,7 +89,7 @@ Pins
    * - div_clk, seen, quad, inwin
      - input
      - from the core, synchronised inside
-   * - bias_en to pfd_clear, band[2:0], gain[2:0]
+   * - bias_en to pfd_clear, band[2:0], gain[2:0], fcode[1:0]
      - output
      - to the core, each changing on one reference edge
 
@@ -107,7 +107,8 @@ Registers
      - enable [0], ratio12 [1], standby [2], band_override [3], gain_override [4]
    * - BAND
      - 1
-     - override band [2:0], override gain [6:4]; reads back the band and gain in use
+     - override band [2:0], override gain [6:4]; reads back the band and gain in use, and the FLL pump's
+       current code in bits 7 and 3 (read only)
    * - STATUS
      - 2
      - locked [0], calibrated [1], cal_fail [2], lost_lock [3] (sticky, write 1 to clear), state [7:4]
@@ -126,7 +127,7 @@ Cold start
 ~~~~~~~~~~
 
 Write CTRL with enable set and the ratio you want. The logic presets vctrl to mid-supply, searches the band
-with the helper's count windows, and takes the gm pump's gain code for that band and ratio from its table.
+with the helper's count windows, and takes the gm pump's gain code and the FLL pump's current code for that band and ratio from its table.
 Each trial of the binary search adds up four windows of 32 reference cycles (128 at the target), and a band
 read slow loses a near tie by one count a window, so the search leans towards the band at or above the
 target. Preset and search take 470 reference cycles.
@@ -323,8 +324,8 @@ and set it again. The clocks are not locked until lock is claimed again.
 Performance
 -----------
 
-Every figure below comes from CI run 7 of the run record (``make test`` on a clean clone of commit
-45c34b2), except where a cell names another run. The model's bandwidth and margin are those of the sampled
+Every figure below comes from CI run 8 of the run record (``make test`` on a clean clone of commit
+COMMIT8), except where a cell names another run. The model's bandwidth and margin are those of the sampled
 loop, the worst over the lock vctrl plus or minus 0.25 V with the gain table's code. Extracted ring means the drawn ring's extraction with the
 other blocks' schematics with estimated wire loads; the model is fed by block simulations of the same corner
 in the same run. The rows that are open stand in ``signoff/pending`` with their reasons and attempts.
@@ -359,22 +360,22 @@ in the same run. The rows that are open stand in ``signoff/pending`` with their 
      - met
    * - divider_low, divider_high
      - 380 to 630 MHz
-     - 200 to 1000 MHz, the whole tested span
+     - 200 to 1500 MHz, the whole tested span
      - schematic
      - met
    * - static_phase_error_corners
      - within 100 ps
-     - -62.8 ps (ff_1v89_m40C, ratio 8)
+     - -79.7 ps (tt_1v80_27C, ratio 8)
      - extracted ring, schematic detector
      - met
    * - static_phase_error
      - within 100 ps under mismatch
-     - -127.9 to +67.0 ps over 20 samples at tt_1v80_27C, four outside
+     - -140.8 to -11.4 ps over 20 samples at tt_1v80_27C, five outside, all at ratio 8
      - extracted ring, schematic detector
      - open
    * - reference_spur
      - at most -35 dBc
-     - -39.2 dBc (tt_1v80_27C, ratio 12)
+     - -38.8 dBc (tt_1v80_27C, ratio 12)
      - extracted ring, schematic detector
      - met
    * - power
@@ -384,24 +385,24 @@ in the same run. The rows that are open stand in ``signoff/pending`` with their 
      - met
    * - bandwidth
      - 1.5 to 3 MHz
-     - 0.24 to 8.30 MHz over the lock region (1.88 to 6.23 MHz at the lock points); none at ff_1v89_m40C, 12
+     - 0.23 to 8.58 MHz over the lock region (1.91 to 5.26 MHz at the lock points)
      - model
      - open
    * - phase_margin
      - at least 50 degrees
-     - 13.7 degrees (ff_1v89_m40C, 8) over the lock region; 62.8 to 65.6 at the lock points
+     - 12.8 degrees (ff_1v89_m40C, 8) over the lock region; 58.9 to 65.4 at the lock points
      - model
      - open
    * - jitter
      - at most 12 ps at the slow corner
-     - 11.93 ps (600 MHz), 10.09 ps (400 MHz), estimated
+     - 10.63 ps (600 MHz), 11.32 ps (400 MHz), estimated
      - model
      - met
    * - relock
      - at most 2 us after 10 us of standby
-     - 0.86 to 1.82 us in five cases, none at ff_1v89_m40C, 12 (characteristic check); 0.98 us on transistors at tt_1v80_27C, 12 (standby study)
+     - 0.82 to 1.40 us; 0.98 us on transistors at tt_1v80_27C, 12 (standby study, on the former gm pump)
      - model
-     - open
+     - met
    * - lock_typical, lock_corners
      - locked
      - locked at every corner and ratio
@@ -409,12 +410,12 @@ in the same run. The rows that are open stand in ``signoff/pending`` with their 
      - met
    * - model_agreement
      - at most 20 %
-     - 54.2 % (ff_1v89_m40C, 8); 6.3 % at best, none at ff_1v89_m40C, 12
+     - 49.6 % (ff_1v89_m40C, 8); 6.6 % at best
      - settling run against model
      - open
    * - logic_bench
      - no failed case
-     - 27 of 103 cases fail
+     - 25 of 101 cases fail
      - logic bench on the model
      - open
    * - logic_calibration_failure
@@ -429,12 +430,12 @@ in the same run. The rows that are open stand in ``signoff/pending`` with their 
      - met
    * - flow_setup
      - no negative slack, 5 % derate
-     - 1.779 ns (slow corner)
+     - 1.485 ns (slow corner)
      - OpenROAD flow
      - met
    * - flow_hold
      - no negative slack, 5 % derate
-     - 0.095 ns (fast corner)
+     - 0.119 ns (fast corner)
      - OpenROAD flow
      - met
    * - flow_routing
@@ -449,7 +450,7 @@ in the same run. The rows that are open stand in ``signoff/pending`` with their 
      - met
    * - jitter_stretch (stretch)
      - at most 10 ps
-     - 11.93 ps (ss_1v71_105C, 600 MHz), estimated
+     - 11.32 ps (ss_1v71_105C, 400 MHz), estimated
      - model
      - open
    * - quadrature_spacing (stretch)
@@ -458,11 +459,15 @@ in the same run. The rows that are open stand in ``signoff/pending`` with their 
      - extracted ring, schematic buffers
      - met
 
-The project's own rows (PFD dead zone 0.28 to 0.38 ns, its start branch, leakage onto vctrl within
--23.8 to +4.1 pA, quadrature spacing at the corners 1.73 to 3.04 ps) are met in the same run. Of the loop
-bench's own rows, check_drift reads -296 to +124 ppm but +747 ppm at ff_1v89_m40C ratio 8, where Kvco is
-about 1.6 GHz/V, and check_agreement 1.5 to 48.1 %; both are open; the crossings
-outside the sign-off corners are in the run record.
+The project's own rows met in the same run: the PFD's dead zone (0.28 to 0.38 ns) and start branch, leakage
+onto vctrl (-23.8 to +4.1 pA), quadrature spacing at the corners (1.73 to 3.04 ps), band 0 at the preset level
+within the divider's tested span (at most 1083.9 MHz, at ff_1v89_m40C), the gm code's span (7.91 to 8.07),
+the lock detector's window centred on the pump's zero at the corners (within 10.0 mV) and the FLL's damping
+in the searched band (0.75 to 1.03). Open: check_drift (-161 to +197 ppm but +1074 ppm at ff_1v89_m40C
+ratio 8, where Kvco is about 1.6 GHz/V), check_agreement (0.5 to 25.9 %), kvco_flatness (14.1 to 15.6
+against 1.3), the ring's current slope (0.46 to 1.45 against 0.8 to 1.1), the gm code's step (2.0, a linear
+code), the gm pump's zero (+11.07 mV at ff_1v89_m40C) and the window under mismatch (-60.0 to +43.4 mV).
+The crossings outside the sign-off corners are in the run record.
 
 Supply power
 ------------
@@ -515,15 +520,15 @@ specification's row is the whole core's figure from the power bench of the final
      - 8.000
      - 100 %
 
-The flow's estimate of the logic at the slow corner, with its default switching activity, is 1.97 mW
-(flow bench of CI run 7, with the 8-bit count and the four-window search); it is not part of the figures
+The flow's estimate of the logic at the slow corner, with its default switching activity, is 1.95 mW
+(flow bench of CI run 8, with the FLL pump's code); it is not part of the figures
 above.
 
 Area
 ----
 
 The ring's area comes from its drawn layout (sign-off of the drawn ring, ``signoff run signoff/ring.toml``,
-CI run 7) and the logic's from the routed block of the flow (flow bench of CI run 7). Every other block is
+CI run 8) and the logic's from the routed block of the flow (flow bench of CI run 8). Every other block is
 not drawn, and its figure is an estimate from its devices, not a layout: ``python3 pll/area.py`` sums each
 device's drawn area from the schematic netlist by kind and multiplies it by a factor for wells, spacing and
 routing (2.5 for transistors and res_high_po, 1.2 for MIM capacitors, whose spacing is in the device area
@@ -540,29 +545,29 @@ capacitors are most of the total, is the least uncertain.
    * - filter (R, C1 of about 100 pF, C2)
      - 68010
      - estimate from devices
-   * - control logic (routed block, die 32678 um2; cells 13414 um2, 1609 instances)
-     - 32678
+   * - control logic (routed block, die 32660 um2; cells 13474 um2, 1629 instances)
+     - 32660
      - flow
    * - ring with its band bank
      - 10004
      - drawn layout
+   * - FLL pump
+     - 1039
+     - estimate from devices
+   * - gm pump
+     - 1036
+     - estimate from devices
    * - sampler
      - 907
      - estimate from devices
    * - bias
      - 893
      - estimate from devices
-   * - gm pump
-     - 832
-     - estimate from devices
    * - lock detector
      - 780
      - estimate from devices
-   * - FLL pump
-     - 764
-     - estimate from devices
    * - pulser
-     - 606
+     - 443
      - estimate from devices
    * - PFD
      - 297
@@ -574,8 +579,8 @@ capacitors are most of the total, is the least uncertain.
      - 122
      - estimate from devices
    * - total
-     - 116029
-     - about 0.12 mm2, the filter 59 % of it
+     - 116327
+     - about 0.12 mm2, the filter 58 % of it
 
 Plots
 -----

@@ -269,9 +269,11 @@ Review of the calibrating loop on the drawn ring
 
 The loop with the drawn ring was read against the model, the logic and the benches, with short runs on a
 copy (cases V1 to V16), and the plan's fix for the tuning law was reviewed by hand calculation (cases P1
-to P5). The cases that the model, the logic and the benches answer are covered now. The ring, its bias,
-the detector's gain code, the lock detector's window and the filter are redesigned next, and the rows
-named for those cases cover them once that redesign runs.
+to P5). The cases that the model, the logic and the benches answer are covered now. The redesign that
+these cases asked for was then tried. The FLL pump's current code, the gm pump's input stage and the
+pulser's hold ramp are in the design. The ring that follows its current, its bias, the geometric gain
+code, the replica window and the folded layout are not, and each row below names the failure note of
+its attempts and the pending row that keeps it open.
 
 .. list-table::
    :header-rows: 1
@@ -287,30 +289,38 @@ named for those cases cover them once that redesign runs.
        Kvco/f falls from 0.42 to 0.09 /V across the window at ss_1v71_105C.
      - serious
      - Starves that are current sources, split into a fixed share and a controlled share.
-     - Not yet covered. The model bench's bandwidth and phase_margin rows over the lock region show the
-       spread now (pending), and the ring redesign's kvco_flatness row will cover it.
+     - The ring bench's kvco_flatness and ring_current_slope rows of the project's own, which the present
+       ring misses (pending). A redesigned ring with saturated split starves followed its current with a
+       slope of only 0.54 to 0.66 at the slow corner's band 0 (failure notes on the saturated starves'
+       slope and on the ring's even state), so no new ring is in the design.
    * - V2
      - The bias's control tails sit in triode at vctrl 0.5 V and saturate only near 0.85 V at tt.
      - serious
      - A V-to-I whose control share is forced across res_high_po by a pfet under an amplifier.
-     - Not yet covered. The bias bench of the redesign will cover it.
+     - Not yet covered. A bias with the amplifier was designed (failure note on the bias's control
+       amplifier, slope within 2.5 to 4.6 % of 1/R_vi at the corners and crossings) but needs the new
+       ring's ports, so it is not in the design (pending).
    * - V3
      - The lock detector's window is centred on zero held difference while the pump's zero sits up to
        85 mV off it, so at ff_1v89_m40C lock is never claimed.
      - serious
      - A window comparator that replicates the pump's input stage.
-     - Not yet covered. The logic bench lists the fast-corner misses (pending), and the detector bench's
-       window row of the redesign will cover it.
+     - The codes bench's gm_zero and lockdet_window_centre rows at every corner, and
+       lockdet_window_centre_mismatch under ten samples at typical, which misses because no replica was
+       built and the pump's own zero spreads by tens of millivolts under mismatch (pending, failure notes
+       on the window under mismatch and on the pump's random zero).
    * - V4
      - The drawn ring is a straight row with full-length tracks: 44 fF a node, 0.69 of its schematic.
      - moderate
      - A folded ring routed locally, shields only at sampled taps.
-     - Not yet covered. The ring's sign-off on the folded layout will cover it.
+     - Not yet covered. A folded layout of the present ring was drawn as a candidate (pending, failure
+       note on the fold); the drawn ring is still the straight row.
    * - V5
      - The control pair's reference comes from a supply divider, so supply moves the ring like vctrl.
      - moderate
      - A filtered reference voltage across res_high_po, no level from a divider.
-     - Not yet covered. The redesign's supply-pushing row will cover it.
+     - Not yet covered. The redesigned bias takes no level from a divider but pushes the ring by 1.1 to
+       2.1 % for 100 mV (failure note on supply pushing), and it is not in the design (pending).
    * - V6
      - The detector characteristic was measured one period a lag: clustered samples, wrong signs, a
        slope 0.59 to 2.52 times the static gain and a false stable zero at ss_1v71_105C ratio 12.
@@ -388,26 +398,34 @@ named for those cases cover them once that redesign runs.
      - A follower-based V-to-I has no headroom at 1.71 V.
      - serious
      - The control share is forced across a resistor to ground by a pfet under an amplifier.
-     - Not yet covered. The redesign's bias bench at both crossings will cover it.
+     - Not yet covered. The redesigned bias's amplifier (nfet and pfet pairs summed) tracks vctrl from
+       0.45 to 1.25 V within 12.5 mV at every corner and crossing, but the bias is not in the design
+       (pending).
    * - P2
      - A 2:1 bank does not cover 2.9:1 with a current-following ring.
      - serious
      - A thermometer bank of seven elements in geometric steps, at least 3.3:1 over the eight bands.
-     - Not yet covered. The band rows on the redesigned extracted ring will cover it.
+     - Not yet covered. The thermometer bank belongs to the ring redesign, which is not in the design
+       (pending).
    * - P3
      - Filtering the reference does not filter the mirrors that drive the starves.
      - moderate
      - Each starve splits into a device on the filtered reference gate and a control device.
-     - Not yet covered. The jitter row with the redesigned bias will cover it.
+     - Not yet covered. The split starves belong to the ring redesign (pending); the jitter row still
+       holds on the present bias.
    * - P4
      - The nominal loop closes at 1.67 MHz, not 2.1, and a band-indexed table cannot see the R_vi
        spread.
      - serious
      - The filter re-centred for 1.43 MHz and 55 degrees, and the table regenerated at three corners.
-     - Not yet covered. The bandwidth and phase_margin rows over the lock region after the redesign
-       will cover it.
+     - Partly. The gain table is regenerated at the three corners for the new gm pump. The filter keeps
+       3.5 kOhm, because the larger resistor only helps with the current-following ring; bandwidth and
+       phase_margin over the lock region stay pending.
    * - P5
      - A gm-code-scaled FLL pump carries the charge-gain spread into its damping.
      - serious
      - A 2-bit FLL pump code from its own column of the logic's table.
-     - Not yet covered. The redesign's FLL damping row will cover it.
+     - The FLL pump's 2-bit current code from its own table column, and the model bench's
+       fll_damping_low and fll_damping_high rows of the project's own. A damping of 1 or more never goes
+       quiet in the model (failure note on the FLL's quiet range), and flat band tops still spread the
+       damping at the fast corner (pending).

@@ -22,7 +22,7 @@ set_load 0.010 [all_outputs]
 set bus_inputs [get_ports {cfg_addr[*] cfg_wdata[*] cfg_write}]
 set async_inputs [get_ports {rst_n seen quad inwin}]
 set bus_outputs [get_ports {cfg_rdata[*]}]
-set core_outputs [get_ports {bias_en ring_en div_en ratio12 band[*] gain[*] preset fll_en
+set core_outputs [get_ports {bias_en ring_en div_en ratio12 band[*] gain[*] fcode[*] preset fll_en
                              sspd_en nudge c1_hold pfd_clear locked}]
 set outside [at_mean_arrival clk]
 

@@ -559,6 +559,7 @@ def detector_deck(sim, lock, rises, stop, gain_code, sspd_at=None, hold=True, st
               "vc1_hold c1_hold 0 0", "vpreset preset 0 0",
               sim.instance("filter", "filter", hold="c1_hold"),
               "vfll_en fll_en 0 0", "vup up 0 0", "vdn dn 0 0", "vnudge nudge 0 0",
+              "vfcode0 fcode0 0 0", "vfcode1 fcode1 0 0",
               sim.instance("fllpump", "fllpump", en="fll_en"),
               "xrefoload refo vss vss vdd vdd refo_load sky130_fd_sc_hd__buf_1"]
     if hold:
@@ -848,6 +849,7 @@ def filter_droop(sim, lock, length=1e-6, settle=50e-9):
         f"vholdp holdp 0 {vdd / 2}", f"vholdn holdn 0 {vdd / 2}", "vpulse pulse 0 0",
         sim.instance("gmpump", "gmpump", en="sspd_en"),
         "vfll_en fll_en 0 0", "vup up 0 0", "vdn dn 0 0", "vnudge nudge 0 0",
+        "vfcode0 fcode0 0 0", "vfcode1 fcode1 0 0",
         sim.instance("fllpump", "fllpump", en="fll_en"),
         f"vc1_hold c1_hold 0 {vdd}", "vpreset preset 0 0",
         sim.instance("filter", "filter", hold="c1_hold"),
@@ -939,25 +941,47 @@ def deck_figures(sim, name, deck, wanted):
 
 
 def fll_pump_currents(sim, vctrl):
-    """Up, down and nudge currents of the FLL pump into a held vctrl."""
+    """Up, down and nudge currents of the FLL pump into a held vctrl, at each current code.
+
+    A pump with the ports fcode0 and fcode1 is read at codes 0 to 3, its code
+    bits set by sources named after those ports; a pump without them has one
+    current, which stands for every code. up_a and dn_a hold four currents.
+    """
     vdd = sim.vdd
+    ports = subckt_ports(sim.netlist_text, "fllpump") or []
+    coded = {"fcode0", "fcode1"} <= set(ports)
+    sources = ["vfcode0 fcode0 0 0", "vfcode1 fcode1 0 0"] if coded else []
     body = "\n".join([*supplies(vdd), f"vhold vctrl 0 {vctrl:.6f}",
-                      f"vfll_en fll_en 0 {vdd}", f"vup up 0 {vdd}", "vdn dn 0 0",
-                      "vnudge nudge 0 0", sim.instance("fllpump", "fllpump", en="fll_en")])
-    control = ["op", "let up_a = i(vhold)", "print up_a", "alter vup dc = 0",
-               f"alter vdn dc = {vdd}", "op", "let dn_a = -i(vhold)", "print dn_a",
-               "alter vdn dc = 0", "alter vfll_en dc = 0", f"alter vnudge dc = {vdd}", "op",
-               "let nudge_a = i(vhold)", "print nudge_a"]
+                      f"vfll_en fll_en 0 {vdd}", "vup up 0 0", "vdn dn 0 0",
+                      "vnudge nudge 0 0", *sources,
+                      sim.instance("fllpump", "fllpump", en="fll_en")])
+    control = []
+    for code in range(4 if coded else 1):
+        if coded:
+            control += [f"alter vfcode{bit} dc = {vdd * ((code >> bit) & 1)}" for bit in range(2)]
+        control += [f"alter vup dc = {vdd}", "alter vdn dc = 0", "op",
+                    f"let up{code}_a = i(vhold)", f"print up{code}_a",
+                    "alter vup dc = 0", f"alter vdn dc = {vdd}", "op",
+                    f"let dn{code}_a = -i(vhold)", f"print dn{code}_a"]
+    control += ["alter vdn dc = 0", "alter vfll_en dc = 0", f"alter vnudge dc = {vdd}", "op",
+                "let nudge_a = i(vhold)", "print nudge_a"]
     folder = sim.run("fllpump", body, control)
     figures = printed_figures((folder / "fllpump.log").read_text())
-    if not {"up_a", "dn_a", "nudge_a"} <= set(figures):
-        raise SimulationError("fllpump: currents not printed")
-    for name in ("up_a", "dn_a", "nudge_a"):
+    names = [f"{way}{code}_a" for code in range(4 if coded else 1) for way in ("up", "dn")]
+    missing = [name for name in names + ["nudge_a"] if name not in figures]
+    if missing:
+        raise SimulationError(f"fllpump: {', '.join(missing)} not printed")
+    for name in names + ["nudge_a"]:
         if figures[name] <= 0:
             raise SimulationError(f"fllpump: {name} is {figures[name]:.3g} A, the wrong sign")
-    log(f"fllpump: up {figures['up_a'] * 1e6:.2f} uA, down {figures['dn_a'] * 1e6:.2f} uA, "
-        f"nudge {figures['nudge_a'] * 1e9:.1f} nA")
-    return figures
+    counts = range(4) if coded else [0] * 4
+    result = {"up_a": [figures[f"up{code}_a"] for code in counts],
+              "dn_a": [figures[f"dn{code}_a"] for code in counts],
+              "nudge_a": figures["nudge_a"], "coded": coded}
+    log("fllpump: " + ", ".join(f"code {code} up {up * 1e6:.2f} down {dn * 1e6:.2f} uA"
+                                 for code, (up, dn) in enumerate(zip(result["up_a"], result["dn_a"])))
+        + f", nudge {result['nudge_a'] * 1e9:.1f} nA" + ("" if coded else ", pump without a code"))
+    return result
 
 
 def divider_delay(sim, lock, ratio, periods=3):
@@ -990,43 +1014,56 @@ def divider_delay(sim, lock, ratio, periods=3):
     return float(np.mean(delays))
 
 
-def fll_pump_inputs(sim, vctrl):
-    """The helper pump's mean up and down current and its nudge, as the model takes them."""
+def fll_pump_inputs(sim, vctrl, fcode=0):
+    """The helper pump's mean up and down current at each code and its nudge, as the model takes them.
+
+    icp_a is the current at fcode, the code that the logic's table gives for
+    the band measured (code 0 when the caller does not know it).
+    """
+    if fcode != int(fcode) or not 0 <= int(fcode) <= 3:
+        raise SimulationError(f"fllpump: current code must be 0 to 3, not {fcode!r}")
     currents = fll_pump_currents(sim, vctrl)
-    return {"icp_a": (currents["up_a"] + currents["dn_a"]) / 2, "nudge_a": currents["nudge_a"]}
+    codes = [(up + dn) / 2 for up, dn in zip(currents["up_a"], currents["dn_a"])]
+    return {"icp_a": codes[int(fcode)], "icp_codes_a": codes, "fcode": int(fcode),
+            "nudge_a": currents["nudge_a"]}
 
 
-def fll_inputs(sim, lock, ratio, pfd_deck):
+def fll_inputs(sim, lock, ratio, pfd_deck, fcode=0):
     """The helper loop's pump currents, dead zone and divider delay for the model."""
-    inputs = fll_pump_inputs(sim, lock["vctrl"])
+    inputs = fll_pump_inputs(sim, lock["vctrl"], fcode)
     zone_ns = deck_figures(sim, "pfd", pfd_deck, ["dead_zone_ns"])["dead_zone_ns"]
     inputs["dead_zone_s"] = zone_ns * 1e-9
     inputs["divider_delay_s"] = divider_delay(sim, lock, ratio)
     return inputs
 
 
-def gm_code_charges(sim, vctrl, step=0.03):
+HOLD_COMMON_V = 0.3  # the sampler's held common mode, about 0.3 V at every corner
+
+
+def gm_code_charges(sim, vctrl, step=0.03, common=None):
     """Relative output current of the gm pump at codes 0 to 7, from DC points.
 
-    Each code is read at +step and -step of differential input and the two
-    are subtracted, so the pump's own offset drops out.
+    Each code is read at +step and -step of differential input about the
+    held common mode and the two are subtracted, so the pump's own offset
+    drops out.
     """
     vdd = sim.vdd
+    common = HOLD_COMMON_V if common is None else common
     body = "\n".join([*supplies(vdd), f"vhold vctrl 0 {vctrl:.6f}", f"ven en 0 {vdd}",
                       f"vpulse pulse 0 {vdd}", *bits("gain", 0, vdd),
-                      f"vholdp holdp 0 {vdd / 2 + step / 2:.6f}",
-                      f"vholdn holdn 0 {vdd / 2 - step / 2:.6f}",
+                      f"vholdp holdp 0 {common + step / 2:.6f}",
+                      f"vholdn holdn 0 {common - step / 2:.6f}",
                       sim.instance("bias", "bias", en="en", vctrl="vbiasctrl"),
                       f"vbiasctrl vbiasctrl 0 {vctrl:.6f}",
                       sim.instance("gmpump", "gmpump", en="en")])
     control = []
     for code in range(8):
         control += [f"alter vgain{bit} dc = {vdd * ((code >> bit) & 1)}" for bit in range(3)]
-        control += [f"alter vholdp dc = {vdd / 2 + step / 2:.6f}",
-                    f"alter vholdn dc = {vdd / 2 - step / 2:.6f}", "op",
+        control += [f"alter vholdp dc = {common + step / 2:.6f}",
+                    f"alter vholdn dc = {common - step / 2:.6f}", "op",
                     f"let plus{code} = i(vhold)", f"print plus{code}",
-                    f"alter vholdp dc = {vdd / 2 - step / 2:.6f}",
-                    f"alter vholdn dc = {vdd / 2 + step / 2:.6f}", "op",
+                    f"alter vholdp dc = {common - step / 2:.6f}",
+                    f"alter vholdn dc = {common + step / 2:.6f}", "op",
                     f"let minus{code} = i(vhold)", f"print minus{code}"]
     folder = sim.run("gmcodes", body, control)
     figures = printed_figures((folder / "gmcodes.log").read_text())
@@ -1041,3 +1078,96 @@ def gm_code_charges(sim, vctrl, step=0.03):
                               ", ".join(f"{current * 1e9:.1f}" for current in currents) + " nA")
     log("gmcodes: " + ", ".join(f"{current / currents[4]:.3f}" for current in currents))
     return currents
+
+
+def gm_code_figures(sim, vctrl, step=0.03):
+    """Worst step between adjacent gain codes and the span of code 7 over code 0, from DC points."""
+    try:
+        return detector.code_steps(gm_code_charges(sim, vctrl, step))
+    except detector.DetectorError as error:
+        raise SimulationError(f"gmcodes: {error}") from None
+
+
+def gm_zero(sim, vctrl, codes=range(8), common=HOLD_COMMON_V, span=0.06, points=13):
+    """Held difference at which the gm pump's output current is zero, pulse held high, per code.
+
+    DC points, so this is the pump's static zero; the worst over the codes is the figure.
+    The current into the holding source rises with the held difference, as the
+    detector's net charge rises with the lag.
+    """
+    vdd = sim.vdd
+    differences = np.linspace(-span, span, points)
+    body = "\n".join([*supplies(vdd), f"vhold vctrl 0 {vctrl:.6f}", f"ven en 0 {vdd}",
+                      f"vpulse pulse 0 {vdd}", *bits("gain", 0, vdd),
+                      f"vholdp holdp 0 {common:.6f}", f"vholdn holdn 0 {common:.6f}",
+                      sim.instance("bias", "bias", en="en", vctrl="vbiasctrl"),
+                      f"vbiasctrl vbiasctrl 0 {vctrl:.6f}",
+                      sim.instance("gmpump", "gmpump", en="en")])
+    control = []
+    for code in codes:
+        control += [f"alter vgain{bit} dc = {vdd * ((code >> bit) & 1)}" for bit in range(3)]
+        for number, difference in enumerate(differences):
+            control += [f"alter vholdp dc = {common + difference / 2:.6f}",
+                        f"alter vholdn dc = {common - difference / 2:.6f}", "op",
+                        f"let z{code}_{number} = i(vhold)", f"print z{code}_{number}"]
+    folder = sim.run("gmzero", body, control)
+    figures = printed_figures((folder / "gmzero.log").read_text())
+    zeros = {}
+    for code in codes:
+        try:
+            current = [figures[f"z{code}_{number}"] for number in range(points)]
+            zeros[code] = detector.rising_zero(differences, current)
+        except KeyError as missing:
+            raise SimulationError(f"gmzero: {missing.args[0]} not printed") from None
+        except detector.DetectorError as error:
+            raise SimulationError(f"gmzero: code {code}: {error}") from None
+    log("gmzero: " + ", ".join(f"code {code} {zero * 1e3:+.2f} mV" for code, zero in zeros.items()))
+    return zeros
+
+
+def window_edges(sim, common=HOLD_COMMON_V, span=0.3, step=0.005, period=T_REF):
+    """Held differences at which the lock detector's inwin falls, low and high, lockdet alone.
+
+    The held difference ramps from -span to +span by step a reference
+    period; the sampling clock and the latch pulse come through kit buffers
+    with the pulser's timing (hold from the period's start, a 2 ns latch
+    0.45 ns later), the tap inputs parked. Each period's flag belongs to the
+    difference at the end of its latch pulse, when the comparators decide.
+    """
+    vdd = sim.vdd
+    count = int(round(2 * span / step)) + 1
+    start = 2 * period
+    stop = start + count * period
+    slope = step / period
+    decided = start + np.arange(count) * period + 2.55e-9
+    differences = -span + slope * (decided - start)
+    hold_p = [(0.0, common - span / 2), (start, common - span / 2),
+              (stop, common - span / 2 + slope * (stop - start) / 2)]
+    hold_n = [(at, 2 * common - level) for at, level in hold_p]
+
+    def pwl(name, points):
+        return f"v{name} {name} 0 PWL(" + " ".join(f"{at * 1e9:.4f}n {level:.6f}"
+                                                   for at, level in points) + ")"
+
+    body = "\n".join([*supplies(vdd), f"ven en 0 {vdd}", f"vinp inp 0 {vdd}", "vinn inn 0 0",
+                      pwl("holdp", hold_p), pwl("holdn", hold_n), f"vsampsrc sampsrc 0 PULSE({vdd} 0 {start * 1e9:.4f}n {EDGE * 1e9:.4f}n "
+                      f"{EDGE * 1e9:.4f}n {(period / 2 - EDGE) * 1e9:.4f}n {period * 1e9:.4f}n)",
+                      "xsamp sampsrc vss vss vdd vdd samp sky130_fd_sc_hd__buf_2",
+                      "xsampb samp vss vss vdd vdd sampb sky130_fd_sc_hd__inv_1",
+                      f"vlatchsrc latchsrc 0 PULSE(0 {vdd} {(start + 0.45e-9) * 1e9:.4f}n {EDGE * 1e9:.4f}n "
+                      f"{EDGE * 1e9:.4f}n {(2e-9 - EDGE) * 1e9:.4f}n {period * 1e9:.4f}n)",
+                      "xlatch latchsrc vss vss vdd vdd latch sky130_fd_sc_hd__buf_2",
+                      sim.instance("lockdet", "lockdet"),
+                      "xinwinload inwin vss vss vdd vdd inwin_load sky130_fd_sc_hd__buf_1",
+                      "xquadload quad vss vss vdd vdd quad_load sky130_fd_sc_hd__buf_1"])
+    control = [tran(25e-12, stop), "wrdata window.txt v(inwin)"]
+    folder = sim.run("window", body, control)
+    data = sim.wave(folder, "window.txt", ["inwin"])
+    read_at = start + np.arange(count) * period + period / 2 - 1e-9
+    flags = np.interp(read_at, data["time"], data["inwin"]) > vdd / 2
+    try:
+        low, high = detector.window_edges(differences, flags)
+    except detector.DetectorError as error:
+        raise SimulationError(f"window: {error}") from None
+    log(f"window: inwin from {low * 1e3:+.1f} to {high * 1e3:+.1f} mV of held difference")
+    return low, high

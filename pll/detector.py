@@ -523,3 +523,65 @@ def droop(time, voltage, start, length):
         raise DetectorError("fewer than three points in the droop window")
     slope, _ = np.polyfit(time[window] - start, voltage[window], 1)
     return float(slope)
+
+
+# Gain code and lock window
+
+def code_steps(currents):
+    """Largest ratio between adjacent codes' outputs and the span from the first to the last.
+
+    Returns (step_max, span). The outputs must rise with the code.
+    """
+    currents = np.abs(_finite("code outputs", currents, 2))
+    if np.any(currents == 0):
+        raise DetectorError("a code gives no output")
+    steps = currents[1:] / currents[:-1]
+    if np.any(steps <= 1):
+        raise DetectorError("the output does not rise with the code at step "
+                            f"{int(np.argmin(steps))} to {int(np.argmin(steps)) + 1}")
+    return float(np.max(steps)), float(currents[-1] / currents[0])
+
+
+def rising_zero(inputs, outputs):
+    """Input at which an output that rises through zero crosses it, interpolated linearly.
+
+    Exactly one crossing is allowed, so that a garbled sweep fails rather
+    than giving a zero at random.
+    """
+    inputs = _finite("inputs", inputs, 2)
+    outputs = _finite("outputs", outputs, 2)
+    if inputs.size != outputs.size:
+        raise DetectorError(f"{inputs.size} inputs against {outputs.size} outputs")
+    if np.any(np.diff(inputs) <= 0):
+        raise DetectorError("inputs do not increase")
+    signs = np.sign(outputs)
+    changes = np.nonzero(signs[:-1] != signs[1:])[0]
+    if changes.size != 1:
+        raise DetectorError(f"the output crosses zero {changes.size} times, once needed")
+    k = int(changes[0])
+    if outputs[k + 1] < outputs[k]:
+        raise DetectorError("the output falls through zero")
+    return float(inputs[k] - outputs[k] * (inputs[k + 1] - inputs[k]) / (outputs[k + 1] - outputs[k]))
+
+
+def window_edges(inputs, flags):
+    """Low and high edges of the one run of set flags over increasing inputs.
+
+    Each edge is the midpoint between the last input with the flag set and
+    the first without it; the run must not touch either end.
+    """
+    inputs = _finite("inputs", inputs, 3)
+    flags = np.asarray(flags, dtype=bool)
+    if flags.size != inputs.size:
+        raise DetectorError(f"{inputs.size} inputs against {flags.size} flags")
+    if np.any(np.diff(inputs) <= 0):
+        raise DetectorError("inputs do not increase")
+    set_at = np.nonzero(flags)[0]
+    if set_at.size == 0:
+        raise DetectorError("the flag is never set")
+    low, high = int(set_at[0]), int(set_at[-1])
+    if not np.all(flags[low:high + 1]):
+        raise DetectorError("the flag is set in more than one run")
+    if low == 0 or high == flags.size - 1:
+        raise DetectorError("the flag holds to the end of the inputs, so its window has no bound")
+    return (float((inputs[low] + inputs[low - 1]) / 2), float((inputs[high] + inputs[high + 1]) / 2))

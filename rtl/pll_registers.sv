@@ -18,6 +18,7 @@ module pll_registers (
   input  logic [3:0] state,
   input  logic [2:0] band_in_use,
   input  logic [2:0] gain_in_use,
+  input  logic [1:0] fcode_in_use,
   input  logic [7:0] count,
 
   // Settings
@@ -42,6 +43,7 @@ module pll_registers (
   logic write_status;
   logic ctrl_restart;
   logic band_restart;
+  logic [7:0] band_read;
 
   assign write_ctrl = cfg_write && cfg_addr == ADDR_CTRL;
   assign write_band = cfg_write && cfg_addr == ADDR_BAND;
@@ -92,11 +94,13 @@ module pll_registers (
     end
   end
 
-  // Read back
+  // Read back; BAND carries the FLL pump's current code in bits 7 and 3, read only
+  assign band_read = {fcode_in_use[1], gain_in_use, fcode_in_use[0], band_in_use};
+
   always_comb begin
     case (cfg_addr)
       ADDR_CTRL:   cfg_rdata = {3'b000, gain_override, band_override, standby, ratio12, enable};
-      ADDR_BAND:   cfg_rdata = {1'b0, gain_in_use, 1'b0, band_in_use};
+      ADDR_BAND:   cfg_rdata = band_read;
       ADDR_STATUS: cfg_rdata = {state, lost_lock, cal_fail, calibrated, locked};
       ADDR_COUNT:  cfg_rdata = count;
       default:     cfg_rdata = '0;

@@ -54,6 +54,7 @@ module pll_sequencer #(
   output logic       pfd_clear,
   output logic [2:0] band,
   output logic [2:0] gain,
+  output logic [1:0] fcode,
 
   // Status
   output logic [3:0] state,
@@ -109,6 +110,7 @@ module pll_sequencer #(
   logic        cold_start;
   logic [2:0]  band_next;
   logic [2:0]  table_gain;
+  logic [1:0]  table_fcode;
   logic [4:0]  gear_mask;
   logic        shift_down;
   logic        pump_slot;
@@ -251,6 +253,10 @@ module pll_sequencer #(
   assign table_gain = ratio12 ? gain_table::GAIN_RATIO12[3 * band_next +: 3]
                                 : gain_table::GAIN_RATIO8[3 * band_next +: 3];
 
+  // FLL pump current from its own column of the table, by band and ratio, never overridden
+  assign table_fcode = ratio12 ? gain_table::FCODE_RATIO12[2 * band_next +: 2]
+                                 : gain_table::FCODE_RATIO8[2 * band_next +: 2];
+
   // State, timer and flags
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -274,10 +280,12 @@ module pll_sequencer #(
       cal_fail <= 1'b0;
       band <= 3'd4;
       gain <= '0;
+      fcode <= '0;
     end else begin
       state <= state_next;
       band <= band_next;
       gain <= gain_override ? override_gain : table_gain;
+      fcode <= table_fcode;
 
       if (timer_clear) begin
         timer <= '0;

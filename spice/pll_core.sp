@@ -1,7 +1,7 @@
 * Clock source core
 
 .subckt pll_core vdd vss ref bias_en ring_en div_en sspd_en fll_en ratio12 band0 band1 band2
-+ gain0 gain1 gain2 preset c1_hold pfd_clear nudge clk_cmd clk_dqs div_clk seen quad inwin vctrl
++ gain0 gain1 gain2 fcode0 fcode1 preset c1_hold pfd_clear nudge clk_cmd clk_dqs div_clk seen quad inwin vctrl
 
 * bias and ring
 xbias vdd vss bias_en vctrl vbn vbp ibias bias
@@ -19,7 +19,7 @@ xlockdet vdd vss sspd_en ph90 ph270 samp sampb pulse holdp holdn quad inwin lock
 * frequency-locked helper
 xdivider vdd vss div_en ph90 ph270 ratio12 div_clk divider
 xpfd vdd vss div_en refo div_clk pfd_clear up dn seen pfd
-xfllpump vdd vss fll_en up dn nudge vctrl fllpump
+xfllpump vdd vss fll_en fcode0 fcode1 up dn nudge vctrl fllpump
 
 * clock outputs
 xcmd vdd vss ph0 ph180 clk_cmd outbuf

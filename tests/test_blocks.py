@@ -150,3 +150,71 @@ def test_failed_ngspice_run_raises(simulator, monkeypatch):
     monkeypatch.setattr(blocks.subprocess, "run", lambda *args, **kwargs: Failed())
     with pytest.raises(SimulationError, match="ngspice failed"):
         simulator.run("broken", "r1 a 0 1k", ["op"])
+
+
+# FLL pump currents
+
+CODED_PUMP = ".subckt fllpump vdd vss en fcode0 fcode1 up dn nudge vctrl\n.ends\n"
+FIXED_PUMP = ".subckt fllpump vdd vss en up dn nudge vctrl\n.ends\n"
+
+
+def pump_simulator(tmp_path, monkeypatch, text, printed):
+    """A simulator on a pump netlist whose ngspice run prints the given figures."""
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8\n")
+    netlist = tmp_path / "pump.spice"
+    netlist.write_text(text)
+    sim = blocks.Simulator(tmp_path / "runs", header, netlist, 1.8)
+    decks = []
+
+    def run(name, body, control):
+        decks.append((body, control))
+        folder = sim.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / f"{name}.log").write_text(
+            "\n".join(f"{figure} = {number:e}" for figure, number in printed.items()) + "\n")
+        return folder
+
+    monkeypatch.setattr(sim, "run", run)
+    return sim, decks
+
+
+def test_coded_pump_is_read_at_every_code(tmp_path, monkeypatch):
+    print("codes 0 to 3 at 24, 36, 54 and 78 uA, down 2 % above up")
+    printed = {f"up{code}_a": up for code, up in enumerate((24e-6, 36e-6, 54e-6, 78e-6))}
+    printed.update({f"dn{code}_a": 1.02 * printed[f"up{code}_a"] for code in range(4)})
+    printed["nudge_a"] = 150e-9
+    sim, decks = pump_simulator(tmp_path, monkeypatch, CODED_PUMP, printed)
+    inputs = blocks.fll_pump_inputs(sim, 0.85, fcode=3)
+    assert inputs["icp_codes_a"] == pytest.approx([1.01 * x for x in (24e-6, 36e-6, 54e-6, 78e-6)])
+    assert inputs["icp_a"] == pytest.approx(1.01 * 78e-6) and inputs["fcode"] == 3
+    body, control = decks[0]
+    assert "vfcode0 fcode0 0 0" in body and "vfcode1 fcode1 0 0" in body
+    assert "xfllpump vdd vss fll_en fcode0 fcode1 up dn nudge vctrl fllpump" in body
+    assert "alter vfcode0 dc = 1.8" in control and "alter vfcode1 dc = 1.8" in control
+    assert blocks.fll_pump_inputs(sim, 0.85)["icp_a"] == pytest.approx(1.01 * 24e-6)
+
+
+def test_pump_without_a_code_stands_for_every_code(tmp_path, monkeypatch):
+    printed = {"up0_a": 95e-6, "dn0_a": 93e-6, "nudge_a": 150e-9}
+    sim, decks = pump_simulator(tmp_path, monkeypatch, FIXED_PUMP, printed)
+    inputs = blocks.fll_pump_inputs(sim, 0.85, fcode=2)
+    assert inputs["icp_codes_a"] == pytest.approx([94e-6] * 4)
+    body, control = decks[0]
+    assert "fcode" not in body and not any("fcode" in line for line in control)
+
+
+def test_pump_currents_of_the_wrong_sign_or_missing_fail(tmp_path, monkeypatch):
+    printed = {f"up{code}_a": 30e-6 for code in range(4)}
+    printed.update({f"dn{code}_a": 30e-6 for code in range(4)})
+    printed.update(nudge_a=150e-9, dn2_a=-30e-6)
+    sim, _ = pump_simulator(tmp_path / "sign", monkeypatch, CODED_PUMP, printed)
+    with pytest.raises(SimulationError, match="dn2_a is .* the wrong sign"):
+        blocks.fll_pump_currents(sim, 0.85)
+    del printed["up3_a"]
+    sim, _ = pump_simulator(tmp_path / "missing", monkeypatch, CODED_PUMP, printed)
+    with pytest.raises(SimulationError, match="up3_a not printed"):
+        blocks.fll_pump_currents(sim, 0.85)
+    with pytest.raises(SimulationError, match="0 to 3"):
+        blocks.fll_pump_inputs(sim, 0.85, fcode=4)

@@ -368,3 +368,128 @@ def test_droop_of_a_ramp():
     assert detector.droop(time, 0.8 - 300.0 * time, 0.1e-6, 1e-6) == pytest.approx(-300.0)
     with pytest.raises(DetectorError, match="outside"):
         detector.droop(time, time, 0.5e-6, 1e-6)
+
+
+# Gain code and lock window
+
+def test_code_steps_known_answer_in_both_orders():
+    geometric = 30 * 1.24 ** np.arange(8)
+    step, span = detector.code_steps(geometric)
+    assert step == pytest.approx(1.24, rel=1e-9)
+    assert span == pytest.approx(1.24 ** 7, rel=1e-9)
+    # the worst step wherever it lies, and signs dropped as the DC figures come
+    assert detector.code_steps([1.0, 1.25, 1.5])[0] == pytest.approx(1.25)
+    assert detector.code_steps([-1.0, -1.2, -1.5])[0] == pytest.approx(1.25)
+    assert detector.code_steps([1.0, 2.0, 2.2])[1] == pytest.approx(2.2)
+
+
+def test_code_steps_rejects_bad_input():
+    with pytest.raises(DetectorError, match="does not rise"):
+        detector.code_steps([2.0, 1.0, 3.0])
+    with pytest.raises(DetectorError, match="no output"):
+        detector.code_steps([0.0, 1.0])
+    with pytest.raises(DetectorError, match="not finite"):
+        detector.code_steps([1.0, math.nan])
+    with pytest.raises(DetectorError, match="needed"):
+        detector.code_steps([1.0])
+
+
+def test_rising_zero_known_answer_and_sign():
+    inputs = np.linspace(-0.06, 0.06, 13)
+    assert detector.rising_zero(inputs, 2e-5 * (inputs - 0.004)) == pytest.approx(0.004)
+    assert detector.rising_zero(inputs, 2e-5 * (inputs + 0.007)) == pytest.approx(-0.007)
+    with pytest.raises(DetectorError, match="falls"):
+        detector.rising_zero(inputs, -2e-5 * (inputs - 0.004))
+
+
+def test_rising_zero_rejects_bad_input():
+    inputs = np.linspace(-1, 1, 5)
+    with pytest.raises(DetectorError, match="crosses zero 0 times"):
+        detector.rising_zero(inputs, np.ones(5))
+    with pytest.raises(DetectorError, match="crosses zero 3 times"):
+        detector.rising_zero(inputs, [-1, 1, -1, 1, 1])
+    with pytest.raises(DetectorError, match="against"):
+        detector.rising_zero(inputs, np.ones(4))
+    with pytest.raises(DetectorError, match="do not increase"):
+        detector.rising_zero(inputs[::-1], inputs)
+
+
+def test_window_edges_known_answer():
+    inputs = np.arange(-0.18, 0.1801, 0.003)
+    flags = (inputs > -0.110) & (inputs < 0.125)
+    low, high = detector.window_edges(inputs, flags)
+    assert low == pytest.approx(-0.1095, abs=1e-9)
+    assert high == pytest.approx(0.1245, abs=1e-9)
+    assert (low + high) / 2 == pytest.approx(0.0075, abs=2e-3)
+
+
+def test_window_edges_rejects_bad_input():
+    inputs = np.arange(10.0)
+    with pytest.raises(DetectorError, match="never set"):
+        detector.window_edges(inputs, np.zeros(10, bool))
+    with pytest.raises(DetectorError, match="no bound"):
+        detector.window_edges(inputs, inputs < 4)
+    with pytest.raises(DetectorError, match="more than one run"):
+        detector.window_edges(inputs, [0, 1, 1, 0, 1, 0, 0, 0, 0, 0])
+    with pytest.raises(DetectorError, match="against"):
+        detector.window_edges(inputs, np.ones(9, bool))
+
+
+# Code figures of the detector bench
+
+def detector_bench():
+    """The detector bench script as a module."""
+    import importlib.util
+    path = Path(__file__).resolve().parents[1] / "benches" / "detector.py"
+    spec = importlib.util.spec_from_file_location("detector_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+class CodeSim:
+    def __init__(self, lockdet=True):
+        self.lockdet = lockdet
+        self.cpu_s = 1.0
+        self.vdd = 1.8
+
+    def has(self, cell):
+        return cell != "lockdet" or self.lockdet
+
+
+def test_code_figures_known_answer_in_both_orders(monkeypatch):
+    bench = detector_bench()
+    blocks = bench.blocks
+    zeros = {0.5: {0: 0.002, 4: -0.009}, 1.2: {0: 0.004, 4: 0.001}, 0.85: {0: 0.003, 4: -0.001}}
+    monkeypatch.setattr(blocks, "gm_code_figures", lambda sim, vctrl: (1.24, 4.6))
+    monkeypatch.setattr(blocks, "gm_zero", lambda sim, vctrl: zeros[vctrl])
+    monkeypatch.setattr(blocks, "window_edges", lambda sim: (-0.100, 0.120))
+    figures = bench.code_figures(CodeSim())
+    assert figures["gm_code_step_max"] == 1.24 and figures["gm_code_span"] == 4.6
+    assert figures["gm_zero_mv"] == pytest.approx(-9.0)
+    # centre +10 mV against zeros of +3 and -1 mV at mid-window: the worst is +11 mV
+    assert figures["lockdet_window_offset_mv"] == pytest.approx(11.0)
+    assert figures["lockdet_window_low_mv"] == pytest.approx(110.0)
+    assert figures["lockdet_window_high_mv"] == pytest.approx(110.0)
+    zeros[0.5], zeros[1.2] = zeros[1.2], {0: 0.009, 4: -0.002}
+    zeros[0.85] = {0: -0.030, 4: 0.003}
+    figures = bench.code_figures(CodeSim())
+    assert figures["gm_zero_mv"] == pytest.approx(-30.0)
+    assert figures["lockdet_window_offset_mv"] == pytest.approx(40.0)
+
+
+def test_code_figures_without_lockdet_or_with_a_failed_deck(monkeypatch, capsys):
+    bench = detector_bench()
+    blocks = bench.blocks
+    monkeypatch.setattr(blocks, "gm_code_figures", lambda sim, vctrl: (1.24, 4.6))
+    monkeypatch.setattr(blocks, "gm_zero", lambda sim, vctrl: {0: 0.001})
+    figures = bench.code_figures(CodeSim(lockdet=False))
+    assert "lockdet_window_offset_mv" not in figures
+
+    def broken(sim, vctrl):
+        raise blocks.SimulationError("gmcodes: plus3 not printed")
+
+    monkeypatch.setattr(blocks, "gm_code_figures", broken)
+    monkeypatch.setattr(blocks, "simulator_from_environment", lambda: CodeSim())
+    assert bench.main(["--codes"]) == 1
+    assert "plus3 not printed" in capsys.readouterr().err

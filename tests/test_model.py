@@ -14,6 +14,7 @@ from pll.model.jitter import (BUDGET_PS, frequency_grid, jitter, output_spectra,
                               rms_jitter_s)
 from pll.model.loop import (SamplingLoopGain, closed_loop_bandwidth_hz, crossover_hz, loop_figures,
                             phase_margin_deg)
+from pll.model import design
 from pll.model.params import check_params
 
 CASES = Path(__file__).parent / "cases" / "model"
@@ -187,6 +188,19 @@ def test_gain_table_picks_the_centring_code(typical):
     assert alone_fast <= table[0] <= alone_slow
     report = result["by_corner"][("tt", 12)]
     assert report["bandwidth_low_mhz"] <= report["bandwidth_high_mhz"]
+
+
+def test_gain_table_holds_the_lock_point_bandwidth():
+    print("ff_1v89_m40C ratio 12, band 7 steep below its lock point: code 0 is best over the drift")
+    print("points but leaves the lock point at 1.03 MHz, so the table takes the next code")
+    steep = load_params(CASES / "ff_ratio12_steep.json")
+    band = int(steep["ring"]["band"])
+    code = gain_table({"ff": {12: steep}})["table"][12][band]
+    point = [p for p in lock_points(steep) if p["band"] == band][0]
+    at_lock = [design.bandwidth_and_margin(design.band_loop(steep, band, point["vctrl_v"], c))[0]
+               for c in (code - 1, code)]
+    assert code == 1
+    assert at_lock[0] < design.LOCK_BANDWIDTH_MIN_HZ <= at_lock[1]
 
 
 def test_agreement():

@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {Transconductance pump} -400 -520 0 0 0.6 0.6 {}
-T {Degenerated pfet pair, wide-swing cascoded mirrors, output legs in four groups of 1, 1, 2 and 4 legs of 5 units.
-Code c steers 1 + c legs (5 + 5c units) to vctrl during pulse; the other groups go to the dump node.} -400 -440 0 0 0.3 0.3 {}
+T {Degenerated pfet pair at 20 uA a side, wide-swing cascoded mirrors, output legs in four groups of 1, 1, 2 and 4 legs of 2 units.
+Code c steers 1 + c legs (2 + 2c units on a 12-unit diode) to vctrl during pulse; the other groups go to the dump node.} -400 -440 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -360 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -320 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -280 0 0 {name=p3 lab=en}
@@ -66,14 +66,14 @@ N 900 -60 900 -110 {lab=pb}
 N 900 -110 960 -110 {lab=pb}
 N 960 -110 960 0 {lab=pb}
 N 940 0 960 0 {lab=pb}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 -60 0 0 {name=Mpb L=2 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 920 -60 0 0 {name=Mpb L=2 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 920 60 0 0 {name=Mnb L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 940 -90 0 1 {name=l22 lab=vdd}
 C {lab_pin.sym} 940 -60 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 900 60 0 0 {name=l24 lab=nb}
 C {lab_pin.sym} 940 90 0 1 {name=l25 lab=vss}
 C {lab_pin.sym} 940 60 0 1 {name=l26 lab=vss}
-T {copies the bias to the pfet side, lvt diode for the tails' headroom} 880 110 0 0 0.2 0.2 {}
+T {copies the bias to the pfet side; standard vt and 16 um2, matched to the tails} 880 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1140 -60 0 0 {name=Mpb_off L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 -90 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 1120 -60 0 0 {name=l28 lab=en}
@@ -87,17 +87,17 @@ N 1420 0 1420 30 {lab=vcn}
 N 1420 90 1420 120 {lab=xn}
 N 1380 150 1380 100 {lab=xn}
 N 1380 100 1420 100 {lab=xn}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -60 0 0 {name=Mcbn_src L=2 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -60 0 0 {name=Mcbn_src L=2 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -90 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 1380 -60 0 0 {name=l32 lab=pb}
 C {lab_pin.sym} 1420 -60 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 1420 0 0 1 {name=l34 lab=vcn}
-C {sky130_fd_pr/res_high_po.sym} 1420 60 0 0 {name=Rcn W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1420 60 0 0 {name=Rcn W=0.35 L=120 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1400 60 0 0 {name=l35 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 150 0 0 {name=Mcbn_dio L=0.5 W=1 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 180 0 1 {name=l36 lab=vss}
 C {lab_pin.sym} 1420 150 0 1 {name=l37 lab=vss}
-T {quarter current, 80 kOhm drop sets the nfet mirror drains near 0.2 V;
+T {quarter current, 120 kOhm drop sets the nfet mirror drains near 0.33 V (saturation 0.16 to 0.21 V);
 diode of two cascode units at the cascodes' current density} 1460 -40 0 0 0.2 0.2 {}
 N 1720 -30 1720 30 {lab=xp}
 N 1680 -60 1680 -10 {lab=xp}
@@ -122,16 +122,16 @@ N 20 770 20 830 {lab=e1}
 N 20 560 60 560 {lab=s1}
 N 20 620 60 620 {lab=s1}
 N 60 560 60 620 {lab=s1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 500 0 0 {name=Mtail1 L=2 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=Mtail1 L=2 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 470 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} -20 500 0 0 {name=l46 lab=pb}
 C {lab_pin.sym} 20 500 0 1 {name=l47 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 620 0 0 {name=Min1 L=0.5 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 620 0 0 {name=Min1 L=0.5 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 620 0 0 {name=l48 lab=holdp}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 740 0 0 {name=Mcd1 L=0.5 W=4 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 740 0 0 {name=Mcd1 L=0.5 W=6 nf=12 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 740 0 0 {name=l49 lab=vcn}
 C {lab_pin.sym} 20 740 0 1 {name=l50 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 860 0 0 {name=Mld1 L=0.5 W=4 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 860 0 0 {name=Mld1 L=1 W=6 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 890 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} -20 860 0 0 {name=l51a lab=d1}
 C {lab_pin.sym} 20 860 0 1 {name=l52 lab=vss}
@@ -142,16 +142,16 @@ N 420 770 420 830 {lab=e2}
 N 420 560 460 560 {lab=s2}
 N 420 620 460 620 {lab=s2}
 N 460 560 460 620 {lab=s2}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 500 0 0 {name=Mtail2 L=2 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 500 0 0 {name=Mtail2 L=2 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 470 0 1 {name=l54 lab=vdd}
 C {lab_pin.sym} 380 500 0 0 {name=l55 lab=pb}
 C {lab_pin.sym} 420 500 0 1 {name=l56 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 620 0 0 {name=Min2 L=0.5 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 620 0 0 {name=Min2 L=0.5 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 620 0 0 {name=l57 lab=holdn}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 740 0 0 {name=Mcd2 L=0.5 W=4 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 740 0 0 {name=Mcd2 L=0.5 W=6 nf=12 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 740 0 0 {name=l58 lab=vcn}
 C {lab_pin.sym} 420 740 0 1 {name=l59 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 860 0 0 {name=Mld2 L=0.5 W=4 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 860 0 0 {name=Mld2 L=1 W=6 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 890 0 1 {name=l60 lab=vss}
 C {lab_pin.sym} 380 860 0 0 {name=l60a lab=d2}
 C {lab_pin.sym} 420 860 0 1 {name=l61 lab=vss}
@@ -161,46 +161,46 @@ N 240 560 240 570 {lab=s1}
 N 240 630 240 640 {lab=s2}
 N 240 640 460 640 {lab=s2}
 N 460 620 460 640 {lab=s2}
-C {sky130_fd_pr/res_high_po.sym} 240 600 0 0 {name=Rdegen W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 240 600 0 0 {name=Rdegen W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 220 600 0 0 {name=l63 lab=vss}
-T {10 uA tails} -140 440 0 0 0.2 0.2 {}
-T {wide lvt, body on source, for the 0.3 V input level; gm well above the resistor} -260 600 0 0 0.2 0.2 {}
-T {80 kOhm: about 0.1 fC/ps with 13 units on (tt, 588 MHz); 10 units (code 1) give 0.94 and 40 units (code 7) 3.4 times that, pulser bench, tt; same material as the filter resistor} 160 660 0 0 0.2 0.2 {}
-T {cascode and diode of 8 units (0.5/0.5 a unit); the pair's drain sits at the diode gate, about 0.5 V} -260 900 0 0 0.2 0.2 {}
+T {20 uA tails, standard vt W16/L2 (32 um2, about 0.5 % of current a tail)} -140 440 0 0 0.2 0.2 {}
+T {standard vt, body on source: half the lvt's threshold mismatch, and its sources near 1.4 V leave the loads 0.75 V} -260 600 0 0 0.2 0.2 {}
+T {20 kOhm with 20 uA a side: full scale near 0.47 V, so a current error of 1 % moves the zero about 2.3 mV (80 kOhm and 10 uA: 4.3 mV); code 4 about today's 59 uS; same material as the filter resistor} 160 660 0 0 0.2 0.2 {}
+T {lvt cascode W0.5/L0.5 a finger; standard vt diode of 12 units (W0.5/L1 a unit, 6 um2) for mismatch; the pair's drain sits at the diode gate, about 0.76 V} -260 900 0 0 0.2 0.2 {}
 
 T {fold of the holdn branch} 800 400 0 0 0.4 0.4 {}
 N 820 530 820 590 {lab=g3}
 N 820 650 820 710 {lab=d3}
 N 820 770 820 830 {lab=f2}
-C {sky130_fd_pr/pfet_01v8.sym} 800 500 0 0 {name=Mpd L=0.5 W=4 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 500 0 0 {name=Mpd L=1 W=12 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 470 0 1 {name=l64 lab=vdd}
 C {lab_pin.sym} 780 500 0 0 {name=l64a lab=d3}
 C {lab_pin.sym} 820 500 0 1 {name=l65 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 800 620 0 0 {name=Mpcd L=0.5 W=4 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 620 0 0 {name=Mpcd L=0.5 W=6 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 620 0 0 {name=l66 lab=vcp}
 C {lab_pin.sym} 820 620 0 1 {name=l67 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 740 0 0 {name=Mcof L=0.5 W=4 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 740 0 0 {name=Mcof L=0.5 W=6 nf=12 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 780 740 0 0 {name=l68 lab=vcn}
 C {lab_pin.sym} 820 740 0 1 {name=l69 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 860 0 0 {name=Mof L=0.5 W=4 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 860 0 0 {name=Mof L=1 W=6 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 860 0 0 {name=l70 lab=d2}
 C {lab_pin.sym} 820 890 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 820 860 0 1 {name=l72 lab=vss}
 C {lab_pin.sym} 820 680 0 1 {name=l73 lab=d3}
-T {copies the holdn branch into a wide-swing pfet diode, all 8 units, standard vt} 860 900 0 0 0.2 0.2 {}
+T {copies the holdn branch 1:1 into a wide-swing pfet diode of 12 units (W1/L1 a unit, 12 um2), standard vt} 860 900 0 0 0.2 0.2 {}
 
-T {output groups: base 5 units, gain0 5, gain1 10, gain2 20 (a unit is one W0.5/L0.5 finger, a leg 5 units)} 0 1100 0 0 0.4 0.4 {}
+T {output groups: base 2 units, gain0 2, gain1 4, gain2 8 (a unit is one W1/L1 pfet and W0.5/L1 nfet finger, a leg 2 units; cascodes two W0.5/L0.5 fingers a leg, the density of the diodes' cascodes)} 0 1100 0 0 0.4 0.4 {}
 T {pfet source mirror, cascode, switches to vctrl and dump; nfet switches, cascode, sink mirror below} 0 1140 0 0 0.2 0.2 {}
 N 20 1230 20 1290 {lab=ha}
 N 20 1350 20 1410 {lab=opa}
 N 20 1470 20 1530 {lab=vctrl}
 N 20 1590 20 1650 {lab=ona}
 N 20 1710 20 1770 {lab=ja}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=Msrca L=0.5 W=2.5 nf=5 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=Msrca L=1 W=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=l74 lab=vdd}
 C {lab_pin.sym} -20 1200 0 0 {name=l75 lab=d3}
 C {lab_pin.sym} 20 1200 0 1 {name=l76 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1320 0 0 {name=Mscasa L=0.5 W=2.5 nf=5 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1320 0 0 {name=Mscasa L=0.5 W=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 1320 0 0 {name=l77 lab=vcp}
 C {lab_pin.sym} 20 1320 0 1 {name=l78 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1440 0 0 {name=Msona L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -210,10 +210,10 @@ C {lab_pin.sym} 20 1500 0 1 {name=l81 lab=vctrl}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1560 0 0 {name=Mkona L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 1560 0 0 {name=l82 lab=pe}
 C {lab_pin.sym} 20 1560 0 1 {name=l83 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1680 0 0 {name=Mkcasa L=0.5 W=2.5 nf=5 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1680 0 0 {name=Mkcasa L=0.5 W=1 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 1680 0 0 {name=l84 lab=vcn}
 C {lab_pin.sym} 20 1680 0 1 {name=l85 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1800 0 0 {name=Msnka L=0.5 W=2.5 nf=5 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1800 0 0 {name=Msnka L=1 W=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 1800 0 0 {name=l86 lab=d1}
 C {lab_pin.sym} 20 1830 0 1 {name=l87 lab=vss}
 C {lab_pin.sym} 20 1800 0 1 {name=l88 lab=vss}
@@ -237,17 +237,17 @@ C {lab_pin.sym} 200 1650 0 1 {name=l101 lab=vdd}
 C {lab_pin.sym} 160 1680 0 0 {name=l102 lab=en}
 C {lab_pin.sym} 200 1680 0 1 {name=l103 lab=vdd}
 C {lab_pin.sym} 200 1710 0 1 {name=l104 lab=ona}
-T {base group, one leg of 5 units (nf 5), always steered by pulse} -20 1880 0 0 0.2 0.2 {}
+T {base group, one leg of 2 units (nf 2), always steered by pulse} -20 1880 0 0 0.2 0.2 {}
 N 520 1230 520 1290 {lab=h0}
 N 520 1350 520 1410 {lab=op0}
 N 520 1470 520 1530 {lab=vctrl}
 N 520 1590 520 1650 {lab=on0}
 N 520 1710 520 1770 {lab=j0}
-C {sky130_fd_pr/pfet_01v8.sym} 500 1200 0 0 {name=Msrc0 L=0.5 W=2.5 nf=5 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 1200 0 0 {name=Msrc0 L=1 W=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 1170 0 1 {name=l105 lab=vdd}
 C {lab_pin.sym} 480 1200 0 0 {name=l106 lab=d3}
 C {lab_pin.sym} 520 1200 0 1 {name=l107 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 500 1320 0 0 {name=Mscas0 L=0.5 W=2.5 nf=5 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 1320 0 0 {name=Mscas0 L=0.5 W=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 1320 0 0 {name=l108 lab=vcp}
 C {lab_pin.sym} 520 1320 0 1 {name=l109 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 500 1440 0 0 {name=Mson0 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -257,10 +257,10 @@ C {lab_pin.sym} 520 1500 0 1 {name=l112 lab=vctrl}
 C {sky130_fd_pr/nfet_01v8.sym} 500 1560 0 0 {name=Mkon0 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 1560 0 0 {name=l113 lab=sel0}
 C {lab_pin.sym} 520 1560 0 1 {name=l114 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1680 0 0 {name=Mkcas0 L=0.5 W=2.5 nf=5 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1680 0 0 {name=Mkcas0 L=0.5 W=1 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 480 1680 0 0 {name=l115 lab=vcn}
 C {lab_pin.sym} 520 1680 0 1 {name=l116 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1800 0 0 {name=Msnk0 L=0.5 W=2.5 nf=5 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1800 0 0 {name=Msnk0 L=1 W=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 1800 0 0 {name=l117 lab=d1}
 C {lab_pin.sym} 520 1830 0 1 {name=l118 lab=vss}
 C {lab_pin.sym} 520 1800 0 1 {name=l119 lab=vss}
@@ -284,17 +284,17 @@ C {lab_pin.sym} 700 1650 0 1 {name=l132 lab=vdd}
 C {lab_pin.sym} 660 1680 0 0 {name=l133 lab=en}
 C {lab_pin.sym} 700 1680 0 1 {name=l134 lab=vdd}
 C {lab_pin.sym} 700 1710 0 1 {name=l135 lab=on0}
-T {gain0 group, one leg of 5 units (nf 5)} 480 1880 0 0 0.2 0.2 {}
+T {gain0 group, one leg of 2 units (nf 2)} 480 1880 0 0 0.2 0.2 {}
 N 1020 1230 1020 1290 {lab=h1}
 N 1020 1350 1020 1410 {lab=op1}
 N 1020 1470 1020 1530 {lab=vctrl}
 N 1020 1590 1020 1650 {lab=on1}
 N 1020 1710 1020 1770 {lab=j1}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 1200 0 0 {name=Msrc1 L=0.5 W=5 nf=10 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1200 0 0 {name=Msrc1 L=1 W=4 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1170 0 1 {name=l136 lab=vdd}
 C {lab_pin.sym} 980 1200 0 0 {name=l137 lab=d3}
 C {lab_pin.sym} 1020 1200 0 1 {name=l138 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 1320 0 0 {name=Mscas1 L=0.5 W=5 nf=10 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1320 0 0 {name=Mscas1 L=0.5 W=2 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 1320 0 0 {name=l139 lab=vcp}
 C {lab_pin.sym} 1020 1320 0 1 {name=l140 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 1440 0 0 {name=Mson1 L=0.15 W=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -304,10 +304,10 @@ C {lab_pin.sym} 1020 1500 0 1 {name=l143 lab=vctrl}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1560 0 0 {name=Mkon1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 1560 0 0 {name=l144 lab=sel1}
 C {lab_pin.sym} 1020 1560 0 1 {name=l145 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 1680 0 0 {name=Mkcas1 L=0.5 W=5 nf=10 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 1680 0 0 {name=Mkcas1 L=0.5 W=2 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 980 1680 0 0 {name=l146 lab=vcn}
 C {lab_pin.sym} 1020 1680 0 1 {name=l147 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 1800 0 0 {name=Msnk1 L=0.5 W=5 nf=10 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1800 0 0 {name=Msnk1 L=1 W=2 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 1800 0 0 {name=l148 lab=d1}
 C {lab_pin.sym} 1020 1830 0 1 {name=l149 lab=vss}
 C {lab_pin.sym} 1020 1800 0 1 {name=l150 lab=vss}
@@ -331,17 +331,17 @@ C {lab_pin.sym} 1200 1650 0 1 {name=l163 lab=vdd}
 C {lab_pin.sym} 1160 1680 0 0 {name=l164 lab=en}
 C {lab_pin.sym} 1200 1680 0 1 {name=l165 lab=vdd}
 C {lab_pin.sym} 1200 1710 0 1 {name=l166 lab=on1}
-T {gain1 group, two legs of 5 units (nf 10); switches W2 for twice the current} 980 1880 0 0 0.2 0.2 {}
+T {gain1 group, two legs of 2 units (nf 4); switches W2, sized for the old 12.5 uA} 980 1880 0 0 0.2 0.2 {}
 N 1520 1230 1520 1290 {lab=h2}
 N 1520 1350 1520 1410 {lab=op2}
 N 1520 1470 1520 1530 {lab=vctrl}
 N 1520 1590 1520 1650 {lab=on2}
 N 1520 1710 1520 1770 {lab=j2}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 1200 0 0 {name=Msrc2 L=0.5 W=10 nf=20 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1200 0 0 {name=Msrc2 L=1 W=8 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 1170 0 1 {name=l167 lab=vdd}
 C {lab_pin.sym} 1480 1200 0 0 {name=l168 lab=d3}
 C {lab_pin.sym} 1520 1200 0 1 {name=l169 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 1320 0 0 {name=Mscas2 L=0.5 W=10 nf=20 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1320 0 0 {name=Mscas2 L=0.5 W=4 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 1320 0 0 {name=l170 lab=vcp}
 C {lab_pin.sym} 1520 1320 0 1 {name=l171 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 1440 0 0 {name=Mson2 L=0.15 W=4 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -351,10 +351,10 @@ C {lab_pin.sym} 1520 1500 0 1 {name=l174 lab=vctrl}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 1560 0 0 {name=Mkon2 L=0.15 W=0.84 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 1560 0 0 {name=l175 lab=sel2}
 C {lab_pin.sym} 1520 1560 0 1 {name=l176 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1680 0 0 {name=Mkcas2 L=0.5 W=10 nf=20 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1680 0 0 {name=Mkcas2 L=0.5 W=4 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1480 1680 0 0 {name=l177 lab=vcn}
 C {lab_pin.sym} 1520 1680 0 1 {name=l178 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1800 0 0 {name=Msnk2 L=0.5 W=10 nf=20 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1800 0 0 {name=Msnk2 L=1 W=4 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 1800 0 0 {name=l179 lab=d1}
 C {lab_pin.sym} 1520 1830 0 1 {name=l180 lab=vss}
 C {lab_pin.sym} 1520 1800 0 1 {name=l181 lab=vss}
@@ -378,7 +378,7 @@ C {lab_pin.sym} 1700 1650 0 1 {name=l194 lab=vdd}
 C {lab_pin.sym} 1660 1680 0 0 {name=l195 lab=en}
 C {lab_pin.sym} 1700 1680 0 1 {name=l196 lab=vdd}
 C {lab_pin.sym} 1700 1710 0 1 {name=l197 lab=on2}
-T {gain2 group, four legs of 5 units (nf 20); switches W4 and nfet W0.84 for four times the current} 1480 1880 0 0 0.2 0.2 {}
+T {gain2 group, four legs of 2 units (nf 8); switches W4 and nfet W0.84, sized for the old 25 uA} 1480 1880 0 0 0.2 0.2 {}
 T {nfet switches minimum for low injection; pfet switches W1 a leg, since at W0.42 the source leg node rose to 1.12 V with vctrl at 0.85 V (1.04 V at W1); switch width follows the group current, so every source leg node sits at the same level (1.00 V at vctrl 0.5 V, code 7, tt); off pulls hold each vctrl switch reverse biased when disabled} 0 1920 0 0 0.2 0.2 {}
 
 T {steering logic, minimum size gates} 0 2050 0 0 0.4 0.4 {}

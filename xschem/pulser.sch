@@ -110,15 +110,15 @@ C {capa.sym} 1820 190 0 0 {name=Cw_pbias m=1 value=3f}
 C {lab_pin.sym} 1820 220 0 0 {name=l31 lab=vss}
 T {wire estimate} 1840 200 0 0 0.2 0.2 {}
 T {hold edge path} 0 400 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 500 0 0 {name=Mdsi L=1 W=55 nf=11 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 120 500 0 0 {name=Rds W=0.35 L=1.3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 120 470 0 1 {name=l32 lab=vdd}
-C {lab_pin.sym} 120 500 0 1 {name=l33 lab=vdd}
-C {lab_pin.sym} 80 500 0 0 {name=l34 lab=pbias}
-T {11 units so the hold edge matches the tap path delay} 0 490 0 1 0.2 0.2 {}
+C {lab_pin.sym} 100 500 0 0 {name=l34 lab=vss}
+T {ramp resistor, same material as the slope buffer load; L 1.3 centres the hold between the 400 and 600 MHz tap delays:} 0 470 0 1 0.2 0.2 {}
+T {the ramp is an RC of res_high_po and MIM, as the slope node, so the hold edge tracks the tap path over corners} 0 490 0 1 0.2 0.2 {}
 N 120 530 120 570 {lab=Mds_m}
-C {sky130_fd_pr/pfet_01v8.sym} 100 600 0 0 {name=Mdsp L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 600 0 0 {name=Mdsp L=0.15 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 600 0 1 {name=l35 lab=vdd}
-T {ramp switch} 0 590 0 1 0.2 0.2 {}
+T {ramp switch, W 8 so its resistance stays small against the ramp resistor} 0 590 0 1 0.2 0.2 {}
 N 80 600 60 600 {lab=x1}
 N 60 600 60 650 {lab=x1}
 N 60 650 60 700 {lab=x1}
@@ -147,7 +147,7 @@ N 260 650 360 650 {lab=cs}
 N 360 650 360 660 {lab=cs}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 360 690 0 0 {name=Mdsc W=1.75 L=1.75 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 360 720 0 0 {name=l44 lab=vss}
-T {ramp capacitor, MIM so the delay tracks the slope} 240 750 0 0 0.2 0.2 {}
+T {ramp capacitor, MIM as the hold capacitor, so the RC tracks the slope node} 240 750 0 0 0.2 0.2 {}
 N 360 650 560 650 {lab=cs}
 N 560 650 560 660 {lab=cs}
 C {lab_pin.sym} 560 650 0 1 {name=l45 lab=cs}
@@ -155,10 +155,10 @@ C {capa.sym} 560 690 0 0 {name=Cw_cs m=1 value=2f}
 C {lab_pin.sym} 560 720 0 0 {name=l46 lab=vss}
 T {wire estimate} 580 700 0 0 0.2 0.2 {}
 N 560 650 760 650 {lab=cs}
-C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=Mzsp L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=Mzsp L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 570 0 1 {name=l47 lab=vdd}
 C {lab_pin.sym} 820 600 0 1 {name=l48 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 800 700 0 0 {name=Mzsn L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 700 0 0 {name=Mzsn L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 700 0 1 {name=l49 lab=vss}
 C {lab_pin.sym} 820 730 0 1 {name=l50 lab=vss}
 N 780 600 760 600 {lab=cs}
@@ -167,7 +167,7 @@ N 760 650 760 700 {lab=cs}
 N 760 700 780 700 {lab=cs}
 N 820 630 820 650 {lab=zs}
 N 820 650 820 670 {lab=zs}
-T {squares the ramp} 740 510 0 0 0.2 0.2 {}
+T {squares the ramp, W 4/2 for a short delay into five gates} 740 510 0 0 0.2 0.2 {}
 N 820 650 920 650 {lab=zs}
 N 920 650 920 660 {lab=zs}
 C {capa.sym} 920 690 0 0 {name=Cw_zs m=1 value=2f}

@@ -9,16 +9,21 @@ from scipy.optimize import brentq
 from . import jitter as noise
 from .loop import (FastLoopError, SamplingLoopGain, loop_figures, sampled_bandwidth_hz,
                    sampled_phase_margin_deg)
-from .params import (CONTROL_WINDOW_V, Characteristic, ModelInputError, band_tunings, check_params,
-                     code_scale, entry, lock_frequency, positive, ratio_of, tuning_rows, value,
-                     wrap)
+from .params import (CONTROL_WINDOW_V, FLL_CODES, Characteristic, ModelInputError, band_tunings,
+                     check_params, code_scale, entry, fll_code_currents, lock_frequency, positive,
+                     ratio_of, tuning_rows, value, with_fll_code, wrap)
 from .plant import Plant
 from .sampled import phase_step_response, standby_relock
 
 TARGET_BANDWIDTH_HZ = 2.1e6
 BANDWIDTH_SPREAD = (0.71, 1.41)
+LOCK_BANDWIDTH_MIN_HZ = 1.5e6  # the specification's lowest bandwidth, held at every lock point
 MARGIN_TARGET_DEG = 55.0
 FLL_DAMPING = 0.7
+FLL_DAMPING_RANGE = (0.7, 1.5)
+# A damping of 1 or more lets the phase error of a frequency step approach zero from one side, so
+# the divided edge creeps up to the dead zone's edge and never goes quiet; the table aims below it
+FLL_QUIET_RANGE = (0.7, 0.9)
 QUIET_PERIODS = 64
 
 
@@ -128,9 +133,108 @@ def choose_values(params, gain_code=None, bandwidth_hz=TARGET_BANDWIDTH_HZ):
 
 
 def fll_damping(params, kvco_hz_per_v, icp_a=None):
+    """Damping of the FLL alone: zeta = (R C1 / 2) sqrt(Icp Kvco / (N C1)), Kvco in Hz/V."""
     r, c1 = positive(params, "filter.r_ohm"), positive(params, "filter.c1_f")
     icp = icp_a if icp_a is not None else positive(params, "fll.icp_a")
     return r * c1 / 2 * math.sqrt(icp * kvco_hz_per_v / (ratio_of(params) * c1))
+
+
+# FLL pump current code
+
+def fll_code_dampings(params):
+    """The FLL's damping at every band's lock point, at each of the pump's current codes."""
+    currents = fll_code_currents(params)
+    return [{**point, "damping": [fll_damping(params, point["kvco_hz_per_v"], current)
+                                  for current in currents]}
+            for point in lock_points(params)]
+
+
+def damping_distance(damping, target=FLL_DAMPING_RANGE):
+    """Distance of a damping from the range's geometric centre, on a log scale."""
+    return abs(math.log(damping / math.sqrt(target[0] * target[1])))
+
+
+def damping_excess(damping, target=FLL_DAMPING_RANGE):
+    """How far a damping lies outside the range on a log scale, 0 inside it."""
+    return max(0.0, math.log(target[0] / damping), math.log(damping / target[1]))
+
+
+def fll_code_table(params_by_corner_and_ratio, target=FLL_DAMPING_RANGE, quiet=FLL_QUIET_RANGE):
+    """The FLL pump's current code for each band and ratio, from each corner's lock points.
+
+    A band's code covers every corner at which that band reaches ratio x f_ref
+    inside the control window, since a band step or an override can hand any
+    of them to the FLL. The code is chosen in this order: the damping within
+    the target range at the corners where the search itself picks the band,
+    then at the band's other corners, then within the quiet range (where the
+    FLL alone goes quiet) at the search's corners and then at the others, each
+    as near the range as the codes allow on a log scale; the last choice is the
+    worst distance from the quiet range's geometric centre. Bands that lock at
+    no corner take the code of the nearest band that does. Returns the table
+    and one row for each band, corner and ratio with the chosen code.
+    """
+    cases = params_cases(params_by_corner_and_ratio)
+    points = [(corner, ratio, searched_band(params), point) for corner, ratio, params in cases
+              for point in fll_code_dampings(params)]
+
+    def score(here, code):
+        dampings = [point["damping"][code] for _, point in here]
+        first = [point["damping"][code] for searched, point in here if point["band"] == searched]
+        return (max([damping_excess(d, target) for d in first], default=0.0),
+                max(damping_excess(d, target) for d in dampings),
+                max([damping_excess(d, quiet) for d in first], default=0.0),
+                max(damping_excess(d, quiet) for d in dampings),
+                max(damping_distance(d, quiet) for d in dampings))
+
+    table = {}
+    for ratio in sorted({ratio for _, ratio, _ in cases}):
+        codes = {}
+        for band in range(8):
+            here = [(searched, point) for _, r, searched, point in points
+                    if r == ratio and point["band"] == band]
+            if here:
+                codes[band] = min(range(FLL_CODES), key=lambda code: score(here, code))
+        if not codes:
+            raise ModelInputError(f"no band locks at ratio {ratio} at any corner")
+        table[ratio] = [codes[min(codes, key=lambda b: (abs(b - band), b))] for band in range(8)]
+    rows = []
+    for corner, ratio, searched, point in points:
+        code = table[ratio][point["band"]]
+        damping = point["damping"][code]
+        rows.append({"corner": corner, "ratio": ratio, "band": point["band"],
+                     "searched": point["band"] == searched,
+                     "vctrl_v": point["vctrl_v"], "kvco_hz_per_v": point["kvco_hz_per_v"],
+                     "fcode": code, "damping": damping,
+                     "inside": target[0] <= damping <= target[1],
+                     "quiet": quiet[0] <= damping <= quiet[1]})
+    return {"table": table, "rows": rows, "target": list(target), "quiet": list(quiet)}
+
+
+def fll_damping_figures(params, fcodes):
+    """Lowest and highest FLL damping over the bands that lock, each band at its table code.
+
+    fcodes holds the table's code for bands 0 to 7 at this ratio. Only the
+    bands whose tuning the parameters hold are seen. The measured lock band,
+    when its tuning points do not bracket the target (the lock search's last
+    three points may not), counts at its measured lock point.
+    """
+    if len(fcodes) != 8 or any(code != int(code) or not 0 <= int(code) < FLL_CODES for code in fcodes):
+        raise ModelInputError(f"the FLL code table needs eight codes 0 to {FLL_CODES - 1}, not {fcodes!r}")
+    points = fll_code_dampings(params)
+    ring = params.get("ring", {})
+    measured = str(ring.get("band")) in ring.get("tuning", {})
+    if measured and all(point["band"] != int(ring["band"]) for point in points):
+        kvco = positive(params, "ring.kvco_hz_per_v")
+        points.append({"band": int(ring["band"]),
+                       "damping": [fll_damping(params, kvco, current)
+                                   for current in fll_code_currents(params)]})
+    rows = [(point["damping"][int(fcodes[point["band"]])], point["band"]) for point in points]
+    if not rows:
+        raise ModelInputError("no band reaches ratio x f_ref inside the control window")
+    low, high = min(rows), max(rows)
+    return {"fll_damping_min": low[0], "fll_damping_min_band": low[1],
+            "fll_damping_max": high[0], "fll_damping_max_band": high[1],
+            "fll_damping_bands": len(rows)}
 
 
 # lock points and the gain table
@@ -191,8 +295,11 @@ def gain_table(params_by_corner_and_ratio, bandwidth_hz=TARGET_BANDWIDTH_HZ, dri
 
     A band's code covers every corner where the logic's search picks that band,
     at its lock point and drift_v either side (drift in lock with the code
-    frozen). The code minimises the worst ratio of
-    bandwidth to target on a log scale. Bands that never lock take the code
+    frozen). Among the codes that hold at least LOCK_BANDWIDTH_MIN_HZ at every
+    lock point of the band (all codes if none does), the code minimises the
+    worst ratio of bandwidth to target on a log scale. A band that is steep at
+    its foot and flat at its top would otherwise take a code that leaves the
+    lock point itself too slow to settle. Bands that never lock take the code
     of the nearest band that does. Returns the table and, for each corner and
     ratio, the worst band choice with the table's code.
     """
@@ -217,7 +324,12 @@ def gain_table(params_by_corner_and_ratio, bandwidth_hz=TARGET_BANDWIDTH_HZ, dri
                 continue
             def worst(code):
                 return max(abs(math.log(loops[key][0] / bandwidth_hz)) for key in keys if key[4] == code)
-            codes[band] = min(range(8), key=worst)
+
+            def holds(code):
+                return all(loops[key][0] >= LOCK_BANDWIDTH_MIN_HZ for key in keys
+                           if key[4] == code and key[3] == loops[key][2])
+            allowed = [code for code in range(8) if holds(code)] or list(range(8))
+            codes[band] = min(allowed, key=worst)
         if not codes:
             raise ModelInputError(f"no band locks at ratio {ratio} at any corner")
         table[ratio] = [codes[min(codes, key=lambda b: (abs(b - band), b))] for band in range(8)]
@@ -289,8 +401,13 @@ def agreement_pct(model_error_s, transistor_error_s, step_s):
     return float(np.max(np.abs(model - transistor)) / abs(step_s) * 100)
 
 
-def fll_settling(params, band, periods=4000, seed=1):
-    """Time from preset release until the PFD has stayed quiet for 64 periods, FLL alone."""
+def fll_settling(params, band, periods=4000, seed=1, fcode=None):
+    """Time from preset release until the PFD has stayed quiet for 64 periods, FLL alone.
+
+    With fcode the pump runs at that current code, else at fll.icp_a.
+    """
+    if fcode is not None:
+        params = with_fll_code(params, fcode)
     plant = Plant({ratio_of(params): params, **{r: params_for_other(params, r)
                                                  for r in (8, 12) if r != ratio_of(params)}},
                   seed=seed)
@@ -341,18 +458,20 @@ def searched_band(params):
     return min(tunings, key=lambda band: abs(tunings[band].frequency(preset) - target))
 
 
-def fll_settle_worst(params, periods=4000):
+def fll_settle_worst(params, periods=4000, fcodes=None):
     """FLL settling in the band that the search picks (the logic runs the FLL there alone).
 
     Bands that lock far from the preset voltage are never handed to the FLL by
-    the search, so they do not set the band-step timeout.
+    the search, so they do not set the band-step timeout. With fcodes (the
+    table's code for bands 0 to 7) the pump runs at the band's code.
     """
     points = {point["band"]: point for point in lock_points(params)}
     band = searched_band(params)
     if band not in points:
         raise ModelInputError(f"the searched band {band} does not reach ratio x f_ref inside "
                               "the control window")
-    results = {band: fll_settling(params, band, periods)}
+    fcode = None if fcodes is None else int(fcodes[band])
+    results = {band: fll_settling(params, band, periods, fcode=fcode)}
     return {"worst_s": results[band]["settle_s"], "worst_band": band, "by_band": results}
 
 
@@ -470,14 +589,15 @@ RELOCK_SPAN_S = 2500 / 50e6
 
 
 def figures(params, gain_code=None, relock=True, fll=True, jitter=True, relock_margin=2.0,
-            fll_margin=2.0, region=None):
+            fll_margin=2.0, region=None, fcodes=None):
     """The model bench's figures at one corner and ratio.
 
     The loop figures are the sampled loop's, the continuous form's beside
     them. With a lock region (ring.lock_region; region=True requires it),
     bandwidth_mhz and phase_margin_deg are the region's lowest and
     bandwidth_high_mhz its highest, the lock point's figures beside them;
-    crossover_mhz and peaking_db stay the lock point's.
+    crossover_mhz and peaking_db stay the lock point's. With fcodes (the FLL
+    code table's eight codes at this ratio) the FLL runs at each band's code.
     """
     check_params(params, noise=jitter, fll=fll)
     code = centring_code(params) if gain_code is None else int(gain_code)
@@ -519,7 +639,7 @@ def figures(params, gain_code=None, relock=True, fll=True, jitter=True, relock_m
         else:
             result["relock_note"] = "the loop does not relock within the simulated span"
     if fll:
-        settling = fll_settle_worst(params)
+        settling = fll_settle_worst(params, fcodes=fcodes)
         result.update({"fll_settle_s": settling["worst_s"], "fll_worst_band": settling["worst_band"]})
         if math.isfinite(settling["worst_s"]):
             result["fll_timeout_s"] = settling["worst_s"] * fll_margin
@@ -529,4 +649,6 @@ def figures(params, gain_code=None, relock=True, fll=True, jitter=True, relock_m
                                   "within the simulated span")
         points = lock_points(params)
         result["fll_damping_low"] = min(fll_damping(params, p["kvco_hz_per_v"]) for p in points)
+        if fcodes is not None:
+            result.update(fll_damping_figures(params, fcodes))
     return result

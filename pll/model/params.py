@@ -46,7 +46,9 @@ SCHEMA = (
     ("filter.r_switch_ohm", "ohm", "optional: hold switch on-resistance (0)"),
     ("filter.c_vctrl_f", "F", "optional: vctrl node capacitance with the hold switch open (charge on it is lost)"),
     ("filter.droop_v_per_s", "V/s", "drift of the held filter voltage in standby (signed)"),
-    ("fll.icp_a", "A", "FLL pump current"),
+    ("fll.icp_a", "A", "FLL pump current at the code in use"),
+    ("fll.icp_codes_a", "[A, A, A, A]", "FLL pump current at current codes 0 to 3 (fcode); "
+     "needed by the fcode table and the logic bench"),
     ("fll.dead_zone_s", "s", "PFD dead zone"),
     ("fll.nudge_a", "A", "nudge current (raises vctrl)"),
     ("fll.divider_delay_s", "s", "ring edge to divided edge at the PFD"),
@@ -181,6 +183,35 @@ def code_scale(params, code):
         if number != int(number) or not 0 <= int(number) <= 7:
             raise ModelInputError(f"model input {name} must be an integer 0 to 7, not {number}")
     return charges[int(code)] / charges[int(measured)]
+
+
+# FLL pump current code
+
+FLL_CODES = 4
+
+
+def fll_code_currents(params):
+    """FLL pump current at codes 0 to 3, from fll.icp_codes_a.
+
+    A pump without a code gives one current four times, so the currents may
+    repeat but never fall with the code.
+    """
+    currents = array(params, "fll.icp_codes_a", minimum_length=FLL_CODES)
+    if currents.size != FLL_CODES:
+        raise ModelInputError(
+            f"model input fll.icp_codes_a has {currents.size} values, needs {FLL_CODES}")
+    if np.any(currents <= 0) or np.any(np.diff(currents) < 0):
+        raise ModelInputError("model input fll.icp_codes_a must be positive and never fall with the code")
+    return currents
+
+
+def with_fll_code(params, code):
+    """A copy of the parameters whose FLL pump runs at one current code."""
+    if code != int(code) or not 0 <= int(code) < FLL_CODES:
+        raise ModelInputError(f"FLL current code must be an integer 0 to {FLL_CODES - 1}, not {code}")
+    copy = dict(params)
+    copy["fll"] = dict(params["fll"], icp_a=float(fll_code_currents(params)[int(code)]))
+    return copy
 
 
 # periodic tables

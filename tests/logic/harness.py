@@ -9,6 +9,8 @@ from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import ReadOnly, RisingEdge, Timer
 
+from pll.model import table as gain_table
+from pll.model.params import ModelInputError, fll_code_currents
 from pll.model.plant import Plant
 
 REFERENCE_PERIOD_PS = 20000
@@ -24,7 +26,7 @@ LOST_LOCK = 1 << 3
 STATE_NAMES = ("off", "preset", "search", "fll", "acquire", "locked", "relock", "hold",
                "standby", "wake", "fail")
 CONTROLS = ("bias_en", "ring_en", "div_en", "sspd_en", "fll_en", "ratio12", "band", "gain",
-            "preset", "c1_hold", "pfd_clear", "nudge")
+            "fcode", "preset", "c1_hold", "pfd_clear", "nudge")
 
 # lock as the loop bench defines it: mean frequency over the last 0.5 us within 2 ppm of N times
 # the reference, and the lag inside the lock detector's window
@@ -77,6 +79,10 @@ def load_parameter_sets(folder=None):
             raise BenchError(f"{path} has ratio {ratio}, not 8 or 12")
         if ratio in sets.setdefault(corner, {}):
             raise BenchError(f"two parameter files for {corner} ratio {ratio}")
+        try:
+            fll_code_currents(params)
+        except ModelInputError as error:
+            raise BenchError(f"{path}: {error}") from None
         sets[corner][ratio] = params
     missing = [f"{corner} ratio {ratio}" for corner in CORNERS for ratio in RATIOS
                if ratio not in sets.get(corner, {})]
@@ -116,7 +122,11 @@ class Loop:
         self.dut = dut
         self.corner = corner
         self.name = name
-        self.plant = Plant({ratio: params[corner][ratio] for ratio in RATIOS}, seed=seed)
+        # each case's own copy, since the FLL pump's current follows the logic's code
+        self.plant = Plant({ratio: dict(params[corner][ratio], fll=dict(params[corner][ratio]["fll"]))
+                            for ratio in RATIOS}, seed=seed)
+        self.fll_currents = {ratio: fll_code_currents(self.plant.params[ratio]) for ratio in RATIOS}
+        self.fcodes = {ratio: gain_table.fcodes_for(ratio) for ratio in RATIOS}
         self.period = 0
         self.events = []
         self.writes = []
@@ -226,6 +236,7 @@ class Loop:
         self.controls = controls
 
         # advance the plant through the period that this edge starts
+        self.set_fll_current(controls["fcode"])
         out = self.plant.step(controls)
         self.clamp_to_supply(controls, out)
         self.out = out
@@ -271,6 +282,11 @@ class Loop:
                 await Timer(time_ps - now, unit="ps")
             dut.div_clk.value = level
 
+    def set_fll_current(self, fcode):
+        """Run the plant's FLL pump at the current of the code that the logic drives."""
+        for ratio in RATIOS:
+            self.plant.params[ratio]["fll"]["icp_a"] = float(self.fll_currents[ratio][int(fcode)])
+
     def clamp_to_supply(self, controls, out):
         """Hold vctrl within the supply, where the pumps run out of headroom."""
         if controls["c1_hold"] or 0.0 <= out["vctrl"] <= self.plant.vdd:
@@ -306,7 +322,21 @@ class Loop:
         self.previous_controls = controls
         self.previous_locked = pin_locked
 
+    def check_fcode(self, controls, previous):
+        """The FLL pump's code is the table's for the band and ratio in use.
+
+        The code follows a change of band or ratio one period later at most.
+        """
+        if previous is None or any(previous[name] != controls[name] for name in ("band", "ratio12")):
+            return
+        ratio = 12 if controls["ratio12"] else 8
+        expected = self.fcodes[ratio][controls["band"]]
+        if controls["fcode"] != expected:
+            self.fail(f"FLL code {controls['fcode']} in band {controls['band']} at ratio {ratio}, "
+                      f"the table gives {expected}")
+
     def check(self, controls, pin_locked, out):
+        self.check_fcode(controls, self.previous_controls)
         self.check_rules(controls, pin_locked, out)
         nudge_a = self.plant.params[12 if controls["ratio12"] else 8]["fll"]["nudge_a"]
         nudge_charge = nudge_a * REFERENCE_PERIOD_PS * 1e-12 if controls["nudge"] else 0.0

@@ -38,6 +38,7 @@ module reset_test;
   logic       ratio12;
   logic [2:0] band;
   logic [2:0] gain;
+  logic [1:0] fcode;
   logic       preset;
   logic       fll_en;
   logic       sspd_en;
@@ -62,8 +63,8 @@ module reset_test;
     div_clk = div_en && ring_en ? ~div_clk : 1'b0;
   end
 
-  wire [23:0] outputs = {bias_en, ring_en, div_en, ratio12, band, gain, preset, fll_en, sspd_en,
-                         nudge, c1_hold, pfd_clear, locked, cfg_rdata};
+  wire [25:0] outputs = {bias_en, ring_en, div_en, ratio12, band, gain, fcode, preset, fll_en,
+                         sspd_en, nudge, c1_hold, pfd_clear, locked, cfg_rdata};
 
   // Count unknown output bits
   task automatic check_known(input string where);

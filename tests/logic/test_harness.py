@@ -1,6 +1,8 @@
 """Lock measures of the logic bench"""
 
+import json
 import math
+from pathlib import Path
 
 import pytest
 
@@ -55,4 +57,41 @@ def test_window_follows_the_lock_detector(loop):
 def test_parameter_folder_must_hold_every_corner(tmp_path):
     print("an empty parameter folder must fail")
     with pytest.raises(BenchError):
+        load_parameter_sets(tmp_path)
+
+
+def test_fll_current_follows_the_logic_code(loop):
+    print("code 0 and code 3 at both ratios, the plant's pump current each time")
+    currents = {ratio: loop.plant.params[ratio]["fll"]["icp_codes_a"] for ratio in (8, 12)}
+    for code in (3, 0):
+        loop.set_fll_current(code)
+        for ratio in (8, 12):
+            assert loop.plant.params[ratio]["fll"]["icp_a"] == currents[ratio][code]
+    assert currents[12][3] > 3 * currents[12][0]
+    other = Loop(None, "tt_1v80_27C", PARAMS, name="other")
+    loop.set_fll_current(3)
+    assert other.plant.params[12]["fll"]["icp_a"] == PARAMS["tt_1v80_27C"][12]["fll"]["icp_a"]
+
+
+def test_fll_code_must_be_the_tables(loop):
+    print("the table's code passes, another code in the same band fails, a band change waits")
+    band = 3
+    right = loop.fcodes[12][band]
+    controls = {"band": band, "ratio12": 1, "fcode": right}
+    loop.check_fcode(controls, dict(controls))
+    assert not loop.problems
+    loop.check_fcode(dict(controls, fcode=(right + 1) % 4), {"band": band + 1, "ratio12": 1})
+    assert not loop.problems
+    loop.check_fcode(dict(controls, fcode=(right + 1) % 4), dict(controls))
+    assert loop.problems and "the table gives" in loop.problems[0]
+
+
+def test_parameter_files_need_the_fll_code_currents(tmp_path):
+    print("a parameter set without fll.icp_codes_a must fail")
+    for path in (Path(__file__).parent / "params").glob("*.json"):
+        params = json.loads(path.read_text())
+        if path.name.startswith("tt_1v80_27C_ratio12"):
+            del params["fll"]["icp_codes_a"]
+        (tmp_path / path.name).write_text(json.dumps(params))
+    with pytest.raises(BenchError, match="icp_codes_a is missing"):
         load_parameter_sets(tmp_path)

@@ -34,6 +34,20 @@ def cold_limit(dut):
     return 2 * search_periods(dut) + 2 * fll_timeout + 2 * relock_timeout
 
 
+def band_fcode(word):
+    """The FLL pump's current code from a BAND read, bit 7 high and bit 3 low."""
+    return ((word >> 6) & 2) | ((word >> 3) & 1)
+
+
+def check_fcode_read(loop, word):
+    """The code read from BAND is the one on the pins and the table's for the band in use."""
+    ratio = 12 if loop.controls["ratio12"] else 8
+    expected = loop.fcodes[ratio][word & 7]
+    if band_fcode(word) != loop.controls["fcode"] or band_fcode(word) != expected:
+        loop.fail(f"BAND reads FLL code {band_fcode(word)}, the pins {loop.controls['fcode']}, "
+                  f"the table {expected} for band {word & 7} at ratio {ratio}")
+
+
 def ctrl_word(ratio, standby=False):
     return ENABLE | (RATIO12 if ratio == 12 else 0) | (STANDBY if standby else 0)
 
@@ -120,8 +134,9 @@ async def cold_start_case(dut, corner, ratio, name):
         if not loop.calibrated or loop.cal_fail:
             loop.fail("calibrated not set or cal_fail set after lock")
         band = await loop.register(BAND)
-        figures.update(band=band & 7, gain=(band >> 4) & 7)
-        loop.log(f"band {band & 7}, gain {(band >> 4) & 7}, "
+        figures.update(band=band & 7, gain=(band >> 4) & 7, fcode=band_fcode(band))
+        check_fcode_read(loop, band)
+        loop.log(f"band {band & 7}, gain {(band >> 4) & 7}, FLL code {band_fcode(band)}, "
                  f"{loop.lock_error() * 1e12:.2f} ps, {loop.off_frequency_ppm():.3f} ppm")
     finish(loop, figures)
 
@@ -210,7 +225,9 @@ async def band_step(dut):
     await loop.run(100)
     if not loop.locked or not loop.truly_locked() or loop.cal_fail:
         loop.fail("not locked in the stepped band")
-    finish(loop, {"states": trace.names()})
+    band = await loop.register(BAND)
+    check_fcode_read(loop, band)
+    finish(loop, {"states": trace.names(), "fcode": band_fcode(band)})
 
 
 @cocotb.test()

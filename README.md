@@ -26,7 +26,7 @@ in Magic, and every bench simulates the extracted ring.
 ## Results
 
 The [datasheet](doc/datasheet.rst) gives the IP's pins, registers, modes, power by block and area. Every
-figure below comes from CI run 7 of the run record (`make test` on a clean clone of commit 45c34b2). The
+figure below comes from CI run 8 of the run record (`make test` on a clean clone of commit COMMIT8). The
 model's bandwidth and margin come from the sampled loop, the worst over the lock vctrl plus or minus 0.25 V
 with the gain table's code, and its detector characteristic passes a check against the static sweep before
 the model uses it. The ring is drawn: its rows and every bench of the loop simulate the extracted ring
@@ -40,28 +40,36 @@ block simulations of the same corner in the same run (model). The rows marked op
 | band_high | at least 630 MHz | 653.0 MHz (ss_1v71_105C) | extracted | met |
 | band_overlap | at least 10 % | 69.0 % (ss_1v71_105C) | extracted | met |
 | ring_band_high (drawn ring alone) | at least 630 MHz | 652.1 MHz (ss_1v71_105C), DRC clean, LVS match | extracted | met |
-| divider_low, divider_high | 380 to 630 MHz | 200 to 1000 MHz, the whole tested span | schematic | met |
-| static_phase_error_corners | within 100 ps | -62.8 ps (ff_1v89_m40C, ratio 8) | extracted ring, schematic detector | met |
-| static_phase_error | within 100 ps under mismatch | -127.9 to +67.0 ps, four of twenty samples outside | extracted ring, schematic detector | open |
-| reference_spur | at most -35 dBc | -39.2 dBc (tt_1v80_27C, ratio 12) | extracted ring, schematic detector | met |
+| divider_low, divider_high | 380 to 630 MHz | 200 to 1500 MHz, the whole tested span | schematic | met |
+| static_phase_error_corners | within 100 ps | -79.7 ps (tt_1v80_27C, ratio 8) | extracted ring, schematic detector | met |
+| static_phase_error | within 100 ps under mismatch | -140.8 to -11.4 ps over twenty samples, five outside, all at ratio 8 (ratio 12: -55.8 to -11.4 ps) | extracted ring, schematic detector | open |
+| reference_spur | at most -35 dBc | -38.8 dBc (tt_1v80_27C, ratio 12) | extracted ring, schematic detector | met |
 | power | at most 14 mW at typical | 8.00 mW (600 MHz, helper off) | extracted ring, schematics | met |
-| bandwidth | 1.5 to 3 MHz | 0.24 to 8.30 MHz over the lock vctrl plus or minus 0.25 V (1.88 to 6.23 MHz at the lock points), sampled loop; none at ff_1v89_m40C ratio 12 | model | open |
-| phase_margin | at least 50 degrees | 13.7 to 47.8 degrees over the lock region (62.8 to 65.6 at the lock points) | model | open |
-| jitter | at most 12 ps at the slow corner | 11.93 ps (600 MHz), 10.09 ps (400 MHz), estimated | model | met |
-| relock | at most 2 us | 0.86 to 1.82 us in five cases; none at ff_1v89_m40C ratio 12, whose characteristic fails its check | model | open |
+| bandwidth | 1.5 to 3 MHz | 0.23 to 8.58 MHz over the lock vctrl plus or minus 0.25 V (1.91 to 5.26 MHz at the lock points), sampled loop | model | open |
+| phase_margin | at least 50 degrees | 12.8 to 45.3 degrees over the lock region (58.9 to 65.4 at the lock points) | model | open |
+| jitter | at most 12 ps at the slow corner | 10.63 ps (600 MHz), 11.32 ps (400 MHz), estimated | model | met |
+| relock | at most 2 us | 0.82 to 1.40 us | model | met |
 | lock_typical, lock_corners | locked | locked at every corner and ratio, from 0.6 MHz and 250 ps off | settling run and transistor check | met |
-| check_drift (own row) | within 500 ppm | -296 to +124 ppm, but +747 ppm at ff_1v89_m40C ratio 8 | transistor check | open |
-| check_agreement (own row) | at most 20 % | 1.5 to 48.1 %, none at ff_1v89_m40C ratio 12 | transistor check against model | open |
-| model_agreement | at most 20 % | 6.3 to 54.2 % from the same first sample, none at ff_1v89_m40C ratio 12 | settling run against model | open |
-| logic_bench | no failure | 27 of 103 cases fail | logic bench on the model | open |
+| check_drift (own row) | within 500 ppm | -161 to +197 ppm, but +1074 ppm at ff_1v89_m40C ratio 8 | transistor check | open |
+| check_agreement (own row) | at most 20 % | 0.5 to 25.9 % | transistor check against model | open |
+| model_agreement | at most 20 % | 6.6 to 49.6 % from the same first sample | settling run against model | open |
+| logic_bench | no failure | 25 of 101 cases fail | logic bench on the model | open |
 | logic_calibration_failure | cal_fail set | set | logic bench on the model | met |
 | logic_reset | no unknown output | 0 | Icarus reset test | met |
-| flow_setup | no negative slack, 5 % derate | 1.779 ns (slow corner; fast 3.180 ns) | OpenROAD flow | met |
-| flow_hold | no negative slack, 5 % derate | 0.095 ns (fast corner; slow 0.297 ns) | OpenROAD flow | met |
+| flow_setup | no negative slack, 5 % derate | 1.485 ns (slow corner) | OpenROAD flow | met |
+| flow_hold | no negative slack, 5 % derate | 0.119 ns (fast corner) | OpenROAD flow | met |
 | flow_routing | no violation | 0 (detailed router, antenna and the flow's DRC) | OpenROAD flow | met |
 | flow_derate | at least 5 % | 5 % early and late on cells and nets | OpenROAD flow | met |
-| jitter_stretch (stretch) | at most 10 ps | 11.93 ps (ss_1v71_105C, 600 MHz), estimated | model | open |
+| jitter_stretch (stretch) | at most 10 ps | 11.32 ps (ss_1v71_105C, 400 MHz), estimated | model | open |
 | quadrature_spacing (stretch) | at most 15 ps under mismatch | 8.65 ps (1.16 to 8.65 over ten samples) | extracted | met |
+| kvco_flatness (own row) | at most 1.3 | 14.1 to 15.6 | extracted | open |
+| ring_current_slope_low, _high (own rows) | 0.8 to 1.1 | 0.46 to 1.45 | extracted | open |
+| ring_preset_within_divider (own row) | at most 1350 MHz | 1083.9 MHz (ff_1v89_m40C) | extracted | met |
+| gm_code_step, gm_code_span (own rows) | at most 1.25, at least 4.5 | 2.00, 7.91 | schematic | open, met |
+| gm_zero (own row) | within 10 mV | +11.07 mV (ff_1v89_m40C), -9.10 mV (ss_1v71_105C) | schematic | open |
+| lockdet_window_centre (own row) | within 15 mV | -10.0 mV (ff_1v89_m40C) | schematic | met |
+| lockdet_window_centre_mismatch (own row) | within 15 mV under mismatch | -60.0 to +43.4 mV, nine of ten samples outside | schematic | open |
+| fll_damping_low, _high (own rows) | 0.7 to 1.5 | 0.75 to 1.03 in the searched band | model | met |
 | pfd_dead_zone (own row) | 0.25 to 0.6 ns | 0.28 to 0.38 ns | schematic | met |
 | pfd_start_branch (own row) | short branch | short branch with either edge first | schematic | met |
 | vctrl_leakage (own rows) | within 50 pA | -23.8 pA at 105 C and at the fast-hot crossing | schematic | met |
@@ -72,7 +80,7 @@ transistor detector, lock detector and filter, and ten reference periods of the 
 is named in the run record. The jitter figure is an estimate from the ring's impulse sensitivity and device
 noise from `.noise`, because ngspice devices are silent in transient. The relock row's transistor
 counterpart, standby exit on the whole core at tt_1v80_27C and 600 MHz, relocks in 980 ns (standby study,
-`doc/standby.rst`). The whole IP takes about 0.12 mm2, of which the filter's capacitors most (datasheet).
+`doc/standby.rst`, run before the present gm pump, pulser and gain table). The whole IP takes about 0.12 mm2, of which the filter's capacitors most (datasheet).
 CI run 7 took 52.3 minutes of wall time and 269.0 core-minutes of CPU on eight cores, over the specification's aim of 30 minutes and the project's budget of 150; both stand in the pending list.
 
 ![Ring layout](doc/plots/ring_layout.png)
@@ -80,7 +88,7 @@ CI run 7 took 52.3 minutes of wall time and 269.0 core-minutes of CPU on eight c
 ## How it works
 
 Cold start holds vctrl at mid-supply, searches the band with the helper's counts (four windows a trial) and sets the gm pump's
-gain code from a table that the model fills for each band and ratio. The frequency-locked helper then
+gain code and the FLL pump's current code from a table that the model fills for each band and ratio. The frequency-locked helper then
 acquires alone, its pump gated to fewer reference periods while its count is right but its PFD has not
 gone quiet. Once its PFD has stayed quiet for 64 reference cycles with the count at 32 plus or minus 1,
 one retimed reference edge turns the helper off and the sampling loop on. The lock detector samples ph90 and
@@ -93,7 +101,7 @@ sampling loop alone.
 | Register | Address | Fields |
 |---|---|---|
 | CTRL | 0 | enable, ratio12, standby, band_override, gain_override |
-| BAND | 1 | override band [2:0], override gain [6:4]; reads the band and gain in use |
+| BAND | 1 | override band [2:0], override gain [6:4]; reads the band and gain in use, and the FLL pump's code in bits 7 and 3 |
 | STATUS | 2 | locked, calibrated, cal_fail, lost_lock (sticky, write 1 to clear), state [7:4] |
 | COUNT | 3 | 8-bit count of the last window (32 at the target) |
 
