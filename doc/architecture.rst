@@ -66,22 +66,34 @@ centres the bandwidth instead of new filter values, because the Kvco spread is l
 values can hold. With preset low no node of the preset path floats: a resistor keeper holds the divider's midpoint near
 mid-supply and a tie switch joins vctrl to it in preset and hold.
 
-The FLL pump delivers about 95 uA at typical (85 uA at ss_1v71_105C, 110 uA at ff_1v89_m40C), not the
-plan's 50 uA, because 50 uA gives a damping of only 0.57 at the plan's Kvco/f. The nudge current is about
-160 nA at typical (110 to 230 nA over corners) and flows whatever the pump's enable.
+The FLL pump takes a 2-bit current code, 24, 36, 54 and 78 uA at typical (21 to 70 uA at ss_1v71_105C,
+28 to 91 uA at ff_1v89_m40C), from its own column of the logic's table, which the generator fills from each
+corner's lock points, so that its damping follows each band's Kvco rather than the gm code's charge-gain
+spread. Its off state is the former pump's: short switches held with negative gate-source voltage, which keep
+the disabled pump within a few picoamperes. The model's FLL alone goes quiet only at a damping of about 0.5 to
+0.9, so the generator aims at 0.7 to 0.9 inside the plan's 0.7 to 1.5. The nudge current is about 160 nA at
+typical (110 to 230 nA over corners) and flows whatever the pump's enable.
 
 Detector and lock detector
 --------------------------
 
-The gm pump's gain code selects 1 + c equal output legs (code 0 one leg, code 7 eight legs), an 8:1 span in
-even steps rather than the plan's steps of 1.15, because the loop gain has to follow the 5:1 Kvco spread on
-top of the detector's own. Unselected legs go to a dump node that a follower holds at vctrl, so switching a
-leg shares no charge with vctrl. With zero input the pump still delivers about -1.5 fC a period at code 7
-in steady state, over the 1 fC budget.
+The gm pump's input pair runs 20 uA a side over 20 kOhm of degeneration with standard-vt mirrors of twelve
+units, so that a 1 % mirror error moves its zero by about 2.3 mV rather than 9 mV; its random zero is about
+8 mV rms at typical. Its gain code still selects 1 + c equal output legs (code 0 one leg, code 7 eight legs),
+an 8:1 span in even steps rather than the plan's geometric steps of at most 1.25, because a thermometer code of
+repeated unit devices needs a dump follower with more headroom and larger units to hold its steps under
+mismatch (pending list). Unselected legs go to a dump node that a follower holds at vctrl, so switching a
+leg shares no charge with vctrl. With zero held difference the detector still delivers about 2 to 7 fC a
+period, whose source is not found yet (pending list).
 
-The lock detector's window comparator is centred on zero held difference. The gm pump's zero-charge point
-sits up to about 85 mV from zero, so at ff_1v89_m40C the lock point falls outside the window and lock is not
-claimed there. This is open.
+The lock detector's window comparator is centred on zero held difference, and the new gm pump's zero sits
+within 11 mV of it at every corner. Under mismatch the two move apart by up to 60 mV, because the window is
+not yet a replica of the pump's input stage, and at the fast corner the static error of -40 to -75 ps puts
+the lock point at the window's edge, so lock is not claimed there in the logic bench. This is open.
+
+The pulser's hold ramp charges its capacitor through a resistor of the slope buffer's own material rather
+than from a current source, so the reference path tracks the tap path's resistor-capacitor delay over the
+corners; the two match within 27.4 ps at every corner, ratio and crossing.
 
 The pulser blanks its first pump pulse after enable with a kit flop, and the PFD releases its phase flops
 only at the first falling reference edge after the divider's first edge.
@@ -94,9 +106,13 @@ picks at each of the three corners, with the lock point and 0.15 V of drift eith
 Kvco/f is not flat, one band can serve two corners with different gains. On the extracted ring band 7
 serves tt_1v80_27C and ff_1v89_m40C at ratio 8 and ff_1v89_m40C at ratio 12, and at ff_1v89_m40C ratio 8
 400 MHz sits so low in band 7 that even code 0 gives 9.3 MHz and 44 degrees in the model (CI run 4; failure note on the fast
-corner's band 7). The FLL timeout is the model's worst FLL settling with margin, but never shorter than the
-logic's pump gear schedule plus one count window (384 reference cycles), because the model's FLL runs
-without the gear.
+corner's band 7). Among the codes that keep at least the specification's 1.5 MHz at every lock point of a
+band, the table takes the one with the least worst ratio of bandwidth to target over the drift points, so a
+band that is steep below its lock point cannot leave the lock point too slow to settle (failure note on the
+gain code at the fast corner). The FLL timeout is the model's worst FLL settling with margin, but never
+shorter than the logic's pump gear schedule plus one count window (384 reference cycles), because the model's
+FLL runs without the gear. The relock timeout is twice the model's worst relock plus the lock monitor's 128
+cycles, because it runs until lock is claimed. The same generator fills the FLL pump's code column.
 
 Logic
 -----

@@ -325,7 +325,7 @@ Performance
 -----------
 
 Every figure below comes from CI run 8 of the run record (``make test`` on a clean clone of commit
-COMMIT8), except where a cell names another run. The model's bandwidth and margin are those of the sampled
+06d0750), except where a cell names another run. The model's bandwidth and margin are those of the sampled
 loop, the worst over the lock vctrl plus or minus 0.25 V with the gain table's code. Extracted ring means the drawn ring's extraction with the
 other blocks' schematics with estimated wire loads; the model is fed by block simulations of the same corner
 in the same run. The rows that are open stand in ``signoff/pending`` with their reasons and attempts.
@@ -430,12 +430,12 @@ in the same run. The rows that are open stand in ``signoff/pending`` with their 
      - met
    * - flow_setup
      - no negative slack, 5 % derate
-     - 1.485 ns (slow corner)
+     - 1.761 ns (slow corner)
      - OpenROAD flow
      - met
    * - flow_hold
      - no negative slack, 5 % derate
-     - 0.119 ns (fast corner)
+     - 0.112 ns (fast corner)
      - OpenROAD flow
      - met
    * - flow_routing
@@ -520,7 +520,7 @@ specification's row is the whole core's figure from the power bench of the final
      - 8.000
      - 100 %
 
-The flow's estimate of the logic at the slow corner, with its default switching activity, is 1.95 mW
+The flow's estimate of the logic at the slow corner, with its default switching activity, is 2.33 mW
 (flow bench of CI run 8, with the FLL pump's code); it is not part of the figures
 above.
 
@@ -545,8 +545,8 @@ capacitors are most of the total, is the least uncertain.
    * - filter (R, C1 of about 100 pF, C2)
      - 68010
      - estimate from devices
-   * - control logic (routed block, die 32660 um2; cells 13474 um2, 1629 instances)
-     - 32660
+   * - control logic (routed block, die 33248 um2; cells 13622 um2, 1690 instances)
+     - 33248
      - flow
    * - ring with its band bank
      - 10004
@@ -579,7 +579,7 @@ capacitors are most of the total, is the least uncertain.
      - 122
      - estimate from devices
    * - total
-     - 116327
+     - 116915
      - about 0.12 mm2, the filter 58 % of it
 
 Plots

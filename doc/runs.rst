@@ -6,6 +6,36 @@ and the other blocks' schematics with estimated wire loads, from the bare schema
 from the model fed by block simulations of the same corner, and each says which. Runs before the drawn ring
 (CI run 3 and earlier) used the ring's schematic with its estimated wire loads.
 
+CI run 8: the FLL pump's code, the new gm pump and the tracking pulser
+---------------------------------------------------------------------
+
+``.ci/run`` on a clean clone of commit 06d0750, with ``shared/`` copied beside it, an empty home folder and
+``CI=true``, on this machine (8 cores), with no other simulation running. ``signoff run signoff/ring.toml`` ended in SIGNOFF PASS (its layout fault caught by LVS) and ``signoff run signoff/pll.toml`` in SIGNOFF OPEN, every failed item on the pending list, and the project's tests passed (326). The run took 2925 s of wall time (48.7 minutes) and 267.7 core-minutes of CPU (264.2 user, 3.5 system). The benches' own ngspice CPU: loop 4011 s over six runs (at most 866 s, 14 of its cap's 60 minutes), detector 3372 s over 26 (at most 196 s), model 1896 s over six (at most 384 s), spur 804 s, and the new codes bench 1520 s over thirteen (at most 124 s); the spec group took 1878 s and the faults group 1004 s. The faults: the divider's, the logic's reset fault and the drawn ring's layout fault were caught; gmpump_half_degeneration and logic_lock_without_inwin cannot be caught while their rows fail without them, and stand in the pending list. The plots in ``doc/plots`` were redrawn from this run: the lock transients at tt_1v80_27C and the phase noise by source at ss_1v71_105C ratio 12 (``benches/plot_noise.py``: 10.63 ps, of which the bias 10.49 ps and the ring 1.43 ps). The flow read 1.761 ns of setup slack at the slow corner and 0.112 ns of hold slack at the fast corner, no violation, die 33248 um2 (13622 um2 of cells, 1690 instances) and 2.33 mW; a development run of the same tree read 1.485 ns, 0.119 ns and 32660 um2, so the flow's placement is not repeatable to the picosecond.
+
+What changed since CI run 7, and what it shows:
+
+- The redesign of the tuning law was tried and is not in the design. A ring with saturated starves split
+  into a fixed and a control share followed its current only as I^0.54 to I^0.66 at the slow corner's band
+  0 and could stick in an even state, and the bias with the amplifier that goes with it drives four gate
+  lines that the present ring does not have (failure notes on the saturated starves' slope, the ring's even
+  state, the bias's control amplifier, its fixed share and supply pushing). The present ring now prints
+  kvco_flatness (14.1 to 15.6) and its slope against its starve current (0.46 to 1.45), both open.
+- Two folded layouts were drawn: one of the present ring (DRC clean, LVS match, 28.9 to 31.4 fF a node,
+  0.77 to 0.79 of the schematic in band 0, 14212 um2) and one of the redesign's stand-in ring (27 to 31 fF,
+  0.72 to 0.75). Neither reaches 20 fF or 0.85, and the drawn ring is unchanged (failure notes on the fold).
+- The FLL pump takes a 2-bit current code (24, 36, 54 and 78 uA at typical) from its own column of the
+  table. The model bench's FLL damping in the searched band reads 0.75 to 1.03 at every corner and ratio
+  (rows met); over every band that locks, the table run leaves 1 of 27 lock points outside 0.7 to 1.5.
+- The gm pump's input stage runs 20 uA a side over 20 kOhm with standard-vt mirrors, so its random zero is
+  about 8 mV rms against tens of millivolts; its code is still linear (three attempts at the geometric code,
+  failure notes). The pulser's hold ramp charges through a resistor of the slope buffer's material, so the
+  two paths match within 27.4 ps at every corner, ratio and crossing (development decks).
+- The gain table keeps at least 1.5 MHz at every lock point (failure note on the gain code at the fast
+  corner) and its relock timeout now holds the lock claim. Relock reads 0.82 to 1.40 us, so the relock row
+  is met; jitter at ss_1v71_105C reads 10.63 ps (600 MHz) and 11.32 ps (400 MHz), estimated.
+- Static error without mismatch reads -79.7 ps at worst (tt_1v80_27C ratio 8); under mismatch ratio 12 stays
+  within -55.8 to -11.4 ps but ratio 8, at code 0, reads -140.8 to -53.4 ps, five of ten outside.
+
 CI run 7: the sampled loop over its lock region
 -----------------------------------------------
 

@@ -26,7 +26,7 @@ in Magic, and every bench simulates the extracted ring.
 ## Results
 
 The [datasheet](doc/datasheet.rst) gives the IP's pins, registers, modes, power by block and area. Every
-figure below comes from CI run 8 of the run record (`make test` on a clean clone of commit COMMIT8). The
+figure below comes from CI run 8 of the run record (`make test` on a clean clone of commit 06d0750). The
 model's bandwidth and margin come from the sampled loop, the worst over the lock vctrl plus or minus 0.25 V
 with the gain table's code, and its detector characteristic passes a check against the static sweep before
 the model uses it. The ring is drawn: its rows and every bench of the loop simulate the extracted ring
@@ -56,8 +56,8 @@ block simulations of the same corner in the same run (model). The rows marked op
 | logic_bench | no failure | 25 of 101 cases fail | logic bench on the model | open |
 | logic_calibration_failure | cal_fail set | set | logic bench on the model | met |
 | logic_reset | no unknown output | 0 | Icarus reset test | met |
-| flow_setup | no negative slack, 5 % derate | 1.485 ns (slow corner) | OpenROAD flow | met |
-| flow_hold | no negative slack, 5 % derate | 0.119 ns (fast corner) | OpenROAD flow | met |
+| flow_setup | no negative slack, 5 % derate | 1.761 ns (slow corner) | OpenROAD flow | met |
+| flow_hold | no negative slack, 5 % derate | 0.112 ns (fast corner) | OpenROAD flow | met |
 | flow_routing | no violation | 0 (detailed router, antenna and the flow's DRC) | OpenROAD flow | met |
 | flow_derate | at least 5 % | 5 % early and late on cells and nets | OpenROAD flow | met |
 | jitter_stretch (stretch) | at most 10 ps | 11.32 ps (ss_1v71_105C, 400 MHz), estimated | model | open |
@@ -81,7 +81,7 @@ is named in the run record. The jitter figure is an estimate from the ring's imp
 noise from `.noise`, because ngspice devices are silent in transient. The relock row's transistor
 counterpart, standby exit on the whole core at tt_1v80_27C and 600 MHz, relocks in 980 ns (standby study,
 `doc/standby.rst`, run before the present gm pump, pulser and gain table). The whole IP takes about 0.12 mm2, of which the filter's capacitors most (datasheet).
-CI run 7 took 52.3 minutes of wall time and 269.0 core-minutes of CPU on eight cores, over the specification's aim of 30 minutes and the project's budget of 150; both stand in the pending list.
+CI run 8 took 48.7 minutes of wall time and 267.7 core-minutes of CPU on eight cores, over the specification's aim of 30 minutes and the project's budget of 150; both stand in the pending list.
 
 ![Ring layout](doc/plots/ring_layout.png)
 
