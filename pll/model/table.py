@@ -43,11 +43,6 @@ def fcodes_for(ratio, path=TABLE_JSON):
     return codes
 
 
-def fcode_for(band, ratio, path=TABLE_JSON):
-    """FLL current code that the logic's table gives for a band and ratio."""
-    return fcodes_for(ratio, path)[int(band)]
-
-
 def log(text):
     print(f"[table] {text}", file=sys.stderr, flush=True)
 
