@@ -22,7 +22,7 @@ T_REF = blocks.T_REF
 RING_ENABLE = blocks.RING_ENABLE
 START_OFFSET_HZ = 0.6e6
 LEAST_OFFSET_HZ = 0.5e6
-START_LAG_S = 250e-12
+START_LAG_S = 300e-12
 LEAST_LAG_S = 200e-12
 SSPD_AT = 121e-9
 SETTLED_WITHIN_S = 1e-12
@@ -162,22 +162,38 @@ def core_loads():
 
 # Model inputs
 
-def inwin_bounds(static, whole, period):
-    """The lock detector's window from the static sweep's close samples and the whole-period sweep.
+def inwin_samples(static, whole):
+    """Lags and inwin flags of the static sweep's close samples and the whole-period sweep.
 
     The whole-period sweep alone samples every 70 to 100 ps, about the window's
     width, so the static sweep's samples near the lock point are added.
     """
     near = static["sweep"]
-    if "inwin" not in near:
-        raise BenchError("the static sweep has no lock detector flags")
-    lags = np.concatenate((near["lags"][1:], whole["lag_s"]))
-    flags = np.concatenate((near["inwin"][1:], whole["inwin"]))
+    if "inwin" not in near or "inwin" not in whole:
+        raise BenchError("the detector sweeps have no lock detector flags")
+    return (np.concatenate((near["lags"][1:], whole["lag_s"])),
+            np.concatenate((near["inwin"][1:], whole["inwin"])))
+
+
+def inwin_bounds(static, whole, period):
+    """The lock detector's window about the static lock point."""
+    lags, flags = inwin_samples(static, whole)
     try:
         return blocks.detector.window_bounds(lags, flags, period, static["static_s"])
     except blocks.detector.DetectorError as error:
         raise BenchError(f"inwin: {error}; the lock detector's window misses the lock point")
 
+
+def inwin_margin(static, whole, period):
+    """Distance from the static lock point to the nearest edge of the lock detector's window.
+
+    Negative when the window misses the lock point.
+    """
+    lags, flags = inwin_samples(static, whole)
+    try:
+        return blocks.detector.window_margin(lags, flags, period, static["static_s"])
+    except blocks.detector.DetectorError as error:
+        raise BenchError(f"inwin margin: {error}") from None
 
 
 def model_inputs(sim, ratio, lock, static, whole, code, filter_values, corner):
@@ -198,10 +214,8 @@ def model_inputs(sim, ratio, lock, static, whole, code, filter_values, corner):
             detector["inwin_high_ps"] = (high - static["static_s"]) * 1e12
         except BenchError as error:
             log(str(error))
-            near = static["sweep"]
-            lags = measure.wrap(np.concatenate((near["lags"][1:], whole["lag_s"])), period)
-            flags = np.concatenate((near["inwin"][1:], whole["inwin"]))
-            lags, unique = np.unique(lags, return_index=True)
+            lags, flags = inwin_samples(static, whole)
+            lags, unique = np.unique(measure.wrap(lags, period), return_index=True)
             detector["inwin_missing"] = str(error)
             detector["inwin_lag_ps"] = list(lags * 1e12)
             detector["inwin"] = [int(flag) for flag in flags[unique]]
@@ -219,6 +233,9 @@ HARMONICS = 7
 BEHAVIOURAL_TAPS = ("ph0", "ph180", "ph90", "ph270")
 SETTLING_SSPD_AT = 21e-9
 CHECK_PERIODS = 10
+FLAG_PERIODS = 14
+FLAG_READ = 8
+FLAG_SPREAD_S = 20e-12
 CHECK_LAG_S = 100e-12
 CHECK_SSPD_AT = 61e-9
 CHECK_SKIP = 2
@@ -543,7 +560,16 @@ def loop_bench(sim, ratio, corner, folder):
                         check_agreement_pct=against["agreement_pct"])
 
     locked = int(settling["locked"] == 1 and check["count_ok"] and check["correction_ok"])
+    try:
+        compared["lock_window_margin_ps"] = inwin_margin(static, whole, period) * 1e12
+    except BenchError as error:
+        log(str(error))
     return {**compared,
+        "lock_flags_ok": int(check["flags"]["ok"]),
+        "lock_flags_quad_low": check["flags"]["quad_low"],
+        "lock_flags_inwin_low": check["flags"]["inwin_low"],
+        "lock_flags_spread_ps": check["flags"]["spread_s"] * 1e12,
+        "lock_flags_lag_ps": check["flags"]["lag_s"] * 1e12,
         "locked": locked,
         "settling_locked": settling["locked"],
         "settle_ns": settling["settle_ns"] - SETTLING_SSPD_AT * 1e9,
@@ -605,32 +631,38 @@ def ring_offset_ppm(lags_s, vctrl_mean_v, vctrl_lock_v, kvco_hz_per_v, frequency
 
 
 def transistor_check(sim, lock, code, ratio, static, values):
-    """The whole core for ten periods from the lock vctrl, the ring a little late.
+    """The whole core from the lock vctrl, the ring a little late: ten periods, then the lock flags.
 
-    Every period must hold exactly ratio ring cycles between the ring edges
-    nearest its reference edges, and over the periods after the pump's start
-    the filter's charge step must rise with the lag (a late ring adds charge),
-    as the least-squares slope of step against lag. The charge is read as
-    C1 v(C1) + C2 v(C2), with C1 and C2 from values (the filter at the corner),
-    since vctrl alone still carries each pulse's share on C2 half a period later.
+    Over the first ten periods every period must hold exactly ratio ring
+    cycles between the ring edges nearest its reference edges, and after the
+    pump's start the filter's charge step must rise with the lag (a late ring
+    adds charge), as the least-squares slope of step against lag. The charge
+    is read as C1 v(C1) + C2 v(C2), with C1 and C2 from values (the filter at
+    the corner), since vctrl alone still carries each pulse's share on C2 half
+    a period later. The run goes on for FLAG_PERIODS more, and over its last
+    FLAG_READ periods, once the lag has settled within FLAG_SPREAD_S, quad and
+    inwin must read high as the logic samples them.
     """
     target = ratio * F_REF
     start = blocks.ring_points(sim, "check_start", [(lock["band"], lock["vctrl"])],
                                stop=CHECK_SSPD_AT + 2 * T_REF, settle=30e-9,
                                top=target * blocks.CORE_STEP_TOP)[0]
     sample_at = CHECK_SSPD_AT - 1e-9 + T_REF
-    stop = CHECK_SSPD_AT + (CHECK_PERIODS + 1) * T_REF + 1e-9
+    check_end = CHECK_SSPD_AT + (CHECK_PERIODS + 1) * T_REF + 1e-9
+    stop = check_end + FLAG_PERIODS * T_REF
     rises = reference_rises(start["edges"], sample_at, static["static_s"] + CHECK_LAG_S,
                             static["sweep"]["ref_delay"], stop)
     body = core_deck(sim, lock["band"], code, ratio, rises, stop, lock["vctrl"],
                      sspd_at=CHECK_SSPD_AT)
-    probes = ("ref", "x1.ph0", "x1.ph180", "vctrl", "x1.xfilter.vf", "x1.xfilter.vc1")
+    probes = ("ref", "x1.ph0", "x1.ph180", "vctrl", "x1.xfilter.vf", "x1.xfilter.vc1",
+              "quad", "inwin")
     control = [blocks.tran(blocks.step_for(target * blocks.CORE_STEP_TOP), stop),
                "wrdata check.txt " + " ".join(f"v({p})" for p in probes)]
     run = sim.run("check", body, control)
     data = sim.wave(run, "check.txt", probes)
+    flags = settled_flags(data, sim.vdd, ratio)
     times, lags, ring = ring_lags(data, sim.vdd, ratio, CHECK_SSPD_AT, ("x1.ph0", "x1.ph180"))
-    times, lags = times[times < stop - T_REF], lags[times < stop - T_REF]
+    times, lags = times[times < check_end - T_REF], lags[times < check_end - T_REF]
 
     # ring cycles between the ring edges nearest successive reference edges
     nearest = np.searchsorted(ring, times + lags - 1e-15)
@@ -649,7 +681,7 @@ def transistor_check(sim, lock, code, ratio, static, values):
     mean_step = float(np.mean(steps[middle]))
     slope = correction_slope(error, steps, middle)
     result = {"counts": counts, "count_ok": len(counts) >= CHECK_PERIODS - 1 and
-              all(number == ratio for number in counts),
+              all(number == ratio for number in counts), "flags": flags,
               "correction_ok": slope > 0, "slope_v_per_s": slope,
               "mean_error_s": mean_error, "mean_step_v": mean_step,
               "first_error_s": float(measure.wrap(lags[0] - static["static_s"], 1 / target)),
@@ -668,6 +700,28 @@ def transistor_check(sim, lock, code, ratio, static, values):
         f"{mean_step * 1e3:+.3f} mV; the lag walks {result['walk_ppm']:+.0f} ppm a period, "
         f"{result['drift_ppm']:+.0f} ppm with the walk of vctrl taken out")
     return result
+
+
+def settled_flags(data, vdd, ratio):
+    """quad and inwin over the check's last FLAG_READ periods, and whether the lag settled there."""
+    period = 1 / (ratio * F_REF)
+    times, lags, _ = ring_lags(data, vdd, ratio, CHECK_SSPD_AT, ("x1.ph0", "x1.ph180"))
+    # the last reference edge's flags are read after the run ends, so one edge more is taken
+    window = (FLAG_READ + 1) * T_REF - 0.5e-9
+    last = lags[times >= data["time"][-1] - window - T_REF]
+    if last.size < FLAG_READ:
+        raise BenchError(f"check: {last.size} ring lags in the last {FLAG_READ} periods")
+    spread = float(np.ptp(measure.wrap(last - last[-1], period)))
+    read = measure.lock_flags(data["time"], data["ref"], data["quad"], data["inwin"],
+                              threshold=vdd / 2, window=window, ref_hz=F_REF)
+    ok = spread <= FLAG_SPREAD_S and read["quad_low"] == 0 and read["inwin_low"] == 0
+    log(f"check: over the last {read['periods']} periods the lag spans {spread * 1e12:.1f} ps "
+        f"around {last[-1] * 1e12:+.1f} ps; quad low in {read['quad_low']}, inwin low in "
+        f"{read['inwin_low']}")
+    if spread > FLAG_SPREAD_S:
+        log(f"check: the lag has not settled within {FLAG_SPREAD_S * 1e12:.0f} ps, so the "
+            f"lock flags are not judged as settled")
+    return {**read, "spread_s": spread, "lag_s": float(last[-1]), "ok": ok}
 
 
 def plot(path, time_s, settling_s, model_s, ratio, corner):

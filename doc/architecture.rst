@@ -83,13 +83,22 @@ units, so that a 1 % mirror error moves its zero by about 2.3 mV rather than 9 m
 an 8:1 span in even steps rather than the plan's geometric steps of at most 1.25, because a thermometer code of
 repeated unit devices needs a dump follower with more headroom and larger units to hold its steps under
 mismatch (pending list). Unselected legs go to a dump node that a follower holds at vctrl, so switching a
-leg shares no charge with vctrl. With zero held difference the detector still delivers about 2 to 7 fC a
-period, whose source is not found yet (pending list).
+leg shares no charge with vctrl. The follower has a 30 uA tail, because the unselected legs put their
+whole signal current on the dump (about 14 uA at 150 mV of held difference), and a 5 uA follower let the
+dump wander so that each pulse depended on the periods before.
 
-The lock detector's window comparator is centred on zero held difference, and the new gm pump's zero sits
-within 11 mV of it at every corner. Under mismatch the two move apart by up to 60 mV, because the window is
-not yet a replica of the pump's input stage, and at the fast corner the static error of -40 to -75 ps puts
-the lock point at the window's edge, so lock is not claimed there in the logic bench. This is open.
+The pump pulse starts about 2 ns after the hold edge. During the track phase the pump's inputs follow the
+slope buffer's whole swing, and a pulse that starts 0.4 ns after the hold still carries part of it: the
+pump's zero then sat some 50 ps from zero held difference at 400 MHz, whatever the gain code, and the
+lock point fell outside the lock detector's window (failure note on the lock point outside the window).
+A later pulse settles further but bent the characteristic at the fast corner.
+
+The lock detector's window comparator is centred on zero held difference, and the gm pump's zero sits
+close to it at every corner. The loop bench prints the distance from the static lock point to the window's
+nearer edge (lock_window_margin, at least 25 ps) and runs the whole core on until it has settled, where quad
+and inwin must read high in each of the last eight periods (lock_flags). Under mismatch the window and the
+pump's zero still move apart, because the window is not yet a replica of the pump's input stage (pending
+list).
 
 The pulser's hold ramp charges its capacitor through a resistor of the slope buffer's own material rather
 than from a current source, so the reference path tracks the tap path's resistor-capacitor delay over the
@@ -105,7 +114,7 @@ The logic's table gives one code for each band and ratio. The model fills it fro
 picks at each of the three corners, with the lock point and 0.15 V of drift either side. Because the ring's
 Kvco/f is not flat, one band can serve two corners with different gains. On the extracted ring band 7
 serves tt_1v80_27C and ff_1v89_m40C at ratio 8 and ff_1v89_m40C at ratio 12, and at ff_1v89_m40C ratio 8
-400 MHz sits so low in band 7 that even code 0 gives 9.3 MHz and 44 degrees in the model (CI run 4; failure note on the fast
+400 MHz sits so low in band 7 that even code 0 gives 12.4 MHz at the lock point in the model (development run 9; failure note on the fast
 corner's band 7). Among the codes that keep at least the specification's 1.5 MHz at every lock point of a
 band, the table takes the one with the least worst ratio of bandwidth to target over the drift points, so a
 band that is steep below its lock point cannot leave the lock point too slow to settle (failure note on the
@@ -140,7 +149,10 @@ same corner: its frequency follows the parabola through the ring-alone search's 
 taps replay the ring's own tap waveforms as seven-harmonic Fourier fits. The transistor check runs the whole
 core for ten reference periods from the lock vctrl with the ring a little late, and passes when every period
 holds exactly N ring cycles and each period's vctrl step follows the lag with the sign that corrects it.
-``locked`` needs both runs.
+``locked`` needs both runs. The check then runs 14 periods more, and over the last eight, once the lag has
+settled within 20 ps, the lock detector's quad and inwin must read high as the logic samples them. The
+settling run's behavioural ring has no kickback, so its lock point can differ from the whole core's by tens
+of picoseconds, and only the whole core judges the lock flags.
 
 The settling run lasts as long as settling needs: it pauses every 0.25 us from 1 us after the detector's
 enable and ends once the ring's lag has moved by less than 0.25 ps over the last 0.5 us and by less than

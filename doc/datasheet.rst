@@ -173,9 +173,10 @@ specification sets no limit on them.
      - not quiet within 768 periods, twice its timeout
      - no lock: the logic stops in fail
 
-The three cases without lock are misses of the logic bench and stand in the pending list under
-``logic_bench``, with the FLL's damping at 400 MHz (``fll-limit-cycle``) and the lock detector's window at
-the fast corner (``lockdet-window``) as their causes.
+The three cases without lock were misses of the logic bench in CI run 6. In the development run 9 of the run
+record, on the present pulser and gain table, the logic bench claims lock in the cold starts and standby
+exits at every corner and both ratios; its remaining misses are band-edge starts and drift cases, listed
+under ``logic_bench`` in the pending list. The bench prints no times, so the table keeps CI run 6's.
 
 Lock
 ~~~~
@@ -324,8 +325,8 @@ and set it again. The clocks are not locked until lock is claimed again.
 Performance
 -----------
 
-Every figure below comes from CI run 8 of the run record (``make test`` on a clean clone of commit
-06d0750), except where a cell names another run. The model's bandwidth and margin are those of the sampled
+Every figure below comes from the development run 9 of the run record (``signoff run signoff/pll.toml``
+on the tree that CI run 9 checks), except where a cell names another run. The model's bandwidth and margin are those of the sampled
 loop, the worst over the lock vctrl plus or minus 0.25 V with the gain table's code. Extracted ring means the drawn ring's extraction with the
 other blocks' schematics with estimated wire loads; the model is fed by block simulations of the same corner
 in the same run. The rows that are open stand in ``signoff/pending`` with their reasons and attempts.
@@ -365,57 +366,58 @@ in the same run. The rows that are open stand in ``signoff/pending`` with their 
      - met
    * - static_phase_error_corners
      - within 100 ps
-     - -79.7 ps (tt_1v80_27C, ratio 8)
+     - -37.5 ps (ss_1v71_105C, ratio 8)
      - extracted ring, schematic detector
      - met
    * - static_phase_error
      - within 100 ps under mismatch
-     - -140.8 to -11.4 ps over 20 samples at tt_1v80_27C, five outside, all at ratio 8
+     - -52.1 to +10.9 ps over 20 samples at tt_1v80_27C
      - extracted ring, schematic detector
-     - open
+     - met
    * - reference_spur
      - at most -35 dBc
-     - -38.8 dBc (tt_1v80_27C, ratio 12)
+     - -38.7 dBc (tt_1v80_27C, ratio 12)
      - extracted ring, schematic detector
      - met
    * - power
      - at most 14 mW at typical
-     - 8.00 mW (600 MHz, helper off)
+     - 8.04 mW (600 MHz, helper off)
      - extracted ring, schematics
      - met
    * - bandwidth
      - 1.5 to 3 MHz
-     - 0.23 to 8.58 MHz over the lock region (1.91 to 5.26 MHz at the lock points)
+     - 0.32 to 13.36 MHz over the lock region (1.97 to 12.40 MHz at the lock points)
      - model
      - open
    * - phase_margin
      - at least 50 degrees
-     - 12.8 degrees (ff_1v89_m40C, 8) over the lock region; 58.9 to 65.4 at the lock points
+     - 17.8 degrees (ff_1v89_m40C, 8) over the lock region; 54.5 to 64.5 at the lock points
      - model
      - open
    * - jitter
      - at most 12 ps at the slow corner
-     - 10.63 ps (600 MHz), 11.32 ps (400 MHz), estimated
+     - 10.35 ps (600 MHz), 10.95 ps (400 MHz), estimated
      - model
      - met
    * - relock
      - at most 2 us after 10 us of standby
-     - 0.82 to 1.40 us; 0.98 us on transistors at tt_1v80_27C, 12 (standby study, on the former gm pump)
+     - 0.62 to 1.54 us; 0.98 us on transistors at tt_1v80_27C, 12 (standby study, on a former gm pump and pulser)
      - model
      - met
    * - lock_typical, lock_corners
      - locked
-     - locked at every corner and ratio
+     - locked at every corner and ratio, and the lock detector's quad and inwin high once the whole
+       transistor core has settled
      - settling run and transistor check
      - met
    * - model_agreement
      - at most 20 %
-     - 49.6 % (ff_1v89_m40C, 8); 6.6 % at best
+     - 70.7 % (ff_1v89_m40C, 8); 9.5 % at best
      - settling run against model
      - open
    * - logic_bench
      - no failed case
-     - 25 of 101 cases fail
+     - 18 of 103 cases fail
      - logic bench on the model
      - open
    * - logic_calibration_failure
@@ -430,12 +432,12 @@ in the same run. The rows that are open stand in ``signoff/pending`` with their 
      - met
    * - flow_setup
      - no negative slack, 5 % derate
-     - 1.761 ns (slow corner)
+     - 1.604 ns (slow corner)
      - OpenROAD flow
      - met
    * - flow_hold
      - no negative slack, 5 % derate
-     - 0.112 ns (fast corner)
+     - 0.116 ns (fast corner)
      - OpenROAD flow
      - met
    * - flow_routing
@@ -450,7 +452,7 @@ in the same run. The rows that are open stand in ``signoff/pending`` with their 
      - met
    * - jitter_stretch (stretch)
      - at most 10 ps
-     - 11.32 ps (ss_1v71_105C, 400 MHz), estimated
+     - 10.95 ps (ss_1v71_105C, 400 MHz), estimated
      - model
      - open
    * - quadrature_spacing (stretch)
@@ -462,11 +464,13 @@ in the same run. The rows that are open stand in ``signoff/pending`` with their 
 The project's own rows met in the same run: the PFD's dead zone (0.28 to 0.38 ns) and start branch, leakage
 onto vctrl (-23.8 to +4.1 pA), quadrature spacing at the corners (1.73 to 3.04 ps), band 0 at the preset level
 within the divider's tested span (at most 1083.9 MHz, at ff_1v89_m40C), the gm code's span (7.91 to 8.07),
-the lock detector's window centred on the pump's zero at the corners (within 10.0 mV) and the FLL's damping
-in the searched band (0.75 to 1.03). Open: check_drift (-161 to +197 ppm but +1074 ppm at ff_1v89_m40C
-ratio 8, where Kvco is about 1.6 GHz/V), check_agreement (0.5 to 25.9 %), kvco_flatness (14.1 to 15.6
+the lock detector's window centred on the pump's zero at the corners (within 9.6 mV), the FLL's damping
+in the searched band (0.75 to 1.03), the lock detector's flags high once the whole core has settled, and the
+static lock point at least 26.0 ps inside the lock detector's window (26.0 to 63.0 ps). Open: check_drift
+(-140 to +200 ppm but +1079 ppm at ff_1v89_m40C ratio 8, where Kvco is about 1.6 GHz/V), check_agreement
+(6.9 to 98.1 %), kvco_flatness (14.1 to 15.6
 against 1.3), the ring's current slope (0.46 to 1.45 against 0.8 to 1.1), the gm code's step (2.0, a linear
-code), the gm pump's zero (+11.07 mV at ff_1v89_m40C) and the window under mismatch (-60.0 to +43.4 mV).
+code), the gm pump's zero (+11.07 mV at ff_1v89_m40C) and the window under mismatch (-59.6 to +43.8 mV).
 The crossings outside the sign-off corners are in the run record.
 
 Supply power
@@ -534,7 +538,8 @@ device's drawn area from the schematic netlist by kind and multiplies it by a fa
 routing (2.5 for transistors and res_high_po, 1.2 for MIM capacitors, whose spacing is in the device area
 already, 1.5 for kit cells). The same estimate gives 5892 um2 for the ring, whose drawn area is 10004 um2,
 so the estimates may read low by a factor of about 1.7 for small transistor blocks; the filter, whose MIM
-capacitors are most of the total, is the least uncertain.
+capacitors are most of the total, is the least uncertain. The gm pump's and the pulser's estimates are
+from the tree that CI run 9 checks, the others from CI run 8's.
 
 .. list-table:: Area
    :header-rows: 1
@@ -551,11 +556,11 @@ capacitors are most of the total, is the least uncertain.
    * - ring with its band bank
      - 10004
      - drawn layout
+   * - gm pump
+     - 1102
+     - estimate from devices
    * - FLL pump
      - 1039
-     - estimate from devices
-   * - gm pump
-     - 1036
      - estimate from devices
    * - sampler
      - 907
@@ -567,7 +572,7 @@ capacitors are most of the total, is the least uncertain.
      - 780
      - estimate from devices
    * - pulser
-     - 443
+     - 395
      - estimate from devices
    * - PFD
      - 297
@@ -579,7 +584,7 @@ capacitors are most of the total, is the least uncertain.
      - 122
      - estimate from devices
    * - total
-     - 116915
+     - 116933
      - about 0.12 mm2, the filter 58 % of it
 
 Plots

@@ -269,7 +269,7 @@ Review of the calibrating loop on the drawn ring
 
 The loop with the drawn ring was read against the model, the logic and the benches, with short runs on a
 copy (cases V1 to V16), and the plan's fix for the tuning law was reviewed by hand calculation (cases P1
-to P5). The cases that the model, the logic and the benches answer are covered now. The redesign that
+to P5). Case V17 came later, from a closed-loop run of the whole core. The cases that the model, the logic and the benches answer are covered now. The redesign that
 these cases asked for was then tried. The FLL pump's current code, the gm pump's input stage and the
 pulser's hold ramp are in the design. The ring that follows its current, its bias, the geometric gain
 code, the replica window and the folded layout are not, and each row below names the failure note of
@@ -394,6 +394,11 @@ its attempts and the pending row that keeps it open.
      - The ring decks carry the core's own next stages on the taps and start the ring near its balance
        point (failure note on the ring decks).
      - The check_drift row of the project's own (at most 500 ppm) from the transistor check.
+   * - V17
+     - At tt_1v80_27C, 400 MHz, the whole core locks outside the lock window, so lock is never claimed.
+     - serious
+     - The pump pulse starts 2 ns after the hold, and the dump follower takes 30 uA.
+     - Rows lock_flags and lock_window_margin.
    * - P1
      - A follower-based V-to-I has no headroom at 1.71 V.
      - serious

@@ -6,6 +6,47 @@ and the other blocks' schematics with estimated wire loads, from the bare schema
 from the model fed by block simulations of the same corner, and each says which. Runs before the drawn ring
 (CI run 3 and earlier) used the ring's schematic with its estimated wire loads.
 
+Development run 9: the later pump pulse and the stronger dump follower
+----------------------------------------------------------------------
+
+``signoff run signoff/pll.toml`` on the working tree that CI run 9 checks, on this machine (8 cores), with
+no other simulation running; build/signoff/pll. It took 67 minutes of wall time (spec group 2539 s, faults
+group 1257 s). The benches' own ngspice CPU: loop 6306 s over six runs (at most 1464 s at ff_1v89_m40C
+ratio 12, whose settling run went the whole 3 us), detector 3346 s over 26, model 2207 s over six, codes
+1671 s over thirteen and spur 769 s. Its verdict was FAIL only because the pending list still held
+static_phase_error, which it met; that row was then removed, and every other failed item stood under a
+pending row. The plots ``lock_400mhz.png``, ``lock_600mhz.png`` and ``phase_noise_ss_600mhz.png`` were
+redrawn from it (``benches/plot_noise.py``: 10.35 ps at ss_1v71_105C ratio 12, of which the bias 10.21 ps).
+
+What changed since CI run 8, and what it shows:
+
+- The pump pulse starts about 2 ns after the hold edge instead of 0.4 ns, and the gm pump's dump follower
+  has a 30 uA tail instead of 5 uA (failure note on the lock point outside the lock window). The static
+  error reads -37.5 to +11.8 ps at the corners and -52.1 to +10.9 ps over twenty mismatch samples, so
+  static_phase_error is met. The charge gain at code 0 and 400 MHz rose from 0.031 to 0.052 fC/ps at
+  tt_1v80_27C.
+- The loop bench's transistor check runs 14 periods more, and over its last eight the lock detector's quad
+  and inwin read high at every corner and ratio (new row lock_flags). The static lock point lies 26.0 to
+  63.0 ps inside the window's nearer edge (new row lock_window_margin, at least 25 ps). On the tree of CI
+  run 8 the same check read inwin low in all eight periods at tt_1v80_27C ratio 8 and the margin -3.8 ps
+  (build/dev/loop2_tt8). The settling run starts 300 ps from the lock point instead of 250 ps, because the
+  gm pump's enable moves the ring's phase by up to about 65 ps at ff_1v89_m40C ratio 8 before the first
+  sample.
+- The gain table was regenerated (``PLL_MODEL_DESIGN_INPUTS=1 signoff sim signoff/pll.toml model`` and
+  ``python3 -m pll.model.table``) on the tree before the follower's input pair went from L 1 to L 0.5,
+  which moved the static lock point by about 1 ps and the characteristic's slope by under 1 % at
+  tt_1v80_27C and ff_1v89_m40C ratio 8 (build/dev/loopH). Ratio 8 now takes codes 2 and 0, ratio 12
+  codes 2, 1 and 0, and the relock timeout is 330 cycles.
+- Model: bandwidth 0.32 to 13.36 MHz over the lock region (1.97 to 12.40 MHz at the lock points, 12.40 at
+  ff_1v89_m40C ratio 8 with code 0), margin 17.8 to 46.0 degrees (54.5 to 64.5 at the lock points),
+  relock 0.62 to 1.54 us, jitter 10.35 ps (600 MHz) and 10.95 ps (400 MHz) at ss_1v71_105C, estimated,
+  FLL damping 0.75 to 1.03.
+- model_agreement reads 9.5 to 70.7 % and check_agreement 6.9 to 98.1 %; check_agreement now misses at
+  ff_1v89_m40C ratio 12 and 8 and at tt_1v80_27C ratio 12, where it was met in CI run 8 (pending list).
+- The logic bench fails 18 of 103 cases against 25; the fast corner's cold starts and standby exits now
+  claim lock.
+- Spur -38.7 to -44.9 dBc, power 8.04 mW, flow setup 1.604 ns and hold 0.116 ns with no violation.
+
 CI run 8: the FLL pump's code, the new gm pump and the tracking pulser
 ---------------------------------------------------------------------
 

@@ -1125,13 +1125,16 @@ def gm_zero(sim, vctrl, codes=range(8), common=HOLD_COMMON_V, span=0.06, points=
     return zeros
 
 
+LATCH_AT = 2.0e-9  # the pulser's pump pulse, and so the lock detector's latch, after the hold edge
+
+
 def window_edges(sim, common=HOLD_COMMON_V, span=0.3, step=0.005, period=T_REF):
     """Held differences at which the lock detector's inwin falls, low and high, lockdet alone.
 
     The held difference ramps from -span to +span by step a reference
     period; the sampling clock and the latch pulse come through kit buffers
     with the pulser's timing (hold from the period's start, a 2 ns latch
-    0.45 ns later), the tap inputs parked. Each period's flag belongs to the
+    2 ns later), the tap inputs parked. Each period's flag belongs to the
     difference at the end of its latch pulse, when the comparators decide.
     """
     vdd = sim.vdd
@@ -1139,7 +1142,7 @@ def window_edges(sim, common=HOLD_COMMON_V, span=0.3, step=0.005, period=T_REF):
     start = 2 * period
     stop = start + count * period
     slope = step / period
-    decided = start + np.arange(count) * period + 2.55e-9
+    decided = start + np.arange(count) * period + LATCH_AT + 2.1e-9
     differences = -span + slope * (decided - start)
     hold_p = [(0.0, common - span / 2), (start, common - span / 2),
               (stop, common - span / 2 + slope * (stop - start) / 2)]
@@ -1154,7 +1157,7 @@ def window_edges(sim, common=HOLD_COMMON_V, span=0.3, step=0.005, period=T_REF):
                       f"{EDGE * 1e9:.4f}n {(period / 2 - EDGE) * 1e9:.4f}n {period * 1e9:.4f}n)",
                       "xsamp sampsrc vss vss vdd vdd samp sky130_fd_sc_hd__buf_2",
                       "xsampb samp vss vss vdd vdd sampb sky130_fd_sc_hd__inv_1",
-                      f"vlatchsrc latchsrc 0 PULSE(0 {vdd} {(start + 0.45e-9) * 1e9:.4f}n {EDGE * 1e9:.4f}n "
+                      f"vlatchsrc latchsrc 0 PULSE(0 {vdd} {(start + LATCH_AT) * 1e9:.4f}n {EDGE * 1e9:.4f}n "
                       f"{EDGE * 1e9:.4f}n {(2e-9 - EDGE) * 1e9:.4f}n {period * 1e9:.4f}n)",
                       "xlatch latchsrc vss vss vdd vdd latch sky130_fd_sc_hd__buf_2",
                       sim.instance("lockdet", "lockdet"),

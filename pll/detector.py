@@ -346,6 +346,30 @@ def window_bounds(lags, flags, period, around):
             float(around + (offsets[high] + offsets[high + 1]) / 2))
 
 
+def window_margin(lags, flags, period, around):
+    """Signed distance from around to the nearest edge of the flag's window, in seconds.
+
+    Positive when the flag is set at the sample nearest around, negative when
+    it is not. Each edge is the midpoint between neighbouring samples whose
+    flags differ, the lags wrapped to half a period either side of around.
+    """
+    offsets = wrap(_finite("lags", lags, 3) - around, period)
+    flags = np.asarray(flags, dtype=bool)
+    if flags.size != offsets.size:
+        raise DetectorError(f"{offsets.size} lags against {flags.size} flags")
+    if not np.any(flags):
+        raise DetectorError("the flag is never set")
+    if np.all(flags):
+        raise DetectorError("the flag is set at every sample, so its window has no edge")
+    order = np.argsort(offsets)
+    offsets, flags = offsets[order], flags[order]
+    changes = np.flatnonzero(flags[1:] != flags[:-1])
+    edges = (offsets[changes] + offsets[changes + 1]) / 2
+    inside = bool(flags[int(np.argmin(np.abs(offsets)))])
+    nearest = float(np.min(np.abs(edges)))
+    return nearest if inside else -nearest
+
+
 def pulse_timing(reference_edges, rises, falls):
     """Median delay from each reference edge to the next pulse rise, and the pulse width."""
     reference_edges = _finite("reference edges", reference_edges)

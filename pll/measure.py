@@ -271,6 +271,33 @@ def mean_frequency(ring_edges, t_end, window=0.5e-6, reference_edges=None):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def lock_flags(time, ref, quad, inwin, threshold=0.9, window=0.5e-6, read_before=1e-9,
+               ref_hz=50e6):
+    """Lock detector flags over the last window, as the logic samples them.
+
+    Each reference edge's flags are read read_before ahead of the next
+    reference period's edge, after the comparators decided. Returns the
+    number of periods read and of those with quad low and with inwin low.
+    """
+    time = finite_values("time", time, 2)
+    signals = {name: finite_values(name, values, time.size)
+               for name, values in (("ref", ref), ("quad", quad), ("inwin", inwin))}
+    for name, values in signals.items():
+        if values.size != time.size:
+            raise MeasurementError(f"{name} has {values.size} points against {time.size} times")
+    if not (window > 0 and 0 < read_before < 1 / ref_hz):
+        raise MeasurementError("the window must be positive and the read point inside a period")
+    edges = crossings(time, signals["ref"], threshold, "rising", name="ref")
+    read_at = edges + 1 / ref_hz - read_before
+    read_at = read_at[(edges >= time[-1] - window) & (read_at <= time[-1])]
+    if read_at.size < 2:
+        raise MeasurementError(f"fewer than two reference periods in the last "
+                               f"{window * 1e6:.3g} us")
+    high = {name: np.interp(read_at, time, signals[name]) > threshold for name in ("quad", "inwin")}
+    return {"periods": int(read_at.size), "quad_low": int(np.sum(~high["quad"])),
+            "inwin_low": int(np.sum(~high["inwin"]))}
+
+
 def measure_lock(time, ref, ph0, ph180, ratio=12, ref_hz=50e6, threshold=0.9,
                  direction="falling", window=0.5e-6, tolerance_ps=20.0,
                  static_limit_ps=100.0, ppm_limit=2.0):

@@ -4,8 +4,8 @@
 package gain_table;
 
   // Gain code by band, band 7 in the top bits
-  localparam logic [23:0] GAIN_RATIO8 = {3'd0, 3'd0, 3'd3, 3'd3, 3'd3, 3'd3, 3'd3, 3'd3};
-  localparam logic [23:0] GAIN_RATIO12 = {3'd1, 3'd1, 3'd2, 3'd2, 3'd2, 3'd2, 3'd3, 3'd3};
+  localparam logic [23:0] GAIN_RATIO8 = {3'd0, 3'd0, 3'd2, 3'd2, 3'd2, 3'd2, 3'd2, 3'd2};
+  localparam logic [23:0] GAIN_RATIO12 = {3'd0, 3'd0, 3'd1, 3'd1, 3'd1, 3'd1, 3'd2, 3'd2};
 
   // FLL pump current code by band, band 7 in the top bits
   localparam logic [15:0] FCODE_RATIO8 = {2'd0, 2'd0, 2'd0, 2'd2, 2'd0, 2'd0, 2'd0, 2'd0};
@@ -13,6 +13,6 @@ package gain_table;
 
   // Timeouts in reference cycles
   localparam int FLL_TIMEOUT_CYCLES = 388;
-  localparam int RELOCK_TIMEOUT_CYCLES = 267;
+  localparam int RELOCK_TIMEOUT_CYCLES = 330;
 
 endpackage

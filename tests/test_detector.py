@@ -277,6 +277,34 @@ def test_window_bounds_either_side():
         detector.window_bounds(lags, ~flags, PERIOD, 0.0)
 
 
+def test_window_margin_inside_and_outside():
+    lags = np.arange(-10, 10) * 50e-12
+    flags = (lags >= -100e-12) & (lags <= 50e-12)
+    # the window runs from -125 to +75 ps, so 0 lies 75 ps inside its high edge
+    assert detector.window_margin(lags, flags, PERIOD, 0.0) == pytest.approx(75e-12)
+    assert detector.window_margin(lags, flags, PERIOD, -90e-12) == pytest.approx(35e-12)
+
+    # a lock point outside the window reads negative, on either side
+    assert detector.window_margin(lags, flags, PERIOD, -160e-12) == pytest.approx(-35e-12)
+    assert detector.window_margin(lags, flags, PERIOD, 110e-12) == pytest.approx(-35e-12)
+
+    # the lags in the other order give the same margin
+    assert detector.window_margin(lags[::-1], flags[::-1], PERIOD, -90e-12) == \
+        pytest.approx(35e-12)
+
+
+def test_window_margin_rejects_bad_input():
+    lags = np.arange(-10, 10) * 50e-12
+    with pytest.raises(DetectorError, match="never set"):
+        detector.window_margin(lags, np.zeros(lags.size, bool), PERIOD, 0.0)
+    with pytest.raises(DetectorError, match="every sample"):
+        detector.window_margin(lags, np.ones(lags.size, bool), PERIOD, 0.0)
+    with pytest.raises(DetectorError, match="against"):
+        detector.window_margin(lags, np.ones(3, bool), PERIOD, 0.0)
+    with pytest.raises(DetectorError):
+        detector.window_margin([0.0, np.nan, 1e-12], [True, False, True], PERIOD, 0.0)
+
+
 def test_pulse_timing():
     reference = np.array([10e-9, 30e-9, 50e-9])
     delay, width = detector.pulse_timing(reference, reference + 1.1e-9, reference + 3.1e-9)

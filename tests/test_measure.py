@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pll.measure import (MeasurementError, crossings, main, mean_frequency,
+from pll.measure import (MeasurementError, crossings, lock_flags, main, mean_frequency,
                          measure_file, measure_lock, phase_errors,
                          print_figures, read_wrdata, settling)
 
@@ -311,3 +311,46 @@ def test_mean_frequency_over_whole_reference_periods_ignores_ripple():
     figures = measure_lock(time, ref, ph0, ph180)
     assert abs(figures["freq_error_ppm"]) < 0.3
     assert figures["locked"] == 1
+
+
+# Lock detector flags
+
+def flag_waves(low_quad=(), low_inwin=(), periods=40, step=50e-12):
+    """Reference and flags that change 2 ns after each reference edge, low in the given periods."""
+    time = np.arange(0.0, periods * REF_PERIOD, step)
+    ref = np.where((time - FIRST_EDGE) % REF_PERIOD < REF_PERIOD / 2, 1.8, 0.0)
+    ref[time < FIRST_EDGE] = 0.0
+    number = np.floor((time - FIRST_EDGE - 2e-9) / REF_PERIOD).astype(int)
+    quad = np.where(np.isin(number, low_quad), 0.0, 1.8)
+    inwin = np.where(np.isin(number, low_inwin), 0.0, 1.8)
+    return time, ref, quad, inwin
+
+
+def test_lock_flags_counts_low_periods_in_the_window():
+    time, ref, quad, inwin = flag_waves(low_quad=[36], low_inwin=[29, 37, 38])
+    read = lock_flags(time, ref, quad, inwin, window=0.2e-6)
+    # periods 30 to 38 are read: 29 starts before the last 0.2 us, 39 ends after the run
+    assert read["periods"] == 9
+    assert read["quad_low"] == 1 and read["inwin_low"] == 2
+
+    # quad and inwin swapped give the counts swapped
+    swapped = lock_flags(time, ref, inwin, quad, window=0.2e-6)
+    assert swapped["quad_low"] == 2 and swapped["inwin_low"] == 1
+
+    # a flag low before the window is not counted
+    early = lock_flags(*flag_waves(low_inwin=[3]), window=0.2e-6)
+    assert early["inwin_low"] == 0 and early["quad_low"] == 0
+
+
+def test_lock_flags_rejects_bad_input():
+    time, ref, quad, inwin = flag_waves()
+    with pytest.raises(MeasurementError, match="points"):
+        lock_flags(time, ref, np.concatenate((quad, quad[:5])), inwin)
+    with pytest.raises(MeasurementError, match="finite"):
+        lock_flags(time, ref, np.full_like(quad, np.nan), inwin)
+    with pytest.raises(MeasurementError, match="never crosses"):
+        lock_flags(time, np.zeros_like(ref), quad, inwin)
+    with pytest.raises(MeasurementError, match="fewer than two"):
+        lock_flags(time, ref, quad, inwin, window=10e-9)
+    with pytest.raises(MeasurementError, match="read point"):
+        lock_flags(time, ref, quad, inwin, read_before=30e-9)

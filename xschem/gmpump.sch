@@ -663,19 +663,19 @@ N 2380 2200 2380 2250 {lab=fa}
 N 2380 2250 2420 2250 {lab=fa}
 N 2680 2320 2680 2270 {lab=dump}
 N 2680 2270 2720 2270 {lab=dump}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 2200 0 0 {name=Mfla L=1 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 2200 0 0 {name=Mfla L=1 W=4 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 2170 0 1 {name=l360 lab=vdd}
 C {lab_pin.sym} 2420 2200 0 1 {name=l361 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 2200 0 0 {name=Mflb L=1 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 2200 0 0 {name=Mflb L=1 W=4 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2720 2170 0 1 {name=l362 lab=vdd}
 C {lab_pin.sym} 2680 2200 0 0 {name=l363 lab=fa}
 C {lab_pin.sym} 2720 2200 0 1 {name=l364 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 2320 0 0 {name=Mfia L=1 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 2320 0 0 {name=Mfia L=0.5 W=12 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2380 2320 0 0 {name=l365 lab=vctrl}
 C {lab_pin.sym} 2420 2320 0 1 {name=l366 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 2320 0 0 {name=Mfib L=1 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 2320 0 0 {name=Mfib L=0.5 W=12 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2720 2320 0 1 {name=l367 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2550 2440 0 0 {name=Mftail L=2 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2550 2440 0 0 {name=Mftail L=2 W=6 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2530 2440 0 0 {name=l368 lab=nb}
 C {lab_pin.sym} 2570 2470 0 1 {name=l369 lab=vss}
 C {lab_pin.sym} 2570 2440 0 1 {name=l370 lab=vss}
@@ -683,8 +683,11 @@ C {lab_pin.sym} 2760 2270 0 1 {name=l371 lab=dump}
 C {lab_pin.sym} 2420 2260 0 1 {name=l372 lab=fa}
 C {lab_pin.sym} 2500 2380 0 1 {name=l373 lab=ft}
 N 2720 2270 2760 2270 {lab=dump}
-T {unity-gain OTA: lvt nfet pair, low density for the 0.5 V end of the window; 5 uA tail from the bias mirror,
-off with it when disabled (the dump switches are then open)} 2400 2520 0 0 0.2 0.2 {}
+T {unity-gain OTA of six units: a 30 uA tail from the bias mirror holds the dump against the unselected legs' signal current
+(about 14 uA at 150 mV held; with 5 uA the dump sat near 1.0 to 1.4 V at 60 mV held and each pulse depended on the periods
+before); pair at L 0.5, so the channel charge that it draws from vctrl at enable stays near the former follower's (at L 1 it
+dipped vctrl by 5 mV); at 60 mV held the dump stays within 84 mV of vctrl, but the tail leaves saturation at vctrl 0.5 V and
+the pair at 1.2 V; off with the mirror when disabled (the dump switches are then open)} 2400 2520 0 0 0.2 0.2 {}
 
 T {wire loads} 0 3100 0 0 0.4 0.4 {}
 C {capa.sym} 0 3220 0 0 {name=Cw_nb m=1 value=3f}

@@ -287,11 +287,12 @@ N 2020 920 2100 920 {lab=samp}
 C {lab_pin.sym} 2100 920 0 1 {name=l86 lab=samp}
 T {weak cross couple aligns the edges} 1940 1040 0 0 0.2 0.2 {}
 T {pump pulse} 0 1200 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 1300 0 0 {name=Md1i L=1 W=20 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 1300 0 0 {name=Md1i L=1 W=5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 1270 0 1 {name=l87 lab=vdd}
 C {lab_pin.sym} 120 1300 0 1 {name=l88 lab=vdd}
 C {lab_pin.sym} 80 1300 0 0 {name=l89 lab=pbias}
-T {4 units, pulse starts about 0.4 ns after the hold edge} 0 1290 0 1 0.2 0.2 {}
+T {1 unit: the pulse starts about 2 ns after the hold edge, once the gm pump has settled from the track phase's
+swing, which it still carried 0.4 ns after the edge; later pulses bend the characteristic at ff} 0 1290 0 1 0.2 0.2 {}
 N 120 1330 120 1370 {lab=Md1_m}
 C {sky130_fd_pr/pfet_01v8.sym} 100 1400 0 0 {name=Md1p L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 1400 0 1 {name=l90 lab=vdd}

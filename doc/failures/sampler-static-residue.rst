@@ -34,16 +34,15 @@ phase, as the hold capacitors follow the slope node, its zero moved to
 
 Cause
 -----
-Not found. The pump's charge depends on what its inputs did before the
-hold, and in the detector its inputs follow the full slope buffer swing for
-the 10 ns of each track phase.
+
+Found later (failure note on the lock point outside the lock detector's window): the pump pulse started
+0.4 ns after the hold edge, while the gm pump was still settling from the track phase's swing, so the
+residue scaled with the gain code like an offset at the pump's input.
 
 Fix
 ---
-None yet. Matching the two paths cannot remove this part. A hold node that
-does not carry the track swing to the pump (a short track window, or a
-second hold stage) is one candidate; the pump's own memory is another place
-to look.
+
+The pulse starts about 2 ns after the hold edge, and the dump follower has a 30 uA tail (same note).
 
 Not run
 -------

@@ -26,7 +26,8 @@ in Magic, and every bench simulates the extracted ring.
 ## Results
 
 The [datasheet](doc/datasheet.rst) gives the IP's pins, registers, modes, power by block and area. Every
-figure below comes from CI run 8 of the run record (`make test` on a clean clone of commit 06d0750). The
+figure below comes from the development run 9 of the run record (`signoff run signoff/pll.toml` on the tree
+that CI run 9 checks). The
 model's bandwidth and margin come from the sampled loop, the worst over the lock vctrl plus or minus 0.25 V
 with the gain table's code, and its detector characteristic passes a check against the static sweep before
 the model uses it. The ring is drawn: its rows and every bench of the loop simulate the extracted ring
@@ -41,34 +42,36 @@ block simulations of the same corner in the same run (model). The rows marked op
 | band_overlap | at least 10 % | 69.0 % (ss_1v71_105C) | extracted | met |
 | ring_band_high (drawn ring alone) | at least 630 MHz | 652.1 MHz (ss_1v71_105C), DRC clean, LVS match | extracted | met |
 | divider_low, divider_high | 380 to 630 MHz | 200 to 1500 MHz, the whole tested span | schematic | met |
-| static_phase_error_corners | within 100 ps | -79.7 ps (tt_1v80_27C, ratio 8) | extracted ring, schematic detector | met |
-| static_phase_error | within 100 ps under mismatch | -140.8 to -11.4 ps over twenty samples, five outside, all at ratio 8 (ratio 12: -55.8 to -11.4 ps) | extracted ring, schematic detector | open |
-| reference_spur | at most -35 dBc | -38.8 dBc (tt_1v80_27C, ratio 12) | extracted ring, schematic detector | met |
-| power | at most 14 mW at typical | 8.00 mW (600 MHz, helper off) | extracted ring, schematics | met |
-| bandwidth | 1.5 to 3 MHz | 0.23 to 8.58 MHz over the lock vctrl plus or minus 0.25 V (1.91 to 5.26 MHz at the lock points), sampled loop | model | open |
-| phase_margin | at least 50 degrees | 12.8 to 45.3 degrees over the lock region (58.9 to 65.4 at the lock points) | model | open |
-| jitter | at most 12 ps at the slow corner | 10.63 ps (600 MHz), 11.32 ps (400 MHz), estimated | model | met |
-| relock | at most 2 us | 0.82 to 1.40 us | model | met |
-| lock_typical, lock_corners | locked | locked at every corner and ratio, from 0.6 MHz and 250 ps off | settling run and transistor check | met |
-| check_drift (own row) | within 500 ppm | -161 to +197 ppm, but +1074 ppm at ff_1v89_m40C ratio 8 | transistor check | open |
-| check_agreement (own row) | at most 20 % | 0.5 to 25.9 % | transistor check against model | open |
-| model_agreement | at most 20 % | 6.6 to 49.6 % from the same first sample | settling run against model | open |
-| logic_bench | no failure | 25 of 101 cases fail | logic bench on the model | open |
+| static_phase_error_corners | within 100 ps | -37.5 ps (ss_1v71_105C, ratio 8) | extracted ring, schematic detector | met |
+| static_phase_error | within 100 ps under mismatch | -52.1 to +10.9 ps over twenty samples (ratio 8: -52.1 to -23.5 ps) | extracted ring, schematic detector | met |
+| reference_spur | at most -35 dBc | -38.7 dBc (tt_1v80_27C, ratio 12) | extracted ring, schematic detector | met |
+| power | at most 14 mW at typical | 8.04 mW (600 MHz, helper off) | extracted ring, schematics | met |
+| bandwidth | 1.5 to 3 MHz | 0.32 to 13.36 MHz over the lock vctrl plus or minus 0.25 V (1.97 to 12.40 MHz at the lock points), sampled loop | model | open |
+| phase_margin | at least 50 degrees | 17.8 to 46.0 degrees over the lock region (54.5 to 64.5 at the lock points) | model | open |
+| jitter | at most 12 ps at the slow corner | 10.35 ps (600 MHz), 10.95 ps (400 MHz), estimated | model | met |
+| relock | at most 2 us | 0.62 to 1.54 us | model | met |
+| lock_typical, lock_corners | locked | locked at every corner and ratio, from 0.6 MHz and 300 ps off | settling run and transistor check | met |
+| lock_flags (own row) | quad and inwin high once settled | high in each of the last eight periods at every corner and ratio | transistor check | met |
+| lock_window_margin (own row) | at least 25 ps | 26.0 ps (ff_1v89_m40C, ratio 8) to 63.0 ps | extracted ring, schematic detector | met |
+| check_drift (own row) | within 500 ppm | -140 to +200 ppm, but +1079 ppm at ff_1v89_m40C ratio 8 | transistor check | open |
+| check_agreement (own row) | at most 20 % | 6.9 to 98.1 % | transistor check against model | open |
+| model_agreement | at most 20 % | 9.5 to 70.7 % from the same first sample | settling run against model | open |
+| logic_bench | no failure | 18 of 103 cases fail | logic bench on the model | open |
 | logic_calibration_failure | cal_fail set | set | logic bench on the model | met |
 | logic_reset | no unknown output | 0 | Icarus reset test | met |
-| flow_setup | no negative slack, 5 % derate | 1.761 ns (slow corner) | OpenROAD flow | met |
-| flow_hold | no negative slack, 5 % derate | 0.112 ns (fast corner) | OpenROAD flow | met |
+| flow_setup | no negative slack, 5 % derate | 1.604 ns (slow corner) | OpenROAD flow | met |
+| flow_hold | no negative slack, 5 % derate | 0.116 ns (fast corner) | OpenROAD flow | met |
 | flow_routing | no violation | 0 (detailed router, antenna and the flow's DRC) | OpenROAD flow | met |
 | flow_derate | at least 5 % | 5 % early and late on cells and nets | OpenROAD flow | met |
-| jitter_stretch (stretch) | at most 10 ps | 11.32 ps (ss_1v71_105C, 400 MHz), estimated | model | open |
+| jitter_stretch (stretch) | at most 10 ps | 10.95 ps (ss_1v71_105C, 400 MHz), estimated | model | open |
 | quadrature_spacing (stretch) | at most 15 ps under mismatch | 8.65 ps (1.16 to 8.65 over ten samples) | extracted | met |
 | kvco_flatness (own row) | at most 1.3 | 14.1 to 15.6 | extracted | open |
 | ring_current_slope_low, _high (own rows) | 0.8 to 1.1 | 0.46 to 1.45 | extracted | open |
 | ring_preset_within_divider (own row) | at most 1350 MHz | 1083.9 MHz (ff_1v89_m40C) | extracted | met |
 | gm_code_step, gm_code_span (own rows) | at most 1.25, at least 4.5 | 2.00, 7.91 | schematic | open, met |
 | gm_zero (own row) | within 10 mV | +11.07 mV (ff_1v89_m40C), -9.10 mV (ss_1v71_105C) | schematic | open |
-| lockdet_window_centre (own row) | within 15 mV | -10.0 mV (ff_1v89_m40C) | schematic | met |
-| lockdet_window_centre_mismatch (own row) | within 15 mV under mismatch | -60.0 to +43.4 mV, nine of ten samples outside | schematic | open |
+| lockdet_window_centre (own row) | within 15 mV | -9.6 mV (ff_1v89_m40C) | schematic | met |
+| lockdet_window_centre_mismatch (own row) | within 15 mV under mismatch | -59.6 to +43.8 mV, nine of ten samples outside | schematic | open |
 | fll_damping_low, _high (own rows) | 0.7 to 1.5 | 0.75 to 1.03 in the searched band | model | met |
 | pfd_dead_zone (own row) | 0.25 to 0.6 ns | 0.28 to 0.38 ns | schematic | met |
 | pfd_start_branch (own row) | short branch | short branch with either edge first | schematic | met |
@@ -76,8 +79,9 @@ block simulations of the same corner in the same run (model). The rows marked op
 
 The ring and its band bank take 10004 um2 (LVS of the drawn ring). The lock figures come from the
 specification's two-run method: a settling run with a behavioural ring fitted at the corner and the
-transistor detector, lock detector and filter, and ten reference periods of the whole transistor core; each
-is named in the run record. The jitter figure is an estimate from the ring's impulse sensitivity and device
+transistor detector, lock detector and filter, and ten reference periods of the whole transistor core, which
+then runs on until settled so that the lock detector's flags are read on transistors; each is named in the
+run record. The jitter figure is an estimate from the ring's impulse sensitivity and device
 noise from `.noise`, because ngspice devices are silent in transient. The relock row's transistor
 counterpart, standby exit on the whole core at tt_1v80_27C and 600 MHz, relocks in 980 ns (standby study,
 `doc/standby.rst`, run before the present gm pump, pulser and gain table). The whole IP takes about 0.12 mm2, of which the filter's capacitors most (datasheet).
