@@ -325,8 +325,8 @@ and set it again. The clocks are not locked until lock is claimed again.
 Performance
 -----------
 
-Every figure below comes from the development run 9 of the run record (``signoff run signoff/pll.toml``
-on the tree that CI run 9 checks), except where a cell names another run. The model's bandwidth and margin are those of the sampled
+Every figure below comes from CI run 9 of the run record (``make test`` on a clean clone of commit
+dec6623), except where a cell names another run. The model's bandwidth and margin are those of the sampled
 loop, the worst over the lock vctrl plus or minus 0.25 V with the gain table's code. Extracted ring means the drawn ring's extraction with the
 other blocks' schematics with estimated wire loads; the model is fed by block simulations of the same corner
 in the same run. The rows that are open stand in ``signoff/pending`` with their reasons and attempts.

@@ -6,6 +6,22 @@ and the other blocks' schematics with estimated wire loads, from the bare schema
 from the model fed by block simulations of the same corner, and each says which. Runs before the drawn ring
 (CI run 3 and earlier) used the ring's schematic with its estimated wire loads.
 
+CI run 9: the lock point inside the lock detector's window
+----------------------------------------------------------
+
+``.ci/run`` on a clean clone of commit dec6623, with ``shared/`` copied beside it, an empty home folder and
+``CI=true``, on this machine (8 cores), with no other simulation running. ``signoff run signoff/ring.toml``
+ended in SIGNOFF PASS (its layout fault caught by LVS) and ``signoff run signoff/pll.toml`` in SIGNOFF OPEN,
+every failed item on the pending list, and the project's tests passed (330). The run took 3948 s of wall time
+(65.8 minutes) and 345.4 core-minutes of CPU (340.7 user, 4.7 system). The benches' own ngspice CPU: loop
+6221 s over six runs (at most 1399 s, 23 of its cap's 100 minutes), detector 3963 s over 26 (at most 236 s),
+model 2104 s over six, codes 1828 s over thirteen and spur 1006 s; the spec group took 2573 s and the faults
+group 1315 s. Every row read as in development run 9 below: lock_flags met at every corner and ratio,
+lock_window_margin 26.0 to 63.0 ps, static_phase_error met. The faults: the divider's, the logic's reset
+fault and the drawn ring's layout fault were caught; gmpump_half_degeneration and logic_lock_without_inwin
+cannot be caught while their rows fail without them, and stand in the pending list. The plots were not
+redrawn from this run; those of development run 9 stand, from the same tree.
+
 Development run 9: the later pump pulse and the stronger dump follower
 ----------------------------------------------------------------------
 

@@ -26,8 +26,8 @@ in Magic, and every bench simulates the extracted ring.
 ## Results
 
 The [datasheet](doc/datasheet.rst) gives the IP's pins, registers, modes, power by block and area. Every
-figure below comes from the development run 9 of the run record (`signoff run signoff/pll.toml` on the tree
-that CI run 9 checks). The
+figure below comes from CI run 9 of the run record (`make test` on a clean clone of commit dec6623), which
+read every row as the development run on the same tree did. The
 model's bandwidth and margin come from the sampled loop, the worst over the lock vctrl plus or minus 0.25 V
 with the gain table's code, and its detector characteristic passes a check against the static sweep before
 the model uses it. The ring is drawn: its rows and every bench of the loop simulate the extracted ring
@@ -85,7 +85,7 @@ run record. The jitter figure is an estimate from the ring's impulse sensitivity
 noise from `.noise`, because ngspice devices are silent in transient. The relock row's transistor
 counterpart, standby exit on the whole core at tt_1v80_27C and 600 MHz, relocks in 980 ns (standby study,
 `doc/standby.rst`, run before the present gm pump, pulser and gain table). The whole IP takes about 0.12 mm2, of which the filter's capacitors most (datasheet).
-CI run 8 took 48.7 minutes of wall time and 267.7 core-minutes of CPU on eight cores, over the specification's aim of 30 minutes and the project's budget of 150; both stand in the pending list.
+CI run 9 took 65.8 minutes of wall time and 345.4 core-minutes of CPU on eight cores, over the specification's aim of 30 minutes and the project's budget of 150; both stand in the pending list.
 
 ![Ring layout](doc/plots/ring_layout.png)
 
