@@ -660,8 +660,8 @@ def transistor_check(sim, lock, code, ratio, static, values):
                "wrdata check.txt " + " ".join(f"v({p})" for p in probes)]
     run = sim.run("check", body, control)
     data = sim.wave(run, "check.txt", probes)
-    flags = settled_flags(data, sim.vdd, ratio)
     times, lags, ring = ring_lags(data, sim.vdd, ratio, CHECK_SSPD_AT, ("x1.ph0", "x1.ph180"))
+    flags = settled_flags(data, times, lags, sim.vdd, ratio)
     times, lags = times[times < check_end - T_REF], lags[times < check_end - T_REF]
 
     # ring cycles between the ring edges nearest successive reference edges
@@ -702,10 +702,12 @@ def transistor_check(sim, lock, code, ratio, static, values):
     return result
 
 
-def settled_flags(data, vdd, ratio):
-    """quad and inwin over the check's last FLAG_READ periods, and whether the lag settled there."""
+def settled_flags(data, times, lags, vdd, ratio):
+    """quad and inwin over the check's last FLAG_READ periods, and whether the lag settled there.
+
+    times and lags are the check's reference edges and the ring's lag at each (ring_lags).
+    """
     period = 1 / (ratio * F_REF)
-    times, lags, _ = ring_lags(data, vdd, ratio, CHECK_SSPD_AT, ("x1.ph0", "x1.ph180"))
     # the last reference edge's flags are read after the run ends, so one edge more is taken
     window = (FLAG_READ + 1) * T_REF - 0.5e-9
     last = lags[times >= data["time"][-1] - window - T_REF]
