@@ -50,10 +50,12 @@ Pins
      - 50 MHz reference, CMOS levels
    * - clk_cmd
      - output
-     - command clock, ring ph0/ph180 through the output buffer
+     - command clock, ring ph0/ph180 through the output buffer; the figures hold with 100 fF and one
+       sky130_fd_sc_hd__clkbuf_4 input on each clock output (quadrature spacing with 100 fF alone)
    * - clk_dqs
      - output
-     - strobe clock, 90 degrees after clk_cmd
+     - strobe clock, 90 degrees after clk_cmd; the figures hold with 100 fF and one
+       sky130_fd_sc_hd__clkbuf_4 input on each clock output (quadrature spacing with 100 fF alone)
    * - vctrl
      - analog
      - control voltage, a test port; leave it open
