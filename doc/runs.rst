@@ -6,6 +6,23 @@ and the other blocks' schematics with estimated wire loads, from the bare schema
 from the model fed by block simulations of the same corner, and each says which. Runs before the drawn ring
 (CI run 3 and earlier) used the ring's schematic with its estimated wire loads.
 
+CI run 10: the datasheet names the clock outputs' load
+------------------------------------------------------
+
+``.ci/run`` on a clean clone of commit ca030f4, with ``shared/`` copied beside it, an empty home folder and
+``CI=true``, on this machine (8 cores), with no other simulation running. Since CI run 9 the tree changed only
+in the transistor check's code (the ring lags found once, the same figures) and in the datasheet's pin table.
+``signoff run signoff/ring.toml`` ended in SIGNOFF PASS (its layout fault caught by LVS) and ``signoff run
+signoff/pll.toml`` in SIGNOFF OPEN, every failed item on the pending list, and the project's tests passed
+(330). The run took 4175 s of wall time (69.6 minutes) and 388.4 core-minutes of CPU (385.2 user, 3.2
+system). The benches' own ngspice CPU, summed from the CPU lines of each run's command log: loop 6811 s over
+six runs (at most 1407 s, 23 of its cap's 100 minutes), detector 4602 s over 26 (at most 283 s), model 3774 s
+over six (at most 734 s), codes 1711 s over thirteen and spur 1244 s over six; the spec group took 2924 s and
+the faults group 1190 s. Every figure compared here (the failed rows, lock_flags, lock_window_margin,
+static_phase_error, power, jitter and the flow's slacks) is the same as in CI run 9; the CPU rose by about
+12 % on the same work, and its cause was not looked into. The faults read as in CI run 9. The plots were not
+redrawn.
+
 CI run 9: the lock point inside the lock detector's window
 ----------------------------------------------------------
 

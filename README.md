@@ -85,7 +85,7 @@ run record. The jitter figure is an estimate from the ring's impulse sensitivity
 noise from `.noise`, because ngspice devices are silent in transient. The relock row's transistor
 counterpart, standby exit on the whole core at tt_1v80_27C and 600 MHz, relocks in 980 ns (standby study,
 `doc/standby.rst`, run before the present gm pump, pulser and gain table). The whole IP takes about 0.12 mm2, of which the filter's capacitors most (datasheet).
-CI run 9 took 65.8 minutes of wall time and 345.4 core-minutes of CPU on eight cores, over the specification's aim of 30 minutes and the project's budget of 150; both stand in the pending list.
+CI run 10 took 69.6 minutes of wall time and 388.4 core-minutes of CPU on eight cores, over the specification's aim of 30 minutes and the project's budget of 150; both stand in the pending list.
 
 ![Ring layout](doc/plots/ring_layout.png)
 
