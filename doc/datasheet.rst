@@ -54,8 +54,7 @@ Pins
        sky130_fd_sc_hd__clkbuf_4 input on each clock output (quadrature spacing with 100 fF alone)
    * - clk_dqs
      - output
-     - strobe clock, 90 degrees after clk_cmd; the figures hold with 100 fF and one
-       sky130_fd_sc_hd__clkbuf_4 input on each clock output (quadrature spacing with 100 fF alone)
+     - strobe clock, 90 degrees after clk_cmd, under the same load as clk_cmd
    * - vctrl
      - analog
      - control voltage, a test port; leave it open

@@ -10,8 +10,9 @@ CI run 10: the datasheet names the clock outputs' load
 ------------------------------------------------------
 
 ``.ci/run`` on a clean clone of commit ca030f4, with ``shared/`` copied beside it, an empty home folder and
-``CI=true``, on this machine (8 cores), with no other simulation running. Since CI run 9 the tree changed only
-in the transistor check's code (the ring lags found once, the same figures) and in the datasheet's pin table.
+``CI=true``, on this machine (8 cores), with no other simulation running. Since CI run 9 the tree changed in
+the transistor check's code (the ring lags found once, the same figures) and in documents alone (the run
+record, the README, the datasheet, a failure note and the pending list); no circuit, deck or limit changed.
 ``signoff run signoff/ring.toml`` ended in SIGNOFF PASS (its layout fault caught by LVS) and ``signoff run
 signoff/pll.toml`` in SIGNOFF OPEN, every failed item on the pending list, and the project's tests passed
 (330). The run took 4175 s of wall time (69.6 minutes) and 388.4 core-minutes of CPU (385.2 user, 3.2
